@@ -1,0 +1,149 @@
+"""Generated ngspice benches for one channel (ideal sources live only here).
+
+Every bench instantiates the DUT subcircuit by pin order
+(vdd vss ibias in csa out), so the schematic netlist and the extracted one run
+through the same deck. Results come back as RESULT lines (necsa.spice).
+
+Conventions (the spec's conditions):
+- the detector is C_det (5 pF) from `in` to ground; charge arrives as a current
+  pulse that pulls electrons into `in` (I x T, default 80 nA x 40 ns = 3.2 fC);
+- the shaper output pulse is negative-going: gain is |V_peak - V_base| / Q;
+- peaking time is measured from the charge centroid (pulse middle) to the peak.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+
+Q_E = 1.602176634e-19
+PIN_ORDER = "vdd vss ibias in csa out"
+
+
+@dataclass
+class Conditions:
+    vdd: float = 1.2
+    c_det: float = 5e-12
+    i_ref: float = 10e-6
+    i_pulse: float = 80e-9
+    t_pulse: float = 40e-9
+    t0: float = 2e-6           # pulse start: lets the bench settle first
+    t_stop: float = 14e-6
+    c_load: float = 1e-12      # probe/next-stage load at out
+    temp: float = 27.0
+
+
+def _frame(dut_file: Path, cell: str, corner, cond: Conditions, extra: str, mismatch=False) -> str:
+    return f"""* necsa channel bench ({cell}, corner {corner})
+{spice.lib_lines(corner, mismatch)}
+.include {Path(dut_file).resolve()}
+.temp {cond.temp}
+Vdd vdd 0 {cond.vdd}
+Vss vss 0 0
+Ib vdd ibias {cond.i_ref}
+Cdet in 0 {cond.c_det}
+Cl out 0 {cond.c_load}
+X1 {PIN_ORDER} {cell}
+{extra}
+"""
+
+
+def tran_deck(dut_file, cell, corner="typ", cond=None, charge=None, mismatch=False, seed=None) -> str:
+    """Step-charge transient; charge (C) scales the pulse current at fixed width."""
+    cond = cond or Conditions()
+    i_pk = cond.i_pulse if charge is None else charge / cond.t_pulse
+    q = i_pk * cond.t_pulse
+    tc = cond.t0 + cond.t_pulse / 2
+    src = f"Iq in 0 PULSE(0 {i_pk:.6g} {cond.t0} 1n 1n {cond.t_pulse - 1e-9:.6g} 1)"
+    mc = f"setseed {seed}\nmc_source\n" if seed is not None else ""
+    ctrl = f""".control
+{mc}tran 5n {cond.t_stop} 0 10n
+let base = v(out)[0]
+meas tran vbase find v(out) at={cond.t0 - 0.1e-6}
+meas tran vpk min v(out) from={cond.t0} to={cond.t_stop}
+meas tran cbase find v(csa) at={cond.t0 - 0.1e-6}
+meas tran cpk max v(csa) from={cond.t0} to={cond.t0 + 1e-6}
+meas tran inbase find v(in) at={cond.t0 - 0.1e-6}
+{spice.echo('q', f'{q:.6g}')}
+{spice.echo('t_centroid', f'{tc:.6g}')}
+{spice.echo('v_base', 'vbase')}
+{spice.echo('amp_meas', 'vbase-vpk')}
+{spice.echo('csa_amp', 'cpk-cbase')}
+{spice.echo('v_in', 'inbase')}
+{spice.echo('v_csa', 'cbase')}
+wrdata tran.txt v(out) v(csa)
+.endc
+.end
+"""
+    return _frame(dut_file, cell, corner, cond, src, mismatch) + ctrl
+
+
+def noise_deck(dut_file, cell, corner="typ", cond=None, f_lo=1.0, f_hi=1e8, pts_dec=20) -> str:
+    """Output noise at `out`, integrated over f_lo..f_hi (V rms), plus the input-referred
+    current spectrum (inoise) integral: ENC follows with the transient gain."""
+    cond = cond or Conditions()
+    src = "Iq in 0 DC 0 AC 1"
+    ctrl = f""".control
+op
+{spice.echo('idd', '-i(Vdd)')}
+noise v(out) Iq dec {pts_dec} {f_lo} {f_hi} 1
+setplot noise2
+{spice.echo('onoise_total', 'onoise_total')}
+setplot noise1
+wrdata noise.txt onoise_spectrum
+.endc
+.end
+"""
+    return _frame(dut_file, cell, corner, cond, src) + ctrl
+
+
+def power_deck(dut_file, cell, corner="typ", cond=None) -> str:
+    """Quiescent supply power: VDD current, including the reference current the
+    bench's source draws from VDD on the channel's behalf."""
+    cond = cond or Conditions()
+    ctrl = f""".control
+op
+{spice.echo('idd', '-i(Vdd)')}
+{spice.echo('power', f'-i(Vdd)*{cond.vdd}')}
+.endc
+.end
+"""
+    return _frame(dut_file, cell, corner, cond, "") + ctrl
+
+
+def pulse_shape(t, v, t_from, base):
+    """Negative-going peak of v after t_from: (amplitude, time of peak), the peak
+    refined by a parabola through the three samples around the minimum."""
+    import numpy as np
+    t = np.asarray(t); v = np.asarray(v)
+    sel = np.nonzero(t >= t_from)[0]
+    k = sel[np.argmin(v[sel])]
+    tp, vp = t[k], v[k]
+    if 0 < k < len(t) - 1:
+        x = t[k - 1:k + 2]; y = v[k - 1:k + 2]
+        a, b_, c = np.polyfit(x - x[1], y, 2)
+        if a > 0:
+            dx = -b_ / (2 * a)
+            if abs(dx) <= (x[2] - x[0]) / 2:
+                tp, vp = x[1] + dx, c - b_ * b_ / (4 * a)
+    return base - vp, tp
+
+
+def run_tran(dut_file, cell, run_dir, corner="typ", cond=None, charge=None, **kw) -> dict:
+    """Transient figures: amp (V), t_peak (s, from the charge centroid), gain (V/C),
+    csa_amp (V); the peak is found here from the waveform, ngspice's own `meas`
+    of the minimum (amp_meas) is kept as a cross-check."""
+    import numpy as np
+    run_dir = Path(run_dir)
+    r = spice.run(tran_deck(dut_file, cell, corner, cond, charge, **kw), run_dir, "tran")
+    d = np.loadtxt(run_dir / "tran.txt")
+    amp, tp = pulse_shape(d[:, 0], d[:, 1], r["t_centroid"], r["v_base"])
+    r.update(amp=amp, t_peak=tp - r["t_centroid"], gain=amp / r["q"])
+    return r
+
+
+def run_noise(dut_file, cell, run_dir, corner="typ", cond=None) -> dict:
+    return spice.run(noise_deck(dut_file, cell, corner, cond), Path(run_dir), "noise")
+
+
+def run_power(dut_file, cell, run_dir, corner="typ", cond=None) -> dict:
+    return spice.run(power_deck(dut_file, cell, corner, cond), Path(run_dir), "power")

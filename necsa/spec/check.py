@@ -1,0 +1,322 @@
+"""Hold measured figures against the specification table; print it and the unmet list.
+
+CLI:
+    python -m necsa.spec.check figures.json [--table spec/channel.toml] [--brief PATH]
+
+It loads and validates the table, compares it with the brief (a difference is
+an error), evaluates every record, prints the figures table (rows x corners,
+pre and post side by side, limit and brief figure beside them, stretch rows
+marked "stretch, not gated") and then ONE unmet list of binding rows: those
+that miss at some corner/stage and those not measured at a required one.
+
+Exit status: 0 = fine (or not released: unmet rows are listed, not failing);
+1 = released and some binding row unmet; 2 = bad input (table, brief, JSON).
+
+figures.json, written by the benches (either a bare list or {"records": [...]}):
+    {"records": [
+      {"row": "gain",   "corner": "typical", "stage": "pre",  "value": 19.6},
+      {"row": "enc",    "corner": "slow",    "stage": "post", "value": 281.0},
+      {"row": "power",  "corner": "mc", "stage": "pre", "run": 7, "value": 0.41},
+      {"row": "peaking_trim", "corner": "typical", "stage": "pre", "value": [0.9, 3.2]}
+    ]}
+  row    - a key of spec/channel.toml [rows.*]
+  corner - a key of [corners.*], or the Monte Carlo corner ([montecarlo].corner)
+  stage  - "pre" (schematic) or "post" (after RC extraction)
+  value  - in the row's `unit`; [shortest, longest] for a range row; null when the
+           bench ran but could not measure (counts as a miss)
+  run    - Monte Carlo run index (MC records only; one record per run)
+Rows with `derived_from` (dynamic_range, enc_150) are computed from their source
+row's records; a record given for them as well must agree with the derivation.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scipy.constants import elementary_charge
+
+from necsa.spec import brief as briefmod
+from necsa.spec import table as tablemod
+from necsa.spec.table import Row, Table
+
+EPS = 1e-9          # inclusive limits, robust to float rounding only
+AGREE = 1e-3        # a reported derived figure must match its derivation this well
+
+
+class FiguresError(ValueError):
+    """The figures file is malformed or names rows/corners the table lacks."""
+
+
+def electrons(q_fC: float) -> float:
+    return q_fC * 1e-15 / elementary_charge
+
+
+def dynamic_range(enc_e: float, full_scale_fC: float) -> float:
+    """Full-scale charge over ENC, both in electrons (20 fC is about 124,830 e-)."""
+    return electrons(full_scale_fC) / enc_e
+
+
+# formula name (from the toml) -> f(source value, row); tests plant faults here
+FORMULAS = {
+    "copy": lambda v, row: v,
+    "full_scale_over": lambda v, row: dynamic_range(v, row.full_scale_fC),
+}
+
+
+@dataclass
+class Result:
+    row: str
+    corner: str
+    stage: str
+    value: object
+    ok: bool | None          # None: measured only, no verdict
+    note: str = ""
+    run: int | None = None
+    derived: bool = False
+
+
+@dataclass
+class Unmet:
+    row: str
+    corner: str
+    stage: str
+    reason: str
+
+    def __str__(self):
+        return f"{self.row} @ {self.corner}/{self.stage}: {self.reason}"
+
+
+@dataclass
+class Report:
+    table: Table
+    results: list = field(default_factory=list)
+    unmet: list = field(default_factory=list)
+
+    def cell(self, key, corner, stage) -> list:
+        return [r for r in self.results
+                if r.row == key and r.corner == corner and r.stage == stage]
+
+    def verdict(self, key, corner, stage) -> bool | None:
+        """True/False for a judged cell, None when nothing was measured there."""
+        rs = self.cell(key, corner, stage)
+        if not rs or all(r.ok is None for r in rs):
+            return None
+        return all(r.ok for r in rs if r.ok is not None)
+
+    def unmet_rows(self) -> set:
+        return {u.row for u in self.unmet}
+
+    @property
+    def exit_status(self) -> int:
+        return 1 if (self.table.released and self.unmet) else 0
+
+
+def _finite(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def judge(row: Row, value) -> tuple[bool | None, str]:
+    """Verdict and reason for one value against the row's limit in force."""
+    if row.sense == "range":
+        if not (isinstance(value, (list, tuple)) and len(value) == 2
+                and all(_finite(v) for v in value)):
+            return False, "no value"
+        lo, hi = row.limit
+        ok = value[0] <= lo + EPS * abs(lo) and value[1] >= hi - EPS * abs(hi)
+        return ok, "" if ok else f"span {value[0]:g}..{value[1]:g} misses {row.limit_text()}"
+    if not _finite(value):
+        return (None if row.sense == "measure" else False), "no value"
+    if row.sense == "measure":
+        return None, ""
+    edges = row.edges()
+    ok = True
+    if "above" in edges:
+        ok &= value <= edges["above"] + EPS * abs(edges["above"])
+    if "below" in edges:
+        ok &= value >= edges["below"] - EPS * abs(edges["below"])
+    u = f" {row.unit}" if row.unit else ""
+    return ok, "" if ok else f"{value:.4g}{u} misses {row.limit_text()}"
+
+
+def _check_record(table: Table, rec: dict) -> None:
+    for k in ("row", "corner", "stage"):
+        if k not in rec:
+            raise FiguresError(f"record without {k!r}: {rec}")
+    if rec["row"] not in table.rows:
+        raise FiguresError(f"record for unknown row {rec['row']!r}")
+    corners = set(table.corners) | {table.montecarlo["corner"]}
+    if rec["corner"] not in corners:
+        raise FiguresError(f"record for unknown corner {rec['corner']!r}")
+    if rec["stage"] not in tablemod.STAGES:
+        raise FiguresError(f"record stage {rec['stage']!r} not in {tablemod.STAGES}")
+    if "value" not in rec:
+        raise FiguresError(f"record without 'value': {rec}")
+
+
+def evaluate(records: list, table: Table) -> Report:
+    rep = Report(table)
+    for rec in records:
+        _check_record(table, rec)
+    # measured records, then derived ones
+    given = {}
+    for rec in records:
+        key = (rec["row"], rec["corner"], rec["stage"], rec.get("run"))
+        if key in given:
+            raise FiguresError(f"two records for {key}")
+        given[key] = rec["value"]
+    values = {k: (v, False) for k, v in given.items()
+              if not table.rows[k[0]].derived_from}
+    for row in table.rows.values():
+        if not row.derived_from:
+            continue
+        src = {k: v for k, v in given.items() if k[0] == row.derived_from}
+        for (_, c, s, run), v in src.items():
+            d = FORMULAS[row.formula](v, row) if _finite(v) and v > 0 else None
+            values[(row.key, c, s, run)] = (d, True)
+        for k, v in given.items():
+            if k[0] != row.key:
+                continue
+            if k in values:      # reported as well: it must agree with the derivation
+                d = values[k][0]
+                if _finite(d) and not (_finite(v) and abs(v - d) <= AGREE * abs(d)):
+                    rep.results.append(Result(row.key, k[1], k[2], v, False,
+                                              f"reported {v} disagrees with "
+                                              f"{row.formula}({row.derived_from}) = {d:.4g}",
+                                              k[3]))
+            else:
+                values[k] = (v, False)
+    for (key, c, s, run), (v, derived) in values.items():
+        ok, note = judge(table.rows[key], v)
+        rep.results.append(Result(key, c, s, v, ok, note, run, derived))
+
+    # one unmet list: misses anywhere, and required cells not measured
+    mc = table.montecarlo
+    required = [(c, s, None) for c, s in table.required()]
+    for row in table.binding():
+        if not row.gated:
+            continue
+        want = required + ([(mc["corner"], mc["stage"], mc["runs"])]
+                           if row.key in mc.get("rows", []) else [])
+        for c, s, runs in want:
+            rs = rep.cell(row.key, c, s)
+            if not rs:
+                rep.unmet.append(Unmet(row.key, c, s, "not measured"))
+            elif runs is not None and len({r.run for r in rs}) < runs:
+                rep.unmet.append(Unmet(row.key, c, s,
+                                       f"not measured: {len({r.run for r in rs})} "
+                                       f"of {runs} Monte Carlo runs"))
+        seen = set()
+        for r in rep.results:
+            if r.row == row.key and r.ok is False and (r.corner, r.stage) not in seen:
+                seen.add((r.corner, r.stage))
+                bad = [x for x in rep.cell(row.key, r.corner, r.stage) if x.ok is False]
+                extra = f" ({len(bad)} of {len(rep.cell(row.key, r.corner, r.stage))} runs)" \
+                    if r.run is not None else ""
+                rep.unmet.append(Unmet(row.key, r.corner, r.stage, r.note + extra))
+    return rep
+
+
+def _fmt_value(v) -> str:
+    if isinstance(v, (list, tuple)):
+        return "..".join(f"{x:.4g}" if _finite(x) else "?" for x in v)
+    return f"{v:.4g}" if _finite(v) else "none"
+
+
+def _worst(row: Row, rs: list) -> Result:
+    bad = [r for r in rs if r.ok is False]
+    if bad:
+        rs = bad
+    if row.sense == "window" and all(_finite(r.value) for r in rs):
+        return max(rs, key=lambda r: abs(math.log(abs(r.value / row.limit) or 1e-300)))
+    if row.sense == "max" and all(_finite(r.value) for r in rs):
+        return max(rs, key=lambda r: r.value)
+    if row.sense == "min" and all(_finite(r.value) for r in rs):
+        return min(rs, key=lambda r: r.value)
+    return rs[0]
+
+
+def _cell_text(row: Row, rs: list) -> str:
+    if not rs:
+        return "-"
+    w = _worst(row, rs)
+    # a stretch row never fails CI: say "miss", keep FAIL for binding rows
+    mark = {True: "ok", False: "FAIL" if row.binding else "miss", None: ""}[
+        None if all(r.ok is None for r in rs) else all(r.ok for r in rs if r.ok is not None)]
+    runs = f"n={len(rs)} " if len(rs) > 1 or rs[0].run is not None else ""
+    return f"{runs}{_fmt_value(w.value)} {mark}".strip()
+
+
+def format_report(rep: Report) -> str:
+    t = rep.table
+    cols = t.columns()
+    head = ["row", "limit", "brief"] + [f"{c}/{s}" for c, s in cols] + ["note"]
+    lines = []
+    for row in t.rows.values():
+        note = "binding" if row.binding else "stretch, not gated"
+        if row.revised:
+            note += f"; revised: {row.revised_reason}"
+        if row.derived_from:
+            note += f"; from {row.derived_from}"
+        lines.append([row.key, row.limit_text(), row.figure_text()]
+                     + [_cell_text(row, rep.cell(row.key, c, s)) for c, s in cols]
+                     + [note])
+    widths = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
+    out = [f"spec table {t.path}  released={str(t.released).lower()}",
+           "conditions: " + ", ".join(f"{k}={v}" for k, v in t.conditions.items()),
+           "corners: " + "; ".join(
+               f"{c.name}=" + "+".join(c.sections.values()) for c in t.corners.values())
+           + f"; {t.montecarlo['corner']}={t.montecarlo['runs']} runs seed "
+             f"{t.montecarlo['seed']}",
+           ""]
+    for ln in [head] + lines:
+        out.append("  ".join(x.ljust(w) for x, w in zip(ln, widths)).rstrip())
+    out.append("")
+    if rep.unmet:
+        verdict = "FAILS (released)" if t.released else "listed, not failing (not released)"
+        out.append(f"UNMET binding rows: {len(rep.unmet_rows())} "
+                   f"({len(rep.unmet)} corner/stage entries), {verdict}")
+        out += [f"  {u}" for u in rep.unmet]
+    else:
+        out.append("UNMET binding rows: none")
+    return "\n".join(out)
+
+
+def read_figures(path: Path) -> list:
+    data = json.loads(Path(path).read_text())
+    if isinstance(data, dict):
+        data = data.get("records")
+    if not isinstance(data, list) or not all(isinstance(r, dict) for r in data):
+        raise FiguresError("figures JSON must be a list of records or {'records': [...]}")
+    return data
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m necsa.spec.check",
+                                 description=__doc__.split("\n")[0])
+    ap.add_argument("figures", type=Path)
+    ap.add_argument("--table", type=Path, default=tablemod.TABLE_PATH)
+    ap.add_argument("--brief", type=Path, default=None,
+                    help="brief.txt (default: ../shared/reference/brief.txt)")
+    a = ap.parse_args(argv)
+    try:
+        t = tablemod.load(a.table)
+        bpath = a.brief or t.brief_path()
+        if not bpath.exists():
+            raise tablemod.SpecError(f"brief not found at {bpath}")
+        diffs = tablemod.compare_with_brief(t, briefmod.load(bpath))
+        if diffs:
+            raise tablemod.SpecError("table differs from the brief:\n  " + "\n  ".join(diffs))
+        rep = evaluate(read_figures(a.figures), t)
+    except (tablemod.SpecError, FiguresError, OSError, json.JSONDecodeError) as e:
+        print(f"spec check error: {e}", file=sys.stderr)
+        return 2
+    print(format_report(rep))
+    return rep.exit_status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

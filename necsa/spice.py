@@ -1,0 +1,59 @@
+"""Batch ngspice runs: one run folder per deck, one thread, results parsed from
+`RESULT name value` lines that each deck's .control block echoes."""
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+CORNERS = {
+    # name: (cornerMOSlv section, cornerRES section, cornerCAP section)
+    "typ": ("mos_tt", "res_typ", "cap_typ"),
+    "slow": ("mos_ss", "res_wcs", "cap_wcs"),
+    "fast": ("mos_ff", "res_bcs", "cap_bcs"),
+}
+
+_RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def lib_lines(corner="typ", mismatch=False) -> str:
+    mos, res, cap = CORNERS[corner] if isinstance(corner, str) else corner
+    if mismatch:
+        mos = mos + "_mismatch"
+    return "\n".join([
+        f".lib cornerMOSlv.lib {mos}",
+        f".lib cornerRES.lib {res}",
+        f".lib cornerCAP.lib {cap}",
+    ])
+
+
+def run(deck: str, run_dir: Path, name="deck", timeout=900) -> dict:
+    """Write deck into run_dir (with the kit's .spiceinit), run ngspice -b there,
+    return {name: float} from RESULT lines. Raises SpiceError on a failed run."""
+    run_dir = kit.prepare_spice_dir(run_dir)
+    kit.have_tool("ngspice")
+    path = run_dir / f"{name}.sp"
+    path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=kit.tool_env(),
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (run_dir / f"{name}.out").write_text(log)
+    res = {}
+    for k, v in _RESULT.findall(log):
+        try:
+            res[k] = float(v)
+        except ValueError:
+            res[k] = float("nan")
+    if proc.returncode != 0 or not res:
+        tail = "\n".join(log.splitlines()[-30:])
+        raise SpiceError(f"ngspice failed in {run_dir}/{name}.sp (rc={proc.returncode}):\n{tail}")
+    return res
+
+
+def echo(name: str, expr: str) -> str:
+    """A .control line that prints one RESULT (expr is an ngspice vector expression)."""
+    return f"let _r = {expr}\necho \"RESULT {name} $&_r\""

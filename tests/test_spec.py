@@ -1,0 +1,511 @@
+"""The specification table against the brief, and the checker's gates.
+
+Rows come from spec/channel.toml at collection time, so a new row is tested
+without editing this file. Figures come from the parsed brief, never retyped.
+"""
+import copy
+import dataclasses
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from necsa import kit
+from necsa.spec import brief as briefmod
+from necsa.spec import check, table as tablemod
+
+REPO = Path(__file__).resolve().parent.parent
+BRIEF_PATH = REPO.parent / "shared" / "reference" / "brief.txt"
+TABLE = tablemod.load()
+BRIEF = briefmod.load(BRIEF_PATH)
+
+ROWS = list(TABLE.rows.values())
+BINDING = [r for r in ROWS if r.binding]
+GATED = [r for r in BINDING if r.gated]
+STRETCH = [r for r in ROWS if not r.binding]
+REQUIRED = TABLE.required()
+MC = TABLE.montecarlo
+E_CHARGE = 1.602176634e-19          # C, exact by the SI definition (independent of scipy)
+
+
+def ids(rows):
+    return [r.key for r in rows]
+
+
+def electrons(q_fC):
+    return q_fC * 1e-15 / E_CHARGE
+
+
+# inverse of each derivation, written here independently of check.FORMULAS
+INVERSE = {"copy": lambda v, row: v,
+           "full_scale_over": lambda v, row: electrons(row.full_scale_fC) / v}
+
+
+def good_value(row):
+    """A value comfortably inside the limit in force."""
+    return {"max": lambda: 0.5 * row.limit, "min": lambda: 2.0 * row.limit,
+            "window": lambda: row.limit,
+            "range": lambda: [0.5 * row.limit[0], 2.0 * row.limit[1]],
+            "measure": lambda: 1.0}[row.sense]()
+
+
+def full_records(table=TABLE):
+    """Every binding row measured, inside its limit, at every required cell and MC run."""
+    recs = []
+    for row in table.binding():
+        if row.derived_from:
+            continue
+        for c, s in table.required():
+            recs.append({"row": row.key, "corner": c, "stage": s, "value": good_value(row)})
+        if row.key in table.montecarlo.get("rows", []):
+            mc = table.montecarlo
+            recs += [{"row": row.key, "corner": mc["corner"], "stage": mc["stage"],
+                      "run": i, "value": good_value(row)} for i in range(mc["runs"])]
+    return recs
+
+
+def set_value(recs, row, corner, stage, value, table=TABLE):
+    """Put `value` for `row` at a cell; a derived row is set through its source."""
+    key = row.key
+    if row.derived_from:
+        key, value = row.derived_from, INVERSE[row.formula](value, row)
+    for r in recs:
+        if r["row"] == key and r["corner"] == corner and r["stage"] == stage \
+                and r.get("run") in (None, 0):
+            r["value"] = value
+            return recs
+    raise AssertionError(f"no record {key} at {corner}/{stage}")
+
+
+def drop(recs, key, corner, stage):
+    return [r for r in recs
+            if not (r["row"] == key and r["corner"] == corner and r["stage"] == stage)]
+
+
+def cells_of(row):
+    cells = list(REQUIRED)
+    if row.key in MC.get("rows", []):
+        cells.append((MC["corner"], MC["stage"]))
+    return cells
+
+
+# ------------------------------------------------------------ table vs brief
+def test_brief_lists_parsed_whole():
+    # count the '- ' items under each header by a different route than the parser
+    for header, kind in (("Binding rows", "binding"), ("Stretch rows", "stretch")):
+        block = BRIEF.text.split(header, 1)[1].split("\n\n", 1)[0]
+        n = sum(1 for ln in block.splitlines() if ln.startswith("- "))
+        assert n > 0
+        assert len([r for r in BRIEF.rows if r.kind == kind]) == n
+
+
+def test_table_agrees_with_brief():
+    assert tablemod.compare_with_brief(TABLE, BRIEF) == []
+
+
+@pytest.mark.parametrize("br", BRIEF.rows, ids=[r.text for r in BRIEF.rows])
+def test_every_brief_row_is_in_the_table(br):
+    rows = [r for r in ROWS if r.text == br.text]
+    assert len(rows) == 1, f"brief row {br.text!r} not in the table once"
+    row = rows[0]
+    assert row.kind == br.kind
+    assert row.sense == br.sense
+    assert row.figure == br.figure
+    if br.unit is not None:
+        assert row.unit == br.unit
+    elif br.figure is not None:
+        assert row.unit == ""          # a dimensionless figure
+    if br.sense == "window":
+        assert row.tolerance == br.tolerance
+    if br.figure is None:
+        assert row.limit is None and row.sense == "measure"
+
+
+@pytest.mark.parametrize("row", ROWS, ids=ids(ROWS))
+def test_row_limit_is_the_brief_figure_unless_revised(row):
+    br = BRIEF.by_text(row.text)
+    assert br is not None, f"{row.key}: text is not a row of the brief"
+    if row.sense == "measure":
+        return
+    if not row.revised:
+        assert row.limit == br.figure
+        assert row.revised_reason is None and row.brief_figure is None
+    else:
+        assert row.brief_figure == br.figure and row.revised_reason
+        pairs = zip(row.limit, br.figure) if row.sense == "range" else [(row.limit, br.figure)]
+        for new, old in pairs:
+            assert 0.5 <= new / old <= 2.0
+
+
+def test_corner_sets_span_the_brief_libraries():
+    libs = BRIEF.corner_libs
+    assert len(libs) >= 3
+    typ = [c for c in TABLE.corners.values() if c.role == "typical"]
+    ext = [c for c in TABLE.corners.values() if c.role == "extreme"]
+    assert len(typ) == 1 and len(ext) >= 2
+    for c in TABLE.corners.values():
+        assert set(c.sections) == set(libs), c.name
+    typ = typ[0].sections
+    for lib in libs:
+        # both sides of every library appear among the extremes, none typical
+        sides = {c.sections[lib] for c in ext}
+        assert typ[lib] not in sides and len(sides) >= 2, lib
+    assert typ["cornerMOSlv"] == "mos_tt"
+    for c in ext:
+        assert all(c.sections[lib] != typ[lib] for lib in libs), c.name
+
+
+def test_corner_sections_exist_in_the_kit():
+    try:
+        models = kit.ngspice_dir() / "models"
+        wanted = [(lib, sec) for c in TABLE.corners.values() for lib, sec in c.sections.items()]
+        wanted += list(MC["sections"].items())
+        for lib, sec in wanted:
+            text = kit.need(models / f"{lib}.lib").read_text(errors="replace")
+            assert re.search(rf"^\.lib\s+{re.escape(sec)}\s*$", text, re.I | re.M), \
+                f"{sec} is no section of {lib}.lib"
+    except kit.NoKit as e:
+        pytest.fail(str(e))       # an unknown kit is a failure called nokit
+
+
+def test_monte_carlo_matches_brief():
+    assert MC["runs"] == BRIEF.mc_runs_ci
+    assert isinstance(MC["seed"], int)
+    assert set(MC["sections"]) == set(BRIEF.corner_libs)
+    assert all(s.endswith("_mismatch") for s in MC["sections"].values())
+
+
+def test_extraction_corners_are_the_corner_sets():
+    assert TABLE.extraction["stage"] == "post"
+    assert set(TABLE.extraction["corners"]) == set(TABLE.corners)
+
+
+def test_conditions_match_brief():
+    c = TABLE.conditions
+    assert c["c_det_pF"] == BRIEF.c_det_pF
+    assert c["pulse_nA"] == BRIEF.pulse_nA
+    assert c["pulse_ns"] == BRIEF.pulse_ns
+    assert c["vdd_V"] == BRIEF.supply_V
+    assert c["peaking_us"] == BRIEF.peaking_us
+    # the test pulse is "about" the brief's electron count
+    q = c["pulse_nA"] * 1e-9 * c["pulse_ns"] * 1e-9 / E_CHARGE
+    assert abs(q / BRIEF.pulse_electrons - 1) < 0.02
+    inl = [r for r in BRIEF.rows if r.condition_range and r.condition_range[2] == "fC"]
+    assert inl and c["inl_range_fC"] == list(inl[0].condition_range[:2])
+    # the binding peaking row is centred on the brief's peaking time
+    peak = [r for r in BINDING if r.unit == "us" and r.sense == "window"]
+    assert peak and peak[0].figure == BRIEF.peaking_us
+    # the C_det in the ENC row's name is the detector of the conditions
+    enc = TABLE.rows["enc"]
+    assert f"{c['c_det_pF']:g} pF" in enc.text
+
+
+@pytest.mark.parametrize("row", [r for r in BINDING if r.sense in ("min", "max")],
+                         ids=ids([r for r in BINDING if r.sense in ("min", "max")]))
+def test_a_flipped_sense_in_the_brief_is_detected(row):
+    flip = {"or less": "or more", "or more": "or less"}
+    old = next(k for k in flip if row.text.endswith(k))
+    text = BRIEF.text.replace(row.text, row.text[: -len(old)] + flip[old])
+    assert any(row.key in d and "sense" in d
+               for d in tablemod.compare_with_brief(TABLE, briefmod.parse(text)))
+
+
+@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
+def test_a_changed_figure_in_the_brief_is_detected(row):
+    fig = f"{row.figure:g}"
+    assert fig in row.text
+    new = row.text.replace(fig, f"{2 * row.figure:g}", 1)
+    text = BRIEF.text.replace(row.text, new)
+    assert tablemod.compare_with_brief(TABLE, briefmod.parse(text)) != []
+
+
+# ------------------------------------------------------------ gate edges
+def limit_edges(row):
+    """Edges of the limit in force, computed here rather than by Row.edges."""
+    if row.sense == "window":
+        return {"below": row.limit * (1 - row.limit_tolerance),
+                "above": row.limit * (1 + row.limit_tolerance)}
+    return {"max": {"above": row.limit}, "min": {"below": row.limit}}[row.sense]
+
+
+def test_row_sides_and_edges_agree_with_the_sense():
+    for row in GATED:
+        assert set(row.sides()) == set(limit_edges(row))
+        assert row.edges() == pytest.approx(limit_edges(row), rel=1e-12)
+
+
+EDGE_CASES = [(r, side, cell) for r in GATED for side in r.sides() for cell in cells_of(r)]
+
+
+@pytest.mark.parametrize("row,side,cell", EDGE_CASES,
+                         ids=[f"{r.key}-{s}-{c[0]}/{c[1]}" for r, s, c in EDGE_CASES])
+@pytest.mark.parametrize("where", ["past", "inside"])
+def test_gate_edge(row, side, cell, where):
+    edge = limit_edges(row)[side]
+    # 0.5% beyond the edge, or 0.5% back inside it
+    outward = 1.005 if side == "above" else 0.995
+    inward = 0.995 if side == "above" else 1.005
+    value = edge * (outward if where == "past" else inward)
+    recs = set_value(full_records(), row, *cell, value)
+    rep = check.evaluate(recs, TABLE)
+    if where == "past":
+        assert rep.verdict(row.key, *cell) is False
+        assert any(u.row == row.key and (u.corner, u.stage) == cell for u in rep.unmet)
+    else:
+        assert rep.verdict(row.key, *cell) is True
+        assert row.key not in rep.unmet_rows()
+
+
+def test_all_met_gives_empty_unmet_list():
+    rep = check.evaluate(full_records(), TABLE)
+    assert rep.unmet == []
+    for row in GATED:
+        for cell in cells_of(row):
+            assert rep.verdict(row.key, *cell) is True
+
+
+@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
+def test_factor_two_on_the_wrong_side_fails(row):
+    """min taken for max (or a window read one-sided) is caught by a 2x figure."""
+    c, s = REQUIRED[0]
+    centre = row.limit
+    cases = {"max": [(2.0, False), (0.5, True)], "min": [(0.5, False), (2.0, True)],
+             "window": [(2.0, False), (0.5, False), (1.0, True)]}[row.sense]
+    for factor, ok in cases:
+        rep = check.evaluate(set_value(full_records(), row, c, s, centre * factor), TABLE)
+        assert rep.verdict(row.key, c, s) is ok, (factor, ok)
+
+
+def test_enc_twice_the_limit_fails():
+    enc = TABLE.rows["enc"]
+    c, s = REQUIRED[0]
+    rep = check.evaluate(set_value(full_records(), enc, c, s, 2 * enc.limit), TABLE)
+    assert rep.verdict("enc", c, s) is False and "enc" in rep.unmet_rows()
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, float("inf")])
+def test_a_value_that_is_not_a_number_fails(bad):
+    row = GATED[0]
+    c, s = REQUIRED[0]
+    recs = full_records()
+    for r in recs:
+        if r["row"] == (row.derived_from or row.key) and (r["corner"], r["stage"]) == (c, s):
+            r["value"] = bad
+    rep = check.evaluate(recs, TABLE)
+    assert rep.verdict(row.key, c, s) is False
+
+
+# ------------------------------------------------------------ derived rows
+def test_dynamic_range_is_full_scale_over_enc():
+    dr = TABLE.rows["dynamic_range"]
+    assert dr.derived_from == "enc"
+    br = BRIEF.by_text(dr.text)
+    assert (dr.full_scale_fC, "fC") == br.full_scale
+    assert check.electrons(dr.full_scale_fC) == pytest.approx(electrons(br.full_scale[0]), rel=1e-12)
+    c, s = REQUIRED[0]
+    for enc in (150.0, 250.0, 300.0, 320.0):
+        rep = check.evaluate(set_value(full_records(), TABLE.rows["enc"], c, s, enc), TABLE)
+        (res,) = rep.cell("dynamic_range", c, s)
+        assert res.value == pytest.approx(electrons(dr.full_scale_fC) / enc, rel=1e-12)
+        assert res.ok is (electrons(dr.full_scale_fC) / enc >= dr.limit)
+
+
+def test_planted_swapped_dynamic_range_formula_fails(monkeypatch):
+    # ENC / full scale instead of full scale / ENC: the row must fail
+    monkeypatch.setitem(check.FORMULAS, "full_scale_over",
+                        lambda v, row: v / check.electrons(row.full_scale_fC))
+    rep = check.evaluate(full_records(), TABLE)
+    c, s = REQUIRED[0]
+    assert rep.verdict("dynamic_range", c, s) is False
+    assert "dynamic_range" in rep.unmet_rows()
+
+
+def test_reported_dynamic_range_must_agree_with_enc():
+    c, s = REQUIRED[0]
+    recs = full_records()
+    enc = next(r["value"] for r in recs if r["row"] == "enc" and (r["corner"], r["stage"]) == (c, s))
+    fs = electrons(TABLE.rows["dynamic_range"].full_scale_fC)
+    # a bench that swapped the ratio and scaled it up still passes ">= 400" on its own
+    recs.append({"row": "dynamic_range", "corner": c, "stage": s, "value": 1e6 * enc / fs})
+    rep = check.evaluate(recs, TABLE)
+    assert rep.verdict("dynamic_range", c, s) is False
+    recs[-1]["value"] = fs / enc
+    assert check.evaluate(recs, TABLE).verdict("dynamic_range", c, s) is True
+
+
+# ------------------------------------------------------------ unmet list and release
+@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
+@pytest.mark.parametrize("cell", REQUIRED, ids=[f"{c}/{s}" for c, s in REQUIRED])
+def test_missing_measurement_is_listed_not_measured(row, cell):
+    recs = drop(full_records(), row.derived_from or row.key, *cell)
+    rep = check.evaluate(recs, TABLE)
+    assert any(u.row == row.key and (u.corner, u.stage) == cell and u.reason == "not measured"
+               for u in rep.unmet)
+    assert rep.exit_status == 0          # not released: listed, not failing
+    released = dataclasses.replace(TABLE, released=True)
+    assert check.evaluate(recs, released).exit_status == 1
+
+
+@pytest.mark.parametrize("row", [r for r in GATED if r.key in MC.get("rows", [])],
+                         ids=ids([r for r in GATED if r.key in MC.get("rows", [])]))
+def test_missing_monte_carlo_runs_are_not_measured(row):
+    recs = [r for r in full_records() if not (r["row"] == row.key and r.get("run") == MC["runs"] - 1)]
+    rep = check.evaluate(recs, TABLE)
+    assert any(u.row == row.key and u.corner == MC["corner"] and u.reason.startswith("not measured")
+               for u in rep.unmet)
+
+
+def test_released_table_fails_on_a_miss_and_unreleased_lists_it():
+    assert TABLE.released is False
+    enc = TABLE.rows["enc"]
+    recs = set_value(full_records(), enc, *REQUIRED[-1], enc.limit * 1.1)
+    rep = check.evaluate(recs, TABLE)
+    assert "enc" in rep.unmet_rows() and rep.exit_status == 0
+    assert "UNMET" in check.format_report(rep) and "enc @" in check.format_report(rep)
+    rel = dataclasses.replace(TABLE, released=True)
+    assert check.evaluate(recs, rel).exit_status == 1
+    assert check.evaluate(full_records(), rel).exit_status == 0
+
+
+@pytest.mark.parametrize("row", [r for r in STRETCH if r.sense != "measure"],
+                         ids=ids([r for r in STRETCH if r.sense != "measure"]))
+def test_stretch_rows_never_gate(row):
+    rel = dataclasses.replace(TABLE, released=True)
+    recs = full_records()
+    bad = {"max": lambda: 1.5 * row.limit, "min": lambda: row.limit / 1.5,
+           "window": lambda: 1.5 * row.limit,
+           "range": lambda: [1.5 * row.limit[0], 0.9 * row.limit[1]]}[row.sense]()
+    c, s = REQUIRED[0]
+    if row.derived_from:
+        # the source row stays met; only the stretch figure misses
+        src = TABLE.rows[row.derived_from]
+        v = INVERSE[row.formula](bad, row)
+        assert check.judge(src, v)[0] is not False
+        set_value(recs, src, c, s, v)
+    else:
+        recs.append({"row": row.key, "corner": c, "stage": s, "value": bad})
+    rep = check.evaluate(recs, rel)
+    assert rep.verdict(row.key, c, s) is False
+    assert rep.unmet == [] and rep.exit_status == 0
+    assert "stretch, not gated" in check.format_report(rep)
+
+
+def test_measured_only_rows_are_printed():
+    recs = full_records()
+    c, s = REQUIRED[0]
+    for row in STRETCH:
+        if row.sense == "measure":
+            recs.append({"row": row.key, "corner": c, "stage": s, "value": 12.345})
+    out = check.format_report(check.evaluate(recs, TABLE))
+    for row in ROWS:
+        assert re.search(rf"^{row.key}\s", out, re.M), row.key
+    assert out.count("12.35") >= len([r for r in STRETCH if r.sense == "measure"])
+
+
+@pytest.mark.parametrize("bad", [{"row": "no_such_row"}, {"corner": "no_such_corner"},
+                                 {"stage": "during"}])
+def test_malformed_records_are_refused(bad):
+    recs = full_records()
+    recs[0] = {**recs[0], **bad}
+    with pytest.raises(check.FiguresError):
+        check.evaluate(recs, TABLE)
+
+
+def test_figures_file_forms(tmp_path):
+    recs = full_records()
+    for data in (recs, {"records": recs}):
+        f = tmp_path / "f.json"
+        f.write_text(json.dumps(data))
+        assert check.read_figures(f) == recs
+    f.write_text(json.dumps({"rows": recs}))
+    with pytest.raises(check.FiguresError):
+        check.read_figures(f)
+
+
+# ------------------------------------------------------------ revision rules
+def revised(key, **fields):
+    raw = copy.deepcopy(TABLE.raw)
+    raw["rows"][key].update(fields)
+    return raw
+
+
+@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
+def test_revision_rules(row):
+    reason = "hand analysis, milestone 1: gm/Id limit at 1.2 V"
+    for factor in (2.0, 0.5):     # at most 2x, with a reason and the brief figure: accepted
+        t = tablemod.from_dict(revised(row.key, limit=row.figure * factor,
+                                       revised_reason=reason, brief_figure=row.figure))
+        assert t.rows[row.key].revised
+        # the brief's figure is printed beside the revised limit
+        line = next(ln for ln in check.format_report(check.evaluate([], t)).splitlines()
+                    if ln.startswith(row.key + " "))
+        assert t.rows[row.key].figure_text() in line and "revised" in line
+    for factor in (2.01, 0.49):   # beyond 2x: refused
+        with pytest.raises(tablemod.SpecError, match="factor"):
+            tablemod.from_dict(revised(row.key, limit=row.figure * factor,
+                                       revised_reason=reason, brief_figure=row.figure))
+    with pytest.raises(tablemod.SpecError, match="reason"):
+        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, brief_figure=row.figure))
+    with pytest.raises(tablemod.SpecError, match="reason"):
+        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, revised_reason="  ",
+                                   brief_figure=row.figure))
+    with pytest.raises(tablemod.SpecError, match="brief_figure"):
+        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, revised_reason=reason))
+    if row.sense == "window":
+        with pytest.raises(tablemod.SpecError, match="factor"):
+            tablemod.from_dict(revised(row.key, limit_tolerance=row.tolerance * 2.5,
+                                       revised_reason=reason, brief_figure=row.figure))
+
+
+def test_revised_limit_is_the_one_enforced():
+    enc = TABLE.rows["enc"]
+    t = tablemod.from_dict(revised("enc", limit=enc.figure * 1.5, revised_reason="hand analysis",
+                                   brief_figure=enc.figure))
+    c, s = REQUIRED[0]
+    rep = check.evaluate(set_value(full_records(), enc, c, s, enc.figure * 1.2), t)
+    assert rep.verdict("enc", c, s) is True
+
+
+# ------------------------------------------------------------ CLI
+def run_cli(tmp_path, recs, toml_text=None):
+    fig = tmp_path / "figures.json"
+    fig.write_text(json.dumps({"records": recs}))
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--brief", str(BRIEF_PATH)]
+    if toml_text is not None:
+        tp = tmp_path / "channel.toml"
+        tp.write_text(toml_text)
+        cmd += ["--table", str(tp)]
+    return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+
+
+def test_cli_exit_status(tmp_path):
+    text = TABLE.path.read_text()
+    assert re.search(r"^released = false$", text, re.M)
+    released = re.sub(r"^released = false$", "released = true", text, flags=re.M)
+    enc = TABLE.rows["enc"]
+    miss = set_value(full_records(), enc, *REQUIRED[0], 2 * enc.limit)
+
+    p = run_cli(tmp_path, full_records())
+    assert p.returncode == 0, p.stderr
+    assert "UNMET binding rows: none" in p.stdout
+    for col in (f"{c}/{s}" for c, s in TABLE.columns()):
+        assert col in p.stdout
+
+    p = run_cli(tmp_path, miss)
+    assert p.returncode == 0 and "enc @" in p.stdout           # listed, not failing
+
+    p = run_cli(tmp_path, miss, released)
+    assert p.returncode == 1 and "enc @" in p.stdout
+
+    p = run_cli(tmp_path, full_records(), released)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+    # a table drifted from the brief is an error, not a verdict
+    pair = f"figure = {enc.figure}\nlimit = {enc.limit}"
+    drift = text.replace(pair, f"figure = {enc.figure * 2}\nlimit = {enc.limit * 2}", 1)
+    assert drift != text
+    p = run_cli(tmp_path, full_records(), drift)
+    assert p.returncode == 2 and "brief" in p.stderr
