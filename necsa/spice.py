@@ -8,7 +8,7 @@ from . import kit
 
 CORNERS = {
     # name: (cornerMOSlv section, cornerRES section, cornerCAP section)
-    "typ": ("mos_tt", "res_typ", "cap_typ"),
+    "typical": ("mos_tt", "res_typ", "cap_typ"),
     "slow": ("mos_ss", "res_wcs", "cap_wcs"),
     "fast": ("mos_ff", "res_bcs", "cap_bcs"),
 }
@@ -20,8 +20,15 @@ class SpiceError(RuntimeError):
     pass
 
 
-def lib_lines(corner="typ", mismatch=False) -> str:
-    mos, res, cap = CORNERS[corner] if isinstance(corner, str) else corner
+def lib_lines(corner="typical", mismatch=False) -> str:
+    """corner: a name of CORNERS, a (mos, res, cap) tuple, or a spec Corner's
+    sections dict {"cornerMOSlv": .., "cornerRES": .., "cornerCAP": ..}."""
+    if isinstance(corner, str):
+        mos, res, cap = CORNERS[corner]
+    elif isinstance(corner, dict):
+        mos, res, cap = corner["cornerMOSlv"], corner["cornerRES"], corner["cornerCAP"]
+    else:
+        mos, res, cap = corner
     if mismatch:
         mos = mos + "_mismatch"
     return "\n".join([

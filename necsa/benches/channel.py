@@ -47,7 +47,7 @@ X1 {PIN_ORDER} {cell}
 """
 
 
-def tran_deck(dut_file, cell, corner="typ", cond=None, charge=None, mismatch=False, seed=None) -> str:
+def tran_deck(dut_file, cell, corner="typical", cond=None, charge=None, mismatch=False, seed=None) -> str:
     """Step-charge transient; charge (C) scales the pulse current at fixed width."""
     cond = cond or Conditions()
     i_pk = cond.i_pulse if charge is None else charge / cond.t_pulse
@@ -77,7 +77,7 @@ wrdata tran.txt v(out) v(csa)
     return _frame(dut_file, cell, corner, cond, src, mismatch) + ctrl
 
 
-def noise_deck(dut_file, cell, corner="typ", cond=None, f_lo=1.0, f_hi=1e8, pts_dec=20) -> str:
+def noise_deck(dut_file, cell, corner="typical", cond=None, f_lo=1.0, f_hi=1e8, pts_dec=20) -> str:
     """Output noise at `out`, integrated over f_lo..f_hi (V rms), plus the input-referred
     current spectrum (inoise) integral: ENC follows with the transient gain."""
     cond = cond or Conditions()
@@ -96,7 +96,7 @@ wrdata noise.txt onoise_spectrum
     return _frame(dut_file, cell, corner, cond, src) + ctrl
 
 
-def power_deck(dut_file, cell, corner="typ", cond=None) -> str:
+def power_deck(dut_file, cell, corner="typical", cond=None) -> str:
     """Quiescent supply power: VDD current, including the reference current the
     bench's source draws from VDD on the channel's behalf."""
     cond = cond or Conditions()
@@ -128,7 +128,7 @@ def pulse_shape(t, v, t_from, base):
     return base - vp, tp
 
 
-def run_tran(dut_file, cell, run_dir, corner="typ", cond=None, charge=None, **kw) -> dict:
+def run_tran(dut_file, cell, run_dir, corner="typical", cond=None, charge=None, **kw) -> dict:
     """Transient figures: amp (V), t_peak (s, from the charge centroid), gain (V/C),
     csa_amp (V); the peak is found here from the waveform, ngspice's own `meas`
     of the minimum (amp_meas) is kept as a cross-check."""
@@ -141,9 +141,9 @@ def run_tran(dut_file, cell, run_dir, corner="typ", cond=None, charge=None, **kw
     return r
 
 
-def run_noise(dut_file, cell, run_dir, corner="typ", cond=None) -> dict:
+def run_noise(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
     return spice.run(noise_deck(dut_file, cell, corner, cond), Path(run_dir), "noise")
 
 
-def run_power(dut_file, cell, run_dir, corner="typ", cond=None) -> dict:
+def run_power(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
     return spice.run(power_deck(dut_file, cell, corner, cond), Path(run_dir), "power")

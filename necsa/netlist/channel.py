@@ -27,10 +27,11 @@ class ChannelParams:
     w1: float = 100.0              # um, total
     l1: float = 1.0
     ng1: int = 20
-    r2_w: float = 2.0             # high-current leg resistor (rppd)
-    r2_l: float = 36.0
+    i1: float = 100e-6            # A, design current of M1 (hand analysis); R2 sets it
+    r2_w: float = 1.0             # high-current leg resistor (rppd)
+    r2_l: float = 44.0
     r2_b: int = 0
-    n_out: int = 2                # CSA output leg = n_out x i_ref
+    n_out: int = 1                # CSA output leg = n_out x i_ref
     # unit devices of the mirrors (one finger each)
     wn_u: float = 2.0
     ln_u: float = 2.0
@@ -47,17 +48,15 @@ class ChannelParams:
     ngcn: int = 2
     lcn: float = 2.0
     # feedback: C_f (cmim side) and MOS reset
-    cf_side: float = 8.1          # um, square cmim
+    cf_side: float = 8.2          # um, square cmim
     wsf: float = 4.0             # level-shift follower (weak inversion: small V_GS)
     lsf: float = 2.0
     cfb_side: float = 18.0        # um, vfb decoupling cmim
     wf: float = 0.15
-    lf: float = 3.0
+    lf: float = 20.0
     lfr: float = 4.0              # replica of Mf: ngfr fingers of wf at lfr; R_f ~ (ngfr*lf/lfr) / I_r
     ngfr: int = 10
     wn_div: float = 0.2           # 1/10 NMOS unit for the nA reset rail
-    wr1: float = 5.0              # replica of M1 density
-    lr1: float = 0.5
     wpr: float = 0.15             # tiny PMOS source for the reset bias
     lpr: float = 20.0
     # shaper
@@ -70,13 +69,13 @@ class ChannelParams:
     l7: float = 0.5
     wcp: float = 2.0
     lcp: float = 1.0
-    cc_side: float = 72.5         # um, C_c
+    cc_side: float = 73.9         # um, C_c
     cf2_side: float = 25.8        # um, C_f2
     rc_w: float = 0.5
-    rc_l: float = 35.9            # um per segment
+    rc_l: float = 32.4            # um per segment
     rc_b: int = 9                # bends: total length (b+1) x l
     rf2_w: float = 0.5
-    rf2_l: float = 59.1
+    rf2_l: float = 57.5
     rf2_b: int = 47
 
     def as_dict(self):
@@ -102,7 +101,9 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
     s.add(Device("MB6", "pmos", ("vcp", "vcp", "vdd", "vdd"), p.wcp, p.lcp, 1, role="cascode bias diode"))
     # reset bias: replica of M1's density (vrep ~ V(in)), then replica of Mf
     s.add(Device("MB7", "pmos", ("vrep", "vbp", "vdd", "vdd"), p.wp_u, p.lp_u, 1, role="replica source"))
-    s.add(Device("MB8", "nmos", ("vrep", "vrep", "vss", "vss"), p.wr1, p.lr1, 1, role="M1 density replica"))
+    # same L and current density as M1, so V(vrep) = V_GS(M1) = V(in) over corners
+    wr1 = round(p.w1 * p.i_ref / p.i1 / 0.05) * 0.05
+    s.add(Device("MB8", "nmos", ("vrep", "vrep", "vss", "vss"), wr1, p.l1, max(1, round(wr1 / 5)), role="M1 density replica"))
     # nA reset current: a 1/10 NMOS unit feeds a PMOS unit diode (vbr); the long
     # narrow MB9 on vbr gives I_r ~ nA without a mirror ratio of 1000
     s.add(Device("MB11", "nmos", ("vbr", "ibias", "vss", "vss"), p.wn_div, p.ln_u, 1, role="reset rail sink"))
