@@ -63,6 +63,7 @@ meas tran vpk min v(out) from={cond.t0} to={cond.t_stop}
 meas tran cbase find v(csa) at={cond.t0 - 0.1e-6}
 meas tran cpk max v(csa) from={cond.t0} to={cond.t0 + 1e-6}
 meas tran inbase find v(in) at={cond.t0 - 0.1e-6}
+meas tran iddq find i(Vdd) at={cond.t0 - 0.1e-6}
 {spice.echo('q', f'{q:.6g}')}
 {spice.echo('t_centroid', f'{tc:.6g}')}
 {spice.echo('v_base', 'vbase')}
@@ -70,6 +71,7 @@ meas tran inbase find v(in) at={cond.t0 - 0.1e-6}
 {spice.echo('csa_amp', 'cpk-cbase')}
 {spice.echo('v_in', 'inbase')}
 {spice.echo('v_csa', 'cbase')}
+{spice.echo('power', f'-iddq*{cond.vdd}')}
 wrdata tran.txt v(out) v(csa)
 .endc
 .end
@@ -147,3 +149,31 @@ def run_noise(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
 
 def run_power(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
     return spice.run(power_deck(dut_file, cell, corner, cond), Path(run_dir), "power")
+
+
+def psrr_deck(dut_file, cell, corner="typical", cond=None, f=1e4) -> str:
+    """Supply rejection at f: 1 V of AC on VDD, |v(out)| in dB below it."""
+    cond = cond or Conditions()
+    frame = _frame(dut_file, cell, corner, cond, "").replace(
+        f"Vdd vdd 0 {cond.vdd}", f"Vdd vdd 0 DC {cond.vdd} AC 1")
+    ctrl = f""".control
+ac lin 1 {f} {f}
+{spice.echo('psrr_db', '-20*log10(abs(v(out)))')}
+.endc
+.end
+"""
+    return frame + ctrl
+
+
+def run_psrr(dut_file, cell, run_dir, corner="typical", cond=None, f=1e4) -> dict:
+    return spice.run(psrr_deck(dut_file, cell, corner, cond, f), Path(run_dir), "psrr")
+
+
+def inl(charges, amps) -> tuple:
+    """Best straight line (least squares, with offset) through amplitude vs charge;
+    INL = largest residual over the largest amplitude, in %."""
+    import numpy as np
+    q = np.asarray(charges, float); a = np.asarray(amps, float)
+    k, c = np.polyfit(q, a, 1)
+    res = a - (k * q + c)
+    return float(100 * np.abs(res).max() / np.abs(a).max()), float(k)

@@ -53,12 +53,12 @@ class ChannelParams:
     lsf: float = 2.0
     cfb_side: float = 18.0        # um, vfb decoupling cmim
     wf: float = 0.15
-    lf: float = 20.0
+    lf: float = 40.0
     lfr: float = 4.0              # replica of Mf: ngfr fingers of wf at lfr; R_f ~ (ngfr*lf/lfr) / I_r
     ngfr: int = 10
     wn_div: float = 0.2           # 1/10 NMOS unit for the nA reset rail
     wpr: float = 0.15             # tiny PMOS source for the reset bias
-    lpr: float = 20.0
+    lpr: float = 40.0
     # shaper
     w5: float = 20.0
     l5: float = 0.5
@@ -69,13 +69,13 @@ class ChannelParams:
     l7: float = 0.5
     wcp: float = 2.0
     lcp: float = 1.0
-    cc_side: float = 73.9         # um, C_c
+    cc_side: float = 72.7         # um, C_c
     cf2_side: float = 25.8        # um, C_f2
     rc_w: float = 0.5
-    rc_l: float = 32.4            # um per segment
+    rc_l: float = 31.8            # um per segment
     rc_b: int = 9                # bends: total length (b+1) x l
     rf2_w: float = 0.5
-    rf2_l: float = 57.5
+    rf2_l: float = 54.6
     rf2_b: int = 47
 
     def as_dict(self):

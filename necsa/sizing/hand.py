@@ -35,7 +35,7 @@ V_SWING_CSA = 0.30     # V: CSA output room, V_in + V_GS(level shift) up to VDD 
 C_F2 = 1.0e-12         # F: shaper feedback C; R_f2 = t_p / C_f2 ~ 1.5 Mohm balances rppd and cmim area
 I_OTHER = 130e-6       # A: bias, cascode-bias, shaper and follower branches of the netlist
 ENC_MARGIN = 0.75      # predicted ENC must sit under this fraction of the limit
-ETA_MIN = 0.80         # C_t/(A C_f) may cost at most 20 %: A moves +/-30 % over corners, the gain then < +/-6 %
+ETA_MIN = 0.65         # C_t/(A C_f) may cost at most 35 %: A moves +/-10 % over corners, the gain then < +/-4 %
 MIN_INTRINSIC_GAIN = 20.0   # g_m/g_ds of M1: with the cascode, A ~ 500 keeps the C_t/(A C_f) loss ~10 %
 MAX_GATE_LEAK = 0.1e-9      # A: above this the reset R_f (and its noise) is set by leakage, not by design
 RESET_MARGIN = 5.0          # I_sat(Mf) / I_G(M1): leakage moves the reset's V_DS by < 6 mV
@@ -135,8 +135,13 @@ def corner_rc_spread() -> dict:
     return out
 
 
-def predict(c: Candidate, c_det, c_f, tau, temp_k, r_f, r2) -> dict:
-    """ENC parts (electrons) for one input device."""
+def predict(c: Candidate, c_det, c_f, tau, temp_k, r_f, r2, i_leg2=None, r_c=None, split=1.0) -> dict:
+    """ENC parts (electrons) for one input device. i_leg2(f): current-noise density
+    (A^2/Hz) of the CSA output leg and its mirror chain, which lands on the
+    output node and is referred to the input by gm1; r_c: the shaper's input
+    resistor, whose voltage noise adds at the CSA output (charge = v C_f);
+    split: the share of M1's signal current that the cascode passes to the output
+    (the rest flows into R2 and r_o1), which refers output-node noise by gm1 x split."""
     kt = K_B * temp_k
     c_t = c_det + c.c_gg + c_f
     white = c.gamma_eff * 8 * kt / (3 * c.gm)
@@ -149,6 +154,10 @@ def predict(c: Candidate, c_det, c_f, tau, temp_k, r_f, r2) -> dict:
         "reset R_f": encmod.enc_parallel(lambda f: 4 * kt / r_f + 0 * f, tau),
         "gate leakage": encmod.enc_parallel(lambda f: 2 * encmod.Q_E * c.i_gate + 0 * f, tau),
     }
+    if i_leg2:
+        parts["output leg"] = encmod.enc_series(lambda f: i_leg2(f) / (c.gm * split) ** 2, c_t, tau)
+    if r_c:
+        parts["R_c"] = encmod.enc_series(lambda f: 4 * kt * r_c + 0 * f, c_f, tau)
     return parts
 
 
@@ -179,13 +188,20 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
         # the MOS reset sinks M1's gate leakage at V_DS ~ 0: I_sat(Mf) = RESET_MARGIN x I_G
         return UT_N / (RESET_MARGIN * max(c.i_gate, 5e-12))
 
+    g_target = gain_row.limit * 1e-3 / 1e-15          # V/C
+
     def open_loop(c, r2):
-        # A ~ gm1 * (gm3/gds3) * (r_o1 || R2), capped by r_o4; hand values:
-        # gm3/gds3 ~ 25 (L = 2 um, 20 uA), r_o4 ~ 1.4 Mohm (PMOS L = 2 um, 20 uA)
+        # A ~ gm1 (r_casc || r_o4 || R_c): gm3/gds3 ~ 25 (L = 2 um), r_o4 ~ 2.8 Mohm
+        # (PMOS L = 2 um, 10 uA); the step sees R_c, the shaper's input resistor, on
+        # the CSA output, and R_c = t_p / C_c depends on the gain split: iterate
         r_o1 = c.gm_gds / c.gm
         r_casc = 25.0 * (r_o1 * r2 / (r_o1 + r2))
-        a = c.gm * r_casc * 1.4e6 / (r_casc + 1.4e6)
-        return a, 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
+        eta = 1.0
+        for _ in range(20):
+            r_c = t_p / (g_target * c_f / eta * math.e * C_F2)
+            a = c.gm / (1 / r_casc + 1 / 2.8e6 + 1 / r_c)
+            eta = 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
+        return a, eta
 
     ws, ls, is_ = grid
     cands = []
@@ -224,12 +240,21 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     r2 = (vdd - V_A1) / (best.i_d - 20e-6)
     a_ol, eta = open_loop(best, r2)
 
-    g_target = gain_row.limit * 1e-3 / 1e-15          # V/C
     shaper_gain = g_target * c_f / eta                 # peak volts out per CSA step volt
     cc_over_cf2 = shaper_gain * math.e                 # CR-RC peak = (C_c/C_f2)/e per step
     c_c = cc_over_cf2 * C_F2
     r_f = reset_r(best)
-    parts = predict(best, c_det, c_f, t_p, temp_k, r_f, r2)
+    # output leg: PMOS unit M4 (10 uA) on the rail of the PMOS diode MB2, whose
+    # current comes through the NMOS pair MB0/MB1: four unit devices' drain noise
+    # (white part, measured excess factor) reaches the CSA output one to one
+    ol_p = characterize("pmos", 4.0, 2.0, 1, 10e-6, out_dir / "unit_pmos", v_ds=0.6)
+    ol_n = characterize("nmos", 2.0, 2.0, 1, 10e-6, out_dir / "unit_nmos", v_ds=0.5)
+    def i_leg2(f):
+        # drain-current noise gm^2 (white + K_f/(Cox^2 W L f)) of M4, MB2 and MB0, MB1
+        return sum(2 * d.gm ** 2 * (d.white + d.kf_cox2 / (d.w * d.l * 1e-12 * f)) for d in (ol_p, ol_n))
+    m3 = characterize("nmos", 40.0, 2.0, 8, 10e-6, out_dir / "cascode", v_ds=0.25)
+    split = m3.gm / (m3.gm + 1 / r2 + best.gm / best.gm_gds)
+    parts = predict(best, c_det, c_f, t_p, temp_k, r_f, r2, i_leg2, t_p / c_c, split)
 
     # the K_f argument of the source, redone for this kit's devices
     pn = characterize("nmos", best.w, best.l, int(round(best.w / 5)), best.i_d, out_dir / "kf_nmos", v_ds=V_A1)

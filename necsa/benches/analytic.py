@@ -1,0 +1,93 @@
+"""Independent figures to hold the benches against.
+
+- The charge gain by hand: Q/C_f through the CSA, times the CR-RC shaper's
+  analytic peak (C_c/C_f2) h(tau1, tau2), each stage corrected for its finite
+  open-loop gain, which comes from the op point's gm and gds (not from a
+  transient). R and C are each simulated alone (a lone rppd or cmim in ngspice),
+  not read off the channel's waveforms.
+- The peaking time of the same CR-RC: t* = tau1 tau2 ln(tau1/tau2)/(tau1 - tau2).
+"""
+import math
+from pathlib import Path
+
+from .. import spice
+
+
+def crrc_peak(tau1: float, tau2: float) -> tuple:
+    """Peak of the step response of s tau1 / ((1 + s tau1)(1 + s tau2)) scaled so
+    that the step gives (tau1/(tau1 - tau2))(e^-t/tau1 - e^-t/tau2): (height, time).
+    Equal taus: 1/e at t = tau."""
+    if abs(tau1 - tau2) < 1e-6 * tau1:
+        return 1 / math.e, tau1
+    t = tau1 * tau2 / (tau1 - tau2) * math.log(tau1 / tau2)
+    h = tau1 / (tau1 - tau2) * (math.exp(-t / tau1) - math.exp(-t / tau2))
+    return h, t
+
+
+def passive_values(subckt, run_dir, corner="typical") -> dict:
+    """Each rppd and cmim of the subckt simulated alone: R from an op with 1 V
+    across it, C from the AC current at 100 kHz with 1 V across it."""
+    lines, probes = [], []
+    for k, d in enumerate(x for x in subckt.devices if x.kind in ("rppd", "cmim")):
+        a, b = f"p{k}", f"n{k}"
+        lines.append(f"V{k} {a} 0 DC 1 AC 1")
+        if d.kind == "rppd":
+            lines.append(f"X{d.name} {a} 0 0 rppd {d.param_text()}")
+            probes.append(("op", d.name, f"1/abs(i(V{k}))"))
+        else:
+            lines.append(f"X{d.name} {a} 0 cap_cmim {d.param_text()}")
+            probes.append(("ac", d.name, f"abs(imag(i(V{k})))/(2*pi*1e5)"))
+    ctrl = ["op"] + [spice.echo(n, e) for kind, n, e in probes if kind == "op"]
+    ctrl += ["ac lin 1 1e5 1e5"] + [spice.echo(n, e) for kind, n, e in probes if kind == "ac"]
+    deck = "\n".join(["* lone passives", spice.lib_lines(corner)] + lines +
+                     [".control"] + ctrl + [".endc", ".end", ""])
+    return spice.run(deck, Path(run_dir), "passives")
+
+
+def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4", "M5", "M6", "M7", "M8")) -> dict:
+    """gm, gds of the named MOS devices at the channel's op point (bench frame of
+    necsa.benches.channel), as {"M1.gm": .., "M1.gds": ..}."""
+    from .channel import _frame, Conditions
+    from ..netlist.model import KINDS
+    body = []
+    for n in names:
+        for kind in ("nmos", "pmos"):
+            inst = f"n.x1.x{n.lower()}.n{KINDS[kind][0]}"
+            body.append(f"if length(@{inst}[gm]) > 0\n{spice.echo(n + '.gm', f'@{inst}[gm]')}\n"
+                        f"{spice.echo(n + '.gds', f'@{inst}[gds]')}\nend")
+    deck = _frame(dut_file, cell, corner, Conditions(), "") + ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
+    return spice.run(deck, Path(run_dir), "op")
+
+
+def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0) -> dict:
+    """Charge gain (V/C) by hand from op-point gm/gds and lone-passive R, C.
+
+    CSA: A1 = gm1 (r_casc || r_o4 || R_c), r_casc = (gm3/gds3)(1/(gds1 + 1/R2));
+         step per charge = eta1 / C_f with eta1 = 1/(1 + C_t/(A1 C_f)).
+    Shaper: A2 = gm5 (r_casc2 || r_o8), r_casc2 = (gm7/gds7)/(gds5 + gds6);
+         its feedback factor beta = C_f2/(C_c + C_f2 + C_in2) gives eta2 = 1/(1 + 1/(A2 beta)).
+    Peak = step x (C_c/C_f2) h(R_c C_c, R_f2 C_f2) x eta2.
+    """
+    g = lambda n, p: op[f"{n}.{p}"]
+    r2 = pas["R2"]
+    r_casc = g("M3", "gm") / g("M3", "gds") / (g("M1", "gds") + 1 / r2)
+    r_o4 = 1 / g("M4", "gds")
+    # above 1/(2 pi R_c C_c) the shaper's input is R_c to its virtual ground: the
+    # step sees the CSA's output resistance shunted by R_c
+    r_out = 1 / (1 / r_casc + 1 / r_o4 + 1 / pas["RC"])
+    a1 = g("M1", "gm") * r_out
+    c_f = pas["CF"]
+    c_t = c_det + c_in + c_f
+    eta1 = 1 / (1 + c_t / (a1 * c_f))
+    step = eta1 / c_f
+    r_casc2 = g("M7", "gm") / g("M7", "gds") / (g("M5", "gds") + g("M6", "gds"))
+    r_o8 = 1 / g("M8", "gds")
+    a2 = g("M5", "gm") * r_casc2 * r_o8 / (r_casc2 + r_o8)
+    c_c, c_f2 = pas["CC"], pas["CF2"]
+    beta = c_f2 / (c_c + c_f2 + c_in2)
+    eta2 = 1 / (1 + 1 / (a2 * beta))
+    tau1, tau2 = pas["RC"] * c_c, pas["RF2"] * c_f2
+    h, t_pk = crrc_peak(tau1, tau2)
+    return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2,
+            "shaper_gain": c_c / c_f2 * h * eta2, "gain": step * c_c / c_f2 * h * eta2,
+            "tau1": tau1, "tau2": tau2, "t_peak": t_pk}
