@@ -14,13 +14,14 @@ from .. import spice
 
 
 def crrc_peak(tau1: float, tau2: float) -> tuple:
-    """Peak of the step response of s tau1 / ((1 + s tau1)(1 + s tau2)) scaled so
-    that the step gives (tau1/(tau1 - tau2))(e^-t/tau1 - e^-t/tau2): (height, time).
-    Equal taus: 1/e at t = tau."""
+    """Peak of the step response of s tau2 / ((1 + s tau1)(1 + s tau2)) (the
+    shaper s R_f2 C_c / (...) over C_c/C_f2, with tau1 = R_c C_c the differentiator
+    and tau2 = R_f2 C_f2 the integrator): v(t) = tau2/(tau1 - tau2)
+    (e^-t/tau1 - e^-t/tau2); returns (height, time). Equal taus: 1/e at t = tau."""
     if abs(tau1 - tau2) < 1e-6 * tau1:
         return 1 / math.e, tau1
     t = tau1 * tau2 / (tau1 - tau2) * math.log(tau1 / tau2)
-    h = tau1 / (tau1 - tau2) * (math.exp(-t / tau1) - math.exp(-t / tau2))
+    h = tau2 / (tau1 - tau2) * (math.exp(-t / tau1) - math.exp(-t / tau2))
     return h, t
 
 
@@ -87,7 +88,10 @@ def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0
     beta = c_f2 / (c_c + c_f2 + c_in2)
     eta2 = 1 / (1 + 1 / (a2 * beta))
     tau1, tau2 = pas["RC"] * c_c, pas["RF2"] * c_f2
-    h, t_pk = crrc_peak(tau1, tau2)
+    h, _ = crrc_peak(tau1, tau2)
+    # the finite loop gain at the integrator's pole moves it to tau2/eta2: the peak
+    # comes later; its height keeps the mid-band loss eta2 above
+    _, t_pk = crrc_peak(tau1, tau2 / eta2)
     return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2,
             "shaper_gain": c_c / c_f2 * h * eta2, "gain": step * c_c / c_f2 * h * eta2,
             "tau1": tau1, "tau2": tau2, "t_peak": t_pk}

@@ -90,6 +90,7 @@ op
 noise v(out) Iq dec {pts_dec} {f_lo} {f_hi} 1
 setplot noise2
 {spice.echo('onoise_total', 'onoise_total')}
+print all
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc
@@ -144,7 +145,15 @@ def run_tran(dut_file, cell, run_dir, corner="typical", cond=None, charge=None, 
 
 
 def run_noise(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
-    return spice.run(noise_deck(dut_file, cell, corner, cond), Path(run_dir), "noise")
+    """onoise_total (V rms at out) and, per device, its integrated contribution
+    (`contrib`: {instance: V rms}; the device's own total, which ngspice lists
+    beside its thermal/flicker/gate parts)."""
+    import re
+    r = spice.run(noise_deck(dut_file, cell, corner, cond), Path(run_dir), "noise")
+    log = (Path(run_dir) / "noise.out").read_text()
+    pat = re.compile(r"^onoise_total_n\.x1\.(\S+?)\.n?(sg13_lv_[np]mos|nr1)\s*=\s*(\S+)$", re.M)
+    r["contrib"] = {m.group(1): float(m.group(3)) for m in pat.finditer(log)}
+    return r
 
 
 def run_power(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
