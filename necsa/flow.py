@@ -76,10 +76,15 @@ def _save_raw(p, key, raw):
     p["raw"].write_text(json.dumps(data, indent=1, default=float))
 
 
+# the CSA input runs between supply tracks: 12 fF from `in` to the inverted
+# shaper output (seen in extraction without it) fed back 9 % of the charge gain
+SHIELD = ("in",)
+
+
 def step_layout(p, subckt, fault=None):
     from .layout.generate import layout
     t = time.time()
-    rep = layout(subckt, p["gds"], fault=fault)
+    rep = layout(subckt, p["gds"], fault=fault, shield=SHIELD)
     print(f"layout: {p['gds']} {rep.get('size_um')} um, {time.time() - t:.0f} s")
     return rep
 

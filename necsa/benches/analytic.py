@@ -55,7 +55,8 @@ def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4"
         for kind in ("nmos", "pmos"):
             inst = f"n.x1.x{n.lower()}.n{KINDS[kind][0]}"
             body.append(f"if length(@{inst}[gm]) > 0\n{spice.echo(n + '.gm', f'@{inst}[gm]')}\n"
-                        f"{spice.echo(n + '.gds', f'@{inst}[gds]')}\nend")
+                        f"{spice.echo(n + '.gds', f'@{inst}[gds]')}\n"
+                        f"{spice.echo(n + '.ids', f'abs(@{inst}[ids])')}\nend")
     deck = _frame(dut_file, cell, corner, Conditions(), "") + ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
     return spice.run(deck, Path(run_dir), "op")
 

@@ -72,7 +72,7 @@ meas tran iddq find i(Vdd) at={cond.t0 - 0.1e-6}
 {spice.echo('v_in', 'inbase')}
 {spice.echo('v_csa', 'cbase')}
 {spice.echo('power', f'-iddq*{cond.vdd}')}
-wrdata tran.txt v(out) v(csa)
+write tran.raw v(out) v(csa) v(in)
 .endc
 .end
 """
@@ -113,6 +113,14 @@ op
     return _frame(dut_file, cell, corner, cond, "") + ctrl
 
 
+def waveform(raw_file, trace):
+    """(time, values) of one trace of an ngspice binary .raw file, read by spicelib."""
+    import numpy as np
+    from spicelib import RawRead
+    raw = RawRead(str(raw_file), verbose=False)
+    return np.abs(raw.get_trace("time").get_wave()), raw.get_trace(trace).get_wave()
+
+
 def pulse_shape(t, v, t_from, base):
     """Negative-going peak of v after t_from: (amplitude, time of peak), the peak
     refined by a parabola through the three samples around the minimum."""
@@ -135,11 +143,10 @@ def run_tran(dut_file, cell, run_dir, corner="typical", cond=None, charge=None, 
     """Transient figures: amp (V), t_peak (s, from the charge centroid), gain (V/C),
     csa_amp (V); the peak is found here from the waveform, ngspice's own `meas`
     of the minimum (amp_meas) is kept as a cross-check."""
-    import numpy as np
     run_dir = Path(run_dir)
     r = spice.run(tran_deck(dut_file, cell, corner, cond, charge, **kw), run_dir, "tran")
-    d = np.loadtxt(run_dir / "tran.txt")
-    amp, tp = pulse_shape(d[:, 0], d[:, 1], r["t_centroid"], r["v_base"])
+    t, v = waveform(run_dir / "tran.raw", "v(out)")
+    amp, tp = pulse_shape(t, v, r["t_centroid"], r["v_base"])
     r.update(amp=amp, t_peak=tp - r["t_centroid"], gain=amp / r["q"])
     return r
 

@@ -1,0 +1,168 @@
+"""Generic layout generator: any necsa Subckt -> GDS on IHP SG13G2.
+
+Runs inside KLayout's own Python (stdlib + pya only), started by
+`klayout -zz -r necsa/layout/run_layout.py -rd spec=<json> -rd gds=<out.gds>`
+(from the project venv use necsa.layout.generate.layout()).
+
+Build strategy
+  1. place   -- every device becomes one unit per multiplier copy (SG13_dev PCell
+               + our gate strap, S/D/gate/bulk Metal2 columns ending on the unit's
+               top edge); units are packed into rows by kind (cmim, rppd, nmos,
+               pmos from the bottom up), rows capped at ~1.5 x sqrt(total area).
+  2. route   -- channel router (router.py): a routing channel above each row with
+               one Metal3 track per net, Metal2 stubs + Via2 from the pins, Metal4
+               spines (left field) + Via3 joining a net's tracks across channels;
+               cmim plates come down to Metal2 through Via4/Via3/Via2 stacks
+               (TopMetal1 -> TopVia1 -> separate Metal5 island for the top plate).
+  3. ties    -- hand-drawn substrate/well ties inside each unit (p-tap Activ+pSD
+               under every nmos and rppd, n-tap Activ in a per-unit NWell island
+               under every pmos), wired as the device's bulk terminal like any
+               other pin; PCell ptap1/ntap1 are not used (they extract as devices).
+  4. pins    -- each Subckt pin: text on Metal3 30/25 at the centre of the net's
+               first track plus a 30/2 pin box equal to that track.
+The top cell is named exactly as the Subckt.
+
+Faults (for sign-off tests), one string:
+  "spacing"              two Metal3 tracks at 150 nm (< M3.b 210 nm)
+  "open:<net>"           one Via2 (or Via3 to the spine) of <net> left out
+  "short:<a>,<b>"        Metal4 bar + Via3 joining the tracks of nets a and b
+  "size:<dev>:w=<x>[,l=<y>]"  device drawn with other W/L (um) than the netlist
+"""
+import json
+import math
+
+import pya
+
+from . import devices
+from .geom import GeomError
+from .router import route
+from .tech import LAYERS, DEV_GAP, POWER_NETS, COL_WIDE, WIRE
+
+KIND_ROWS = ["cmim", "rppd", "nmos", "pmos"]   # bottom to top
+
+
+def _load_model():
+    from necsa.netlist.model import subckt_from_dict
+    return subckt_from_dict
+
+
+def parse_fault(fault):
+    if not fault:
+        return None
+    f = fault.strip()
+    if f == "spacing":
+        return ("spacing",)
+    if f.startswith("open:"):
+        return ("open", f[5:])
+    if f.startswith("short:"):
+        a, b = f[6:].split(",")
+        return ("short", a.strip(), b.strip())
+    if f.startswith("size:"):
+        _, dev, kv = f.split(":", 2)
+        vals = {}
+        for item in kv.split(","):
+            k, v = item.split("=")
+            vals[k.strip()] = float(v.strip().rstrip("u"))
+        return ("size", dev, vals)
+    raise ValueError(f"unknown fault {fault!r}")
+
+
+def make_rows(units, aspect=1.5):
+    total = sum((u.width + DEV_GAP) * (u.height + 3000) for u in units)
+    maxw = max(max(u.width for u in units), int(math.sqrt(total) * aspect))
+    rows = []
+    for kind in KIND_ROWS:
+        group = [u for u in units if u.dev.kind == kind]
+        cur, w = [], 0
+        for u in group:
+            add = u.width + (DEV_GAP if cur else 0)
+            if cur and w + add > maxw:
+                rows.append(cur)
+                cur, w = [], 0
+                add = u.width
+            cur.append(u)
+            w += add
+        if cur:
+            rows.append(cur)
+    return rows
+
+
+def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
+    """Lay out a Subckt (dict, JSON text, or path to a JSON file) into gds_path.
+
+    wide: extra net names routed wide (supply names are always wide).
+    shield: sensitive nets routed between supply tracks and spines (router.route).
+    Returns a report dict (also written to report_path when given)."""
+    if isinstance(spec, str):
+        spec = json.loads(open(spec).read()) if not spec.lstrip().startswith("{") else json.loads(spec)
+    sub = _load_model()(spec)
+    fl = parse_fault(fault)
+    wide_set = set(n.lower() for n in POWER_NETS) | set(n.lower() for n in (wide or []))
+    is_wide = lambda n: n.lower() in wide_set
+    width_of = lambda n: COL_WIDE if is_wide(n) else WIRE
+
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(sub.name)
+
+    # one p-substrate: every nmos bulk and rppd body is the same net (their
+    # p-taps tie it); different nets would be shorted through the substrate
+    subs = sorted({d.nodes[3] for d in sub.devices if d.kind == "nmos"} |
+                  {d.nodes[2] for d in sub.devices if d.kind == "rppd"})
+    if len(subs) > 1:
+        raise GeomError(f"nmos bulks / rppd bodies on several nets {subs}: one p-substrate, no isolation drawn")
+
+    notes = []
+    units = []
+    for d in sub.devices:
+        if fl and fl[0] == "size" and fl[1] == d.name:
+            import copy
+            d = copy.copy(d)
+            for k, v in fl[2].items():
+                if k not in ("w", "l", "ng", "b", "m"):
+                    raise ValueError(f"size fault: unknown parameter {k}")
+                setattr(d, k, v if k in ("w", "l") else int(v))
+            notes.append(f"fault size: {d.name} drawn with "
+                         + ", ".join(f"{k}={v}" + ("u" if k in ("w", "l") else "") for k, v in fl[2].items()))
+        units += devices.make_units(ly, d, width_of)
+    if fl and fl[0] == "size" and not any(u.dev.name == fl[1] for u in units):
+        raise GeomError(f"size fault: no device {fl[1]}")
+
+    rows = make_rows(units)
+    rt = route(rows, is_wide, list(sub.pins), fl if fl and fl[0] != "size" else None, shield=shield or ())
+    notes += rt.notes
+
+    # emit
+    def li(key_or_ld):
+        ld = LAYERS[key_or_ld] if isinstance(key_or_ld, str) else key_or_ld
+        return ly.layer(ld[0], ld[1])
+
+    for u in units:
+        top.insert(pya.CellInstArray(u.cell.cell_index(), pya.Trans(u.ox, u.oy)))
+        s = u.abs_shapes()
+        for l, b in s.boxes:
+            top.shapes(li(l)).insert(pya.Box(*b))
+    for l, b in rt.shapes.boxes:
+        top.shapes(li(l)).insert(pya.Box(*b))
+    for ld, b in rt.shapes.raw:
+        top.shapes(li(ld)).insert(pya.Box(*b))
+    for ld, text, x, y in rt.shapes.texts:
+        top.shapes(li(ld)).insert(pya.Text(text, pya.Trans(x, y)))
+
+    ly.write(gds_path)
+    bb = top.bbox()
+    rep = {
+        "cell": sub.name,
+        "gds": str(gds_path),
+        "fault": fault or "",
+        "size_um": [round(bb.width() * ly.dbu, 3), round(bb.height() * ly.dbu, 3)],
+        "units": {u.name: [round(u.ox * ly.dbu, 3), round(u.oy * ly.dbu, 3)] for u in units},
+        "rows": len(rows),
+        "tracks": len(rt.tracks),
+        "spines": sorted(rt.spines),
+        "notes": notes,
+    }
+    if report_path:
+        with open(report_path, "w") as f:
+            json.dump(rep, f, indent=1)
+    return rep

@@ -1,0 +1,143 @@
+"""Layout generator + kit DRC/LVS wrappers.
+
+The test Subckt (tests/cases/mirror_amp.py) must lay out DRC-clean (0 items,
+density off) and LVS-matching; planted faults must be caught:
+  spacing  -> DRC items;  open:<net> / short:<a>,<b> -> LVS mismatch;
+  size:<dev>:w=<x> -> LVS mismatch naming W.
+Scratch output: build/test_layout/<unique run>/<test>/ (never shared).
+A missing kit fails with `nokit` (NoKit), never skips.
+"""
+import importlib.util
+import os
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from necsa import kit
+from necsa.layout import tech
+from necsa.layout.generate import layout
+from necsa.signoff.drc import run_drc
+from necsa.signoff.lvs import run_lvs
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO / "tests" / "cases"))
+from mirror_amp import mirror_amp  # noqa: E402
+
+RUN = REPO / "build" / "test_layout" / f"run-{os.getpid()}-{int(time.time() * 1000)}"
+RPPD_CACHE = RUN / "rppd_cache.json"
+
+
+def _dir(name):
+    d = RUN / name
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+@pytest.fixture(scope="module")
+def clean_build():
+    s = mirror_amp()
+    d = _dir("clean")
+    rep = layout(s, d / f"{s.name}.gds")
+    return s, d, rep
+
+
+def test_rule_numbers_match_kit_deck():
+    assert tech.check_against_kit(tech.kit_rule_file() if kit.kit_dir() else None) == []
+
+
+def test_clean_layout_drc(clean_build):
+    s, d, rep = clean_build
+    res = run_drc(rep["gds"], d / "drc")
+    assert res.count == 0, res.summary()
+
+
+def test_clean_layout_lvs(clean_build):
+    s, d, rep = clean_build
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert res.match, res.summary() + "\n" + res.param_table()
+    # every schematic device paired with exactly one layout device: the
+    # hand-drawn ties extract as nothing (a ptap1/ntap1 would be layout-only)
+    assert all(x["layout"] and x["schematic"] for x in res.devices)
+    n_sch = sum(1 for _ in s.devices)
+    assert len(res.devices) == n_sch
+    ext = next(Path(res.run_dir).glob("*_extracted.cir")).read_text().lower()
+    assert "ptap1" not in ext and "ntap1" not in ext
+    # parameters compared: MOS W/L, rppd w/l/b, cmim A/P
+    classes = {x["class"].lower() for x in res.devices}
+    assert {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"} <= classes
+    assert all(not x["differs"] for x in res.devices)
+
+
+def test_fault_spacing_caught_by_drc():
+    s = mirror_amp()
+    d = _dir("fault_spacing")
+    rep = layout(s, d / f"{s.name}.gds", fault="spacing")
+    res = run_drc(rep["gds"], d / "drc")
+    assert res.count > 0
+    assert any(k.startswith("M3.") for k in res.by_rule), res.by_rule
+
+
+def test_fault_open_caught_by_lvs():
+    s = mirror_amp()
+    d = _dir("fault_open")
+    rep = layout(s, d / f"{s.name}.gds", fault="open:out")
+    assert any("fault open" in n for n in rep["notes"])
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert not res.match
+    assert any("OUT" in m.upper() for m in res.mismatches), res.summary()
+
+
+def test_fault_size_caught_by_lvs_naming_w():
+    s = mirror_amp()
+    d = _dir("fault_size")
+    rep = layout(s, d / f"{s.name}.gds", fault="size:1in:w=6")
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert not res.match
+    bad = [x for x in res.devices if x["differs"]]
+    assert [x["schematic"].upper() for x in bad] == ["1IN"], res.summary()
+    assert bad[0]["differs"] == ["W"]
+    assert any("1IN" in m and "W layout 6.0 vs schematic 8.0" in m for m in res.mismatches), res.summary()
+
+
+def test_fault_bent_rppd_length_caught_by_lvs():
+    # the bent-rppd length mapping of the LVS view must not blind the compare
+    s = mirror_amp()
+    d = _dir("fault_rppd")
+    rep = layout(s, d / f"{s.name}.gds", fault="size:1fbr:l=18")
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert not res.match
+    bad = [x for x in res.devices if x["differs"]]
+    assert [x["schematic"].upper() for x in bad] == ["1FBR"] and bad[0]["differs"] == ["l"], res.summary()
+
+
+def test_fault_short_caught_by_lvs():
+    s = mirror_amp()
+    d = _dir("fault_short")
+    rep = layout(s, d / f"{s.name}.gds", fault="short:in,out")
+    assert any("fault short" in n for n in rep["notes"])
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert not res.match
+    assert res.mismatches, res.summary()
+
+
+def test_missing_kit_raises_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        layout(mirror_amp(), _dir("nokit") / "x.gds")
+    with pytest.raises(kit.NoKit, match="nokit"):
+        run_drc(__file__, _dir("nokit") / "drc")
+
+
+@pytest.mark.skipif(importlib.util.find_spec("necsa.netlist.channel") is None,
+                    reason="necsa.netlist.channel not written yet")
+def test_channel_layout_clean():
+    from necsa.netlist.channel import channel
+    s = channel()
+    d = _dir("channel")
+    rep = layout(s, d / f"{s.name}.gds")
+    drc = run_drc(rep["gds"], d / "drc")
+    lvs = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    assert drc.count == 0, drc.summary()
+    assert lvs.match, lvs.summary() + "\n" + lvs.param_table()

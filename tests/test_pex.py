@@ -1,0 +1,149 @@
+"""RC extraction (necsa.signoff.pex) on the toy layout, re-simulated in ngspice.
+
+Builds tests/cases/pex_toy_layout.py into a per-run scratch folder under build/, runs
+extract(), and checks: pin order, every schematic device once with the same W/L, parasitic
+C present and in the fF range, and the post-layout op point and AC against the schematic.
+A missing kit, klayout, kpex or ngspice raises NoKit ('nokit'): never a skip.
+"""
+import re
+import subprocess
+import uuid
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from necsa import BUILD, ROOT
+from necsa.kit import have_tool, kit_dir, prepare_spice_dir, tool_env
+from necsa.signoff import pex
+
+CASES = ROOT / "tests" / "cases"
+CELL = "pex_toy"
+CDL = CASES / "pex_toy_schematic.cdl"
+VDD, VIN = 1.2, 0.75
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    kit_dir()
+    klayout = have_tool("klayout")
+    pex.kpex_exe()
+    work = BUILD / f"pex_test_{uuid.uuid4().hex[:10]}"
+    work.mkdir(parents=True)
+    gds = work / f"{CELL}.gds"
+    p = subprocess.run([klayout, "-zz", "-r", str(CASES / "pex_toy_layout.py"), "-rd", f"out={gds}"],
+                       env=tool_env(), capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0 and gds.is_file(), p.stdout + p.stderr
+    spice = pex.extract(gds, CELL, CDL, work / "pex")
+    return work, spice, pex.load_summary(spice)
+
+
+def _subckt_line(text, cell):
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1].lower() == cell.lower():
+            return t[2:]
+    raise AssertionError(f"no .SUBCKT {cell}")
+
+
+def test_pin_order(extracted):
+    _, spice, summary = extracted
+    assert _subckt_line(spice.read_text(), CELL) == _subckt_line(CDL.read_text(), CELL)
+    assert summary["pins"] == ["OUT", "IN", "VDD", "VSS"]
+
+
+def test_devices_same_w_l(extracted):
+    _, spice, summary = extracted
+    _, sdevs, _ = pex.parse_subckt(CDL.read_text(), CELL)
+    _, xdevs, elems = pex.parse_subckt(spice.read_text(), CELL)
+    # instances X<name> or X<name>__f<k>; effective W = w*m
+    per_name = {}
+    for d in xdevs:
+        name = re.sub(r"__f\d+$", "", d["name"][1:])
+        p = d["params"]
+        e = per_name.setdefault(name, {"model": d["model"], "w": 0.0, "l": set(), "n": 0})
+        e["w"] += pex.metres(p["w"]) * pex.spice_num(p.get("m", "1"))
+        e["l"].add(round(pex.metres(p["l"]) * 1e9))
+        e["n"] += 1
+    assert set(per_name) == {d["name"] for d in sdevs}, per_name
+    for d in sdevs:
+        e = per_name[d["name"]]
+        p = d["params"]
+        assert e["model"] == d["model"]
+        assert e["w"] == pytest.approx(pex.metres(p["w"]) * pex.spice_num(p.get("m", "1")), rel=1e-6)
+        assert e["l"] == {round(pex.metres(p["l"]) * 1e9)}
+        if d["model"].startswith("sg13_"):   # ng kept from the schematic on every finger
+            ngs = {x["params"]["ng"] for x in xdevs if re.sub(r"__f\d+$", "", x["name"][1:]) == d["name"]}
+            assert ngs == {p["ng"]}
+    assert summary["missing_schematic"] == [] and summary["unmatched_layout"] == []
+    # parasitics are ideal elements with parasitic names
+    assert all(re.match(r"^[RC]par_", n) for n, *_ in elems)
+
+
+def test_parasitic_caps_plausible(extracted):
+    _, spice, s = extracted
+    assert s["n_parasitic_c"] > 0 and s["n_parasitic_r"] > 0
+    for net in ("OUT", "IN", "VDD"):
+        # fF range: a MIM plate that kpex failed to blackbox would put ~150 fF here
+        assert 0.05 < s["c_total_fF"][net] < 30.0, (net, s["c_total_fF"])
+    _, _, elems = pex.parse_subckt(spice.read_text(), CELL)
+    caps = [pex.spice_num(v) for n, _, _, v in elems if n.startswith("C")]
+    assert len(caps) == s["n_parasitic_c"] and max(caps) < 5e-15
+
+
+def _sim(folder: Path, dut_text: str):
+    """op + ac of a common-source bench around the DUT subcircuit; returns
+    (v_out, i_vdd, freq, |v_out|)."""
+    have_tool("ngspice")
+    folder = prepare_spice_dir(folder)
+    (folder / "dut.spice").write_text(dut_text)
+    (folder / "tb.cir").write_text(f"""* pex toy bench
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include dut.spice
+VDD vdd 0 {VDD}
+VIN in 0 dc {VIN} ac 1
+XDUT out in vdd 0 {CELL}
+.control
+op
+echo "RESULT vout $&v(out)"
+echo "RESULT ivdd $&i(VDD)"
+ac dec 40 1e5 1e11
+wrdata ac.txt vm(out)
+.endc
+.end
+""")
+    p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=folder, env=tool_env(),
+                       capture_output=True, text=True, timeout=300)
+    out = p.stdout + p.stderr
+    vals = dict(re.findall(r"RESULT (\w+) (\S+)", out))
+    assert p.returncode == 0 and "vout" in vals and (folder / "ac.txt").exists(), out[-3000:]
+    d = np.loadtxt(folder / "ac.txt")
+    return float(vals["vout"]), float(vals["ivdd"]), d[:, 0], d[:, 1]
+
+
+def _f3db(f, m):
+    g0 = m[0]
+    i = int(np.argmax(m < g0 / np.sqrt(2)))
+    assert i > 0
+    return float(np.interp(g0 / np.sqrt(2), [m[i], m[i - 1]], [f[i], f[i - 1]]))
+
+
+def test_post_layout_sim(extracted):
+    work, spice, s = extracted
+    sch = _sim(work / "sim_sch", pex.cdl_to_spice(CDL.read_text()))
+    post = _sim(work / "sim_pex", spice.read_text())
+    vout_s, i_s, f_s, m_s = sch
+    vout_p, i_p, f_p, m_p = post
+    print(f"op: vout {vout_s:.4f} -> {vout_p:.4f} V, i(VDD) {i_s*1e6:.2f} -> {i_p*1e6:.2f} uA")
+    assert 0.2 < vout_s < VDD - 0.05 and i_s < -1e-6          # the bench is biased sensibly
+    assert vout_p == pytest.approx(vout_s, rel=0.02)
+    assert i_p == pytest.approx(i_s, rel=0.02)
+    a_s, a_p = m_s[0], m_p[0]
+    assert a_p == pytest.approx(a_s, rel=0.03)
+    fs, fp = _f3db(f_s, m_s), _f3db(f_p, m_p)
+    print(f"ac: gain {a_s:.3f} -> {a_p:.3f}, f3dB {fs/1e6:.1f} -> {fp/1e6:.1f} MHz,"
+          f" C(OUT) parasitic {s['c_total_fF']['OUT']:.2f} fF")
+    # extra C on OUT (a few fF on ~150 fF of cmim) lowers the pole a little, never raises it
+    assert 0.85 * fs < fp <= fs * 1.005
