@@ -25,6 +25,19 @@ def crrc_peak(tau1: float, tau2: float) -> tuple:
     return h, t
 
 
+def step_peak(tau1: float, tau2: float, tau3: float = 0.0) -> tuple:
+    """(height, time) of the step response of s tau2 / ((1 + s tau1)(1 + s tau2)(1 + s tau3))
+    by scipy's LTI step; tau3 = 0 is the bare CR-RC of crrc_peak."""
+    import numpy as np
+    from scipy import signal
+    den = np.polymul(np.polymul([tau1, 1], [tau2, 1]), [tau3, 1] if tau3 else [1])
+    sys_ = signal.lti([tau2, 0], den)
+    t = np.linspace(0, 6 * max(tau1, tau2), 24001)
+    t, y = signal.step(sys_, T=t)
+    k = int(np.argmax(y))
+    return float(y[k]), float(t[k])
+
+
 def passive_values(subckt, run_dir, corner="typical") -> dict:
     """Each rppd and cmim of the subckt simulated alone: R from an op with 1 V
     across it, C from the AC current at 100 kHz with 1 V across it."""
@@ -61,7 +74,7 @@ def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4"
     return spice.run(deck, Path(run_dir), "op")
 
 
-def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0) -> dict:
+def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0, c_load: float = 1e-12) -> dict:
     """Charge gain (V/C) by hand from op-point gm/gds and lone-passive R, C.
 
     CSA: A1 = gm1 (r_casc || r_o4 || R_c), r_casc = (gm3/gds3)(1/(gds1 + 1/R2));
@@ -90,9 +103,12 @@ def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0
     eta2 = 1 / (1 + 1 / (a2 * beta))
     tau1, tau2 = pas["RC"] * c_c, pas["RF2"] * c_f2
     h, _ = crrc_peak(tau1, tau2)
-    # the finite loop gain at the integrator's pole moves it to tau2/eta2: the peak
-    # comes later; its height keeps the mid-band loss eta2 above
-    _, t_pk = crrc_peak(tau1, tau2 / eta2)
+    # timing: the finite loop gain at the integrator's pole moves it to tau2/eta2,
+    # and the shaper core's closed-loop bandwidth adds a third pole
+    # tau3 = C_out / (beta gm5), C_out = C_load + C_f2 (1 - beta); the height keeps
+    # the mid-band loss eta2 above
+    tau3 = (c_load + c_f2 * (1 - beta)) / (beta * g("M5", "gm"))
+    _, t_pk = step_peak(tau1, tau2 / eta2, tau3)
     return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2,
             "shaper_gain": c_c / c_f2 * h * eta2, "gain": step * c_c / c_f2 * h * eta2,
-            "tau1": tau1, "tau2": tau2, "t_peak": t_pk}
+            "tau1": tau1, "tau2": tau2, "tau3": tau3, "t_peak": t_pk}

@@ -26,8 +26,8 @@ class Conditions:
     i_ref: float = 10e-6
     i_pulse: float = 80e-9
     t_pulse: float = 40e-9
-    t0: float = 2e-6           # pulse start: lets the bench settle first
-    t_stop: float = 14e-6
+    t0: float = 1e-6           # pulse start (the run starts from the op point)
+    t_stop: float = 7e-6       # peak by ~t0 + 2 us; the rest shows the return to baseline
     c_load: float = 1e-12      # probe/next-stage load at out
     temp: float = 27.0
 

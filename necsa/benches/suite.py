@@ -44,11 +44,9 @@ def _job_psrr(dut, cell, run_dir, sections, cond):
     return b.run_psrr(dut, cell, run_dir, sections, cond)
 
 
-def _job_inl(dut, cell, run_dir, sections, cond):
-    amps = []
-    for q in INL_CHARGES_FC:
-        r = b.run_tran(dut, cell, Path(run_dir) / f"q{q:g}", sections, cond, charge=q * 1e-15)
-        amps.append(r["amp"])
+def _inl(raw, name):
+    """INL of one corner from its per-charge transients (jobs inl_q<fC>)."""
+    amps = [raw[(name, f"inl_q{q:g}")]["amp"] for q in INL_CHARGES_FC]
     val, k = b.inl(np.array(INL_CHARGES_FC) * 1e-15, amps)
     return {"inl_pct": val, "inl_slope": k, "amps": amps}
 
@@ -71,7 +69,8 @@ def run_stage(dut, cell, table, stage, run_root, corners=None, stretch=True) -> 
             d = run_root / stage / name
             tasks[(name, "tran")] = ex.submit(_job_tran, dut, cell, d / "tran", sec, cond)
             tasks[(name, "noise")] = ex.submit(_job_noise, dut, cell, d / "noise", sec, cond)
-            tasks[(name, "inl")] = ex.submit(_job_inl, dut, cell, d / "inl", sec, cond)
+            for q in INL_CHARGES_FC:     # one job per charge: they spread over the workers
+                tasks[(name, f"inl_q{q:g}")] = ex.submit(_job_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
             if stretch and table.corners[name].role == "typical":
                 for cdet in ENC_SLOPE_CDET_PF:
                     cc = replace(cond, c_det=cdet * 1e-12)
@@ -79,6 +78,8 @@ def run_stage(dut, cell, table, stage, run_root, corners=None, stretch=True) -> 
                     tasks[(name, f"noise_c{cdet:g}")] = ex.submit(_job_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
                 tasks[(name, "psrr")] = ex.submit(_job_psrr, dut, cell, d / "psrr", sec, cond)
         raw = {k: f.result() for k, f in tasks.items()}
+    for name in names:
+        raw[(name, "inl")] = _inl(raw, name)
 
     recs = []
 

@@ -1,0 +1,48 @@
+# necsa flow: sizing -> netlist -> benches -> layout -> DRC -> LVS -> RC extraction
+# -> post-layout benches -> report (figures table + the one unmet list).
+PY      ?= .venv/bin/python
+BUILD   ?= build
+MC_RUNS ?= 200
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all setup flow sizing pre layout signoff post report test mc clean
+
+all: setup flow
+
+setup:
+	bash scripts/setup.sh
+
+flow:
+	$(PY) -m necsa.flow all --build $(BUILD)
+
+sizing:
+	$(PY) -m necsa.flow sizing --build $(BUILD)
+
+pre:
+	$(PY) -m necsa.flow pre --build $(BUILD)
+
+layout:
+	$(PY) -m necsa.flow layout --build $(BUILD)
+
+# layout, kit DRC (block level, no density) and LVS, RC extraction
+signoff:
+	$(PY) -m necsa.flow layout signoff pex --build $(BUILD)
+
+post:
+	$(PY) -m necsa.flow post --build $(BUILD)
+
+report:
+	$(PY) -m necsa.flow report --build $(BUILD)
+
+# the tests run the main job once (build/ci) and hold it to the spec
+test:
+	$(PY) -m pytest -q -ra tests
+
+# a longer fixed-seed Monte Carlo than CI's
+mc:
+	$(PY) -m necsa.flow pre report --mc $(MC_RUNS) --build $(BUILD)
+
+clean:
+	rm -rf $(BUILD)
