@@ -72,10 +72,10 @@ class ChannelParams:
     cc_side: float = 72.7         # um, C_c
     cf2_side: float = 25.8        # um, C_f2
     rc_w: float = 0.5
-    rc_l: float = 30.5            # um per segment
+    rc_l: float = 31.0            # um per segment
     rc_b: int = 9                # bends: total length (b+1) x l
     rf2_w: float = 0.5
-    rf2_l: float = 52.35
+    rf2_l: float = 53.2
     rf2_b: int = 47
 
     def as_dict(self):
