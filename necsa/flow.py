@@ -95,11 +95,15 @@ def step_signoff(p):
     t = time.time()
     drc = run_drc(p["gds"], p["dir"] / "drc")
     lvs = run_lvs(p["gds"], p["cdl"], p["dir"] / "lvs")
+    paired = [d for d in lvs.devices if d.get("schematic") and d.get("layout")]
+    keys = sorted({k for d in paired for k in d.get("keys", [])})
     res = {"drc_items": drc.count, "drc_by_rule": drc.by_rule, "drc_note": "block level: kit deck without density (fill belongs to a finished tile)",
-           "lvs_match": bool(lvs.match), "lvs_summary": lvs.summary(), "seconds": round(time.time() - t)}
+           "lvs_match": bool(lvs.match), "lvs_summary": lvs.summary(),
+           "lvs_devices": f"{len(paired)} of {len(lvs.devices)} devices paired, parameters compared: {', '.join(keys)}",
+           "lvs_params": lvs.param_table(), "lvs_mapped": lvs.mapped, "seconds": round(time.time() - t)}
     p["signoff"].write_text(json.dumps(res, indent=1))
     print(f"DRC: {drc.count} items ({res['drc_note']})")
-    print(f"LVS: {'match' if lvs.match else 'MISMATCH'}: {lvs.summary()}")
+    print(f"LVS: {'match' if lvs.match else 'MISMATCH'}: {lvs.summary()}; {res['lvs_devices']}")
     return res
 
 
@@ -143,7 +147,20 @@ def step_report(p, table):
           "## Independent checks", "", "```", ind, "```", ""]
     if so:
         md += ["## Sign-off", "", f"- DRC: {so['drc_items']} items ({so['drc_note']})",
-               f"- LVS: {'match' if so['lvs_match'] else 'MISMATCH'} ({so['lvs_summary']})", ""]
+               f"- LVS (kit deck, deep): {'match' if so['lvs_match'] else 'MISMATCH'} ({so['lvs_summary']}); "
+               f"{so.get('lvs_devices', '')}", ""]
+        if so.get("lvs_mapped"):
+            md += ["  schematic view for the kit's bent-rppd quirks (necsa/signoff/lvs.py):"]
+            md += [f"  - {m}" for m in so["lvs_mapped"]]
+            md += [""]
+    pexsum = p["pex"] / "necsa_channel_pex.summary.json"
+    if pexsum.exists():
+        s = json.loads(pexsum.read_text())
+        md += ["## Extraction", "",
+               f"- {s.get('n_parasitic_r')} parasitic R, {s.get('n_parasitic_c')} parasitic C "
+               f"(klayout-pex 2.5D RC, cmim kept as a device, TICER below 1 ns); re-simulated at the "
+               f"extraction corners (the post columns above)",
+               f"- command: {s.get('kpex', {}).get('cmd', '')}", ""]
     p["report"].write_text("\n".join(md))
     print(text.rstrip())
     print(ind)
