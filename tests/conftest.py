@@ -42,11 +42,15 @@ def flow_run(table):
     flow.step_post(p, table)
     status["report"] = flow.step_report(p, table)
     p["status"] = status
+    _RAN.append(p)
     return p
+
+
+_RAN = []     # the flow ran in this session: its report is printed at the end
 
 
 def pytest_terminal_summary(terminalreporter):
     rep = CI_BUILD / "report.md"
-    if rep.exists():
+    if _RAN and rep.exists():
         terminalreporter.section("necsa figures (build/ci/report.md)")
         terminalreporter.write(rep.read_text())

@@ -75,3 +75,14 @@ def test_enc_check_catches_factor_two():
     assert not checks.check_enc(360.0, design)[0]
     assert not checks.check_enc(85.0, design)[0]
     assert not checks.check_enc(-180.0, design)[0]
+
+
+@pytest.mark.parametrize("tol", [checks.GAIN_TOL, checks.PEAK_TOL, checks.ENC_TOL, checks.M1_TOL, checks.POWER_TOL])
+def test_agreement_gate_edges(tol):
+    eps = 1e-3
+    assert checks.agree(1 + tol - eps, 1.0, tol)[0]
+    assert checks.agree(1 - tol + eps, 1.0, tol)[0]
+    assert not checks.agree(1 + tol + eps, 1.0, tol)[0]
+    assert not checks.agree(1 - tol - eps, 1.0, tol)[0]
+    assert not checks.agree(float("nan"), 1.0, tol)[0]
+    assert not checks.agree(1.0, 0.0, tol)[0]
