@@ -7,41 +7,47 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+STAMP := .venv/.setup-stamp
+
 .PHONY: all setup flow sizing pre layout signoff post report test mc clean
 
-all: setup flow
+all: flow
 
-setup:
+# Debian packages, the project venv and the klayout-pex venv (scripts/setup.sh)
+$(STAMP): requirements.txt scripts/setup.sh scripts/install_pex.sh
 	bash scripts/setup.sh
+	touch $@
 
-flow:
+setup: $(STAMP)
+
+flow: $(STAMP)
 	$(PY) -m necsa.flow all --build $(BUILD)
 
-sizing:
+sizing: $(STAMP)
 	$(PY) -m necsa.flow sizing --build $(BUILD)
 
-pre:
+pre: $(STAMP)
 	$(PY) -m necsa.flow pre --build $(BUILD)
 
-layout:
+layout: $(STAMP)
 	$(PY) -m necsa.flow layout --build $(BUILD)
 
 # layout, kit DRC (block level, no density) and LVS, RC extraction
-signoff:
+signoff: $(STAMP)
 	$(PY) -m necsa.flow layout signoff pex --build $(BUILD)
 
-post:
+post: $(STAMP)
 	$(PY) -m necsa.flow post --build $(BUILD)
 
-report:
+report: $(STAMP)
 	$(PY) -m necsa.flow report --build $(BUILD)
 
 # the tests run the main job once (build/ci) and hold it to the spec
-test:
+test: $(STAMP)
 	$(PY) -m pytest -q -ra tests
 
 # a longer fixed-seed Monte Carlo than CI's
-mc:
+mc: $(STAMP)
 	$(PY) -m necsa.flow pre report --mc $(MC_RUNS) --build $(BUILD)
 
 clean:

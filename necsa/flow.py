@@ -76,9 +76,10 @@ def _save_raw(p, key, raw):
     p["raw"].write_text(json.dumps(data, indent=1, default=float))
 
 
-# the CSA input runs between supply tracks: 12 fF from `in` to the inverted
-# shaper output (seen in extraction without it) fed back 9 % of the charge gain
-SHIELD = ("in",)
+# the CSA input and the shaper's summing node run between supply tracks: 12 fF
+# from `in` to the inverted shaper output fed back 9 % of the charge gain, and
+# 24 fF from `out` to `sin` sat across C_f2 (+3 % peaking time) (doc/adr/0007)
+SHIELD = ("in", "sin")
 
 
 def step_layout(p, subckt, fault=None):

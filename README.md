@@ -1,8 +1,8 @@
 # necsa
 
 ```sh
-bash scripts/setup.sh && make flow     # install everything, then the main job on the default design
-make test                              # the tests (what .ci/run calls, after the same setup)
+make         # installs everything (scripts/setup.sh), then runs the main job on the default design
+make test    # runs the tests (installs first if needed); .ci/run calls this
 ```
 
 necsa is a low-noise charge-readout channel for CdZnTe detector ASICs, delivered
@@ -11,7 +11,7 @@ NMOS input and a split-leg cascode core, followed by a CR-RC shaper with a
 1.5 us peaking time. It ports the 0.35 um front end of the reference paper; the
 request is `../shared/reference/brief.txt`.
 
-`make flow` runs the main job (`python -m necsa.flow all`) into `build/`:
+`make` runs the main job (`python -m necsa.flow all`) into `build/`:
 
 1. **sizing**: hand analysis as code (`necsa/sizing/hand.py`). It characterizes
    sg13_lv_nmos and sg13_lv_pmos with ngspice (gm, C_gg, K_f/Cox^2, gate
@@ -28,7 +28,8 @@ request is `../shared/reference/brief.txt`.
    - stretch figures: ENC slope and PSRR.
 4. **layout**: a klayout.db generator (`necsa/layout/`) using the kit's SG13_dev
    PCells and our own channel router. Hand-drawn substrate and well ties, pin
-   labels on Metal3, and the CSA input shielded between supply tracks.
+   labels on Metal3, and the CSA input and the shaper's summing node shielded
+   between supply tracks.
 5. **signoff**: the kit's DRC deck (block level, `--no_density`: density and fill
    belong to a finished tile) gated on zero items. The kit's LVS deck in deep
    mode, with the verdict read from the .lvsdb.
