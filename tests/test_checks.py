@@ -77,7 +77,7 @@ def test_enc_check_catches_factor_two():
     assert not checks.check_enc(-180.0, design)[0]
 
 
-@pytest.mark.parametrize("tol", [checks.GAIN_TOL, checks.PEAK_TOL, checks.ENC_TOL, checks.M1_TOL, checks.POWER_TOL])
+@pytest.mark.parametrize("tol", [checks.GAIN_TOL, checks.PEAK_TOL, checks.ENC_TOL, checks.M1_TOL, checks.POWER_TOL, checks.INL_TOL])
 def test_agreement_gate_edges(tol):
     eps = 1e-3
     assert checks.agree(1 + tol - eps, 1.0, tol)[0]
@@ -86,3 +86,14 @@ def test_agreement_gate_edges(tol):
     assert not checks.agree(1 - tol - eps, 1.0, tol)[0]
     assert not checks.agree(float("nan"), 1.0, tol)[0]
     assert not checks.agree(1.0, 0.0, tol)[0]
+
+
+def test_inl_check_catches_planted_errors(flow_run):
+    raw = json.loads(flow_run["raw"].read_text())["pre"]
+    ref = checks.inl_from_meas(raw, "typical")
+    inl = raw["typical/inl"]["inl_pct"]
+    assert checks.check_inl(inl, ref)[0]
+    assert not checks.check_inl(2 * inl, ref)[0]
+    # residual over the smallest amplitude instead of full scale: far too large
+    amps = raw["typical/inl"]["amps"]
+    assert not checks.check_inl(inl * max(amps) / min(amps), ref)[0]

@@ -6,7 +6,8 @@
 - peaking time (transient) vs the analytic CR-RC peak time: within PEAK_TOL;
 - ENC from .noise vs the sizing code's estimate (necsa.sizing.hand): within ENC_TOL,
   and the input device's own share of the .noise total vs the sizing's M1 terms;
-- power (transient op) vs the supply current of a separate .op bench.
+- power (transient op) vs the supply current of a separate .op bench;
+- INL vs the INL of ngspice's own `meas` amplitudes through a separate fit.
 
 Each tolerance passes the design's real modelling gaps (a few %) and fails a
 factor of 2, a swapped sign or edge, and a min taken for a max; tests plant each.
@@ -20,6 +21,7 @@ PEAK_TOL = 0.15
 ENC_TOL = 0.30
 M1_TOL = 0.25
 POWER_TOL = 0.02
+INL_TOL = 0.10
 
 
 def agree(value, ref, tol) -> tuple:
@@ -58,6 +60,22 @@ def check_power(tran: dict, power_op: dict) -> tuple:
     return agree(tran["power"], power_op["power"], POWER_TOL)
 
 
+def inl_from_meas(raw_stage: dict, corner: str) -> float:
+    """INL (%) from ngspice's own `meas ... min` amplitudes (not the waveform
+    parabola the bench uses), through a separate least-squares line."""
+    import numpy as np
+    from .suite import INL_CHARGES_FC
+    q = np.array(INL_CHARGES_FC) * 1e-15
+    a = np.array([raw_stage[f"{corner}/inl_q{x:g}"]["amp_meas"] for x in INL_CHARGES_FC])
+    A = np.vstack([q, np.ones_like(q)]).T
+    coef, *_ = np.linalg.lstsq(A, a, rcond=None)
+    return float(100 * np.max(np.abs(a - A @ coef)) / np.max(np.abs(a)))
+
+
+def check_inl(inl_pct: float, inl_meas: float) -> tuple:
+    return agree(inl_pct, inl_meas, INL_TOL)
+
+
 def run_checks(p: dict, table, corners=None) -> list:
     """Run the independent sims (lone passives, op points, a separate .op for
     power) and compare with the recorded bench results in build/raw.json."""
@@ -85,12 +103,15 @@ def run_checks(p: dict, table, corners=None) -> list:
             nz = raw[stage][f"{name}/noise"]
             rows.append((stage, name, "gain mV/fC", tr["gain"] * 1e-12, hand["gain"] * 1e-12, *check_gain(tr, hand)))
             rows.append((stage, name, "peaking us", tr["t_peak"] * 1e6, hand["t_peak"] * 1e6, *check_peaking(tr, hand)))
-            if stage == "pre":
-                pw = b.run_power(p["spice"], cell, d / "power", sec)
-                rows.append((stage, name, "power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw)))
+            dut = p["spice"] if stage == "pre" else Path(p["pex"]) / f"{cell}_pex.spice"
+            pw = b.run_power(dut, cell, d / f"power_{stage}", sec)
+            rows.append((stage, name, "power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw)))
+            enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)
+            rows.append((stage, name, "ENC e-", enc, design["enc_pred"], *check_enc(enc, design)))
+            il = raw[stage][f"{name}/inl"]["inl_pct"]
+            im = inl_from_meas(raw[stage], name)
+            rows.append((stage, name, "INL %", il, im, *check_inl(il, im)))
             if stage == "pre" and table.corners[name].role == "typical":
-                enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)
-                rows.append((stage, name, "ENC e-", enc, design["enc_pred"], *check_enc(enc, design)))
                 ok, r = check_m1(nz, tr, design)
                 m1 = nz["contrib"]["xm1"] / (tr["gain"] * b.Q_E)
                 rows.append((stage, name, "ENC of M1 e-", m1, m1 / r if r else float("nan"), ok, r))
@@ -104,5 +125,6 @@ def report(p: dict, table) -> tuple:
         lines.append(f"{stage:5s} {corner:8s} {what:14s} {v:10.4g} {ref:12.4g} {r:7.3f}  {'agrees' if ok else 'DISAGREES'}")
     ok_all = bool(rows) and all(r[5] for r in rows)
     lines.append(f"independent checks: {sum(r[5] for r in rows)} of {len(rows)} agree"
-                 f" (gain within {GAIN_TOL:.0%}, peaking {PEAK_TOL:.0%}, ENC {ENC_TOL:.0%}, M1 {M1_TOL:.0%}, power {POWER_TOL:.0%})")
+                 f" (gain within {GAIN_TOL:.0%}, peaking {PEAK_TOL:.0%}, ENC {ENC_TOL:.0%}, M1 {M1_TOL:.0%},"
+                 f" power {POWER_TOL:.0%}, INL {INL_TOL:.0%})")
     return "\n".join(lines), ok_all

@@ -2,15 +2,21 @@
 (complementary split-leg core) + the mirrors that bias them from one pin current.
 
 Signal path (negative detector charge, electron-collecting anode):
-  in --M1(NMOS CS)--a1--M3(NMOS cascode)--csa      C_f, Mf (MOS reset) csa->in
-  csa --C_c--x--R_c--sin --M5(PMOS CS)--a2--M7(PMOS cascode)--out   C_f2 || R_f2 out->sin
-The CSA output rises from V_GS(M1) (~0.3 V) and the shaper output falls from
-VDD-V_SG(M5) (~0.85 V): both swings point into the headroom each node has
-(doc/adr/0002, 0003).
+  CSA     in --M1 (NMOS CS)--a1--M3 (NMOS cascode)--csa; high-current leg R2 (rppd)
+          into a1, low-current output leg M4 (PMOS) into csa; C_f from csa to in;
+          continuous reset Mf (NMOS, weak inversion) from rst to in, where
+          rst = csa - V_GS(MSF) (level-shift follower)
+  shaper  csa --C_c--x--R_c--sin --M5 (PMOS CS)--a2--M7 (PMOS cascode)--out;
+          C_f2 || R_f2 (rppd) from out to sin
+The CSA output rests at V(in) + V_GS(MSF) (~0.55 V) and rises; the shaper output
+rests at VDD - V_SG(M5) (~0.73 V) and falls. Both swings point into the room
+each node has (doc/adr/0002 to 0005).
 
-Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is its gate); MB1 mirrors
-it into the PMOS diode MB2 (vbp). Every leg is a finger multiple of the unit at its
-gate so ratios are set by finger count.
+Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is
+its gate). MB1 mirrors it into the PMOS diode MB2 (vbp). Mirrored legs are finger
+multiples of the unit at their gate. The cascode bias vcn comes from the
+resistor-fed diode MB4 (R3). The reset's gate (vfb) is set by replicas of M1
+(MB8) and of Mf (MB10) on a nA rail (MB11, MB12, MB9).
 """
 from dataclasses import dataclass, asdict
 
