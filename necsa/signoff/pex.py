@@ -471,6 +471,15 @@ def _schem_devices(devs):
     return out
 
 
+def _claim(by_sig: dict, sig, used: set):
+    """The first schematic device with this signature not yet paired (marked used)."""
+    for e in by_sig.get(sig, []):
+        if e["name"] not in used:
+            used.add(e["name"])
+            return e
+    return None
+
+
 def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
             net_map: dict | None = None, tie: dict | None = None, ground: str | None = None,
             header: str = "", bent_l: dict | None = None) -> dict:
@@ -528,13 +537,10 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
             mos_groups[sig].append(d)
         elif model in RES_MODELS and len(nn) >= 2:
             w, l = metres(p["w"]), metres(p["l"])
-            sig = _sig_res(model, w, l, nn[0], nn[1])
-            cand = [e for e in by_sig.get(sig, []) if e["name"] not in used]
-            if not cand:
+            e = _claim(by_sig, _sig_res(model, w, l, nn[0], nn[1]), used)
+            if e is None:
                 unmatched.append(d)
                 continue
-            e = cand[0]
-            used.add(e["name"])
             b = int(round(spice_num(p.get("b", "0"))))
             m = spice_num(p.get("m", "1"))
             extra = f" ps={e['params']['ps']}" if "ps" in e["params"] else ""
@@ -558,13 +564,10 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
                                  "b": b, "m": m, "layout": [d["name"]]}
         elif model in CAP_MODELS and len(nn) == 2:
             w, l = metres(p["w"]), metres(p["l"])
-            sig = _sig_cap(model, w, l, nn[0], nn[1])
-            cand = [e for e in by_sig.get(sig, []) if e["name"] not in used]
-            if not cand:
+            e = _claim(by_sig, _sig_cap(model, w, l, nn[0], nn[1]), used)
+            if e is None:
                 unmatched.append(d)
                 continue
-            e = cand[0]
-            used.add(e["name"])
             m = spice_num(p.get("m", "1"))
             if abs(w * l * m - e["w"] * e["l"] * e["m"]) > 1e-3 * e["w"] * e["l"] * e["m"]:
                 mismatch.append(f"{e['name']}: layout {su(w)} x {su(l)} m={_fmt(m)}, "
