@@ -32,7 +32,13 @@ request is `../shared/reference/brief.txt`.
    between supply tracks.
 5. **signoff**: the kit's DRC deck (block level, `--no_density`: density and fill
    belong to a finished tile) gated on zero items. The kit's LVS deck in deep
-   mode, with the verdict read from the .lvsdb.
+   mode, with the verdict read from the .lvsdb and every device's parameters
+   compared.
+   - The kit's extractor reports a bent rppd's l differently from its own PCell
+     and model (IHP-Open-PDK #468/#746). For such a resistor, the schematic LVS
+     view carries the l that the extractor reads on the kit PCell drawn at the
+     schematic's size, measured on a separate probe layout. Every such mapping
+     is printed in the report, and a resistor drawn at another l still fails.
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns).
 7. **post**: the same benches on the extracted netlist at the same three corners.
