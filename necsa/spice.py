@@ -6,13 +6,6 @@ from pathlib import Path
 
 from . import kit
 
-CORNERS = {
-    # name: (cornerMOSlv section, cornerRES section, cornerCAP section)
-    "typical": ("mos_tt", "res_typ", "cap_typ"),
-    "slow": ("mos_ss", "res_wcs", "cap_wcs"),
-    "fast": ("mos_ff", "res_bcs", "cap_bcs"),
-}
-
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
 
 
@@ -21,14 +14,14 @@ class SpiceError(RuntimeError):
 
 
 def lib_lines(corner="typical", mismatch=False) -> str:
-    """corner: a name of CORNERS, a (mos, res, cap) tuple, or a spec Corner's
-    sections dict {"cornerMOSlv": .., "cornerRES": .., "cornerCAP": ..}."""
+    """.lib lines of one corner set. corner: a corner name of spec/channel.toml
+    (the one place the corner sets are written), or a spec Corner's sections dict
+    {"cornerMOSlv": .., "cornerRES": .., "cornerCAP": ..}. mismatch: the MOS
+    section's _mismatch twin."""
     if isinstance(corner, str):
-        mos, res, cap = CORNERS[corner]
-    elif isinstance(corner, dict):
-        mos, res, cap = corner["cornerMOSlv"], corner["cornerRES"], corner["cornerCAP"]
-    else:
-        mos, res, cap = corner
+        from .spec.table import load
+        corner = load().corners[corner].sections
+    mos, res, cap = corner["cornerMOSlv"], corner["cornerRES"], corner["cornerCAP"]
     if mismatch:
         mos = mos + "_mismatch"
     return "\n".join([

@@ -1,13 +1,14 @@
 """Layout generator + kit DRC/LVS wrappers.
 
-The test Subckt (tests/cases/mirror_amp.py) must lay out DRC-clean (0 items,
-density off) and LVS-matching; planted faults must be caught:
-  spacing  -> DRC items;  open:<net> / short:<a>,<b> -> LVS mismatch;
-  size:<dev>:w=<x> -> LVS mismatch naming W.
+The test Subckt (tests/cases/mirror_amp.py: fingers, m=2, a PMOS on its own
+bulk net, a bent rppd) must lay out DRC-clean (0 items, density off) and
+LVS-matching, and a bent rppd drawn at the wrong l must still fail LVS through
+the bent-rppd LVS view. The channel's own planted faults (spacing, open, short,
+mis-sized device) are in tests/test_channel_faults.py; its clean sign-off is in
+tests/test_channel.py.
 Scratch output: build/test_layout/<unique run>/<test>/ (never shared).
 A missing kit fails with `nokit` (NoKit), never skips.
 """
-import importlib.util
 import os
 import sys
 import time
@@ -70,37 +71,6 @@ def test_clean_layout_lvs(clean_build):
     assert all(not x["differs"] for x in res.devices)
 
 
-def test_fault_spacing_caught_by_drc():
-    s = mirror_amp()
-    d = _dir("fault_spacing")
-    rep = layout(s, d / f"{s.name}.gds", fault="spacing")
-    res = run_drc(rep["gds"], d / "drc")
-    assert res.count > 0
-    assert any(k.startswith("M3.") for k in res.by_rule), res.by_rule
-
-
-def test_fault_open_caught_by_lvs():
-    s = mirror_amp()
-    d = _dir("fault_open")
-    rep = layout(s, d / f"{s.name}.gds", fault="open:out")
-    assert any("fault open" in n for n in rep["notes"])
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
-    assert not res.match
-    assert any("OUT" in m.upper() for m in res.mismatches), res.summary()
-
-
-def test_fault_size_caught_by_lvs_naming_w():
-    s = mirror_amp()
-    d = _dir("fault_size")
-    rep = layout(s, d / f"{s.name}.gds", fault="size:1in:w=6")
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
-    assert not res.match
-    bad = [x for x in res.devices if x["differs"]]
-    assert [x["schematic"].upper() for x in bad] == ["1IN"], res.summary()
-    assert bad[0]["differs"] == ["W"]
-    assert any("1IN" in m and "W layout 6.0 vs schematic 8.0" in m for m in res.mismatches), res.summary()
-
-
 def test_fault_bent_rppd_length_caught_by_lvs():
     # the bent-rppd length mapping of the LVS view must not blind the compare
     s = mirror_amp()
@@ -112,32 +82,9 @@ def test_fault_bent_rppd_length_caught_by_lvs():
     assert [x["schematic"].upper() for x in bad] == ["1FBR"] and bad[0]["differs"] == ["l"], res.summary()
 
 
-def test_fault_short_caught_by_lvs():
-    s = mirror_amp()
-    d = _dir("fault_short")
-    rep = layout(s, d / f"{s.name}.gds", fault="short:in,out")
-    assert any("fault short" in n for n in rep["notes"])
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
-    assert not res.match
-    assert res.mismatches, res.summary()
-
-
 def test_missing_kit_raises_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_kit_here"))
     with pytest.raises(kit.NoKit, match="nokit"):
         layout(mirror_amp(), _dir("nokit") / "x.gds")
     with pytest.raises(kit.NoKit, match="nokit"):
         run_drc(__file__, _dir("nokit") / "drc")
-
-
-@pytest.mark.skipif(importlib.util.find_spec("necsa.netlist.channel") is None,
-                    reason="necsa.netlist.channel not written yet")
-def test_channel_layout_clean():
-    from necsa.netlist.channel import channel
-    s = channel()
-    d = _dir("channel")
-    rep = layout(s, d / f"{s.name}.gds")
-    drc = run_drc(rep["gds"], d / "drc")
-    lvs = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
-    assert drc.count == 0, drc.summary()
-    assert lvs.match, lvs.summary() + "\n" + lvs.param_table()

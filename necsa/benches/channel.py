@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import spice
+from ..netlist.channel import ChannelParams
 
 Q_E = 1.602176634e-19
 PIN_ORDER = "vdd vss ibias in csa out"
@@ -23,7 +24,7 @@ PIN_ORDER = "vdd vss ibias in csa out"
 class Conditions:
     vdd: float = 1.2
     c_det: float = 5e-12
-    i_ref: float = 10e-6
+    i_ref: float = ChannelParams.i_ref   # the reference the channel was sized for
     i_pulse: float = 80e-9
     t_pulse: float = 40e-9
     t0: float = 1e-6           # pulse start (the run starts from the op point)

@@ -83,7 +83,7 @@ def run_checks(p: dict, table, corners=None) -> list:
     from . import analytic, channel as b
     raw = json.loads(Path(p["raw"]).read_text())
     design = json.loads((Path(p["sizing"]) / "design.json").read_text())
-    cell = "necsa_channel"
+    from ..flow import CELL as cell
     s = channel(name=cell)
     rows = []
     corners = corners or list(table.corners)

@@ -30,20 +30,6 @@ def conditions(table) -> b.Conditions:
                         temp=c["temperature_C"])
 
 
-# ---- jobs (top level so that worker processes can pickle them) ----------------
-
-def _job_tran(dut, cell, run_dir, sections, cond, charge=None, seed=None):
-    return b.run_tran(dut, cell, run_dir, sections, cond, charge, seed=seed)
-
-
-def _job_noise(dut, cell, run_dir, sections, cond):
-    return b.run_noise(dut, cell, run_dir, sections, cond)
-
-
-def _job_psrr(dut, cell, run_dir, sections, cond):
-    return b.run_psrr(dut, cell, run_dir, sections, cond)
-
-
 def _inl(raw, name):
     """INL of one corner from its per-charge transients (jobs inl_q<fC>)."""
     amps = [raw[(name, f"inl_q{q:g}")]["amp"] for q in INL_CHARGES_FC]
@@ -67,16 +53,16 @@ def run_stage(dut, cell, table, stage, run_root, corners=None, stretch=True) -> 
         for name in names:
             sec = table.corners[name].sections
             d = run_root / stage / name
-            tasks[(name, "tran")] = ex.submit(_job_tran, dut, cell, d / "tran", sec, cond)
-            tasks[(name, "noise")] = ex.submit(_job_noise, dut, cell, d / "noise", sec, cond)
+            tasks[(name, "tran")] = ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond)
+            tasks[(name, "noise")] = ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)
             for q in INL_CHARGES_FC:     # one job per charge: they spread over the workers
-                tasks[(name, f"inl_q{q:g}")] = ex.submit(_job_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
+                tasks[(name, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
             if stretch and table.corners[name].role == "typical":
                 for cdet in ENC_SLOPE_CDET_PF:
                     cc = replace(cond, c_det=cdet * 1e-12)
-                    tasks[(name, f"tran_c{cdet:g}")] = ex.submit(_job_tran, dut, cell, d / f"tran_c{cdet:g}", sec, cc)
-                    tasks[(name, f"noise_c{cdet:g}")] = ex.submit(_job_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
-                tasks[(name, "psrr")] = ex.submit(_job_psrr, dut, cell, d / "psrr", sec, cond)
+                    tasks[(name, f"tran_c{cdet:g}")] = ex.submit(b.run_tran, dut, cell, d / f"tran_c{cdet:g}", sec, cc)
+                    tasks[(name, f"noise_c{cdet:g}")] = ex.submit(b.run_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
+                tasks[(name, "psrr")] = ex.submit(b.run_psrr, dut, cell, d / "psrr", sec, cond)
         raw = {k: f.result() for k, f in tasks.items()}
     for name in names:
         raw[(name, "inl")] = _inl(raw, name)
@@ -108,7 +94,7 @@ def run_mc(dut_mm, cell, table, run_root, runs=None, seed=None) -> tuple:
     sec = mc["sections"]
     cond = conditions(table)
     with ProcessPoolExecutor(jobs()) as ex:
-        futs = [ex.submit(_job_tran, dut_mm, cell, Path(run_root) / "mc" / f"run{i:03d}", sec, cond, None, seed + i)
+        futs = [ex.submit(b.run_tran, dut_mm, cell, Path(run_root) / "mc" / f"run{i:03d}", sec, cond, None, seed=seed + i)
                 for i in range(runs)]
         raw = [f.result() for f in futs]
     recs = []

@@ -40,8 +40,7 @@ MIN_INTRINSIC_GAIN = 20.0   # g_m/g_ds of M1: with the cascode, A ~ 500 keeps th
 MAX_GATE_LEAK = 0.1e-9      # A: above this the reset R_f (and its noise) is set by leakage, not by design
 RESET_MARGIN = 5.0          # I_sat(Mf) / I_G(M1): leakage moves the reset's V_DS by < 6 mV
 V_A1 = 0.28            # V: drain of M1 (cascode source), set by vcn
-CMIM_AREA = 1.5e-15    # F/um^2 and edge per um: typ values checked against cornerCAP.lib in tests
-CMIM_EDGE = 40e-18
+I_OUT = 10e-6          # A: the CSA output leg (one PMOS unit on the 10 uA rail)
 UT_N = 1.3 * 0.02585   # n U_T of the reset device in weak inversion
 
 GRID_W = (50.0, 100.0, 200.0)     # um, 5 um fingers
@@ -103,6 +102,20 @@ class Design:
 
     def as_dict(self):
         return asdict(self)
+
+
+def cmim_density() -> tuple:
+    """(F/um^2, F/um of edge) of cap_cmim at the typical corner, read from the kit:
+    cap_carea of cornerCAP.lib's cap_typ and CJSW of capacitors_mod.lib's cmim_core."""
+    models = kit.ngspice_dir() / "models"
+    corner = kit.need(models / "cornerCAP.lib").read_text()
+    mod = kit.need(models / "capacitors_mod.lib").read_text()
+    sect = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL", corner, re.M | re.S | re.I)
+    area = re.search(r"cap_carea\s*=\s*([\d.eE+-]+)", sect.group(1) if sect else "")
+    edge = re.search(r"model cmim_core.*?CJSW=([\d.eE+-]+)", mod, re.I)
+    if not (area and edge):
+        raise kit.NoKit("cmim area/edge capacitance not found in the kit's model files")
+    return float(area.group(1)), float(edge.group(1))
 
 
 def corner_rc_spread() -> dict:
@@ -181,8 +194,15 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     # C_f: the full-scale charge must fit the CSA's output room with 1.5x margin
     c_f_min = q_fs / V_SWING_CSA
     c_f_raw = 1.5 * c_f_min
-    side = round(math.sqrt(c_f_raw / CMIM_AREA) * 10) / 10
-    c_f = CMIM_AREA * side ** 2 + CMIM_EDGE * 4 * side
+    cmim_area, cmim_edge = cmim_density()
+    side = round(math.sqrt(c_f_raw / cmim_area) * 10) / 10
+    c_f = cmim_area * side ** 2 + cmim_edge * 4 * side
+
+    # the devices around M1, characterized once: the cascode M3 (10 uA, L = 2 um),
+    # and the unit PMOS/NMOS of the output leg and its mirror chain
+    m3 = characterize("nmos", 40.0, 2.0, 8, I_OUT, out_dir / "cascode", v_ds=0.25)
+    ol_p = characterize("pmos", 4.0, 2.0, 1, I_OUT, out_dir / "unit_pmos", v_ds=0.6)
+    ol_n = characterize("nmos", 2.0, 2.0, 1, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
 
     def reset_r(c):
         # the MOS reset sinks M1's gate leakage at V_DS ~ 0: I_sat(Mf) = RESET_MARGIN x I_G
@@ -191,15 +211,15 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     g_target = gain_row.limit * 1e-3 / 1e-15          # V/C
 
     def open_loop(c, r2):
-        # A ~ gm1 (r_casc || r_o4 || R_c): gm3/gds3 ~ 25 (L = 2 um), r_o4 ~ 2.8 Mohm
-        # (PMOS L = 2 um, 10 uA); the step sees R_c, the shaper's input resistor, on
-        # the CSA output, and R_c = t_p / C_c depends on the gain split: iterate
+        # A ~ gm1 (r_casc || r_o4 || R_c), r_casc = (gm3/gds3)(r_o1 || R2); the step
+        # sees R_c, the shaper's input resistor, on the CSA output, and
+        # R_c = t_p / C_c depends on the gain split: iterate
         r_o1 = c.gm_gds / c.gm
-        r_casc = 25.0 * (r_o1 * r2 / (r_o1 + r2))
+        r_casc = m3.gm / m3.gds * (r_o1 * r2 / (r_o1 + r2))
         eta = 1.0
         for _ in range(20):
             r_c = t_p / (g_target * c_f / eta * math.e * C_F2)
-            a = c.gm / (1 / r_casc + 1 / 2.8e6 + 1 / r_c)
+            a = c.gm / (1 / r_casc + ol_p.gds + 1 / r_c)
             eta = 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
         return a, eta
 
@@ -212,7 +232,7 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
                                  out_dir / f"nmos_w{w:g}_l{l:g}_i{i * 1e6:g}", v_ds=V_A1)
                 c = Candidate(w, l, i, p.v_gs, p.gm, p.gm / p.gds, p.c_gg, p.kf_cox2,
                               p.gamma_eff, p.i_gate)
-                r2 = (vdd - V_A1) / max(i - 20e-6, 1e-6)
+                r2 = (vdd - V_A1) / max(i - I_OUT, 1e-6)
                 parts = predict(c, c_det, c_f, t_p, temp_k, reset_r(c), r2)
                 c.enc_m1 = math.hypot(parts["M1 thermal"], parts["M1 1/f"])
                 c.enc_total = _quad(parts)
@@ -237,7 +257,7 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     i_best = min(c.i_d for c in ok)
     best = min((c for c in ok if c.i_d == i_best), key=lambda c: c.enc_total)
 
-    r2 = (vdd - V_A1) / (best.i_d - 20e-6)
+    r2 = (vdd - V_A1) / (best.i_d - I_OUT)
     a_ol, eta = open_loop(best, r2)
 
     shaper_gain = g_target * c_f / eta                 # peak volts out per CSA step volt
@@ -246,13 +266,11 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     r_f = reset_r(best)
     # output leg: PMOS unit M4 (10 uA) on the rail of the PMOS diode MB2, whose
     # current comes through the NMOS pair MB0/MB1: four unit devices' drain noise
-    # (white part, measured excess factor) reaches the CSA output one to one
-    ol_p = characterize("pmos", 4.0, 2.0, 1, 10e-6, out_dir / "unit_pmos", v_ds=0.6)
-    ol_n = characterize("nmos", 2.0, 2.0, 1, 10e-6, out_dir / "unit_nmos", v_ds=0.5)
+    # (white and flicker, as characterized) reaches the CSA output one to one
+
     def i_leg2(f):
         # drain-current noise gm^2 (white + K_f/(Cox^2 W L f)) of M4, MB2 and MB0, MB1
         return sum(2 * d.gm ** 2 * (d.white + d.kf_cox2 / (d.w * d.l * 1e-12 * f)) for d in (ol_p, ol_n))
-    m3 = characterize("nmos", 40.0, 2.0, 8, 10e-6, out_dir / "cascode", v_ds=0.25)
     split = m3.gm / (m3.gm + 1 / r2 + best.gm / best.gm_gds)
     parts = predict(best, c_det, c_f, t_p, temp_k, r_f, r2, i_leg2, t_p / c_c, split)
 
