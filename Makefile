@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 STAMP := .venv/.setup-stamp
 
-.PHONY: all setup flow sizing pre layout signoff post report test mc clean
+.PHONY: all setup flow sizing pre layout signoff post report test mc pvt clean
 
 all: flow
 
@@ -45,6 +45,10 @@ report: $(STAMP)
 # the tests run the main job once (build/ci) and hold it to the spec
 test: $(STAMP)
 	$(PY) -m pytest -q -ra tests
+
+# the full PVT grid (225 points) pre-layout -> doc/reports/pvt.{md,json} (commit them)
+pvt: $(STAMP)
+	$(PY) -m necsa.flow pvt --build $(BUILD)
 
 # a longer fixed-seed Monte Carlo than CI's
 mc: $(STAMP)

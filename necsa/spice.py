@@ -14,13 +14,14 @@ class SpiceError(RuntimeError):
 
 
 def lib_lines(corner="typical", mismatch=False) -> str:
-    """.lib lines of one corner set. corner: a corner name of spec/channel.toml
-    (the one place the corner sets are written), or a spec Corner's sections dict
-    {"cornerMOSlv": .., "cornerRES": .., "cornerCAP": ..}. mismatch: the MOS
-    section's _mismatch twin."""
+    """.lib lines of one corner set. corner: "typical" or a PVT point name of
+    spec/channel.toml (the one place the corner sets are written), or a sections
+    dict {"cornerMOSlv": .., "cornerRES": .., "cornerCAP": ..} (Point.sections).
+    mismatch: the MOS section's _mismatch twin."""
     if isinstance(corner, str):
         from .spec.table import load
-        corner = load().corners[corner].sections
+        t = load()
+        corner = (t.typical() if corner == "typical" else t.point(corner)).sections
     mos, res, cap = corner["cornerMOSlv"], corner["cornerRES"], corner["cornerCAP"]
     if mismatch:
         mos = mos + "_mismatch"

@@ -1,23 +1,41 @@
-"""The main job on the default design, held to the issue's gates: DRC 0 items
-(block level, no density), LVS match with device parameters compared, the
-extracted netlist re-simulated at the extraction corners, every binding row
-measured pre and post at every corner, the Monte Carlo at its fixed count, the
-independent checks in agreement, and the ONE unmet list printed."""
+"""The main job on the default design (`make flow BUILD=build/ci`, run by the test
+session exactly as the README says), held to the issue's gates: the job ran to
+its end, DRC 0 items with the antenna rules (block level, no density), LVS match
+with device parameters and the pin gate, the extracted netlist re-simulated at
+the short set with its RC corners, every binding row measured at every point and
+stage it is required, the Monte Carlo at its fixed count, the independent checks
+in agreement, and the ONE unmet list printed."""
 import json
-
-import pytest
 
 from necsa.spec import check
 
 
-def test_drc_clean(flow_run):
-    so = json.loads(flow_run["signoff"].read_text())
+def test_main_job_ran_to_its_end(flow_run):
+    tail = "".join(flow_run["log"].read_text().splitlines(keepends=True)[-40:])
+    assert flow_run["status"] == 0, tail
+    assert flow_run["report"].exists(), tail
+
+
+def _signoff(flow_run):
+    return json.loads(flow_run["signoff"].read_text())
+
+
+def test_drc_clean_with_antenna(flow_run):
+    so = _signoff(flow_run)
     assert so["drc_items"] == 0, so["drc_by_rule"]
+    assert so["drc_antenna_rules"] > 0          # the antenna deck ran (its Ant.* rules are in the database)
 
 
-def test_lvs_match(flow_run):
-    so = json.loads(flow_run["signoff"].read_text())
+def test_lvs_match_with_pins(flow_run, table):
+    so = _signoff(flow_run)
     assert so["lvs_match"], so["lvs_summary"]
+    assert so["lvs_pin_errors"] == []
+    # every pin of the channel, each paired with its own name
+    from necsa.netlist.channel import PINS
+    rows = {r[0]: r for r in so["lvs_pin_rows"]}
+    assert set(rows) == set(PINS)
+    assert all(r[1].lower() == r[0] and r[3] == "ok" for r in rows.values()), rows
+    assert "LVS pins" in flow_run["report"].read_text()
 
 
 def _records(flow_run):
@@ -25,14 +43,13 @@ def _records(flow_run):
     return [{k: v for k, v in r.items() if not k.startswith("_")} for r in data["records"]]
 
 
-def test_every_binding_row_measured_pre_and_post(flow_run, table):
-    recs = _records(flow_run)
-    have = {(r["row"], r["corner"], r["stage"]) for r in recs}
+def test_every_binding_row_measured_where_required(flow_run, table):
+    have = {(r["row"], r["corner"], r["stage"]) for r in _records(flow_run)}
     for row in table.binding():
         if row.derived_from:
             continue
-        for corner, stage in table.required():
-            assert (row.key, corner, stage) in have, (row.key, corner, stage)
+        for point, stage in table.required_cells(row):
+            assert (row.key, point, stage) in have, (row.key, point, stage)
 
 
 def test_post_layout_netlist_has_parasitics(flow_run):
@@ -54,9 +71,26 @@ def test_independent_checks_agree(flow_run):
     assert "independent checks:" in text
 
 
+def test_report_shows_leakage_table_and_rc_pairs(flow_run, table):
+    text = flow_run["report"].read_text()
+    for p in table.leakage_points():
+        assert p.name in text
+    assert "gain row first missed at the typical point at:" in text
+    for p in table.post_points():
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"{p.name}/post "))
+        assert f" {table.rc_corner(p)} " in line
+
+
 def test_unmet_list_printed_and_release_rule(flow_run, table):
     text = flow_run["report"].read_text()
     assert "UNMET binding rows:" in text
     rep = check.evaluate(_records(flow_run), table)
+    # every miss at a point CI runs is on the list, whatever its temperature or leakage
+    missed = {(r.row, r.corner, r.stage) for r in rep.results if r.ok is False and r.row in table.rows
+              and table.rows[r.row].binding}
+    listed = {(u.row, u.corner, u.stage) for u in rep.unmet}
+    assert missed <= listed
+    for u in rep.unmet:
+        assert f"{u.row} @ {u.corner}/{u.stage}" in text
     if table.released:
         assert not rep.unmet, [f"{u.row}@{u.corner}/{u.stage}" for u in rep.unmet]

@@ -1,9 +1,15 @@
 """Planted layout faults on the channel itself must fail at their gate:
 the CSA feedback net opened -> LVS, the input device mis-sized -> LVS on its W,
-two nets shorted -> LVS, a metal spacing cut below its rule -> DRC.
+two nets shorted -> LVS, a metal spacing cut below its rule -> DRC, and three
+pin-label faults -> the LVS pin gate (necsa/signoff/lvs.py): the csa and out
+labels swapped, the ibias label deleted, the out label moved off its Metal3.
+The kit deck pairs top pins by topology and calls all three a match; the gate
+fails them and names the pin.  The clean channel passes the gate with all six
+pins paired by name.
 Each fault is drawn by the same generator as the clean layout (flow.SHIELD too),
 in its own run folder."""
 import os
+import re
 import time
 
 import pytest
@@ -59,3 +65,72 @@ def test_spacing_cut_fails_drc():
     assert res.count > 0, res.summary()
     # the cut is between two Metal3 tracks: the Metal3 spacing rule catches it
     assert any(k.startswith("M3.") for k in res.by_rule), res.by_rule
+
+
+# ------------------------------------------------------------------ pin gate
+PINS = ["vdd", "vss", "ibias", "in", "csa", "out"]
+
+
+def _lvs(rep, d):
+    return run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
+
+
+def test_clean_channel_passes_pin_gate_with_full_table():
+    rep, d = _build("clean_pins", None)
+    assert rep["notes"] == [], rep["notes"]
+    res = _lvs(rep, d)
+    assert res.match and res.kit_match, res.summary() + "\n" + res.pin_table()
+    assert res.pin_errors == [] and res.top == "necsa_channel"
+    # six rows in the .SUBCKT order, each layout pin paired with its own name
+    assert [(r[0], r[1].lower(), r[2].lower(), r[3]) for r in res.pins] == [(n, n, n, "ok") for n in PINS], \
+        res.pin_table()
+    # one label per pin, each on Metal3 (30/25) and on the metal
+    assert sorted((t[0], t[1], t[4]) for t in res.labels) == sorted((n, "30/25", "ok") for n in PINS)
+    table = res.pin_table()
+    assert "pin gate passed" in table and all(f"\n{n} " in table for n in PINS), table
+
+
+def test_pin_swap_fails_at_pin_gate():
+    rep, d = _build("pinswap", "pinswap:csa,out")
+    assert any("fault pinswap" in n for n in rep["notes"]), rep["notes"]
+    res = _lvs(rep, d)
+    assert not res.match, res.summary()
+    # the kit's own compare (devices, nets, its topology pin pairing) still matched:
+    # the failure comes from the pin gate alone
+    assert res.kit_match, res.summary()
+    assert all(x["status"] == "Match" and not x["differs"] for x in res.devices), res.param_table()
+    assert sorted(res.pin_errors) == ["pin CSA: layout pin out has another name",
+                                      "pin OUT: layout pin csa has another name"], res.pin_table()
+    assert res.mismatches == res.pin_errors, res.summary()
+    rows = {r[1].lower(): r for r in res.pins}
+    assert rows["out"][0] == "csa" and rows["csa"][0] == "out", res.pin_table()
+    assert rows["out"][3] == rows["csa"][3] == "another name"
+    # both texts are still on Metal3 (each on the other's track): only the names are wrong
+    assert all(t[4] == "ok" for t in res.labels), res.labels
+
+
+def test_pin_deleted_fails_at_pin_gate():
+    rep, d = _build("pindel", "pindel:ibias")
+    assert any("fault pindel" in n for n in rep["notes"]), rep["notes"]
+    res = _lvs(rep, d)
+    assert not res.match, res.summary()
+    assert res.pin_errors == ["pin IBIAS: no layout pin"], res.pin_table()
+    row = next(r for r in res.pins if r[1] and r[1].lower() == "ibias")
+    assert row[0] is None and row[3].startswith("no layout pin"), res.pin_table()
+    assert "ibias" not in [t[0] for t in res.labels]
+
+
+def test_pin_label_off_metal_fails_at_pin_gate():
+    rep, d = _build("pinoff", "pinoff:out")
+    note = next((n for n in rep["notes"] if "fault pinoff" in n), None)
+    assert note, rep["notes"]
+    res = _lvs(rep, d)
+    assert not res.match, res.summary()
+    # the error names the label, its layer and the point the fault put it at
+    at = re.search(r"\(([-0-9.]+), ([-0-9.]+)\) um", note).groups()
+    want = f"label out at ({at[0]}, {at[1]}) um on 30/25 is not on Metal3"
+    assert want in res.pin_errors, res.pin_table()
+    assert want in res.pin_table()
+    # the detached text leaves the out net without a pin; the other labels are fine
+    assert "pin OUT: no layout pin" in res.pin_errors, res.pin_table()
+    assert [t[4] for t in res.labels if t[0] != "out"] == ["ok"] * 5, res.labels

@@ -58,7 +58,7 @@ def full_records(table=TABLE):
     for row in table.binding():
         if row.derived_from:
             continue
-        for c, s in table.required():
+        for c, s in table.required_cells(row):
             recs.append({"row": row.key, "corner": c, "stage": s, "value": good_value(row)})
         if row.key in table.montecarlo.get("rows", []):
             mc = table.montecarlo
@@ -86,7 +86,7 @@ def drop(recs, key, corner, stage):
 
 
 def cells_of(row):
-    cells = list(REQUIRED)
+    cells = list(TABLE.required_cells(TABLE.rows[row.derived_from] if row.derived_from else row))
     if row.key in MC.get("rows", []):
         cells.append((MC["corner"], MC["stage"]))
     return cells
@@ -140,30 +140,40 @@ def test_row_limit_is_the_brief_figure_unless_revised(row):
             assert 0.5 <= new / old <= 2.0
 
 
-def test_corner_sets_span_the_brief_libraries():
+def test_pvt_grid_spans_the_brief_libraries():
     libs = BRIEF.corner_libs
     assert len(libs) >= 3
-    typ = [c for c in TABLE.corners.values() if c.role == "typical"]
-    ext = [c for c in TABLE.corners.values() if c.role == "extreme"]
-    assert len(typ) == 1 and len(ext) >= 2
-    for c in TABLE.corners.values():
-        assert set(c.sections) == set(libs), c.name
-    typ = typ[0].sections
+    grid = TABLE.pvt_grid()
+    assert len(grid) == len({p.name for p in grid}) == (
+        len(TABLE.pvt["cornerMOSlv"]) * len(TABLE.pvt["rc_pairings"]) * len(TABLE.pvt["temperatures_C"])
+        * len(TABLE.pvt["supplies_V"]))
+    typ = TABLE.typical()
+    assert typ.role == "typical" and typ.mos == "mos_tt" and typ.res.endswith("_typ") and typ.cap.endswith("_typ")
     for lib in libs:
-        # both sides of every library appear among the extremes, none typical
-        sides = {c.sections[lib] for c in ext}
-        assert typ[lib] not in sides and len(sides) >= 2, lib
-    assert typ["cornerMOSlv"] == "mos_tt"
-    for c in ext:
-        assert all(c.sections[lib] != typ[lib] for lib in libs), c.name
+        # every library has the typical section and at least two others in the grid
+        sides = {p.sections[lib] for p in grid}
+        assert typ.sections[lib] in sides and len(sides - {typ.sections[lib]}) >= 2, lib
+    # the nominal conditions are on the grid, with a point on each side of them
+    for key, nom in (("temperatures_C", TABLE.conditions["temperature_C"]), ("supplies_V", BRIEF.supply_V)):
+        vals = TABLE.pvt[key]
+        assert nom in vals and min(vals) < nom < max(vals), key
+
+
+def test_short_set_runs_typical_and_extremes():
+    short = TABLE.short_set()
+    assert short[0].name == TABLE.pvt["typical"]
+    ext = [p for p in short if p.role != "typical"]
+    assert len(ext) >= 2         # the brief: typical and at least two extreme points
+    for p in ext:
+        assert p.name != TABLE.pvt["typical"]
 
 
 def test_corner_sections_exist_in_the_kit():
     try:
         models = kit.ngspice_dir() / "models"
-        wanted = [(lib, sec) for c in TABLE.corners.values() for lib, sec in c.sections.items()]
-        wanted += list(MC["sections"].items())
-        for lib, sec in wanted:
+        wanted = {(lib, sec) for p in TABLE.pvt_grid() for lib, sec in p.sections.items()}
+        wanted |= set(MC["sections"].items())
+        for lib, sec in sorted(wanted):
             text = kit.need(models / f"{lib}.lib").read_text(errors="replace")
             assert re.search(rf"^\.lib\s+{re.escape(sec)}\s*$", text, re.I | re.M), \
                 f"{sec} is no section of {lib}.lib"
@@ -176,11 +186,32 @@ def test_monte_carlo_matches_brief():
     assert isinstance(MC["seed"], int)
     assert set(MC["sections"]) == set(BRIEF.corner_libs)
     assert all(s.endswith("_mismatch") for s in MC["sections"].values())
+    typ = TABLE.typical().sections
+    assert all(MC["sections"][k] == typ[k] + "_mismatch" for k in typ)
 
 
-def test_extraction_corners_are_the_corner_sets():
-    assert TABLE.extraction["stage"] == "post"
-    assert set(TABLE.extraction["corners"]) == set(TABLE.corners)
+def test_extraction_runs_the_short_set_with_rc_pairs():
+    ext = TABLE.extraction
+    assert ext["stage"] == "post" and [p.name for p in TABLE.post_points()] == [p.name for p in TABLE.short_set()]
+    pairings = {f"{q['cornerRES'].split('_', 1)[1]}/{q['cornerCAP'].split('_', 1)[1]}"
+                for q in TABLE.pvt["rc_pairings"]}
+    assert set(ext["rc_pairs"]) == pairings
+    assert ext["rc_pairs"]["typ/typ"] == "nom"
+    assert ext["rc_corners"]["nom"] == {"r": 1.0, "c_ground": 1.0, "c_coupling": 1.0}
+
+
+def test_leakage_points_follow_the_spec():
+    lk = TABLE.leakage
+    pts = TABLE.leakage_points()
+    typ = TABLE.typical()
+    at_typ = [p.leak_nA for p in pts if p.name.startswith(typ.name + ".")]
+    assert at_typ == lk["typical_nA"]
+    for q in TABLE.short_set():
+        got = [p.leak_nA for p in pts if p.name.rsplit(".leak", 1)[0] == q.name]
+        want = lk["typical_nA"] if q.name == typ.name else lk["short_set_nA"]
+        assert set(lk["short_set_nA"]) <= set(got) and set(got) == set(want), q.name
+    assert set(lk["rows"]) <= set(TABLE.rows)
+    assert any(i < 0 for i in lk["typical_nA"]) and any(i > 0 for i in lk["typical_nA"])
 
 
 def test_conditions_match_brief():

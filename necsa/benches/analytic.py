@@ -38,9 +38,9 @@ def step_peak(tau1: float, tau2: float, tau3: float = 0.0) -> tuple:
     return float(y[k]), float(t[k])
 
 
-def passive_values(subckt, run_dir, corner="typical") -> dict:
-    """Each rppd and cmim of the subckt simulated alone: R from an op with 1 V
-    across it, C from the AC current at 100 kHz with 1 V across it."""
+def passive_values(subckt, run_dir, corner="typical", temp=27.0) -> dict:
+    """Each rppd and cmim of the subckt simulated alone (at temp, C): R from an op
+    with 1 V across it, C from the AC current at 100 kHz with 1 V across it."""
     lines, probes = [], []
     for k, d in enumerate(x for x in subckt.devices if x.kind in ("rppd", "cmim")):
         a, b = f"p{k}", f"n{k}"
@@ -53,14 +53,16 @@ def passive_values(subckt, run_dir, corner="typical") -> dict:
             probes.append(("ac", d.name, f"abs(imag(i(V{k})))/(2*pi*1e5)"))
     ctrl = ["op"] + [spice.echo(n, e) for kind, n, e in probes if kind == "op"]
     ctrl += ["ac lin 1 1e5 1e5"] + [spice.echo(n, e) for kind, n, e in probes if kind == "ac"]
-    deck = "\n".join(["* lone passives", spice.lib_lines(corner)] + lines +
+    deck = "\n".join(["* lone passives", spice.lib_lines(corner), f".temp {temp}"] + lines +
                      [".control"] + ctrl + [".endc", ".end", ""])
     return spice.run(deck, Path(run_dir), "passives")
 
 
-def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4", "M5", "M6", "M7", "M8")) -> dict:
+def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4", "M5", "M6", "M7", "M8"),
+              cond=None) -> dict:
     """gm, gds of the named MOS devices at the channel's op point (bench frame of
-    necsa.benches.channel), as {"M1.gm": .., "M1.gds": ..}."""
+    necsa.benches.channel, at cond's temperature, supply and leakage), as
+    {"M1.gm": .., "M1.gds": .., "M1.ids": .., "M1.sat": |V_DS| - |V_DSsat| (V)}."""
     from .channel import _frame, Conditions
     from ..netlist.model import KINDS
     body = []
@@ -69,8 +71,9 @@ def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4"
             inst = f"n.x1.x{n.lower()}.n{KINDS[kind][0]}"
             body.append(f"if length(@{inst}[gm]) > 0\n{spice.echo(n + '.gm', f'@{inst}[gm]')}\n"
                         f"{spice.echo(n + '.gds', f'@{inst}[gds]')}\n"
-                        f"{spice.echo(n + '.ids', f'abs(@{inst}[ids])')}\nend")
-    deck = _frame(dut_file, cell, corner, Conditions(), "") + ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
+                        f"{spice.echo(n + '.ids', f'abs(@{inst}[ids])')}\n"
+                        f"{spice.echo(n + '.sat', f'abs(@{inst}[vds])-abs(@{inst}[vdss])')}\nend")
+    deck = _frame(dut_file, cell, corner, cond or Conditions(), "") + ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
     return spice.run(deck, Path(run_dir), "op")
 
 
@@ -112,3 +115,43 @@ def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0
     return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2,
             "shaper_gain": c_c / c_f2 * h * eta2, "gain": step * c_c / c_f2 * h * eta2,
             "tau1": tau1, "tau2": tau2, "tau3": tau3, "t_peak": t_pk}
+
+
+def enc_parallel(i_density: float, tau1: float, tau2: float, tau3: float = 0.0) -> float:
+    """ENC (C rms) of a white current noise i_density (A^2/Hz, one-sided) at the CSA
+    input, through an ideal integrator and the CR-RC shaper (tau1, tau2[, tau3]):
+    the charge steps of the noise add up as ENC^2 = (i_density / 2) int h^2 dt / h_max^2,
+    h the shaper's step response. Equal taus give the textbook (e^2/8) i_density tau."""
+    import numpy as np
+    from scipy import signal
+    den = np.polymul(np.polymul([tau1, 1], [tau2, 1]), [tau3, 1] if tau3 else [1])
+    t = np.linspace(0, 30 * max(tau1, tau2), 60001)
+    t, y = signal.step(signal.lti([tau2, 0], den), T=t)
+    return float(np.sqrt(i_density / 2 * np.trapezoid(y * y, t) / y.max() ** 2))
+
+
+def ac_impulse(dut_file, cell, run_dir, corner="typical", cond=None, f_lo=1.0, f_hi=5e7, pts_dec=400,
+               t_max=8e-6, dt=2e-9) -> dict:
+    """The channel's response to a charge impulse, from its small-signal AC transfer
+    Z(f) = V(out)/I(in) at the op point (ngspice .ac), turned into time here:
+    h(t) = (2/pi) int_0^inf Re Z(w) cos(w t) dw = 4 int_0^inf Re Z(f) cos(2 pi f t) df
+    (a causal real response). An
+    independent simulation of the transient's gain (V/C: -min h, the pulse being
+    negative-going) and peaking time (time of that minimum, from the impulse)."""
+    import numpy as np
+    from .channel import _frame, Conditions
+    cond = cond or Conditions()
+    ctrl = f""".control
+ac dec {pts_dec} {f_lo} {f_hi}
+wrdata zin.txt v(out)
+{spice.echo('f_lo', f'{f_lo}')}
+.endc
+.end
+"""
+    spice.run(_frame(dut_file, cell, corner, cond, "Iq in 0 DC 0 AC 1") + ctrl, Path(run_dir), "ac")
+    d = np.loadtxt(Path(run_dir) / "zin.txt")
+    f, re_z = d[:, 0], d[:, 1]          # wrdata of a complex vector: f, re, f, im
+    t = np.arange(0.0, t_max, dt)
+    h = np.array([4 * np.trapezoid(re_z * np.cos(2 * np.pi * f * tk), f) for tk in t])
+    k = int(np.argmin(h))
+    return {"gain": float(-h[k]), "t_peak": float(t[k]), "h_max": float(h.max())}

@@ -17,6 +17,7 @@ from .. import spice
 from ..netlist.channel import ChannelParams
 
 Q_E = 1.602176634e-19
+AMP_MIN = 1e-3      # V: a smaller shaper pulse is "no pulse" (its peaking time is not measured)
 PIN_ORDER = "vdd vss ibias in csa out"
 
 
@@ -31,6 +32,9 @@ class Conditions:
     t_stop: float = 7e-6       # peak by ~t0 + 2 us; the rest shows the return to baseline
     c_load: float = 1e-12      # probe/next-stage load at out
     temp: float = 27.0
+    i_leak: float = 0.0        # detector leakage (A) drawn from `in`, the signal's polarity
+                               # (electrons into the anode); negative: the opposite polarity
+    shot: bool = True          # .noise: the leakage's shot noise 2 q |I| into `in`
 
 
 def _frame(dut_file: Path, cell: str, corner, cond: Conditions, extra: str, mismatch=False) -> str:
@@ -43,9 +47,26 @@ Vss vss 0 0
 Ib vdd ibias {cond.i_ref}
 Cdet in 0 {cond.c_det}
 Cl out 0 {cond.c_load}
-X1 {PIN_ORDER} {cell}
+{_leak(cond)}X1 {PIN_ORDER} {cell}
 {extra}
 """
+
+
+def _leak(cond: Conditions) -> str:
+    """Detector leakage: a DC current drawn from `in` (the signal current's direction)."""
+    return f"Ileak in 0 DC {cond.i_leak:.6g}\n" if cond.i_leak else ""
+
+
+def shot_noise_lines(cond: Conditions) -> str:
+    """The leakage's shot noise 2 q |I| as a noise current into `in` (.noise only):
+    the thermal noise 4kT/R of a lone 1 ohm resistor, turned into a current by a
+    VCCS of gain sqrt(2 q |I| / (4 k T R)) at the bench temperature."""
+    if not cond.i_leak or not cond.shot:
+        return ""
+    k_b = 1.380649e-23
+    t_k = cond.temp + 273.15
+    g = (2 * Q_E * abs(cond.i_leak) / (4 * k_b * t_k * 1.0)) ** 0.5
+    return f"Rshot nshot 0 1\nGshot in 0 nshot 0 {g:.6g}\n"
 
 
 def tran_deck(dut_file, cell, corner="typical", cond=None, charge=None, mismatch=False, seed=None) -> str:
@@ -84,7 +105,7 @@ def noise_deck(dut_file, cell, corner="typical", cond=None, f_lo=1.0, f_hi=1e8, 
     """Output noise at `out`, integrated over f_lo..f_hi (V rms), plus the input-referred
     current spectrum (inoise) integral: ENC follows with the transient gain."""
     cond = cond or Conditions()
-    src = "Iq in 0 DC 0 AC 1"
+    src = "Iq in 0 DC 0 AC 1\n" + shot_noise_lines(cond)
     ctrl = f""".control
 op
 {spice.echo('idd', '-i(Vdd)')}
@@ -148,7 +169,8 @@ def run_tran(dut_file, cell, run_dir, corner="typical", cond=None, charge=None, 
     r = spice.run(tran_deck(dut_file, cell, corner, cond, charge, **kw), run_dir, "tran")
     t, v = waveform(run_dir / "tran.raw", "v(out)")
     amp, tp = pulse_shape(t, v, r["t_centroid"], r["v_base"])
-    r.update(amp=amp, t_peak=tp - r["t_centroid"], gain=amp / r["q"])
+    # below AMP_MIN the "peak" is a ripple of a railed channel: its time means nothing
+    r.update(amp=amp, t_peak=tp - r["t_centroid"], gain=amp / r["q"], pulse=bool(amp >= AMP_MIN))
     return r
 
 

@@ -1,11 +1,22 @@
-"""The channel's bench suite: every bench at every corner of the spec table, for
-one DUT netlist (schematic = stage "pre", extracted = stage "post"), plus the
-fixed-seed Monte Carlo. Jobs run in parallel, each in its own run folder.
+"""The channel's bench suite: every bench at every point the spec names, for one
+DUT netlist (schematic = stage "pre", extracted = stage "post"), plus the
+fixed-seed Monte Carlo. Jobs run in parallel, one ngspice thread each, each in its
+own run folder.
 
-Records follow necsa.spec.check: {"row", "corner", "stage", "value"[, "run"]},
+A point (necsa.spec.table.Point) fixes the corner sections, the temperature, the
+supply and, for a leakage point, the detector leakage drawn from `in`.
+- PVT point: step-charge transient (gain, peaking, power, DC levels), .noise
+  (ENC), one transient per INL charge;
+- leakage point: the transient (gain, peaking, the DC levels of `out` and `csa`)
+  and .noise with the leakage's shot noise (ENC, printed as a stretch table);
+- at the typical point (pre-layout): the stretch benches (ENC slope, PSRR).
+
+Records follow necsa.spec.check: {"row", "corner": point name, "stage", "value"[, "run"]},
 values in the units of spec/channel.toml.
 """
 import os
+import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -23,71 +34,122 @@ def jobs() -> int:
     return int(os.environ.get("NECSA_JOBS") or max(1, min(8, os.cpu_count() or 2)))
 
 
-def conditions(table) -> b.Conditions:
+def conditions(table, point=None) -> b.Conditions:
+    """Bench conditions of the spec, at a point's temperature, supply and leakage."""
     c = table.conditions
-    return b.Conditions(vdd=c["vdd_V"], c_det=c["c_det_pF"] * 1e-12,
+    cond = b.Conditions(vdd=c["vdd_V"], c_det=c["c_det_pF"] * 1e-12,
                         i_pulse=c["pulse_nA"] * 1e-9, t_pulse=c["pulse_ns"] * 1e-9,
                         temp=c["temperature_C"])
+    if point is not None:
+        cond = replace(cond, vdd=point.vdd_V, temp=point.temp_C, i_leak=point.leak_A)
+    return cond
 
 
-def _inl(raw, name):
-    """INL of one corner from its per-charge transients (jobs inl_q<fC>)."""
-    amps = [raw[(name, f"inl_q{q:g}")]["amp"] for q in INL_CHARGES_FC]
-    val, k = b.inl(np.array(INL_CHARGES_FC) * 1e-15, amps)
-    return {"inl_pct": val, "inl_slope": k, "amps": amps}
+def _inl(raw, name, charges):
+    """INL of one point from its per-charge transients (jobs inl_q<fC>)."""
+    amps = [raw[(name, f"inl_q{q:g}")]["amp"] for q in charges]
+    val, k = b.inl(np.array(charges) * 1e-15, amps)
+    return {"inl_pct": val, "inl_slope": k, "amps": amps, "charges_fC": list(charges)}
 
 
-def _enc(noise, tran):
+def enc(noise, tran):
+    """ENC (e-) from the .noise output total and the transient's charge gain."""
     return noise["onoise_total"] / (tran["gain"] * b.Q_E)
 
 
-def run_stage(dut, cell, table, stage, run_root, corners=None, stretch=True) -> tuple:
-    """All benches of one stage at the given corners (default: the table's, or the
-    extraction corners for "post"). Returns (records, raw) where raw keeps every
-    bench's numbers for the report and the independent checks."""
+class Progress:
+    """A progress line every `every` finished jobs (long runs print progress)."""
+
+    def __init__(self, total, label, every=None):
+        self.total, self.label, self.done, self.t0 = total, label, 0, time.time()
+        self.every = every or max(1, total // 10)
+
+    def tick(self, _=None):
+        self.done += 1
+        if self.done % self.every == 0 or self.done == self.total:
+            print(f"  {self.label}: {self.done}/{self.total} runs, {time.time() - self.t0:.0f} s",
+                  file=sys.stderr, flush=True)
+
+
+def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False) -> dict:
+    """Submit the benches of one point; returns {(point name, bench): future}."""
+    cond = conditions(table, point)
+    sec, n, d = point.sections, point.name, Path(run_dir)
+    fut = {(n, "tran"): ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond),
+           (n, "noise"): ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)}
+    if point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)
+        fut[(n, "noise_noshot")] = ex.submit(b.run_noise, dut, cell, d / "noise_noshot", sec,
+                                             replace(cond, shot=False))
+    for q in inl_charges:     # one job per charge: they spread over the workers
+        fut[(n, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
+    if stretch:
+        for cdet in ENC_SLOPE_CDET_PF:
+            cc = replace(cond, c_det=cdet * 1e-12)
+            fut[(n, f"tran_c{cdet:g}")] = ex.submit(b.run_tran, dut, cell, d / f"tran_c{cdet:g}", sec, cc)
+            fut[(n, f"noise_c{cdet:g}")] = ex.submit(b.run_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
+        fut[(n, "psrr")] = ex.submit(b.run_psrr, dut, cell, d / "psrr", sec, cond)
+    return fut
+
+
+def point_records(raw, point, stage, rows=None) -> list:
+    """Spec records of one point from its raw bench results (rows: only these)."""
+    n = point.name
+    tr, nz = raw[(n, "tran")], raw[(n, "noise")]
+    vals = {"gain": tr["gain"] * 1e-12,                       # V/C -> mV/fC
+            "peaking": tr["t_peak"] * 1e6 if tr["pulse"] else None,
+            "enc": enc(nz, tr), "power": tr["power"] * 1e3}
+    if (n, "inl") in raw:
+        vals["inl"] = raw[(n, "inl")]["inl_pct"]
+    if (n, "psrr") in raw:
+        encs = [enc(raw[(n, f"noise_c{c:g}")], raw[(n, f"tran_c{c:g}")]) for c in ENC_SLOPE_CDET_PF]
+        vals["enc_slope"] = (encs[1] - encs[0]) / (ENC_SLOPE_CDET_PF[1] - ENC_SLOPE_CDET_PF[0])
+        vals["psrr_10k"] = raw[(n, "psrr")]["psrr_db"]
+    return [{"row": k, "corner": n, "stage": stage, "value": None if v is None else float(v)}
+            for k, v in vals.items() if rows is None or k in rows]
+
+
+def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CHARGES_FC,
+               stretch_at=None, rows_for=None, label=None) -> tuple:
+    """All benches at the given points. dut_for(point) -> netlist file (the post stage
+    pairs each point with its wire-RC corner's netlist). Leakage points run the
+    transient and .noise only. stretch_at: the point name that also runs the stretch
+    benches. rows_for(point) -> rows to record (None: all). Returns (records, raw) with
+    raw {"<point>/<bench>": results}."""
     run_root = Path(run_root)
-    cond = conditions(table)
-    names = corners or (list(table.corners) if stage == "pre" else list(table.extraction["corners"]))
-    tasks = {}
+    futs = {}
     with ProcessPoolExecutor(jobs()) as ex:
-        for name in names:
-            sec = table.corners[name].sections
-            d = run_root / stage / name
-            tasks[(name, "tran")] = ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond)
-            tasks[(name, "noise")] = ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)
-            for q in INL_CHARGES_FC:     # one job per charge: they spread over the workers
-                tasks[(name, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
-            if stretch and table.corners[name].role == "typical":
-                for cdet in ENC_SLOPE_CDET_PF:
-                    cc = replace(cond, c_det=cdet * 1e-12)
-                    tasks[(name, f"tran_c{cdet:g}")] = ex.submit(b.run_tran, dut, cell, d / f"tran_c{cdet:g}", sec, cc)
-                    tasks[(name, f"noise_c{cdet:g}")] = ex.submit(b.run_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
-                tasks[(name, "psrr")] = ex.submit(b.run_psrr, dut, cell, d / "psrr", sec, cond)
-        raw = {k: f.result() for k, f in tasks.items()}
-    for name in names:
-        raw[(name, "inl")] = _inl(raw, name)
-
+        for p in points:
+            charges = () if p.role == "leakage" else inl_charges
+            futs.update(submit_point(ex, dut_for(p), cell, table, p, run_root / stage / p.name,
+                                     charges, stretch=(p.name == stretch_at)))
+        prog = Progress(len(futs), label or f"{stage} benches")
+        for f in futs.values():
+            f.add_done_callback(prog.tick)
+        raw = {k: f.result() for k, f in futs.items()}
+    for p in points:
+        if p.role != "leakage":
+            raw[(p.name, "inl")] = _inl(raw, p.name, inl_charges)
     recs = []
-
-    def rec(row, corner, value):
-        recs.append({"row": row, "corner": corner, "stage": stage, "value": value})
-
-    for name in names:
-        tr, nz, il = raw[(name, "tran")], raw[(name, "noise")], raw[(name, "inl")]
-        rec("gain", name, tr["gain"] * 1e-12)            # V/C -> mV/fC
-        rec("peaking", name, tr["t_peak"] * 1e6)
-        rec("enc", name, _enc(nz, tr))
-        rec("inl", name, il["inl_pct"])
-        rec("power", name, tr["power"] * 1e3)
-        if (name, "psrr") in raw:
-            encs = [_enc(raw[(name, f"noise_c{c:g}")], raw[(name, f"tran_c{c:g}")]) for c in ENC_SLOPE_CDET_PF]
-            rec("enc_slope", name, (encs[1] - encs[0]) / (ENC_SLOPE_CDET_PF[1] - ENC_SLOPE_CDET_PF[0]))
-            rec("psrr_10k", name, raw[(name, "psrr")]["psrr_db"])
+    for p in points:
+        recs += point_records(raw, p, stage, rows_for(p) if rows_for else None)
     return recs, {f"{k[0]}/{k[1]}": v for k, v in raw.items()}
 
 
+def run_stage(dut_for, cell, table, stage, run_root) -> tuple:
+    """CI's benches of one stage: the short set (pre and post), and, pre-layout, the
+    leakage points (their rows: [leakage].rows) and the stretch benches at typical."""
+    if stage == "pre":
+        points = table.short_set() + table.leakage_points()
+        lk = set(table.leakage["rows"])
+        return run_points(dut_for, cell, table, stage, points, run_root,
+                          stretch_at=table.typical().name,
+                          rows_for=lambda p: lk if p.role == "leakage" else None)
+    return run_points(dut_for, cell, table, stage, table.post_points(), run_root)
+
+
 def run_mc(dut_mm, cell, table, run_root, runs=None, seed=None) -> tuple:
-    """Fixed-seed Monte Carlo (mismatch sections, run i uses seed + i)."""
+    """Fixed-seed Monte Carlo (mismatch sections, run i uses seed + i) at the
+    typical point's temperature and supply."""
     mc = table.montecarlo
     runs = runs or mc["runs"]
     seed = mc["seed"] if seed is None else seed
@@ -96,6 +158,9 @@ def run_mc(dut_mm, cell, table, run_root, runs=None, seed=None) -> tuple:
     with ProcessPoolExecutor(jobs()) as ex:
         futs = [ex.submit(b.run_tran, dut_mm, cell, Path(run_root) / "mc" / f"run{i:03d}", sec, cond, None, seed=seed + i)
                 for i in range(runs)]
+        prog = Progress(runs, "Monte Carlo")
+        for f in futs:
+            f.add_done_callback(prog.tick)
         raw = [f.result() for f in futs]
     recs = []
     for i, r in enumerate(raw):

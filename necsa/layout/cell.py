@@ -27,6 +27,11 @@ Faults (for sign-off tests), one string:
   "open:<net>"           one Via2 (or Via3 to the spine) of <net> left out
   "short:<a>,<b>"        Metal4 bar + Via3 joining the tracks of nets a and b
   "size:<dev>:w=<x>[,l=<y>]"  device drawn with other W/L (um) than the netlist
+  "pinswap:<a>,<b>"      the label texts of pins a and b swapped (each text at
+                         the other's spot; the pin boxes stay)
+  "pindel:<net>"         the label of pin <net> left out (text and pin box)
+  "pinoff:<net>"         the label text of pin <net> moved 3 um left of the cell's
+                         bounding box (on no Metal3); its pin box stays
 """
 import json
 import math
@@ -57,6 +62,17 @@ def parse_fault(fault):
     if f.startswith("short:"):
         a, b = f[6:].split(",")
         return ("short", a.strip(), b.strip())
+    if f.startswith("pinswap:"):
+        parts = [x.strip() for x in f[8:].split(",")]
+        if len(parts) != 2 or not all(parts):
+            raise ValueError(f"pinswap fault needs two pins: {fault!r}")
+        return ("pinswap", parts[0], parts[1])
+    for kind in ("pindel", "pinoff"):
+        if f.startswith(kind + ":"):
+            net = f[len(kind) + 1:].strip()
+            if not net or "," in net:
+                raise ValueError(f"{kind} fault needs one pin: {fault!r}")
+            return (kind, net)
     if f.startswith("size:"):
         _, dev, kv = f.split(":", 2)
         vals = {}

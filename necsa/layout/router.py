@@ -10,7 +10,8 @@ Model
   * a net present in more than one channel gets a vertical Metal4 spine in a
     spine field left of the rows; its tracks run left to the spine and drop a
     Via3 array onto it (tracks cross other spines on a different metal);
-  * pin labels go on Metal3 tracks (text on 30/25 plus a 30/2 pin box inside).
+  * pin labels go on Metal3 tracks (text on 30/25 plus a 30/2 pin box inside);
+    the pin faults (swapped, deleted, off-metal label) are planted there too.
 
 Wide nets (supply names, or any net the caller lists) get wider stubs, tracks
 and spines.  Faults for the sign-off tests are planted here (see route()).
@@ -64,6 +65,8 @@ def route(rows, is_wide, label_nets, fault=None, shield=()):
                 ("spacing",)          -- two tracks of one channel at 150 nm (< Mn_b)
                 ("open", net)         -- drop the via that joins one pin of `net`
                 ("short", a, b)       -- Metal4 bar + Via3 joining tracks of a and b
+                ("pinswap", a, b), ("pindel", net), ("pinoff", net)
+                                      -- pin label faults (_plant_labels)
     shield    : sensitive nets (the CSA input): in every channel they use, both
                 supply nets get a track (joined to their spines) on either side,
                 and their spine sits between the supply spines, so the net's long
@@ -181,16 +184,59 @@ def route(rows, is_wide, label_nets, fault=None, shield=()):
         _plant_short(out, fault[1], fault[2], x_rows)
 
     # labels on the first track of each pin net
+    _plant_labels(out, rows, label_nets, fault)
+    return out
+
+
+PIN_FAULTS = ("pinswap", "pindel", "pinoff")
+PINOFF_GAP = 3000    # pinoff: the moved text sits this far left of the cell's bounding box
+
+
+def _plant_labels(out, rows, label_nets, fault):
+    """Pin labels: text on Metal3 30/25 at the centre of the net's first track plus
+    a 30/2 pin box equal to that track.  Pin faults (for the LVS pin gate):
+      ("pinswap", a, b) -- the texts of a and b swapped (each at the other's spot;
+                           the pin boxes stay on their tracks)
+      ("pindel", net)   -- neither text nor pin box for net
+      ("pinoff", net)   -- the text of net moved PINOFF_GAP left of the cell's
+                           bounding box (on no metal); its pin box stays
+    """
+    sh = out.shapes
+    ld = (LAYERS["m3"][0], LABEL_DT)
+    pd = (LAYERS["m3"][0], PIN_DT)
+    first = {}
     for n in label_nets:
         ts = [t for t in out.tracks if t.net == n]
         if not ts:
             out.notes.append(f"pin {n} has no device terminal: no label")
             continue
-        t = ts[0]
-        ld = (LAYERS["m3"][0], LABEL_DT)
-        sh.label(ld, n, (t.x0 + t.x1) // 2, (t.y0 + t.y1) // 2)
-        sh.pin_box((LAYERS["m3"][0], PIN_DT), t.box)
-    return out
+        first[n] = ts[0]
+    kind = fault[0] if fault and fault[0] in PIN_FAULTS else None
+    if kind:
+        for n in fault[1:]:
+            if n not in first:
+                raise GeomError(f"{kind} fault: no pin label for net {n!r} (pins {sorted(first)})")
+    at = {n: ((t.x0 + t.x1) // 2, (t.y0 + t.y1) // 2) for n, t in first.items()}
+    if kind == "pinswap":
+        a, b = fault[1], fault[2]
+        if a == b:
+            raise GeomError(f"pinswap fault: {a} swapped with itself")
+        at[a], at[b] = at[b], at[a]
+        out.notes.append(f"fault pinswap: label {a} at ({at[a][0] / 1000:.3f}, {at[a][1] / 1000:.3f}) um on the "
+                         f"{b} track, label {b} at ({at[b][0] / 1000:.3f}, {at[b][1] / 1000:.3f}) um on the {a} track")
+    elif kind == "pinoff":
+        n = fault[1]
+        boxes = [u.abs_bbox() for row in rows for u in row] + [b for _, b in sh.boxes] + [b for _, b in sh.raw]
+        x_left = min(b[0] for b in boxes)
+        at[n] = (x_left - PINOFF_GAP, at[n][1])
+        out.notes.append(f"fault pinoff: label {n} moved to ({at[n][0] / 1000:.3f}, {at[n][1] / 1000:.3f}) um, "
+                         f"{PINOFF_GAP / 1000:g} um left of the cell (on no Metal3); its pin box stays on the track")
+    for n, t in first.items():
+        if kind == "pindel" and n == fault[1]:
+            out.notes.append(f"fault pindel: no label (text or pin box) for {n}")
+            continue
+        sh.label(ld, n, *at[n])
+        sh.pin_box(pd, t.box)
 
 
 def _plant_spacing(out, channel_tracks):

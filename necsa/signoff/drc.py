@@ -7,7 +7,7 @@
 The verdict is the number of <item> entries in the result databases (.lyrdb),
 never the script's exit code; a run that leaves no .lyrdb is an error.
 Density is off (`--no_density`): a lone block has no fill, density belongs to
-the finished tile.
+the finished tile. The antenna rules are on (`--antenna`) by default.
 """
 import subprocess
 import time
@@ -28,6 +28,7 @@ class DrcResult:
     run_dir: str
     count: int
     by_rule: dict = field(default_factory=dict)     # rule -> item count
+    rules: list = field(default_factory=list)       # every rule the decks checked
     lyrdb: list = field(default_factory=list)
     seconds: float = 0.0
     returncode: int = 0
@@ -39,7 +40,7 @@ class DrcResult:
 
     def summary(self) -> str:
         if self.clean:
-            return f"DRC clean (0 items, {self.seconds:.1f} s, density off)"
+            return f"DRC clean (0 items, {self.seconds:.1f} s, antenna on, density off)"
         rules = ", ".join(f"{k}:{v}" for k, v in sorted(self.by_rule.items()))
         return f"DRC {self.count} items ({rules})"
 
@@ -57,7 +58,16 @@ def count_lyrdb(path) -> dict:
     return out
 
 
-def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=()) -> DrcResult:
+def categories(path) -> list:
+    """Every rule (category) name a .lyrdb lists, with or without items."""
+    root = ET.parse(str(path)).getroot()
+    cats = root.find("categories")
+    return [] if cats is None else [(c.findtext("name") or "").strip().strip("'\"") for c in cats.iter("category")]
+
+
+def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=True) -> DrcResult:
+    """Kit DRC of one block; antenna: add the kit's antenna rules (`--antenna`, not
+    run by default by run_drc.py). Block sign-off runs with them."""
     gds = Path(gds).resolve()
     if not gds.exists():
         raise DrcError(f"no layout {gds}")
@@ -69,6 +79,8 @@ def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=()) -> DrcResul
            "--no_density", "--mp=1"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
+    if antenna:
+        cmd.append("--antenna")
     cmd += list(extra_args)
     t0 = time.time()
     p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout,
@@ -82,6 +94,11 @@ def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=()) -> DrcResul
     for db in dbs:
         for k, v in count_lyrdb(db).items():
             by_rule[k] = by_rule.get(k, 0) + v
-    return DrcResult(gds=str(gds), run_dir=str(run_dir), count=sum(by_rule.values()), by_rule=by_rule,
+    rules = sorted({c for db in dbs for c in categories(db)})
+    if antenna and not any(c.startswith("Ant.") for c in rules):
+        # the kit runner merges the antenna deck into the full database: no Ant.*
+        # category there means the antenna rules never ran
+        raise DrcError(f"--antenna given but no Ant.* rule in {[str(d) for d in dbs]}")
+    return DrcResult(gds=str(gds), run_dir=str(run_dir), count=sum(by_rule.values()), by_rule=by_rule, rules=rules,
                      lyrdb=[str(d) for d in dbs], seconds=round(dt, 2), returncode=p.returncode,
                      log_tail=(p.stdout + p.stderr)[-2000:])

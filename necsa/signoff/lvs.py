@@ -3,11 +3,27 @@
     from necsa.signoff.lvs import run_lvs
     res = run_lvs("build/x/mirror_amp.gds", "build/x/mirror_amp.cdl", "build/x/lvs")
     res.match, res.summary(), res.devices, res.mismatches
+    res.pins, res.pin_errors, print(res.pin_table())
 
 The verdict comes from the .lvsdb cross-reference (KLayout's own circuit
 status, read with klayout.db in the kit's Python), never from the script's exit
 code (it exits 0 on a mismatch) nor from its printed summary.
 --ignore_top_ports_mismatch is never used.
+
+Pin gate.  The kit deck pairs top-level pins by topology, not by name
+(IHP-Open-PDK #443, #484): two swapped pin labels, or a deleted one, still give a
+Match (`csa <-> OUT`, `None <-> IBIAS`).  So after the kit's compare
+(res.kit_match) the verdict res.match also needs, for the top circuit only (the
+GDS top cell / .SUBCKT of the same name):
+  a. every schematic pin paired with a layout pin of the same name
+     (case-insensitive);
+  b. no pin pair with one side missing (no unpaired schematic pin, no extra
+     layout pin);
+  c. every pin label of the top cell (text on <metal>/25) inside the drawn
+     <metal>/0 of the same metal in the merged top-cell geometry (subcells
+     included), and every pin box on <metal>/2 inside that metal too.
+The pin table (res.pins, res.pin_table()) has one row per pin pair; every
+failure is a line of res.pin_errors and of res.mismatches.
 
 Schematic "LVS view" (written next to the results as <stem>.lvs.cdl and listed
 in res.mapped), two documented kit quirks, nothing else changes:
@@ -49,12 +65,33 @@ class LvsResult:
     mapped: list = field(default_factory=list)         # schematic lines changed for the kit quirks
     seconds: float = 0.0
     log_tail: str = ""
+    kit_match: bool = False                            # the kit's own compare, before the pin gate
+    top: str = ""                                      # top circuit the pin gate checked
+    pins: list = field(default_factory=list)           # (layout pin, schematic pin, net, status)
+    pin_errors: list = field(default_factory=list)     # readable strings (also in mismatches)
+    labels: list = field(default_factory=list)         # (text, "l/25", x um, y um, status) of the top cell
 
     def summary(self) -> str:
         head = "LVS match" if self.match else "LVS MISMATCH"
-        lines = [f"{head} ({self.seconds:.1f} s, deep)"]
+        gate = "pin gate " + ("passed" if not self.pin_errors else f"failed ({len(self.pin_errors)})")
+        lines = [f"{head} ({self.seconds:.1f} s, deep; kit compare {'match' if self.kit_match else 'MISMATCH'}, "
+                 f"{gate})"]
         lines += ["  " + m for m in self.mismatches]
         return "\n".join(lines)
+
+    def pin_table(self) -> str:
+        """Pin gate table of the top circuit: one row per pin pair, then the label
+        errors (those the table does not show)."""
+        head = ("layout pin", "schematic pin", "net", "status")
+        rows = [tuple("-" if v is None else str(v) for v in r) for r in self.pins]
+        w = [max(len(r[i]) for r in [head] + rows) for i in range(4)]
+        fmt = lambda r: "  ".join(f"{r[i]:<{w[i]}}" for i in range(3)) + "  " + r[3]
+        out = [f"pins of {self.top or '?'}: "
+               + ("pin gate passed" if not self.pin_errors else f"pin gate FAILED ({len(self.pin_errors)})"),
+               fmt(head), fmt(tuple("-" * w[i] for i in range(4)))]
+        out += [fmt(r) for r in rows]
+        out += ["  " + e for e in self.pin_errors if e.startswith(("label ", "pin box ", "top "))]
+        return "\n".join(out)
 
     def param_table(self) -> str:
         out = []
@@ -104,12 +141,34 @@ for c in x.each_circuit_pair():
         sa, sb = s.first(), s.second()
         out["subcircuits"].append([sa.expanded_name() if sa else None, sb.expanded_name() if sb else None,
                                    ST.get(s.status(), str(s.status()))])
+top = sys.argv[2] if len(sys.argv) > 2 and sys.argv[2] else None
+out["top"] = None
+for c in x.each_circuit_pair():
+    a, b = c.first(), c.second()
+    names = [n.name.lower() for n in (a, b) if n is not None]
+    if top is not None and top.lower() not in names:
+        continue
+    if top is None and (a is None or l.netlist().top_circuit() is None
+                        or a.name != l.netlist().top_circuit().name):
+        continue
+    pins = []
+    for p in x.each_pin_pair(c):
+        pa, pb = p.first(), p.second()
+        na = a.net_for_pin(pa) if (a is not None and pa is not None) else None
+        nb = b.net_for_pin(pb) if (b is not None and pb is not None) else None
+        pins.append([pa.name() if pa else None, pb.name() if pb else None,
+                     na.expanded_name() if na else None, nb.expanded_name() if nb else None,
+                     ST.get(p.status(), str(p.status()))])
+    out["top"] = {"layout": a.name if a else None, "schematic": b.name if b else None, "pins": pins,
+                  "layout_pins": [p.name() for p in a.each_pin()] if a else [],
+                  "schematic_pins": [p.name() for p in b.each_pin()] if b else []}
+    break
 print(json.dumps(out))
 '''
 
 
-def read_lvsdb(path) -> dict:
-    p = subprocess.run([kit.kit_python(), "-c", _PARSE, str(path)], capture_output=True, text=True,
+def read_lvsdb(path, top=None) -> dict:
+    p = subprocess.run([kit.kit_python(), "-c", _PARSE, str(path), top or ""], capture_output=True, text=True,
                        env=kit.tool_env(), timeout=300)
     if p.returncode != 0:
         raise LvsError(f"cannot read {path}: {p.stderr[-2000:]}")
@@ -164,7 +223,9 @@ open(NAMES, "w").write(json.dumps(names))
 
 
 def bent_rppd_lengths(specs: dict, work: Path) -> dict:
-    """key -> l (um) that the kit extractor reports for the kit PCell at (w, l, b, ps)."""
+    """key -> l (um) that the kit extractor reports for the kit PCell at (w, l, b, ps).
+    work may be relative: it is resolved first (the deck runs with cwd=work)."""
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / "spec.json").write_text(json.dumps(specs))
     script = work / "probe.py"
@@ -241,6 +302,150 @@ def lvs_view(cdl_text: str, work: Path, cache: Path = None):
     return "\n".join(lines) + "\n", notes
 
 
+# -------------------------------------------------------------- pin gate
+# metal layer -> name; pin text on <layer>/25, drawn metal on <layer>/0, pin box on <layer>/2
+PIN_METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
+              126: "TopMetal1", 134: "TopMetal2"}
+DRAWN_DT, PIN_DT, LABEL_DT = 0, 2, 25
+
+
+def pin_pair_status(layout_pin, schematic_pin) -> str:
+    """'ok' when a top-level pin pair has both sides and the same name
+    (case-insensitive), else the reason."""
+    if layout_pin is None and schematic_pin is None:
+        return "no pin on either side"
+    if layout_pin is None:
+        return "no layout pin"
+    if schematic_pin is None:
+        return "no schematic pin"
+    if layout_pin.strip().lower() != schematic_pin.strip().lower():
+        return "another name"
+    return "ok"
+
+
+def pin_pair_error(layout_pin, schematic_pin, status) -> str:
+    if status == "no layout pin":
+        return f"pin {schematic_pin}: no layout pin"
+    if status == "no schematic pin":
+        return f"layout pin {layout_pin}: no schematic pin"
+    if status == "another name":
+        return f"pin {schematic_pin}: layout pin {layout_pin} has another name"
+    return f"pin {schematic_pin or '-'} (layout {layout_pin or '-'}): {status}"
+
+
+def pin_gate_rows(top: dict):
+    """Rows (layout pin, schematic pin, net, status) and errors (a and b of the
+    gate) from the top circuit's cross-reference (read_lvsdb()['top']).
+    Pins the cross-reference leaves out are added as unpaired.  net is the
+    schematic net of the pin (the layout net when there is no schematic pin)."""
+    if not top:
+        return [], ["top circuit: not in the LVS cross-reference"]
+    pairs = [list(p) for p in top.get("pins", [])]
+    seen_l = {p[0] for p in pairs if p[0] is not None}
+    seen_s = {p[1] for p in pairs if p[1] is not None}
+    pairs += [[None, n, None, n, "absent"] for n in top.get("schematic_pins", []) if n not in seen_s]
+    pairs += [[n, None, n, None, "absent"] for n in top.get("layout_pins", []) if n not in seen_l]
+    order = {n: i for i, n in enumerate(top.get("schematic_pins", []))}
+    pairs.sort(key=lambda p: (p[1] is None, order.get(p[1], len(order)), p[0] or ""))
+    rows, errors = [], []
+    for lay, sch, lnet, snet, kit_status in pairs:
+        st = pin_pair_status(lay, sch)
+        if st != "ok":
+            errors.append(pin_pair_error(lay, sch, st))
+        # the kit's own status is shown when it is not a plain Match
+        if kit_status not in ("Match", "MatchWithWarning"):
+            st = st + f" (kit: {kit_status})"
+        rows.append((lay, sch, snet if snet is not None else lnet, st))
+    return rows, errors
+
+
+def point_on_region(x, y, region) -> bool:
+    """A label point (dbu) lies inside or on the edge of a polygon of `region`
+    (klayout.db.Region): KLayout attaches a text that touches its shape."""
+    import klayout.db as kdb
+    p = kdb.Point(x, y)
+    return any(poly.bbox().contains(p) and poly.inside(p) for poly in region.each_merged())
+
+
+def shape_in_region(shape, region) -> bool:
+    """The whole shape (klayout.db.Box or Polygon, dbu) lies inside `region`."""
+    import klayout.db as kdb
+    return (kdb.Region(shape) - region).is_empty()
+
+
+def label_check(texts, metal, pin_shapes, dbu=0.001):
+    """Pin labels against their metal (part c of the gate).
+
+    texts      : [(text, layer, x, y)] in dbu, text on <layer>/25
+    metal      : {layer: klayout.db.Region of the drawn <layer>/0 (merged)}
+    pin_shapes : {layer: [klayout.db.Box or Polygon on <layer>/2]}
+    A label's pin shape is the one that holds its point; every pin shape, with a
+    label or not, must lie inside the drawn metal of its layer.
+    Returns (rows [(text, "l/25", x um, y um, status)], errors)."""
+    import klayout.db as kdb
+    rows, errors = [], []
+    um = lambda v: f"{v * dbu:.3f}"
+    polys = {layer: [s if isinstance(s, kdb.Polygon) else kdb.Polygon(s) for s in shapes]
+             for layer, shapes in pin_shapes.items()}
+    where = lambda q: (f"({um(q.bbox().left)}, {um(q.bbox().bottom)})-({um(q.bbox().right)}, "
+                       f"{um(q.bbox().top)}) um")
+    labelled = set()
+    for text, layer, x, y in texts:
+        name = PIN_METALS.get(layer, f"{layer}/{DRAWN_DT}")
+        reg = metal.get(layer, kdb.Region())
+        bad = []
+        if not point_on_region(x, y, reg):
+            bad.append(f"not on {name}")
+            errors.append(f"label {text} at ({um(x)}, {um(y)}) um on {layer}/{LABEL_DT} is not on {name}")
+        for i, q in enumerate(polys.get(layer, [])):
+            if not q.inside(kdb.Point(x, y)):
+                continue
+            labelled.add((layer, i))
+            if not shape_in_region(q, reg):
+                bad.append(f"pin box not inside {name}")
+                errors.append(f"pin box of label {text} {where(q)} on {layer}/{PIN_DT} is not inside {name}")
+        rows.append((text, f"{layer}/{LABEL_DT}", round(x * dbu, 3), round(y * dbu, 3), "; ".join(bad) or "ok"))
+    for layer, qs in polys.items():
+        name = PIN_METALS.get(layer, f"{layer}/{DRAWN_DT}")
+        for i, q in enumerate(qs):
+            if (layer, i) not in labelled and not shape_in_region(q, metal.get(layer, kdb.Region())):
+                errors.append(f"pin box {where(q)} on {layer}/{PIN_DT} (no label) is not inside {name}")
+    return rows, errors
+
+
+def read_pin_labels(gds, topcell=None):
+    """(top cell name, texts, metal, pin_shapes, dbu) of a GDS for label_check():
+    the top cell's own texts on <metal>/25 and pin shapes on <metal>/2, and the
+    drawn <metal>/0 of the whole hierarchy below the top cell, merged."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if topcell:
+        top = ly.cell(topcell)
+        if top is None:
+            raise LvsError(f"no cell {topcell} in {gds}")
+    else:
+        tops = list(ly.top_cells())
+        if len(tops) != 1:
+            raise LvsError(f"{gds}: {len(tops)} top cells {[c.name for c in tops]}; give topcell")
+        top = tops[0]
+    texts, metal, pin_shapes = [], {}, {}
+    for layer in PIN_METALS:
+        li = ly.find_layer(layer, LABEL_DT)
+        if li is not None:
+            for sh in top.shapes(li).each():
+                if sh.is_text():
+                    t = sh.text
+                    texts.append((t.string, layer, t.x, t.y))
+        li = ly.find_layer(layer, PIN_DT)
+        if li is not None:
+            shapes = [sh.polygon for sh in top.shapes(li).each() if sh.is_box() or sh.is_polygon() or sh.is_path()]
+            if shapes:
+                pin_shapes[layer] = shapes
+        li = ly.find_layer(layer, DRAWN_DT)
+        metal[layer] = kdb.Region(top.begin_shapes_rec(li)).merged() if li is not None else kdb.Region()
+    return top.name, texts, metal, pin_shapes, ly.dbu
+
 # -------------------------------------------------------------- run
 def _differs(d):
     bad = []
@@ -263,6 +468,8 @@ def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> L
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in list(run_dir.glob("*.lvsdb")) + list(run_dir.glob("*_extracted.cir")):
         old.unlink()
+    # the pin labels are read first: a GDS without one top cell fails before the deck runs
+    top_name, texts, metal, pin_shapes, dbu = read_pin_labels(gds, topcell)
     t0 = time.time()
     view, mapped = lvs_view(cdl.read_text(), run_dir, cache=Path(rppd_cache) if rppd_cache else None)
     view_path = run_dir / (cdl.stem + ".lvs.cdl")
@@ -277,7 +484,7 @@ def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> L
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise LvsError(f"LVS left no .lvsdb in {run_dir} (rc {p.returncode}):\n{(p.stdout + p.stderr)[-3000:]}")
-    x = read_lvsdb(dbs[0])
+    x = read_lvsdb(dbs[0], top=top_name)
     mism = []
     for c in x["circuits"]:
         if c[2] != "Match":
@@ -300,7 +507,12 @@ def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> L
     for pn in x["pins"]:
         if pn[2] not in ("Match", "MatchWithWarning"):
             mism.append(f"pin {pn[1] or '-'} (layout {pn[0] or '-'}): {pn[2]}")
-    ok = bool(x["circuits"]) and all(c[2] == "Match" for c in x["circuits"]) and not mism
-    return LvsResult(gds=str(gds), cdl=str(cdl), run_dir=str(run_dir), match=ok, lvsdb=str(dbs[0]),
-                     circuits=x["circuits"], devices=devs, mismatches=mism, mapped=mapped,
-                     seconds=round(dt, 2), log_tail=(p.stdout + p.stderr)[-2000:])
+    kit_ok = bool(x["circuits"]) and all(c[2] == "Match" for c in x["circuits"]) and not mism
+    # pin gate (top circuit only): names paired, nothing unpaired, labels on their metal
+    pins, pin_err = pin_gate_rows(x.get("top"))
+    labels, label_err = label_check(texts, metal, pin_shapes, dbu)
+    pin_err += label_err
+    return LvsResult(gds=str(gds), cdl=str(cdl), run_dir=str(run_dir), match=kit_ok and not pin_err,
+                     lvsdb=str(dbs[0]), circuits=x["circuits"], devices=devs, mismatches=mism + pin_err,
+                     mapped=mapped, seconds=round(dt, 2), log_tail=(p.stdout + p.stderr)[-2000:],
+                     kit_match=kit_ok, top=top_name, pins=pins, pin_errors=pin_err, labels=labels)

@@ -4,23 +4,26 @@ CLI:
     python -m necsa.spec.check figures.json [--table spec/channel.toml] [--brief PATH]
 
 It loads and validates the table, compares it with the brief (a difference is
-an error), evaluates every record, prints the figures table (rows x corners,
-pre and post side by side, limit and brief figure beside them, stretch rows
-marked "stretch, not gated") and then ONE unmet list of binding rows: those
-that miss at some corner/stage and those not measured at a required one.
+an error), evaluates every record, prints the rows (limit in force, the brief's
+figure beside it, stretch rows marked "stretch, not gated"), the figures (one
+line per point and stage: every PVT point of CI's short set pre and post, the
+leakage points, the Monte Carlo) and then ONE unmet list of binding rows: those
+that miss at some point/stage and those not measured at a required one.
 
 Exit status: 0 = fine (or not released: unmet rows are listed, not failing);
 1 = released and some binding row unmet; 2 = bad input (table, brief, JSON).
 
 figures.json, written by the benches (either a bare list or {"records": [...]}):
     {"records": [
-      {"row": "gain",   "corner": "typical", "stage": "pre",  "value": 19.6},
-      {"row": "enc",    "corner": "slow",    "stage": "post", "value": 281.0},
-      {"row": "power",  "corner": "mc", "stage": "pre", "run": 7, "value": 0.41},
-      {"row": "peaking_trim", "corner": "typical", "stage": "pre", "value": [0.9, 3.2]}
+      {"row": "gain", "corner": "tt.typ-typ.27C.1.20V", "stage": "pre", "value": 19.6},
+      {"row": "enc", "corner": "ss.wcs-wcs.85C.1.08V", "stage": "post", "value": 281.0},
+      {"row": "gain", "corner": "tt.typ-typ.27C.1.20V.leak+1nA", "stage": "pre", "value": 3.1},
+      {"row": "power", "corner": "mc", "stage": "pre", "run": 7, "value": 0.41},
+      {"row": "peaking_trim", "corner": "tt.typ-typ.27C.1.20V", "stage": "pre", "value": [0.9, 3.2]}
     ]}
   row    - a key of spec/channel.toml [rows.*]
-  corner - a key of [corners.*], or the Monte Carlo corner ([montecarlo].corner)
+  corner - a point name (necsa.spec.table.point_name) of the points CI runs
+           (Table.points), or the Monte Carlo corner ([montecarlo].corner)
   stage  - "pre" (schematic) or "post" (after RC extraction)
   value  - in the row's `unit`; [shortest, longest] for a range row; null when the
            bench ran but could not measure (counts as a miss)
@@ -48,7 +51,7 @@ AGREE = 1e-3        # a reported derived figure must match its derivation this w
 
 
 class FiguresError(ValueError):
-    """The figures file is malformed or names rows/corners the table lacks."""
+    """The figures file is malformed or names rows/points the table lacks."""
 
 
 def electrons(q_fC: float) -> float:
@@ -148,9 +151,9 @@ def _check_record(table: Table, rec: dict) -> None:
             raise FiguresError(f"record without {k!r}: {rec}")
     if rec["row"] not in table.rows:
         raise FiguresError(f"record for unknown row {rec['row']!r}")
-    corners = set(table.corners) | {table.montecarlo["corner"]}
-    if rec["corner"] not in corners:
-        raise FiguresError(f"record for unknown corner {rec['corner']!r}")
+    points = set(table.points) | {table.montecarlo["corner"]}
+    if rec["corner"] not in points:
+        raise FiguresError(f"record for unknown point {rec['corner']!r}")
     if rec["stage"] not in tablemod.STAGES:
         raise FiguresError(f"record stage {rec['stage']!r} not in {tablemod.STAGES}")
     if "value" not in rec:
@@ -195,11 +198,11 @@ def evaluate(records: list, table: Table) -> Report:
 
     # one unmet list: misses anywhere, and required cells not measured
     mc = table.montecarlo
-    required = [(c, s, None) for c, s in table.required()]
     for row in table.binding():
         if not row.gated:
             continue
-        want = required + ([(mc["corner"], mc["stage"], mc["runs"])]
+        cells = table.required_cells(table.rows[row.derived_from] if row.derived_from else row)
+        want = [(c, s, None) for c, s in cells] + ([(mc["corner"], mc["stage"], mc["runs"])]
                            if row.key in mc.get("rows", []) else [])
         for c, s, runs in want:
             rs = rep.cell(row.key, c, s)
@@ -251,9 +254,20 @@ def _cell_text(row: Row, rs: list) -> str:
 
 
 def format_report(rep: Report) -> str:
+    """The rows (limit in force, the brief's figure, kind), then the figures: one line
+    per point and stage (post lines name their wire-RC corner), a column per row, the
+    worst value of a cell with its verdict; then the ONE unmet list."""
     t = rep.table
-    cols = t.columns()
-    head = ["row", "limit", "brief"] + [f"{c}/{s}" for c, s in cols] + ["note"]
+    out = [f"spec table {t.path}  released={str(t.released).lower()}",
+           "conditions: " + ", ".join(f"{k}={v}" for k, v in t.conditions.items()),
+           f"PVT grid: {len(t.pvt['cornerMOSlv'])} MOS x {len(t.pvt['rc_pairings'])} RES/CAP x "
+           f"{len(t.pvt['temperatures_C'])} T x {len(t.pvt['supplies_V'])} VDD = {len(t.pvt_grid())} "
+           f"points (`make pvt`); CI: short set of {len(t.short_set())} points pre and post, "
+           f"{len(t.leakage_points())} leakage points, {t.montecarlo['corner']} = "
+           f"{t.montecarlo['runs']} runs seed {t.montecarlo['seed']}",
+           "point names: <mos>.<res>-<cap>.<T>C.<VDD>V[.leak<I>nA] (+: drawn from `in`, the signal's polarity)",
+           ""]
+    head = ["row", "limit", "brief", "note"]
     lines = []
     for row in t.rows.values():
         note = "binding" if row.binding else "stretch, not gated"
@@ -261,28 +275,30 @@ def format_report(rep: Report) -> str:
             note += f"; revised: {row.revised_reason}"
         if row.derived_from:
             note += f"; from {row.derived_from}"
-        lines.append([row.key, row.limit_text(), row.figure_text()]
-                     + [_cell_text(row, rep.cell(row.key, c, s)) for c, s in cols]
-                     + [note])
-    widths = [max(len(x[i]) for x in [head] + lines) for i in range(len(head))]
-    out = [f"spec table {t.path}  released={str(t.released).lower()}",
-           "conditions: " + ", ".join(f"{k}={v}" for k, v in t.conditions.items()),
-           "corners: " + "; ".join(
-               f"{c.name}=" + "+".join(c.sections.values()) for c in t.corners.values())
-           + f"; {t.montecarlo['corner']}={t.montecarlo['runs']} runs seed "
-             f"{t.montecarlo['seed']}",
-           ""]
-    for ln in [head] + lines:
-        out.append("  ".join(x.ljust(w) for x, w in zip(ln, widths)).rstrip())
-    out.append("")
+        if row.key in t.leakage.get("rows", []):
+            note += "; also at every leakage point"
+        lines.append([row.key, row.limit_text(), row.figure_text(), note])
+    out += _columns([head] + lines) + [""]
+    keys = [k for k in t.rows if any(r.row == k for r in rep.results)] or list(t.rows)
+    head = ["point/stage", "rc"] + keys
+    lines = []
+    for c, s in t.columns():
+        rc = t.rc_corner(t.points[c]) if s == t.extraction["stage"] and c in t.points else ""
+        lines.append([f"{c}/{s}", rc] + [_cell_text(t.rows[k], rep.cell(k, c, s)) for k in keys])
+    out += _columns([head] + lines) + [""]
     if rep.unmet:
         verdict = "FAILS (released)" if t.released else "listed, not failing (not released)"
         out.append(f"UNMET binding rows: {len(rep.unmet_rows())} "
-                   f"({len(rep.unmet)} corner/stage entries), {verdict}")
+                   f"({len(rep.unmet)} point/stage entries), {verdict}")
         out += [f"  {u}" for u in rep.unmet]
     else:
         out.append("UNMET binding rows: none")
     return "\n".join(out)
+
+
+def _columns(lines) -> list:
+    widths = [max(len(x[i]) for x in lines) for i in range(len(lines[0]))]
+    return ["  ".join(x.ljust(w) for x, w in zip(ln, widths)).rstrip() for ln in lines]
 
 
 def read_figures(path: Path) -> list:

@@ -7,6 +7,7 @@ the table differs from the parsed brief (used by the tests and the checker).
 """
 from __future__ import annotations
 
+import functools
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -99,11 +100,48 @@ class Row:
         return f"{_g(self.figure)}{u}"
 
 
-@dataclass
-class Corner:
+def point_name(mos: str, res: str, cap: str, temp_C: float, vdd_V: float, leak_nA=None) -> str:
+    """"<mos>.<res>-<cap>.<T>C.<VDD>V" (+ ".leak<+I>nA"), e.g. "ff.bcs-bcs.85C.1.08V",
+    "tt.typ-typ.27C.1.20V.leak+1nA": the sections without their "mos_"/"res_"/"cap_"."""
+    head = lambda sec: sec.split("_", 1)[1]
+    name = f"{head(mos)}.{head(res)}-{head(cap)}.{temp_C:g}C.{vdd_V:.2f}V"
+    if leak_nA is not None:
+        name += f".leak{leak_nA:+g}nA"
+    return name
+
+
+@dataclass(frozen=True)
+class Point:
+    """One condition the benches run at: corner sections, temperature, supply and,
+    for a leakage point, the detector leakage drawn from `in` (nA; + is the signal's
+    polarity). role: "typical", "pvt" or "leakage"."""
     name: str
-    role: str
-    sections: dict     # corner library name -> section
+    mos: str
+    res: str
+    cap: str
+    temp_C: float
+    vdd_V: float
+    leak_nA: float | None = None
+    role: str = "pvt"
+
+    @property
+    def sections(self) -> dict:
+        return {"cornerMOSlv": self.mos, "cornerRES": self.res, "cornerCAP": self.cap}
+
+    @property
+    def rc_pairing(self) -> str:
+        """The RES/CAP pairing as "wcs/bcs" (the key of [extraction.rc_pairs])."""
+        return f"{self.res.split('_', 1)[1]}/{self.cap.split('_', 1)[1]}"
+
+    @property
+    def leak_A(self) -> float:
+        return (self.leak_nA or 0.0) * 1e-9
+
+
+def make_point(mos, res, cap, temp_C, vdd_V, leak_nA=None, role=None) -> Point:
+    return Point(point_name(mos, res, cap, temp_C, vdd_V, leak_nA), mos, res, cap,
+                 float(temp_C), float(vdd_V), None if leak_nA is None else float(leak_nA),
+                 role or ("pvt" if leak_nA is None else "leakage"))
 
 
 @dataclass
@@ -111,7 +149,8 @@ class Table:
     path: Path
     released: bool
     rows: dict                 # key -> Row, in file order
-    corners: dict              # name -> Corner
+    pvt: dict                  # [pvt] (with [pvt.short])
+    leakage: dict              # [leakage]
     conditions: dict
     montecarlo: dict
     extraction: dict
@@ -128,22 +167,83 @@ class Table:
         # brief_rel is relative to the repo root's parent (../shared in CI)
         return ROOT.parent / self.brief_rel
 
-    def required(self) -> list[tuple[str, str]]:
-        """(corner, stage) pairs at which every binding row must be measured."""
-        pairs = [(c, "pre") for c in self.corners]
-        pairs += [(c, self.extraction["stage"]) for c in self.extraction["corners"]]
-        return pairs
+    # ------------------------------------------------------------------ points
+    def pvt_grid(self) -> list:
+        """Every PVT point of the full sweep: MOS corner x RES/CAP pairing x T x VDD."""
+        return list(self._grid.values())
 
-    def columns(self) -> list[tuple[str, str]]:
-        """(corner, stage) columns of the printed table, pre and post side by side."""
+    @functools.cached_property
+    def _grid(self) -> dict:
+        pv, typ = self.pvt, self.pvt["typical"]
+        pts = [make_point(m, r, c, t, v, role="typical" if point_name(m, r, c, t, v) == typ else "pvt")
+               for m in pv["cornerMOSlv"] for r, c in ((q["cornerRES"], q["cornerCAP"]) for q in pv["rc_pairings"])
+               for t in pv["temperatures_C"] for v in pv["supplies_V"]]
+        if len({p.name for p in pts}) != len(pts):
+            raise SpecError("[pvt]: two grid points share a name")
+        return {p.name: p for p in pts}
+
+    def point(self, name: str) -> Point:
+        try:
+            return self._grid[name]
+        except KeyError:
+            raise SpecError(f"{name!r} is no point of the PVT grid") from None
+
+    def typical(self) -> Point:
+        return self.point(self.pvt["typical"])
+
+    def short_set(self) -> list:
+        """CI's PVT points: typical first, then [pvt.short].points in file order."""
+        typ = self.pvt["typical"]
+        return [self.point(n) for n in [typ] + [n for n in self.pvt["short"]["points"] if n != typ]]
+
+    def leakage_points(self) -> list:
+        """Each [leakage].typical_nA at the typical point, then each short_set_nA at
+        every point of the short set."""
+        out, seen = [], set()
+        plan = [(self.typical(), self.leakage["typical_nA"])]
+        plan += [(p, self.leakage["short_set_nA"]) for p in self.short_set()]
+        for base, currents in plan:
+            for i in currents:
+                p = make_point(base.mos, base.res, base.cap, base.temp_C, base.vdd_V, i)
+                if p.name not in seen:
+                    seen.add(p.name)
+                    out.append(p)
+        return out
+
+    @functools.cached_property
+    def points(self) -> dict:
+        """name -> Point of every point CI runs (the short set, then the leakage points)."""
+        return {p.name: p for p in self.short_set() + self.leakage_points()}
+
+    def post_points(self) -> list:
+        """Points of the post-layout stage ([extraction].points = "short")."""
+        return self.short_set()
+
+    def rc_corner(self, point: Point) -> str:
+        """The wire-RC corner that the post-layout benches pair with this point."""
+        return self.extraction["rc_pairs"][point.rc_pairing]
+
+    def required_cells(self, row) -> list:
+        """(point, stage) cells at which a binding row must be measured: every point of
+        the short set pre and post, and every leakage point for the leakage rows."""
+        cells = self.required()
+        if row.key in self.leakage["rows"]:
+            cells += [(p.name, "pre") for p in self.leakage_points()]
+        return cells
+
+    def required(self) -> list:
+        """(point, stage) cells at which every binding row must be measured."""
+        return [(p.name, "pre") for p in self.short_set()] + \
+               [(p.name, self.extraction["stage"]) for p in self.post_points()]
+
+    def columns(self) -> list:
+        """(point, stage) lines of the printed figures table: each short-set point pre
+        and post, then the leakage points, then the Monte Carlo."""
         cols = []
-        post = set(self.extraction["corners"])
-        for c in self.corners:
-            cols.append((c, "pre"))
-            if c in post:
-                cols.append((c, self.extraction["stage"]))
-        cols.append((self.montecarlo["corner"], self.montecarlo["stage"]))
-        return cols
+        for p in self.short_set():
+            cols += [(p.name, "pre"), (p.name, self.extraction["stage"])]
+        cols += [(p.name, "pre") for p in self.leakage_points()]
+        return cols + [(self.montecarlo["corner"], self.montecarlo["stage"])]
 
 
 def _g(x) -> str:
@@ -230,31 +330,55 @@ def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
     for row in rows.values():
         if row.derived_from and row.derived_from not in rows:
             raise SpecError(f"{row.key}: derived_from {row.derived_from!r} is no row")
-    corners = {}
-    for name, c in d.get("corners", {}).items():
-        c = dict(c)
-        role = c.pop("role", None)
-        if role not in ("typical", "extreme"):
-            raise SpecError(f"corner {name}: role must be typical or extreme")
-        corners[name] = Corner(name, role, c)
-    if [c.role for c in corners.values()].count("typical") != 1:
-        raise SpecError("exactly one typical corner is needed")
     mc = d.get("montecarlo", {})
     if not isinstance(mc.get("runs"), int) or mc["runs"] < 1 or \
             not isinstance(mc.get("seed"), int):
         raise SpecError("montecarlo needs integer runs and a fixed integer seed")
-    if mc.get("corner") in corners:
-        raise SpecError("montecarlo corner name clashes with a corner set")
     for k in mc.get("rows", []):
         if k not in rows:
             raise SpecError(f"montecarlo row {k!r} is no row")
-    ext = d.get("extraction", {})
-    if ext.get("stage") != "post" or not set(ext.get("corners", [])) <= set(corners):
-        raise SpecError("extraction needs stage 'post' and corners from the corner sets")
-    return Table(path=Path(path), released=d["released"], rows=rows, corners=corners,
-                 conditions=d.get("conditions", {}), montecarlo=mc, extraction=ext,
-                 brief_rel=d.get("brief", {}).get("path", "shared/reference/brief.txt"),
-                 raw=d)
+    t = Table(path=Path(path), released=d["released"], rows=rows, pvt=d.get("pvt", {}),
+              leakage=d.get("leakage", {}), conditions=d.get("conditions", {}), montecarlo=mc,
+              extraction=d.get("extraction", {}),
+              brief_rel=d.get("brief", {}).get("path", "shared/reference/brief.txt"), raw=d)
+    _validate_points(t)
+    return t
+
+
+def _validate_points(t: Table) -> None:
+    pv = t.pvt
+    for k in ("cornerMOSlv", "rc_pairings", "temperatures_C", "supplies_V", "typical", "sweep_inl_fC"):
+        if not pv.get(k):
+            raise SpecError(f"[pvt] needs {k}")
+    if any(set(q) != {"cornerRES", "cornerCAP"} for q in pv["rc_pairings"]):
+        raise SpecError("[pvt] rc_pairings: each is {cornerRES, cornerCAP}")
+    grid = set(t._grid)
+    typ = t.typical()           # raises SpecError when not on the grid
+    c = t.conditions
+    if (typ.mos, typ.temp_C, typ.vdd_V) != ("mos_tt", c.get("temperature_C"), c.get("vdd_V")):
+        raise SpecError("the typical point is mos_tt at the nominal temperature and supply")
+    bad = [n for n in pv.get("short", {}).get("points", []) if n not in grid]
+    if bad:
+        raise SpecError(f"[pvt.short] points not on the grid: {bad}")
+    lk = t.leakage
+    if not set(lk.get("rows", [])) <= set(t.rows) or not lk.get("typical_nA"):
+        raise SpecError("[leakage] needs rows of the table and typical_nA")
+    if t.montecarlo.get("corner") in grid | {p.name for p in t.leakage_points()}:
+        raise SpecError("montecarlo corner name clashes with a point")
+    ext = t.extraction
+    if ext.get("stage") != "post" or ext.get("points") != "short":
+        raise SpecError("[extraction] needs stage 'post' and points 'short'")
+    pairs, rcs = ext.get("rc_pairs", {}), ext.get("rc_corners", {})
+    for p in t.short_set():
+        if p.rc_pairing not in pairs:
+            raise SpecError(f"[extraction.rc_pairs] has no RC corner for {p.rc_pairing}")
+    for k, v in pairs.items():
+        if v not in rcs:
+            raise SpecError(f"[extraction.rc_pairs] {k} -> {v}: no such [extraction.rc_corners]")
+    for k, v in rcs.items():
+        if set(v) != {"r", "c_ground", "c_coupling"} or not all(
+                isinstance(x, (int, float)) and x > 0 for x in v.values()):
+            raise SpecError(f"[extraction.rc_corners] {k}: positive r, c_ground, c_coupling")
 
 
 def load(path: Path | None = None) -> Table:
@@ -317,8 +441,9 @@ def compare_with_brief(table: Table, b: briefmod.Brief) -> list[str]:
     if mc_libs != set(b.corner_libs):
         diffs.append(f"montecarlo: libraries {sorted(mc_libs)} "
                      f"but the brief names {b.corner_libs}")
-    for c in table.corners.values():
-        if set(c.sections) != set(b.corner_libs):
-            diffs.append(f"corner {c.name}: libraries {sorted(c.sections)} "
-                         f"but the brief names {b.corner_libs}")
+    libs = {"cornerMOSlv"} | {k for q in table.pvt.get("rc_pairings", []) for k in q}
+    if libs != set(b.corner_libs):
+        diffs.append(f"pvt: libraries {sorted(libs)} but the brief names {b.corner_libs}")
+    if b.supply_V not in table.pvt.get("supplies_V", []):
+        diffs.append(f"pvt: supplies {table.pvt.get('supplies_V')} miss the brief's {b.supply_V} V")
     return diffs

@@ -1,0 +1,142 @@
+"""The full PVT sweep (`make pvt`): every point of the spec's grid (MOS corner x
+RES/CAP pairing x temperature x supply), pre-layout, every binding row (INL on
+[pvt].sweep_inl_fC). Writes doc/reports/pvt.json (every point's figures, the worst
+point of each row on each side, the misses) and doc/reports/pvt.md (the same for
+people). The worst points make CI's short set ([pvt.short] in spec/channel.toml);
+tests/test_pvt.py holds the two together.
+"""
+import json
+import math
+import os
+import time
+from pathlib import Path
+
+from ..spec import check
+from . import suite
+
+GATED_SOURCE = ("gain", "peaking", "enc", "inl", "power")     # measured; dynamic_range derives from enc
+
+
+def sweep(dut, cell, table, run_root) -> dict:
+    """Run the grid; returns {"points": {name: {row: value}}, "seconds", "cores", "jobs"}."""
+    grid = table.pvt_grid()
+    t0 = time.time()
+    recs, _ = suite.run_points(lambda p: dut, cell, table, "pre", grid, Path(run_root) / "pvt",
+                               inl_charges=table.pvt["sweep_inl_fC"], label=f"PVT sweep ({len(grid)} points)")
+    pts = {p.name: {} for p in grid}
+    for r in recs:
+        pts[r["corner"]][r["row"]] = r["value"]
+    for row in table.binding():
+        if row.derived_from:
+            for name, v in pts.items():
+                src = v.get(row.derived_from)
+                v[row.key] = check.FORMULAS[row.formula](src, row) if check._finite(src) and src > 0 else None
+    return {"points": pts, "seconds": round(time.time() - t0, 1), "cores": os.cpu_count(),
+            "jobs": suite.jobs(), "inl_fC": list(table.pvt["sweep_inl_fC"])}
+
+
+def worst_point(pts: dict, key: str, side: str) -> str:
+    """The point with the largest value of a row ("above") or the smallest ("below");
+    a point without a value (no pulse) is the worst on either side."""
+    big = math.inf if side == "above" else -math.inf
+    val = lambda n: pts[n][key] if check._finite(pts[n].get(key)) else big
+    return (max if side == "above" else min)(pts, key=val)
+
+
+def analyse(res: dict, table) -> dict:
+    """Per binding row: the worst point on each side of its limit, the misses and
+    the count of points meeting every binding row."""
+    pts = res["points"]
+    worst, misses = {}, []
+    ok_all = {n: True for n in pts}
+    for row in table.binding():
+        if not row.gated:
+            continue
+        worst[row.key] = {}
+        for side in row.sides():
+            name = worst_point(pts, row.key, side)
+            v = pts[name].get(row.key)
+            worst[row.key][side] = {"point": name, "value": v, "ok": bool(check.judge(row, v)[0])}
+        for n, v in pts.items():
+            ok, note = check.judge(row, v.get(row.key))
+            if not ok:
+                ok_all[n] = False
+                misses.append({"point": n, "row": row.key, "value": v.get(row.key), "note": note})
+    counts = {row.key: sum(1 for m in misses if m["row"] == row.key) for row in table.binding() if row.gated}
+    return {"worst": worst, "misses": misses, "miss_counts": counts,
+            "n_points": len(pts), "n_meet_all": sum(ok_all.values())}
+
+
+def short_set_from(report: dict, table) -> list:
+    """The worst points of the report (every row, every side), in row order."""
+    out = []
+    for row, sides in report["worst"].items():
+        for side, w in sides.items():
+            if w["point"] not in out:
+                out.append(w["point"])
+    return out
+
+
+def write(res: dict, table, out_dir: Path) -> str:
+    """Write pvt.json and pvt.md into out_dir; returns the markdown."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    # figures rounded once, so the committed report re-derives its own worst points
+    pts = {n: {k: (round(float(v), 6) if check._finite(v) else None) for k, v in vals.items()}
+           for n, vals in res["points"].items()}
+    a = analyse({"points": pts}, table)
+    rep = {"grid": {"cornerMOSlv": table.pvt["cornerMOSlv"], "rc_pairings": table.pvt["rc_pairings"],
+                    "temperatures_C": table.pvt["temperatures_C"], "supplies_V": table.pvt["supplies_V"]},
+           "run": {k: res[k] for k in ("seconds", "cores", "jobs", "inl_fC")},
+           "leak_threshold": res.get("leak_threshold"),
+           "worst": a["worst"], "short_set": short_set_from(a, table), "miss_counts": a["miss_counts"],
+           "n_points": a["n_points"], "n_meet_all": a["n_meet_all"], "misses": a["misses"],
+           "points": pts}
+    (out_dir / "pvt.json").write_text(json.dumps(rep, indent=1) + "\n")
+    md = markdown(rep, table)
+    (out_dir / "pvt.md").write_text(md + "\n")
+    return md
+
+
+def _threshold(t) -> str:
+    if not t:
+        return "not measured"
+    if t["hi_nA"] is None:
+        return f"the gain row holds up to {t['lo_nA']:g} nA"
+    return (f"the gain row is met at {t['lo_nA']:.3g} nA and missed from {t['hi_nA']:.3g} nA on "
+            f"(bisection, {t['steps']} transients)")
+
+
+def _v(v):
+    return "none" if v is None else f"{v:.4g}"
+
+
+def markdown(rep: dict, table) -> str:
+    g = rep["grid"]
+    lines = ["# PVT sweep of the channel (pre-layout)", "",
+             f"Written by `make pvt` (necsa/benches/pvt.py); the data is in pvt.json beside this file.",
+             "",
+             f"- grid: {len(g['cornerMOSlv'])} MOS corners ({', '.join(g['cornerMOSlv'])}) x "
+             f"{len(g['rc_pairings'])} RES/CAP pairings "
+             f"({', '.join(q['cornerRES'] + '/' + q['cornerCAP'] for q in g['rc_pairings'])}) x "
+             f"{len(g['temperatures_C'])} temperatures ({', '.join(f'{t:g}' for t in g['temperatures_C'])} C) x "
+             f"{len(g['supplies_V'])} supplies ({', '.join(f'{v:g}' for v in g['supplies_V'])} V) = "
+             f"{rep['n_points']} points",
+             f"- run: {rep['run']['seconds']:.0f} s on {rep['run']['jobs']} parallel ngspice runs "
+             f"({rep['run']['cores']} cores), INL on {', '.join(f'{q:g}' for q in rep['run']['inl_fC'])} fC",
+             f"- points meeting every binding row: {rep['n_meet_all']} of {rep['n_points']}",
+             f"- detector leakage at the typical point: {_threshold(rep.get('leak_threshold'))}",
+             "", "## Worst point of each binding row, on each side", "",
+             "| row | limit | side | worst point | value | verdict |", "|---|---|---|---|---|---|"]
+    for key, sides in rep["worst"].items():
+        row = table.rows[key]
+        for side, w in sides.items():
+            lines.append(f"| {key} | {row.limit_text()} | {side} | {w['point']} | {_v(w['value'])} | "
+                         f"{'ok' if w['ok'] else 'MISS'} |")
+    lines += ["", f"Short set for CI (the worst points above, [pvt.short] in spec/channel.toml): "
+              + ", ".join(rep["short_set"]), "", "## Misses per row", "",
+              "| row | points missing it |", "|---|---|"]
+    lines += [f"| {k} | {n} of {rep['n_points']} |" for k, n in rep["miss_counts"].items()]
+    lines += ["", "## Every miss", "", "| point | row | value | reason |", "|---|---|---|---|"]
+    lines += [f"| {m['point']} | {m['row']} | {_v(m['value'])} | {m['note']} |" for m in rep["misses"]]
+    return "\n".join(lines)

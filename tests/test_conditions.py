@@ -1,0 +1,123 @@
+"""What the main job actually ran, read back from its ngspice decks, against the spec:
+the corner sections, temperatures, supplies, leakage currents, the netlist of each
+post-layout point (its wire-RC corner) and the RC factors in that netlist, the INL
+charges and the Monte Carlo's count and seed. The limits the report applied are
+the spec's, and the spec's rows are the brief's (tests/test_spec.py)."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from necsa.benches.suite import INL_CHARGES_FC
+from necsa.signoff import rc_corners
+from necsa.spec import check
+from necsa.spec.table import point_name
+
+
+def deck_facts(sp: Path) -> dict:
+    """The conditions one ngspice deck sets, read from its text."""
+    text = sp.read_text()
+    libs = dict(re.findall(r"^\.lib\s+(\S+)\.lib\s+(\S+)\s*$", text, re.M))
+    leak = re.search(r"^Ileak\s+in\s+0\s+DC\s+(\S+)\s*$", text, re.M)
+    return {"libs": libs,
+            "temp": float(re.search(r"^\.temp\s+(\S+)\s*$", text, re.M).group(1)),
+            "vdd": float(re.search(r"^Vdd\s+vdd\s+0\s+(?:DC\s+)?(\S+)", text, re.M).group(1)),
+            "leak_nA": float(leak.group(1)) * 1e9 if leak else 0.0,
+            "dut": re.search(r"^\.include\s+(\S+)\s*$", text, re.M).group(1),
+            "seed": (lambda m: int(m.group(1)) if m else None)(re.search(r"^setseed\s+(\d+)", text, re.M))}
+
+
+def decks(run_dir: Path) -> list:
+    return sorted(Path(run_dir).rglob("*.sp"))
+
+
+@pytest.fixture(scope="module")
+def ran(flow_run):
+    return json.loads(flow_run["ran"].read_text())
+
+
+def test_points_run_are_the_spec_points(ran, table):
+    assert list(ran["pre"]) == [p.name for p in table.short_set() + table.leakage_points()]
+    assert list(ran["post"]) == [p.name for p in table.post_points()]
+
+
+@pytest.mark.parametrize("stage", ["pre", "post"])
+def test_every_deck_runs_its_point(ran, table, stage):
+    """Each deck of each point sets that point's sections, temperature, supply and
+    leakage, and includes the netlist of its stage (post: the point's RC corner)."""
+    n = 0
+    for name, info in ran[stage].items():
+        pt = table.points[name]
+        ds = decks(Path(info["run_dir"]))
+        assert ds, name
+        for sp in ds:
+            f = deck_facts(sp)
+            assert f["libs"] == pt.sections, sp
+            assert f["temp"] == pt.temp_C and f["vdd"] == pytest.approx(pt.vdd_V, abs=1e-12), sp
+            assert f["leak_nA"] == pytest.approx(pt.leak_nA or 0.0, abs=1e-9), sp
+            # the point's name says the same, built from the deck alone
+            leak = pt.leak_nA if pt.role == "leakage" else None
+            assert point_name(f["libs"]["cornerMOSlv"], f["libs"]["cornerRES"], f["libs"]["cornerCAP"],
+                              f["temp"], f["vdd"], leak) == name
+            if stage == "post":
+                assert Path(f["dut"]).name == f"necsa_channel_pex_{table.rc_corner(pt)}.spice", sp
+            else:
+                assert Path(f["dut"]).name == "necsa_channel.spice", sp
+            n += 1
+    assert n > 0
+
+
+def test_inl_charges_span_the_brief_range(ran, table):
+    lo, hi = table.conditions["inl_range_fC"]
+    assert min(INL_CHARGES_FC) == lo and max(INL_CHARGES_FC) == hi
+    lo2, hi2 = min(table.pvt["sweep_inl_fC"]), max(table.pvt["sweep_inl_fC"])
+    assert (lo2, hi2) == (lo, hi)
+    for name, info in ran["pre"].items():
+        if table.points[name].role == "leakage":
+            continue
+        qs = sorted(float(d.name[1:]) for d in (Path(info["run_dir"]) / "inl").iterdir())
+        assert qs == sorted(INL_CHARGES_FC), name
+
+
+def test_monte_carlo_decks(ran, table, flow_run):
+    mc = table.montecarlo
+    assert ran["mc"]["runs"] == mc["runs"] and ran["mc"]["seed"] == mc["seed"]
+    seeds = []
+    for sp in decks(flow_run["root"] / "runs" / "mc"):
+        f = deck_facts(sp)
+        assert f["libs"] == mc["sections"]
+        assert f["temp"] == table.conditions["temperature_C"] and f["vdd"] == table.conditions["vdd_V"]
+        seeds.append(f["seed"])
+    assert sorted(seeds) == list(range(mc["seed"], mc["seed"] + mc["runs"]))
+
+
+def test_rc_corner_netlists_carry_the_spec_factors(flow_run, table):
+    """Each RC-corner netlist the post stage ran is the extracted one with wire R,
+    C to ground and coupling C scaled by the spec's factors (totals, from the files)."""
+    base = flow_run["pex"] / "necsa_channel_pex.spice"
+    tot0 = rc_corners.scale_netlist(base, flow_run["root"] / "rc_check_nom.spice", 1.0, 1.0, 1.0)["before"]
+    used = {table.rc_corner(p) for p in table.post_points()}
+    for rc in used:
+        f = table.extraction["rc_corners"][rc]
+        got = rc_corners.scale_netlist(flow_run["pex"] / f"necsa_channel_pex_{rc}.spice",
+                                       flow_run["root"] / f"rc_check_{rc}.spice", 1.0, 1.0, 1.0)["before"]
+        assert got["r_ohm"] == pytest.approx(tot0["r_ohm"] * f["r"], rel=1e-6), rc
+        assert got["c_ground_F"] == pytest.approx(tot0["c_ground_F"] * f["c_ground"], rel=1e-6), rc
+        assert got["c_coupling_F"] == pytest.approx(tot0["c_coupling_F"] * f["c_coupling"], rel=1e-6), rc
+
+
+def test_spec_rc_factors_are_the_kit_derivation(table):
+    derived = rc_corners.rc_corners(decimals=3)
+    assert table.extraction["rc_corners"] == derived
+    assert table.extraction["rc_pairs"] == rc_corners.RC_PAIRS
+
+
+def test_report_applies_the_spec_limits(flow_run, table):
+    """The limit column the report printed is the spec's, for every row."""
+    text = flow_run["report"].read_text()
+    for row in table.rows.values():
+        line = next(ln for ln in text.splitlines() if ln.startswith(row.key + " "))
+        assert row.limit_text() in line and row.figure_text() in line, row.key
+        if row.gated:
+            assert check.judge(row, row.edges()[row.sides()[0]])[0]
