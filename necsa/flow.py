@@ -174,7 +174,7 @@ def step_post(p, table):
 def step_pvt(p, table, out_dir=None):
     """The full PVT grid, pre-layout, into doc/reports/pvt.{md,json}."""
     from .benches import pvt
-    out_dir = Path(out_dir or ROOT / "doc" / "reports")
+    out_dir = Path(out_dir or (ROOT / table.pvt["report"]).parent)
     from .benches import leakage
     res = pvt.sweep(p["spice"], CELL, table, p["root"] / "runs")
     res["leak_threshold"] = leakage.gain_threshold(p["spice"], CELL, table, p["root"] / "runs" / "pvt")

@@ -9,9 +9,9 @@ import pytest
 
 from necsa import ROOT
 from necsa.benches import pvt
-from necsa.spec import check
+from necsa.spec import check, table as spectable
 
-REPORT = ROOT / "doc" / "reports" / "pvt.json"
+REPORT = ROOT / spectable.load().pvt["report"]
 
 
 @pytest.fixture(scope="module")

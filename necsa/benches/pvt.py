@@ -78,7 +78,8 @@ def short_set_from(report: dict, table) -> list:
 
 
 def write(res: dict, table, out_dir: Path) -> str:
-    """Write pvt.json and pvt.md into out_dir; returns the markdown."""
+    """Write the report ([pvt].report, e.g. pvt.json) and its .md twin into out_dir;
+    returns the markdown."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     # figures rounded once, so the committed report re-derives its own worst points
@@ -92,9 +93,10 @@ def write(res: dict, table, out_dir: Path) -> str:
            "worst": a["worst"], "short_set": short_set_from(a, table), "miss_counts": a["miss_counts"],
            "n_points": a["n_points"], "n_meet_all": a["n_meet_all"], "misses": a["misses"],
            "points": pts}
-    (out_dir / "pvt.json").write_text(json.dumps(rep, indent=1) + "\n")
+    name = Path(table.pvt["report"]).name
+    (out_dir / name).write_text(json.dumps(rep, indent=1) + "\n")
     md = markdown(rep, table)
-    (out_dir / "pvt.md").write_text(md + "\n")
+    (out_dir / name).with_suffix(".md").write_text(md + "\n")
     return md
 
 
