@@ -75,7 +75,7 @@ def test_report_shows_leakage_table_and_rc_pairs(flow_run, table):
     text = flow_run["report"].read_text()
     for p in table.leakage_points():
         assert p.name in text
-    assert "gain row first missed at the typical point at:" in text
+    assert "gain row first missed at the typical point, among the listed leakages, at:" in text
     for p in table.post_points():
         line = next(ln for ln in text.splitlines() if ln.startswith(f"{p.name}/post "))
         assert f" {table.rc_corner(p)} " in line

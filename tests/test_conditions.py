@@ -110,7 +110,6 @@ def test_rc_corner_netlists_carry_the_spec_factors(flow_run, table):
 def test_spec_rc_factors_are_the_kit_derivation(table):
     derived = rc_corners.rc_corners(decimals=3)
     assert table.extraction["rc_corners"] == derived
-    assert table.extraction["rc_pairs"] == rc_corners.RC_PAIRS
 
 
 def test_report_applies_the_spec_limits(flow_run, table):

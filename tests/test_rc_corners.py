@@ -7,7 +7,6 @@ carry the expected class (Cpar_g* ground, Cpar_c* coupling) and whose header giv
 totals, so the checks below do not reuse the module's own classification.
 """
 import math
-import os
 import re
 import tomllib
 import uuid
@@ -205,17 +204,17 @@ def test_corners_and_pairs(factors):
     spec = tomllib.loads((ROOT / "spec" / "channel.toml").read_text())
     pairings = {f"{q['cornerRES'].split('_', 1)[1]}/{q['cornerCAP'].split('_', 1)[1]}"
                 for q in spec["pvt"]["rc_pairings"]}
-    assert pairings <= set(rc.RC_PAIRS)
+    pairs = spec["extraction"]["rc_pairs"]
+    assert pairings <= set(pairs)
     side = {"typ": "nom", "wcs": "max", "bcs": "min"}
-    for pair, name in rc.RC_PAIRS.items():
+    for pair, name in pairs.items():
         res, cap = pair.split("/")
         assert rc.RC_CORNER_DEFS[name] == (side[res], side[cap]), pair
 
 
 def test_spec_toml_round_trips(factors):
     t = tomllib.loads(rc.spec_toml(factors))
-    corners, pairs = t["extraction"]["rc_corners"], t["extraction"]["rc_pairs"]
-    assert pairs == rc.RC_PAIRS
+    corners = t["extraction"]["rc_corners"]
     exact = rc.rc_corners(factors)
     assert set(corners) == set(exact)
     for name, v in corners.items():

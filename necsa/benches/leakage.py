@@ -42,10 +42,11 @@ def table_text(raw_pre: dict, table) -> str:
     text = ["  ".join(x.ljust(w) for x, w in zip(ln, widths)).rstrip() for ln in lines]
     typ = table.typical().name
     first = first_gain_miss(rs, typ)
-    text.append(f"+ draws the current from `in` (the signal's polarity), - pushes it in; ENC includes "
-                f"the leakage's shot noise 2 q I; gain and peaking are judged against their rows")
-    text.append(f"gain row first missed at the typical point at: "
-                f"{'none up to %g nA' % max(table.leakage['typical_nA']) if first is None else f'{first:g} nA'}")
+    text.append("+ draws the current from `in` (the signal's polarity), - pushes it in; ENC includes "
+                "the leakage's shot noise 2 q I; gain and peaking are judged against their rows")
+    text.append("gain row first missed at the typical point, among the listed leakages, at: "
+                + (f"none up to {max(table.leakage['typical_nA']):g} nA" if first is None else f"{first:g} nA")
+                + " (`make pvt` bisects the edge: doc/reports/pvt.md)")
     return "\n".join(text)
 
 

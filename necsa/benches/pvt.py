@@ -14,9 +14,6 @@ from pathlib import Path
 from ..spec import check
 from . import suite
 
-GATED_SOURCE = ("gain", "peaking", "enc", "inl", "power")     # measured; dynamic_range derives from enc
-
-
 def sweep(dut, cell, table, run_root) -> dict:
     """Run the grid; returns {"points": {name: {row: value}}, "seconds", "cores", "jobs"}."""
     grid = table.pvt_grid()
@@ -116,7 +113,7 @@ def _v(v):
 def markdown(rep: dict, table) -> str:
     g = rep["grid"]
     lines = ["# PVT sweep of the channel (pre-layout)", "",
-             f"Written by `make pvt` (necsa/benches/pvt.py); the data is in pvt.json beside this file.",
+             "Written by `make pvt` (necsa/benches/pvt.py); the data is in the .json beside this file.",
              "",
              f"- grid: {len(g['cornerMOSlv'])} MOS corners ({', '.join(g['cornerMOSlv'])}) x "
              f"{len(g['rc_pairings'])} RES/CAP pairings "
@@ -135,7 +132,7 @@ def markdown(rep: dict, table) -> str:
         for side, w in sides.items():
             lines.append(f"| {key} | {row.limit_text()} | {side} | {w['point']} | {_v(w['value'])} | "
                          f"{'ok' if w['ok'] else 'MISS'} |")
-    lines += ["", f"Short set for CI (the worst points above, [pvt.short] in spec/channel.toml): "
+    lines += ["", "Short set for CI (the worst points above, [pvt.short] in spec/channel.toml): "
               + ", ".join(rep["short_set"]), "", "## Misses per row", "",
               "| row | points missing it |", "|---|---|"]
     lines += [f"| {k} | {n} of {rep['n_points']} |" for k, n in rep["miss_counts"].items()]

@@ -2,7 +2,7 @@
 
     derive_factors(kit_dir=None, layers=ROUTER_LAYERS, min_spacing_um=0.21) -> dict
     rc_corners(factors=None) -> {name: {"r", "c_ground", "c_coupling"}}
-    spec_toml(factors=None) -> str          # [extraction.rc_corners] and [extraction.rc_pairs]
+    spec_toml(factors=None) -> str          # [extraction.rc_corners]
     scale_netlist(pex_spice, out_spice, r, c_ground, c_coupling, ground_nets=("vss",)) -> dict
 
 The kit has one analog RC corner (typical: libs.tech/parasitics/itf/sg13g2_typ.itf, which
@@ -74,17 +74,6 @@ RC_CORNER_DEFS = {
     "rmax_cmin": ("max", "min"),
     "rmin_cmax": ("min", "max"),
 }
-# RES/CAP pairing ("<res>/<cap>", necsa.spec.table.Point.rc_pairing) -> RC corner:
-# the wire R moves with the RES corner, the wire C with the CAP corner (doc/adr/0008).
-RC_PAIRS = {
-    "typ/typ": "nom",
-    "wcs/wcs": "max",
-    "bcs/bcs": "min",
-    "wcs/bcs": "rmax_cmin",
-    "bcs/wcs": "rmin_cmax",
-}
-
-
 class RcRulesError(ValueError):
     """The OpenRCX corner tables do not read as expected, or contradict the physics
     (a min above nom, a max below it: e.g. the min and max files swapped)."""
@@ -345,14 +334,13 @@ def rc_corners(factors: dict | None = None, decimals: int | None = None) -> dict
 
 
 def spec_toml(factors: dict | None = None, decimals: int = 3) -> str:
-    """The [extraction.rc_corners] and [extraction.rc_pairs] sections for spec/channel.toml."""
+    """The [extraction.rc_corners] section for spec/channel.toml (the pairing of RES/CAP
+    corners with RC corners, [extraction.rc_pairs], is written only in the spec)."""
     corners = rc_corners(factors, decimals)
     lines = ["[extraction.rc_corners]   # necsa.signoff.rc_corners.derive_factors (doc/adr/0008)"]
     for name, v in corners.items():
         body = ", ".join(f"{k} = {v[k]:.{decimals}f}" for k in QUANTITIES)
         lines.append(f"{name} = {{{body}}}")
-    lines += ["", "[extraction.rc_pairs]      # wire R follows cornerRES, wire C follows cornerCAP"]
-    lines += [f'"{k}" = "{v}"' for k, v in RC_PAIRS.items()]
     return "\n".join(lines) + "\n"
 
 

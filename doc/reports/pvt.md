@@ -1,6 +1,6 @@
 # PVT sweep of the channel (pre-layout)
 
-Written by `make pvt` (necsa/benches/pvt.py); the data is in pvt.json beside this file.
+Written by `make pvt` (necsa/benches/pvt.py); the data is in the .json beside this file.
 
 - grid: 5 MOS corners (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) x 5 RES/CAP pairings (res_typ/cap_typ, res_wcs/cap_wcs, res_bcs/cap_bcs, res_wcs/cap_bcs, res_bcs/cap_wcs) x 3 temperatures (-40, 27, 85 C) x 3 supplies (1.08, 1.2, 1.32 V) = 225 points
 - run: 54 s on 8 parallel ngspice runs (8 cores), INL on 0.2, 2, 10, 20 fC
