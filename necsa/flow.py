@@ -7,17 +7,22 @@
 2. netlist  necsa.netlist.channel -> build/channel/necsa_channel.{spice,cdl}
 3. pre      the benches at CI's points (spec/channel.toml: the short set of PVT
             points, the leakage points, the stretch benches at typical) + the
-            fixed-seed Monte Carlo (schematic)
+            fixed-seed Monte Carlo (schematic) + the headroom bench at the short
+            set (build/headroom.json)
 4. layout   klayout.db generator with the kit's PCells -> necsa_channel.gds
 5. signoff  kit DRC (block level: antenna on, density off) and kit LVS (deep
             mode) with the project's pin gate
 6. pex      RC extraction (klayout-pex 2.5D, cmim kept as a device), then one
             netlist per wire-RC corner the post stage uses (doc/adr/0008)
-7. post     the short set on the extracted netlist, each point with its RC corner
+7. post     the short set on the extracted netlist, each point with its RC corner,
+            and the headroom bench on it
 8. report   figures.json -> spec check (figures + the ONE unmet list), the
-            leakage table, independent checks, sign-off -> build/report.md
+            leakage table, independent checks (with the pole-zero undershoot and
+            the reset's resistance), headroom, sign-off -> build/report.md;
+            exits non-zero on a failed check, headroom or sign-off
 `pvt` (not in `all`: `make pvt`) runs the full PVT grid pre-layout and writes
-doc/reports/pvt.{md,json}, whose worst points make the short set.
+doc/reports/pvt.{md,json} (with the three tightest devices at every point), whose
+worst points and least-headroom point make the short set.
 
 Each step writes into the build folder; later steps read what earlier ones wrote.
 `ran.json` there lists every point, stage and netlist the benches ran.
@@ -41,7 +46,8 @@ def paths(root: Path = None) -> dict:
     return {"root": root, "dir": d, "spice": d / f"{CELL}.spice", "spice_mm": d / f"{CELL}_mm.spice",
             "cdl": d / f"{CELL}.cdl", "gds": d / f"{CELL}.gds", "pex": d / "pex",
             "figures": root / "figures.json", "raw": root / "raw.json", "signoff": root / "signoff.json",
-            "ran": root / "ran.json", "report": root / "report.md", "sizing": root / "sizing"}
+            "ran": root / "ran.json", "report": root / "report.md", "sizing": root / "sizing",
+            "headroom": root / "headroom.json"}
 
 
 def pex_netlist(p, rc=None) -> Path:
@@ -100,7 +106,20 @@ def step_pre(p, table, mc_runs=None):
     _save(p["raw"], "pre", raw)
     _ran(p, "pre", table.short_set() + table.leakage_points(), dut, table)
     _save(p["ran"], "mc", {"runs": len(mraw), "seed": table.montecarlo["seed"], "sections": table.montecarlo["sections"]})
+    step_headroom(p, table, "pre", dut)
     print(f"pre-layout benches: {len(recs)} figures, {len(mrecs)} Monte Carlo figures, {time.time() - t:.0f} s")
+
+
+def step_headroom(p, table, stage, dut_for):
+    """|V_DS| - |V_DSsat| of every MOS at every PVT point of the short set (no
+    leakage: the rule is held at the spec's PVT points), into build/headroom.json."""
+    from .benches import headroom
+    res = headroom.run_points(dut_for, CELL, table, table.short_set(), stage, p["root"] / "runs",
+                              channel(name=CELL))
+    _save(p["headroom"], stage, res)
+    _save(p["headroom"], "_limit_V", table.headroom_min_V)
+    print("\n".join(headroom.report_lines(res, stage, table.headroom_min_V)))
+    return res
 
 
 # the CSA input and the shaper's summing node run between supply tracks: 12 fF
@@ -168,6 +187,7 @@ def step_post(p, table):
     _merge(p["figures"], "post", recs)
     _save(p["raw"], "post", raw)
     _ran(p, "post", table.post_points(), dut, table)
+    step_headroom(p, table, "post", dut)
     print(f"post-layout benches: {len(recs)} figures, {time.time() - t:.0f} s")
 
 
@@ -203,11 +223,17 @@ def step_report(p, table):
     raw = json.loads(p["raw"].read_text())
     leak = leakage.table_text(raw["pre"], table)
     ind, ind_ok = checks.report(p, table)
+    from .benches import headroom
+    hr = {k: v for k, v in (json.loads(p["headroom"].read_text()) if p["headroom"].exists() else {}).items()
+          if not k.startswith("_")}
+    hr_lines = [ln for st, res in hr.items() for ln in headroom.report_lines(res, st, table.headroom_min_V)]
+    hr_ok = all(r["ok"] for res in hr.values() for r in res.values())
     so = json.loads(p["signoff"].read_text()) if p["signoff"].exists() else {}
     md = ["# necsa channel: figures", "", "```", text.rstrip(), "```", "",
           "## Detector leakage (typical point, and 1 nA at every short-set point)", "",
           "```", leak, "```", "",
-          "## Independent checks", "", "```", ind, "```", ""]
+          "## Independent checks", "", "```", ind, "```", "",
+          "## Headroom (doc/adr/0010)", "", "```", "\n".join(hr_lines), "```", ""]
     if so:
         md += ["## Sign-off", "", f"- DRC: {so['drc_items']} items over {so['drc_rules_checked']} rules, "
                f"{so['drc_antenna_rules']} of them antenna ({so['drc_note']})",
@@ -235,7 +261,8 @@ def step_report(p, table):
     print(text.rstrip())
     print(leak)
     print(ind)
-    return rc | (0 if ind_ok else 1)
+    print("\n".join(hr_lines))
+    return rc | (0 if ind_ok else 1) | (0 if hr_ok else 1)
 
 
 STEPS_ALL = ["sizing", "pre", "layout", "signoff", "pex", "post", "report"]

@@ -94,3 +94,15 @@ def test_unmet_list_printed_and_release_rule(flow_run, table):
         assert f"{u.row} @ {u.corner}/{u.stage}" in text
     if table.released:
         assert not rep.unmet, [f"{u.row}@{u.corner}/{u.stage}" for u in rep.unmet]
+
+
+def test_unmet_list_holds_only_explained_misses(flow_run, table):
+    """Issue 6's bar: the unmet list holds at most the peaking row at the stacked
+    RC corners, each entry annotated with the ADR that explains it."""
+    rep = check.evaluate(_records(flow_run), table)
+    text = flow_run["report"].read_text()
+    for u in rep.unmet:
+        pt = table.points.get(u.corner)
+        assert u.row == "peaking" and pt is not None and pt.rc_pairing in ("wcs/wcs", "bcs/bcs"), str(u)
+        assert u.explained_by == table.rows["peaking"].explanation(pt) and u.explained_by
+        assert f"[explained by {u.explained_by}]" in text

@@ -1,5 +1,7 @@
 """Planted layout faults on the channel itself must fail at their gate:
 the CSA feedback net opened -> LVS, the input device mis-sized -> LVS on its W,
+the pole-zero copy MI drawn with the wrong N (9 fingers per copy instead of 10,
+N = 45 instead of 50) -> LVS on its W (the deck's total over the m copies),
 two nets shorted -> LVS, a metal spacing cut below its rule -> DRC, and three
 pin-label faults -> the LVS pin gate (necsa/signoff/lvs.py): the csa and out
 labels swapped, the ibias label deleted, the out label moved off its Metal3.
@@ -17,7 +19,7 @@ import pytest
 from necsa import BUILD
 from necsa.flow import SHIELD
 from necsa.layout.generate import layout
-from necsa.netlist.channel import channel
+from necsa.netlist.channel import ChannelParams, channel
 from necsa.signoff.drc import run_drc
 from necsa.signoff.lvs import run_lvs
 
@@ -56,6 +58,26 @@ def test_input_device_missized_fails_lvs_on_w():
     bad = [x for x in res.devices if x.get("differs")]
     assert [(x["schematic"], x["differs"]) for x in bad] == [("M1", ["W"])], res.summary()
     assert any(f"W layout {w_bad:.1f} vs schematic {s.device('M1').w:.1f}" in m for m in res.mismatches), res.summary()
+
+
+def test_pole_zero_copy_wrong_n_fails_lvs():
+    s = channel()
+    mi = s.device("MI")
+    # MI is n_pz fingers of MF, drawn as m copies of ng fingers
+    assert mi.ng * mi.m == ChannelParams().n_pz
+    ng_bad = mi.ng - 1                      # 9 fingers per copy: N = 45
+    w_bad = mi.w * ng_bad / mi.ng           # same finger width, 4.5 um per copy
+    rep, d = _build("mi_n", f"size:MI:w={w_bad:g},ng={ng_bad}")
+    assert any(n.startswith("fault size: MI drawn with w=") and n.endswith(f", ng={ng_bad}")
+               for n in rep["notes"]), rep["notes"]
+    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
+    assert not res.match
+    # only the pole-zero copy differs, only in W
+    bad = [x for x in res.devices if x.get("differs")]
+    assert [(x["schematic"], x["differs"]) for x in bad] == [("MI", ["W"])], res.summary()
+    # the deck combines the m parallel copies: the totals are compared, 22.5 vs 25 um
+    assert any(f"W layout {w_bad * mi.m:.1f} vs schematic {mi.w * mi.m:.1f}" in m for m in res.mismatches), \
+        res.summary()
 
 
 def test_spacing_cut_fails_drc():

@@ -1,9 +1,9 @@
 """The brief's acceptance: ENC over peaking time, fitted to sqrt(a/tau_p + b),
 gives a consistent curve. The shaper's R_c and R_f2 are scaled together (tau_p
 from 0.8 to 2.7 us); at each point the transient gives tau_p and the gain, .noise
-the output noise. The fit must hold within 5 %, with a, b > 0, and its white
-series term a must agree with the sizing's series white noise (M1 thermal, R2,
-R_c) within 30 %."""
+the output noise. The fit must hold within 5 %, with a, b > 0; the full form with the reset's
+parallel term (a/tau_p + b + c tau_p) must give the sizing's series and parallel
+white terms within 30 %."""
 import json
 from dataclasses import replace
 
@@ -47,13 +47,23 @@ def test_enc_follows_sqrt_a_over_tau_plus_b(sweep):
     assert np.max(np.abs(model / enc - 1)) < 0.05
 
 
-def test_fit_white_term_matches_sizing(sweep, flow_run):
+def test_fit_terms_match_sizing(sweep, flow_run):
+    """v2's adaptive reset adds a parallel white term (MF's and M0's 2 q I): the
+    full form ENC^2 = a/tau_p + b + c tau_p, fitted over the same sweep, must give
+    the sizing's series white a (M1 thermal, R2 leg, R_c, the booster and the output
+    leg, whose rail devices are large enough for their flicker share to be small)
+    and its parallel white c tau_p (MF, M0, MI, gate leakage) within 30 % each."""
     tp, enc = sweep
-    a, c, _ = fit(tp, enc)
+    A = np.vstack([1 / tp, np.ones_like(tp), tp]).T
+    (a, b_, c), *_ = np.linalg.lstsq(A, enc ** 2, rcond=None)
     d = json.loads((flow_run["sizing"] / "design.json").read_text())
     parts = d["enc_parts"]
-    white = (parts["M1 thermal"] ** 2 + parts["R2 leg"] ** 2 + parts["R_c"] ** 2) * d["t_p"]
-    assert a == pytest.approx(white, rel=0.30)
+    series = sum(parts[k] ** 2 for k in ("M1 thermal", "R2 leg", "R_c", "booster", "output leg")) * d["t_p"]
+    parallel = sum(parts[k] ** 2 for k in ("MF shot", "M0 shot", "MI shot", "gate leakage")) / d["t_p"]
+    assert a == pytest.approx(series, rel=0.30)
+    assert c == pytest.approx(parallel, rel=0.30)
+    # the two terms are not interchangeable: swapping them misses by far
+    assert not a == pytest.approx(parallel * d["t_p"] ** 2, rel=0.30)
 
 
 def test_fit_rejects_a_curve_of_the_wrong_form(sweep):

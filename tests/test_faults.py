@@ -1,6 +1,7 @@
 """Planted design faults must fail the spec row they break (the brief's
 acceptance): C_f doubled fails the gain row, the shaper's coupling capacitor cut
-to a quarter fails the peaking-time row. The clean design passes both rows in
+to a quarter fails the peaking-time row (in v2 the coupling capacitor is the
+pole-zero capacitor C_z). The clean design passes both rows in
 the same bench, so the fault, not the bench, makes the difference."""
 import math
 from dataclasses import replace
@@ -45,7 +46,7 @@ def test_cf_doubled_fails_gain(table):
     assert not _row(table, "gain", r["gain"] * 1e-12)
 
 
-def test_cc_quarter_fails_peaking(table):
+def test_cz_quarter_fails_peaking(table):
     p = ChannelParams()
-    r = _tran(replace(p, cc_side=p.cc_side / 2), "cc_quarter")          # area / 4
+    r = _tran(replace(p, cz_side=p.cz_side / 2), "cz_quarter")          # area / 4
     assert not _row(table, "peaking", r["t_peak"] * 1e6)

@@ -1,5 +1,7 @@
 """The hand analysis: its ENC integral against closed forms, its corner parse
-against the kit files, and the netlist against the sizing's choices."""
+against the kit files, its leakage estimate against the shot-noise closed form,
+and the netlist (v2: C_f, the pole-zero copy MI and C_z, the shaper's C_f2)
+against the sizing's choices."""
 import math
 
 import pytest
@@ -33,6 +35,45 @@ def test_corner_rc_spread_from_kit_files():
     assert s["slow"] == pytest.approx(286 / 260 * 1.1, rel=1e-6)
 
 
+def test_cmim_side_inverts_the_closed_form_area_and_edge():
+    area, edge = 1.5e-15, 4e-17          # F/um^2, F/um (the kit's cap_typ; the solver takes any)
+    for side in (10.0, 23.6, 71.0):
+        c = area * side ** 2 + edge * 4 * side
+        assert hand.cmim_cap(side, (area, edge)) == pytest.approx(c, rel=1e-12)
+        assert hand.cmim_side(c, (area, edge)) == pytest.approx(side, rel=1e-9)
+
+
+def _design_stub(i_gate=20e-12, gamma=2.0, n_pz=50, t_p=1.5e-6):
+    """A design.json-like dict whose reset parts are the zero-leakage ones, so that
+    enc_at_leakage changes only the leakage-dependent terms."""
+    d = {"i_0": hand.I_0, "i_gate1": i_gate, "gamma_pmos": gamma, "n_pz": n_pz, "t_p": t_p,
+         "enc_parts": {"M1 thermal": 70.0, "M1 1/f": 100.0}}
+    d["enc_parts"].update(hand.reset_parts(hand.I_0 + i_gate, i_gate, t_p, gamma, n_pz))
+    return d
+
+
+def test_enc_at_leakage_adds_the_closed_form_shot_terms():
+    d = _design_stub()
+    tau, q = d["t_p"], enc.Q_E
+    base = math.sqrt(sum(v * v for v in d["enc_parts"].values()))
+    assert hand.enc_at_leakage(d, 0.0) == pytest.approx(base, rel=1e-9)
+    i_leak = 1e-9
+    parts = hand.enc_leakage_parts(d, i_leak)
+    # the leakage's own shot noise, and MF carrying I_leak + I_0 + I_G (x gamma), MI 1/n_pz of that
+    i_f = i_leak + hand.I_0 + d["i_gate1"]
+    assert parts["leakage shot"] == pytest.approx(enc.enc_closed_white_parallel(2 * q * i_leak, tau), rel=1e-3)
+    assert parts["MF shot"] == pytest.approx(enc.enc_closed_white_parallel(2 * q * 2.0 * i_f, tau), rel=1e-3)
+    assert parts["MI shot"] == pytest.approx(parts["MF shot"] / math.sqrt(d["n_pz"]), rel=1e-9)
+    # the leakage-independent parts stay
+    assert parts["M1 1/f"] == d["enc_parts"]["M1 1/f"]
+    assert parts["M0 shot"] == pytest.approx(d["enc_parts"]["M0 shot"], rel=1e-12)
+    # at 1 nA the two 2qI terms dominate: ~130 e- and ~185 e- for gamma 2 at 1.5 us
+    assert 250 < hand.enc_at_leakage(d, i_leak) < 300
+    assert hand.enc_at_leakage(d, 5e-9) > hand.enc_at_leakage(d, i_leak) > hand.enc_at_leakage(d, 0.0)
+    with pytest.raises(ValueError):
+        hand.enc_at_leakage(d, -1e-9)      # pushed in beyond I_0 + I_G: MF off
+
+
 @pytest.fixture(scope="module")
 def design(flow_run):
     import json
@@ -44,6 +85,11 @@ def test_sizing_meets_its_targets(design, table):
     assert design["gain_pred"] * 1e-12 == pytest.approx(table.rows["gain"].limit, rel=1e-6)
     # the source's K_f argument redone for this kit: NMOS flicker well below PMOS
     assert design["kf_pmos"] > 2 * design["kf_nmos"]
+    # the full-scale charge fits the CSA's room; ENC vs leakage reported and rising
+    assert design["q_fs"] / design["c_f"] < design["v_swing_csa"]
+    leak = [design["enc_leakage"][k] for k in ("0 nA", "1 nA", "5 nA")]
+    assert leak[0] == pytest.approx(design["enc_pred"], rel=1e-9)
+    assert leak[0] < leak[1] < leak[2]
 
 
 def test_netlist_follows_the_sizing(design):
@@ -52,11 +98,19 @@ def test_netlist_follows_the_sizing(design):
     assert p.i1 == pytest.approx(design["i1"], rel=1e-9)
     assert p.cf_side == pytest.approx(design["cf_side"], abs=0.05)
     s = channel()
-    side = lambda n: s.device(n).w
-    ratio = (side("CC") ** 2) / (side("CF2") ** 2)
-    # the netlist's shaper ratio was trimmed in simulation by the shaper's own
-    # finite gain (~6 %); more than 10 % apart means the two have drifted
-    assert ratio == pytest.approx(design["cc_over_cf2"], rel=0.10)
+    assert s.device("CF").w == pytest.approx(design["cf_side"], abs=0.05)
+    # pole-zero: C_z = n_pz C(cf_side) (area and edge), MI = n_pz fingers of MF
+    assert p.n_pz == design["n_pz"]
+    assert p.cz_side == pytest.approx(design["cz_side"], abs=0.05)
+    assert s.device("CZ").w == pytest.approx(design["cz_side"], abs=0.05)
+    mf, mi = s.device("MF"), s.device("MI")
+    assert mi.ng * mi.m == design["n_pz"] * mf.ng * mf.m
+    assert (mi.w / mi.ng, mi.l) == pytest.approx((mf.w / mf.ng, mf.l))
+    # the netlist's C_f2 was trimmed in simulation (centring the gain over the cap
+    # corners); more than 10 % from the sizing's means the two have drifted
+    cf2 = s.device("CF2")
+    assert cf2.w == cf2.l
+    assert hand.cmim_cap(cf2.w) == pytest.approx(design["c_f2"], rel=0.10)
 
 
 def test_input_device_runs_at_the_sized_current(design, flow_run):

@@ -211,7 +211,27 @@ def test_leakage_points_follow_the_spec():
         want = lk["typical_nA"] if q.name == typ.name else lk["short_set_nA"]
         assert set(lk["short_set_nA"]) <= set(got) and set(got) == set(want), q.name
     assert set(lk["rows"]) <= set(TABLE.rows)
-    assert any(i < 0 for i in lk["typical_nA"]) and any(i > 0 for i in lk["typical_nA"])
+    # the adaptive reset is unipolar (doc/adr/0009): leakage in the signal's polarity,
+    # from none to the 5 nA a warm CdZnTe pixel may draw
+    assert min(lk["typical_nA"]) == 0.0 and max(lk["typical_nA"]) >= 5.0
+    assert all(i >= 0 for i in lk["typical_nA"] + lk["short_set_nA"])
+
+
+def test_explained_misses_cite_an_existing_adr_and_only_their_pairings():
+    from necsa import ROOT
+    for row in TABLE.rows.values():
+        for e in row.explained or []:
+            assert (ROOT / e["adr"]).exists(), e["adr"]
+            assert e["rc_pairings"] and set(e["rc_pairings"]) <= set(TABLE.extraction["rc_pairs"])
+    pk = TABLE.rows["peaking"]
+    assert [e["rc_pairings"] for e in pk.explained] == [["wcs/wcs", "bcs/bcs"]]
+    # the stacked pairings only; a mixed pairing, the typical point and no point are not explained
+    assert pk.explanation(TABLE.point("ff.wcs-wcs.85C.1.08V"))
+    assert pk.explanation(TABLE.point("ss.bcs-bcs.-40C.1.32V"))
+    for name in ("ff.wcs-bcs.85C.1.08V", "ss.bcs-wcs.-40C.1.32V", TABLE.typical().name):
+        assert pk.explanation(TABLE.point(name)) is None
+    assert pk.explanation(None) is None
+    assert all(not r.explained for k, r in TABLE.rows.items() if k != "peaking")
 
 
 def test_conditions_match_brief():

@@ -1,11 +1,13 @@
 """Independent figures to hold the benches against.
 
 - The charge gain by hand: Q/C_f through the CSA, times the CR-RC shaper's
-  analytic peak (C_c/C_f2) h(tau1, tau2), each stage corrected for its finite
+  analytic peak (C_z/C_f2) h(tau1, tau2), each stage corrected for its finite
   open-loop gain, which comes from the op point's gm and gds (not from a
   transient). R and C are each simulated alone (a lone rppd or cmim in ngspice),
   not read off the channel's waveforms.
 - The peaking time of the same CR-RC: t* = tau1 tau2 ln(tau1/tau2)/(tau1 - tau2).
+- The adaptive reset's resistance: n U_T / I_f by hand, against MF simulated alone
+  at the channel's op-point voltages (reset_resistance_sim).
 """
 import math
 from pathlib import Path
@@ -58,8 +60,10 @@ def passive_values(subckt, run_dir, corner="typical", temp=27.0) -> dict:
     return spice.run(deck, Path(run_dir), "passives")
 
 
-def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4", "M5", "M6", "M7", "M8"),
-              cond=None) -> dict:
+SIGNAL_MOS = ("M1", "M3", "MBST", "M4", "MF", "MI", "M5A", "M5B", "M6A", "M7", "M8")
+
+
+def op_params(dut_file, cell, run_dir, corner="typical", names=SIGNAL_MOS, cond=None) -> dict:
     """gm, gds of the named MOS devices at the channel's op point (bench frame of
     necsa.benches.channel, at cond's temperature, supply and leakage), as
     {"M1.gm": .., "M1.gds": .., "M1.ids": .., "M1.sat": |V_DS| - |V_DSsat| (V)}."""
@@ -77,20 +81,25 @@ def op_params(dut_file, cell, run_dir, corner="typical", names=("M1", "M3", "M4"
     return spice.run(deck, Path(run_dir), "op")
 
 
-def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0, c_load: float = 1e-12) -> dict:
+def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_load: float = 1e-12) -> dict:
     """Charge gain (V/C) by hand from op-point gm/gds and lone-passive R, C.
 
-    CSA: A1 = gm1 (r_casc || r_o4 || R_c), r_casc = (gm3/gds3)(1/(gds1 + 1/R2));
+    CSA: A1 = gm1 (r_casc || r_o4 || R_c), with the regulated cascode
+         r_casc = (1 + A_b)(gm3/gds3)/(gds1 + 1/R2), A_b = gm_bst (R_bl || r_o,bst);
          step per charge = eta1 / C_f with eta1 = 1/(1 + C_t/(A1 C_f)).
-    Shaper: A2 = gm5 (r_casc2 || r_o8), r_casc2 = (gm7/gds7)/(gds5 + gds6);
-         its feedback factor beta = C_f2/(C_c + C_f2 + C_in2) gives eta2 = 1/(1 + 1/(A2 beta)).
-    Peak = step x (C_c/C_f2) h(R_c C_c, R_f2 C_f2) x eta2.
+    Pole-zero network: C_z and the reset copy MI pass n_pz = C_z/C_f times the CSA
+         feedback current into the shaper, so the shaper sees the CSA step through
+         C_z as in a plain CR-RC, and the reset's pole is gone.
+    Shaper: A2 = gm5/(gds5 + gds6) x gm7/(gds7 + gds8) (two stages); its feedback
+         factor beta = C_f2/(C_z + C_f2) gives eta2 = 1/(1 + 1/(A2 beta)).
+    Peak = step x (C_z/C_f2) h(R_c C_z, R_f2 C_f2) x eta2.
     """
     g = lambda n, p: op[f"{n}.{p}"]
     r2 = pas["R2"]
-    r_casc = g("M3", "gm") / g("M3", "gds") / (g("M1", "gds") + 1 / r2)
+    a_b = g("MBST", "gm") / (1 / pas["RBL"] + g("MBST", "gds"))
+    r_casc = (1 + a_b) * g("M3", "gm") / g("M3", "gds") / (g("M1", "gds") + 1 / r2)
     r_o4 = 1 / g("M4", "gds")
-    # above 1/(2 pi R_c C_c) the shaper's input is R_c to its virtual ground: the
+    # above 1/(2 pi R_c C_z) the shaper's input is R_c to its virtual ground: the
     # step sees the CSA's output resistance shunted by R_c
     r_out = 1 / (1 / r_casc + 1 / r_o4 + 1 / pas["RC"])
     a1 = g("M1", "gm") * r_out
@@ -98,23 +107,88 @@ def hand_gain(op: dict, pas: dict, c_det: float, c_in: float, c_in2: float = 0.0
     c_t = c_det + c_in + c_f
     eta1 = 1 / (1 + c_t / (a1 * c_f))
     step = eta1 / c_f
-    r_casc2 = g("M7", "gm") / g("M7", "gds") / (g("M5", "gds") + g("M6", "gds"))
-    r_o8 = 1 / g("M8", "gds")
-    a2 = g("M5", "gm") * r_casc2 * r_o8 / (r_casc2 + r_o8)
-    c_c, c_f2 = pas["CC"], pas["CF2"]
-    beta = c_f2 / (c_c + c_f2 + c_in2)
+    a2 = (g("M5B", "gm") / (g("M5B", "gds") + g("M6A", "gds"))
+          * g("M7", "gm") / (g("M7", "gds") + g("M8", "gds")))
+    c_z, c_f2 = pas["CZ"], pas["CF2"]
+    beta = c_f2 / (c_z + c_f2)
     eta2 = 1 / (1 + 1 / (a2 * beta))
-    tau1, tau2 = pas["RC"] * c_c, pas["RF2"] * c_f2
+    tau1, tau2 = pas["RC"] * c_z, pas["RF2"] * c_f2
     h, _ = crrc_peak(tau1, tau2)
     # timing: the finite loop gain at the integrator's pole moves it to tau2/eta2,
-    # and the shaper core's closed-loop bandwidth adds a third pole
-    # tau3 = C_out / (beta gm5), C_out = C_load + C_f2 (1 - beta); the height keeps
-    # the mid-band loss eta2 above
-    tau3 = (c_load + c_f2 * (1 - beta)) / (beta * g("M5", "gm"))
+    # and the two-stage core's closed-loop bandwidth beta gm5/C_m adds a third pole
+    tau3 = pas["CCM"] / (beta * g("M5B", "gm"))
     _, t_pk = step_peak(tau1, tau2 / eta2, tau3)
-    return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2,
-            "shaper_gain": c_c / c_f2 * h * eta2, "gain": step * c_c / c_f2 * h * eta2,
+    return {"a1": a1, "eta1": eta1, "csa_gain": step, "a2": a2, "eta2": eta2, "n_pz": c_z / c_f,
+            "shaper_gain": c_z / c_f2 * h * eta2, "gain": step * c_z / c_f2 * h * eta2,
             "tau1": tau1, "tau2": tau2, "tau3": tau3, "t_peak": t_pk}
+
+
+N_SLOPE = 1.3          # weak-inversion slope factor of sg13_lv_pmos (kit facts; hand figure)
+K_Q = 1.380649e-23 / 1.602176634e-19
+
+
+def reset_resistance_hand(i_f: float, temp_c: float, n: float = N_SLOPE) -> float:
+    """The adaptive reset's small-signal resistance by hand: MF in weak-inversion
+    saturation with its well at its source, seen from the CSA output with its gate
+    held: R_f = n U_T / I_f."""
+    return n * K_Q * (273.15 + temp_c) / i_f
+
+
+def reset_resistance_sim(dut_file, cell, run_dir, corner="typical", cond=None, dv=1e-4) -> dict:
+    """The reset's small-signal resistance from a separate simulation: the CSA's
+    output forced to its own op-point voltage and stepped by dv (the gate vg held by
+    its decoupling, the input held by C_det and the CSA loop broken at csa): R_f =
+    dv / (change of MF's drain current). Also returns MF's current."""
+    from .channel import _frame, Conditions
+    from ..netlist.model import KINDS
+    cond = cond or Conditions()
+    inst = f"@n.x1.xmf.n{KINDS['pmos'][0]}[ids]"
+    frame = _frame(dut_file, cell, corner, cond, "")
+    ctrl = f""".control
+op
+let v0 = v(csa)
+let i0 = abs({inst})
+{spice.echo('v_csa', 'v0')}
+{spice.echo('i_f', 'i0')}
+.endc
+.end
+"""
+    r0 = spice.run(frame + ctrl, Path(run_dir) / "op", "op")
+    # second run: csa held at the op voltage + dv by an ideal source (bench-side),
+    # vg and in at their op values by .nodeset-free DC sources of the same value
+    ctrl2 = f""".control
+op
+let vg0 = v(x1.vg)
+let vin0 = v(in)
+{spice.echo('vg0', 'vg0')}
+{spice.echo('vin0', 'vin0')}
+.endc
+.end
+"""
+    r1 = spice.run(frame + ctrl2, Path(run_dir) / "nodes", "nodes")
+    lib = frame.split("\n.include")[0]
+    body = f"""* MF alone at the channel's op point: source+well stepped, gate and drain held
+{lib}
+.temp {cond.temp}
+Vs s 0 {r0['v_csa']:.6f}
+Vg g 0 {r1['vg0']:.6f}
+Vd d 0 {r1['vin0']:.6f}
+"""
+    from ..netlist.channel import channel
+    mf = channel(name=cell).device("MF")
+    body += f"XMF d g s s sg13_lv_pmos {mf.param_text()}\n"
+    ctrl3 = f""".control
+op
+{spice.echo('i_lone', 'abs(i(Vd))')}
+alter Vs dc = {r0['v_csa'] + dv:.6f}
+op
+{spice.echo('i_step', 'abs(i(Vd))')}
+.endc
+.end
+"""
+    r2 = spice.run(body + ctrl3, Path(run_dir) / "lone", "lone")
+    r2["r_f"] = dv / abs(r2["i_step"] - r2["i_lone"])
+    return {"r_f": r2["r_f"], "i_f": r0["i_f"], "i_lone": r2["i_lone"], "v_csa": r0["v_csa"]}
 
 
 def enc_parallel(i_density: float, tau1: float, tau2: float, tau3: float = 0.0) -> float:

@@ -216,3 +216,25 @@ def inl(charges, amps) -> tuple:
     k, c = np.polyfit(q, a, 1)
     res = a - (k * q + c)
     return float(100 * np.abs(res).max() / np.abs(a).max()), float(k)
+
+
+def undershoot(t, v, t_peak_abs, base, amp) -> float:
+    """Largest crossing of the baseline after the peak, against the pulse's
+    direction (the pulse is negative-going: v above base), in % of the amplitude;
+    0 when the pulse returns without crossing."""
+    import numpy as np
+    t = np.asarray(t); v = np.asarray(v)
+    after = t > t_peak_abs
+    return float(max(0.0, (v[after].max() - base)) / amp * 100) if after.any() and amp > 0 else float("nan")
+
+
+def run_undershoot(dut_file, cell, run_dir, corner="typical", cond=None, t_stop=40e-6) -> dict:
+    """A long step-charge transient (t_stop after the pulse): amp (V), gain, the
+    baseline, and the undershoot (% of the amplitude) after the peak."""
+    from dataclasses import replace
+    cond = replace(cond or Conditions(), t_stop=t_stop)
+    r = run_tran(dut_file, cell, run_dir, corner, cond)
+    t, v = waveform(Path(run_dir) / "tran.raw", "v(out)")
+    r["undershoot_pct"] = undershoot(t, v, r["t_centroid"] + r["t_peak"], r["v_base"], r["amp"])
+    r["t_stop"] = t_stop
+    return r

@@ -12,10 +12,20 @@
   point (the hand analysis is written for it): within ENC_TOL, and the input
   device's own share of the .noise total vs the sizing's M1 terms; at every point
   the .noise total vs the same spectrum integrated here (numpy);
+- at the typical point's leakage points, ENC from .noise vs the sizing code's
+  (necsa.sizing.hand.enc_at_leakage: the reset's and the leakage's shot noise
+  added), within ENC_TOL;
 - at a leakage point, the leakage's shot noise in the .noise bench vs 2 q I through
   the hand CR-RC (necsa.benches.analytic.enc_parallel); where the channel gives no
   pulse, the CSA output's rail stands in for the hand gain;
 - power (transient op) vs the supply current of a separate .op bench;
+- the pole-zero cancellation ([pole_zero] of the spec): at its leakages of the
+  typical point a long transient's undershoot after the peak stays under
+  undershoot_max_pct of the amplitude (a gate: a mis-sized copy fails it);
+- headroom: at each short-set point (pre) the three tightest devices' V_DS from the
+  model against the node voltages of the same .op (within VDS_TOL);
+- at every leakage point the adaptive reset's small-signal resistance, MF simulated
+  alone at the channel's op-point voltages, vs n U_T / I_f by hand: within RESET_TOL;
 - INL vs the INL of ngspice's own `meas` amplitudes through a separate fit.
 
 Each tolerance passes the design's real modelling gaps (a few %) and fails a
@@ -34,8 +44,10 @@ INL_TOL = 0.10
 NOISE_TOL = 0.05
 GAIN_AC_TOL = 0.10     # the 3.2 fC transient vs the small-signal response: the channel's
 PEAK_AC_TOL = 0.05     # own nonlinearity (up to ~5 % where it misses INL) must pass
-SIGNAL_DEVICES = ("M1", "M3", "M5", "M7")   # the hand gain assumes them saturated
+SIGNAL_DEVICES = ("M1", "M3", "M4", "MF", "MI", "M5B", "M6A", "M7", "M8")   # the hand gain assumes them saturated
 SHOT_TOL = 0.25
+VDS_TOL = 0.01         # the same .op read two ways
+RESET_TOL = 0.30       # MF alone vs n U_T / I_f: n is a hand figure (1.3); a factor of 2 fails
 
 
 def agree(value, ref, tol) -> tuple:
@@ -77,6 +89,15 @@ def check_m1(noise: dict, tran: dict, design: dict) -> tuple:
     parts = design["enc_parts"]
     ref = math.hypot(parts["M1 thermal"], parts["M1 1/f"])
     return agree(m1, ref, M1_TOL)
+
+
+def check_undershoot(u: dict, table) -> tuple:
+    """(ok, ratio): the long transient's undershoot (%) under [pole_zero]'s limit;
+    a pulse that is not there (no amplitude) never passes."""
+    lim = table.pole_zero["undershoot_max_pct"]
+    v = u.get("undershoot_pct", float("nan"))
+    ok = math.isfinite(v) and u.get("amp", 0) >= 1e-3 and v < lim
+    return ok, v / lim if math.isfinite(v) else float("nan")
 
 
 def check_power(tran: dict, power_op: dict) -> tuple:
@@ -183,7 +204,33 @@ def _point_checks(args) -> tuple:
         if tr["pulse"] and pt.leak_nA:
             sim, ref, ok, ratio = check_shot(nz, r[f"{pt.name}/noise_noshot"], tr, hand, pt.leak_A)
             row("shot ENC e-", sim, ref, ok, ratio)
+        typ = table.typical()
+        if tr["pulse"] and (pt.mos, pt.res, pt.cap, pt.temp_C, pt.vdd_V) == \
+                (typ.mos, typ.res, typ.cap, typ.temp_C, typ.vdd_V):
+            # ENC with the reset's and the leakage's shot noise vs the sizing code
+            from ..sizing.hand import enc_at_leakage
+            enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)
+            ref = enc_at_leakage(design, pt.leak_A)
+            row("ENC e- (sizing, with leakage)", enc, ref, *agree(enc, ref, ENC_TOL))
+        rs = analytic.reset_resistance_sim(dut, cell, d / "reset", pt.sections, cond)
+        r_hand = analytic.reset_resistance_hand(rs["i_f"], pt.temp_C)
+        row("reset R_f Mohm vs n U_T/I", rs["r_f"] * 1e-6, r_hand * 1e-6, *agree(rs["r_f"], r_hand, RESET_TOL))
+        if pt.name in {q.name for q in table.pole_zero_points()}:
+            u = b.run_undershoot(dut, cell, d / "undershoot", pt.sections, cond,
+                                 table.pole_zero["t_stop_us"] * 1e-6)
+            row("undershoot % (limit)", u["undershoot_pct"], table.pole_zero["undershoot_max_pct"],
+                *check_undershoot(u, table))
         return rows, notes
+    if stage == "pre":
+        # headroom: the three tightest devices' V_DS, model vs node voltages
+        from . import headroom
+        hr = json.loads(Path(p["headroom"]).read_text()).get("pre", {}).get(pt.name) \
+            if Path(p["headroom"]).exists() else None
+        if hr:
+            xs = headroom.vds_cross(p["spice"], cell, d / "vds", channel(name=cell),
+                                    [n for n, _ in hr["tightest"]], pt.sections, cond)
+            for n, (vm, vn) in xs.items():
+                row(f"V_DS of {n} V (headroom)", vm, vn, *agree(vm, vn, VDS_TOL))
     pw = b.run_power(dut, cell, d / "power", pt.sections, cond)
     row("power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw))
     typ = pt.name == table.typical().name
@@ -212,5 +259,6 @@ def report(p: dict, table) -> tuple:
                  f" (gain vs AC impulse {GAIN_AC_TOL:.0%}, peaking vs AC impulse {PEAK_AC_TOL:.0%},"
                  f" gain vs hand {GAIN_TOL:.0%}, peaking vs hand {PEAK_TOL:.0%}, ENC vs sizing {ENC_TOL:.0%} at typical,"
                  f" M1 {M1_TOL:.0%}, noise integral {NOISE_TOL:.0%}, shot noise {SHOT_TOL:.0%},"
+                 f" V_DS {VDS_TOL:.0%}, reset R {RESET_TOL:.0%}, undershoot under {table.pole_zero['undershoot_max_pct']:g} %,"
                  f" power {POWER_TOL:.0%}, INL {INL_TOL:.0%})")
     return "\n".join(lines), ok_all

@@ -28,8 +28,20 @@ def sweep(dut, cell, table, run_root) -> dict:
             for name, v in pts.items():
                 src = v.get(row.derived_from)
                 v[row.key] = check.FORMULAS[row.formula](src, row) if check._finite(src) and src > 0 else None
+    from . import headroom
+    from ..netlist.channel import channel
+    hr = headroom.run_points(lambda p: dut, cell, table, grid, "pvt_headroom", Path(run_root), channel(name=cell))
     return {"points": pts, "seconds": round(time.time() - t0, 1), "cores": os.cpu_count(),
-            "jobs": suite.jobs(), "inl_fC": list(table.pvt["sweep_inl_fC"])}
+            "jobs": suite.jobs(), "inl_fC": list(table.pvt["sweep_inl_fC"]),
+            "headroom": {n: {"tightest": r["tightest"], "ok": r["ok"]} for n, r in hr.items()}}
+
+
+def headroom_summary(hr: dict, min_v: float) -> dict:
+    """The point with the least gated margin, and the points below min_v."""
+    worst = min(hr, key=lambda n: hr[n]["tightest"][0][1])
+    dev, v = hr[worst]["tightest"][0]
+    return {"worst_point": worst, "worst_device": dev, "worst_margin_V": v,
+            "below_limit": sorted(n for n, r in hr.items() if r["tightest"][0][1] < min_v)}
 
 
 def worst_point(pts: dict, key: str, side: str) -> str:
@@ -64,13 +76,16 @@ def analyse(res: dict, table) -> dict:
             "n_points": len(pts), "n_meet_all": sum(ok_all.values())}
 
 
-def short_set_from(report: dict, table) -> list:
-    """The worst points of the report (every row, every side), in row order."""
+def short_set_from(report: dict, table, headroom_worst: str = None) -> list:
+    """The worst points of the report (every row, every side), in row order, then
+    the point with the least headroom."""
     out = []
     for row, sides in report["worst"].items():
         for side, w in sides.items():
             if w["point"] not in out:
                 out.append(w["point"])
+    if headroom_worst and headroom_worst not in out:
+        out.append(headroom_worst)
     return out
 
 
@@ -83,11 +98,15 @@ def write(res: dict, table, out_dir: Path) -> str:
     pts = {n: {k: (round(float(v), 6) if check._finite(v) else None) for k, v in vals.items()}
            for n, vals in res["points"].items()}
     a = analyse({"points": pts}, table)
+    hr = {n: {"tightest": [[d, round(float(v), 4)] for d, v in r["tightest"]], "ok": r["ok"]}
+          for n, r in res["headroom"].items()}
+    hs = headroom_summary(hr, table.headroom_min_V)
     rep = {"grid": {"cornerMOSlv": table.pvt["cornerMOSlv"], "rc_pairings": table.pvt["rc_pairings"],
                     "temperatures_C": table.pvt["temperatures_C"], "supplies_V": table.pvt["supplies_V"]},
            "run": {k: res[k] for k in ("seconds", "cores", "jobs", "inl_fC")},
            "leak_threshold": res.get("leak_threshold"),
-           "worst": a["worst"], "short_set": short_set_from(a, table), "miss_counts": a["miss_counts"],
+           "worst": a["worst"], "short_set": short_set_from(a, table, hs["worst_point"]),
+           "miss_counts": a["miss_counts"], "headroom_summary": hs, "headroom": hr,
            "n_points": a["n_points"], "n_meet_all": a["n_meet_all"], "misses": a["misses"],
            "points": pts}
     name = Path(table.pvt["report"]).name
@@ -138,4 +157,14 @@ def markdown(rep: dict, table) -> str:
     lines += [f"| {k} | {n} of {rep['n_points']} |" for k, n in rep["miss_counts"].items()]
     lines += ["", "## Every miss", "", "| point | row | value | reason |", "|---|---|---|---|"]
     lines += [f"| {m['point']} | {m['row']} | {_v(m['value'])} | {m['note']} |" for m in rep["misses"]]
+    hs = rep["headroom_summary"]
+    lim = table.headroom_min_V * 1e3
+    lines += ["", "## Headroom: the three tightest devices at every point", "",
+              f"|V_DS| - |V_DSsat| (PSP vdss) of every MOS but the diode-connected ones; limit {lim:.0f} mV "
+              "(doc/adr/0010). "
+              f"Least margin: {hs['worst_device']} {hs['worst_margin_V'] * 1e3:.0f} mV at {hs['worst_point']}; "
+              f"points below the limit: {len(hs['below_limit'])} of {rep['n_points']}.", "",
+              "| point | tightest | second | third |", "|---|---|---|---|"]
+    lines += [f"| {n} | " + " | ".join(f"{d} {v * 1e3:.0f} mV" for d, v in r["tightest"]) + " |"
+              for n, r in rep["headroom"].items()]
     return "\n".join(lines)

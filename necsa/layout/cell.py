@@ -26,7 +26,12 @@ Faults (for sign-off tests), one string:
   "spacing"              two Metal3 tracks at 150 nm (< M3.b 210 nm)
   "open:<net>"           one Via2 (or Via3 to the spine) of <net> left out
   "short:<a>,<b>"        Metal4 bar + Via3 joining the tracks of nets a and b
-  "size:<dev>:w=<x>[,l=<y>]"  device drawn with other W/L (um) than the netlist
+  "size:<dev>:w=<x>[,l=<y>][,ng=<n>]"
+                         device drawn with other W/L (um) than the netlist and,
+                         with ng, another finger count (MOS fingers per copy; w
+                         stays the total W of one copy, so w=4.5,ng=9 on a
+                         w=5, ng=10 device drops one 0.5 um finger from each of
+                         its m copies)
   "pinswap:<a>,<b>"      the label texts of pins a and b swapped (each text at
                          the other's spot; the pin boxes stay)
   "pindel:<net>"         the label of pin <net> left out (text and pin box)
@@ -78,7 +83,18 @@ def parse_fault(fault):
         vals = {}
         for item in kv.split(","):
             k, v = item.split("=")
-            vals[k.strip()] = float(v.strip().rstrip("u"))
+            k = k.strip()
+            if k == "ng":
+                # a finger count: a whole number >= 1, no unit
+                try:
+                    n = int(v.strip())
+                except ValueError:
+                    raise ValueError(f"size fault: ng must be a whole number of fingers: {fault!r}") from None
+                if n < 1:
+                    raise ValueError(f"size fault: ng must be >= 1: {fault!r}")
+                vals[k] = n
+            else:
+                vals[k] = float(v.strip().rstrip("u"))
         return ("size", dev, vals)
     raise ValueError(f"unknown fault {fault!r}")
 
@@ -137,9 +153,11 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
             for k, v in fl[2].items():
                 if k not in ("w", "l", "ng", "b", "m"):
                     raise ValueError(f"size fault: unknown parameter {k}")
+                if k == "ng" and d.kind not in ("nmos", "pmos"):
+                    raise ValueError(f"size fault: ng (MOS fingers) on {d.kind} {d.name}")
                 setattr(d, k, v if k in ("w", "l") else int(v))
             notes.append(f"fault size: {d.name} drawn with "
-                         + ", ".join(f"{k}={v}" + ("u" if k in ("w", "l") else "") for k, v in fl[2].items()))
+                         + ", ".join(f"{k}={v}u" if k in ("w", "l") else f"{k}={int(v)}" for k, v in fl[2].items()))
         units += devices.make_units(ly, d, width_of)
     if fl and fl[0] == "size" and not any(u.dev.name == fl[1] for u in units):
         raise GeomError(f"size fault: no device {fl[1]}")

@@ -31,7 +31,9 @@ def klayout_exe() -> str:
 
 def layout(subckt, gds_path, fault=None, wide=None, timeout=600, shield=None) -> dict:
     """Lay out `subckt` (necsa.netlist.model.Subckt) into gds_path.
-    fault: None | "spacing" | "open:<net>" | "short:<a>,<b>" | "size:<dev>:w=<um>[,l=<um>]"
+    fault: None | "spacing" | "open:<net>" | "short:<a>,<b>"
+           | "size:<dev>:w=<um>[,l=<um>][,ng=<n>]" (ng: MOS fingers per copy; w stays
+             the total W of one copy)
            | "pinswap:<a>,<b>" | "pindel:<net>" | "pinoff:<net>" (see necsa.layout.cell).
     wide : extra nets to route wide (supplies always are).
     shield: sensitive nets kept between supply tracks and spines.

@@ -1,22 +1,34 @@
-"""Channel generator: CSA (NMOS input, split-leg cascode) + CR-RC shaper
-(complementary split-leg core) + the mirrors that bias them from one pin current.
+"""Channel generator (v2): CSA (NMOS input, regulated split-leg cascode) with a
+leakage-adaptive continuous reset and pole-zero cancellation, CR-RC shaper (a
+two-stage amplifier), and the mirrors that bias them from one pin current.
 
 Signal path (negative detector charge, electron-collecting anode):
   CSA     in --M1 (NMOS CS)--a1--M3 (NMOS cascode)--csa; high-current leg R2 (rppd)
           into a1, low-current output leg M4 (PMOS) into csa; C_f from csa to in;
-          continuous reset Mf (NMOS, weak inversion) from rst to in, where
-          rst = csa - V_GS(MSF) (level-shift follower)
-  shaper  csa --C_c--x--R_c--sin --M5 (PMOS CS)--a2--M7 (PMOS cascode)--out;
-          C_f2 || R_f2 (rppd) from out to sin
-The CSA output rests at V(in) + V_GS(MSF) (~0.55 V) and rises; the shaper output
-rests at VDD - V_SG(M5) (~0.73 V) and falls. Both swings point into the room
-each node has (doc/adr/0002 to 0005).
+          MBST (load RBL) holds a1 at M1's V_GS and drives M3's gate (vcn).
+  reset   MF, a PMOS in weak-inversion saturation, source (and well) at csa, drain
+          at in, gate at vg: it carries the detector leakage plus a floor I_0 (M0),
+          and its conductance g = I/(n U_T) follows the leakage (De Geronimo's
+          self-adaptive reset). vg comes from a replica stack from VDD (MR1, then
+          MR2 = n_rep fingers of MF) carrying I_r, so V(csa) = VDD - V_SG(MR1) when
+          MF carries I_r / n_rep; it rises by n U_T ln(I / I_0) with leakage.
+  PZ      MI = n_pz fingers of MF (same source, gate, well) and C_z = n_pz C_f from
+          csa to x: the current into the shaper is n_pz times the detector current
+          at every leakage, so the CSA's pole (C_f / g) cancels (doc/adr/0009).
+  shaper  x --R_c-- sin, the inverting input of a two-stage amplifier: NMOS pair
+          M5A/M5B (sin held at vrs, a resistor-fed NMOS diode), PMOS mirror M6A/M6B,
+          PMOS output stage M7 with the NMOS leg M8, Miller C_m through R_z; C_f2 ||
+          R_f2 (rppd) from out to sin. MOS sinks I_os at x, which lifts the output's
+          rest level by I_os R_f2 above sin (doc/adr/0010).
+The CSA output rests near VDD - 0.34 V and rises; the shaper output rests near
+0.75 V (ground-referenced) and falls. n_pz I_leak flows into the shaper and moves
+its baseline down by n_pz I_leak R_f2 (doc/adr/0009).
 
 Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is
 its gate). MB1 mirrors it into the PMOS diode MB2 (vbp). Mirrored legs are finger
-multiples of the unit at their gate. The cascode bias vcn comes from the
-resistor-fed diode MB4 (R3). The reset's gate (vfb) is set by replicas of M1
-(MB8) and of Mf (MB10) on a nA rail (MB11, MB12, MB9).
+multiples of the unit at their gate. The nA rail: MB11 (1/10 unit) feeds the PMOS
+diode MB12 (vbr); the long narrow MB9 on vbr gives I_r into the NMOS diode MB13
+(vnr), which MR3 (I_r, replica stack) and M0 (I_0 ~ I_r/30, reset floor) mirror.
 """
 from dataclasses import dataclass, asdict
 
@@ -38,8 +50,11 @@ class ChannelParams:
     r2_l: float = 44.0
     r2_b: int = 0
     n_out: int = 1                # CSA output leg = n_out x i_ref
+    wpb: float = 32.0             # PMOS rail diode MB2, output leg M4, booster load: W/L = 16, low V_dsat at 10 uA
+    lpb: float = 2.0
+    ngpb: int = 4                 # fingers per rail unit (an 8 um finger keeps the well tie within LU.a)
     # unit devices of the mirrors (one finger each)
-    wn_u: float = 2.0
+    wn_u: float = 8.0
     ln_u: float = 2.0
     wp_u: float = 4.0
     lp_u: float = 2.0
@@ -47,42 +62,60 @@ class ChannelParams:
     w3: float = 40.0
     l3: float = 2.0
     ng3: int = 8
-    r3_w: float = 1.0
-    r3_l: float = 60.0
-    r3_b: int = 0
-    wcn: float = 4.0             # NMOS cascode-bias diode
-    ngcn: int = 2
-    lcn: float = 2.0
-    # feedback: C_f (cmim side) and MOS reset
-    cf_side: float = 8.2          # um, square cmim
-    wsf: float = 4.0             # level-shift follower (weak inversion: small V_GS)
-    lsf: float = 2.0
-    cfb_side: float = 18.0        # um, vfb decoupling cmim
-    wf: float = 0.15
-    lf: float = 40.0
-    lfr: float = 4.0              # replica of Mf: ngfr fingers of wf at lfr; R_f ~ (ngfr*lf/lfr) / I_r
-    ngfr: int = 10
-    wn_div: float = 0.2           # 1/10 NMOS unit for the nA reset rail
-    wpr: float = 0.15             # tiny PMOS source for the reset bias
+    wbst: float = 30.0            # MBST: regulated-cascode amplifier (a1 -> vcn), a little denser than M1: a1 >= V_GS(M1)
+    lbst: float = 1.0
+    ngbst: int = 8
+    rbl_w: float = 1.0            # its load resistor (rppd, ~40 uA)
+    rbl_l: float = 60.0
+    rbl_b: int = 0
+    # feedback C and the adaptive reset
+    cf_side: float = 10.0         # um, square cmim (C_f)
+    wf: float = 0.5               # MF: one finger of wf x lf (PMOS, weak inversion)
+    lf: float = 4.0
+    n_pz: int = 50                # MI = n_pz fingers of MF; C_z = n_pz C_f
+    m_pz: int = 5                 # MI drawn as m_pz copies of n_pz/m_pz fingers (well ties within 20 um)
+    cz_side: float = 71.0         # um, square cmim: n_pz x C(cf_side) (area and edge)
+    n_rep: int = 20               # MR2 = n_rep fingers of MF: V_SG(MR2 at I_r) = V_SG(MF at I_r/n_rep)
+    m_rep: int = 2                # drawn as m_rep copies
+    wr1: float = 0.4              # MR1: sets VDD - V(csa)
+    lr1: float = 12.0
+    cvg_side: float = 20.0        # um, vg decoupling cmim (to vdd)
+    wn_div: float = 0.8           # 1/10 NMOS unit for the nA rail
+    wpr: float = 0.15             # MB9: long narrow PMOS on vbr, I_r ~ nA
     lpr: float = 40.0
-    # shaper
-    w5: float = 20.0
-    l5: float = 0.5
-    ng5: int = 4
-    n_leg2: int = 1               # NMOS leg of the shaper core, x i_ref
+    wnr: float = 2.0              # MB13 (vnr diode) and MR3 (I_r sink)
+    lnr: float = 8.0
+    ng13: int = 1
+    w0: float = 0.15              # M0: reset floor I_0 ~ I_r / 30 (W/L 1/167 of MB13; narrow-width gain)
+    l0: float = 100.0
+    # shaper: two-stage amplifier, NMOS pair (sin inverting, vrs setting sin's
+    # DC level from ground), PMOS mirror load, PMOS output stage, Miller C
+    w5: float = 48.0              # input pair M5A/M5B
+    l5: float = 1.0
+    ng5: int = 12
+    w6: float = 4.0               # mirror load M6A/M6B (5 uA each)
+    l6: float = 1.0
+    w7: float = 16.0              # output stage M7 (10 uA): low V_dsat at the top of the output swing
+    l7: float = 1.0
     n_out2: int = 1               # shaper output leg, x i_ref (fingers of the NMOS unit)
-    w7: float = 10.0
-    l7: float = 0.5
-    wcp: float = 2.0
-    lcp: float = 1.0
-    cc_side: float = 72.7         # um, C_c
-    cf2_side: float = 25.8        # um, C_f2
+    wrs: float = 5.0              # vrs diode: V(sin) ~ 0.55 V
+    lrs: float = 2.0
+    ngrs: int = 1
+    r3_w: float = 1.0             # vrs source resistor (rppd)
+    r3_l: float = 70.0
+    r3_b: int = 0
+    ccm_side: float = 18.0        # um, Miller cmim (a2 -> out, through R_z)
+    rz_w: float = 0.5
+    rz_l: float = 10.0
+    wos: float = 1.0              # I_os sink at x: W/L of the NMOS unit / 90 (large area: its 1/f lands at the shaper input)
+    los: float = 22.0
+    cf2_side: float = 23.45       # um, C_f2
     rc_w: float = 0.5
     rc_l: float = 31.0            # um per segment
-    rc_b: int = 9                # bends: total length (b+1) x l
+    rc_b: int = 10               # bends: total length (b+1) x l
     rf2_w: float = 0.5
     rf2_l: float = 53.2
-    rf2_b: int = 47
+    rf2_b: int = 60
 
     def as_dict(self):
         return asdict(self)
@@ -91,58 +124,63 @@ class ChannelParams:
 def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
     p = p or ChannelParams()
     s = Subckt(name, list(PINS), doc=f"{name}: generated by necsa.netlist.channel")
-    N = lambda *a, **k: s.add(Device(*a, kind="nmos", **k))
-    P = lambda *a, **k: s.add(Device(*a, kind="pmos", **k))
 
     # --- bias: reference diode and the PMOS rail -----------------------------
     s.add(Device("MB0", "nmos", ("ibias", "ibias", "vss", "vss"), p.wn_u, p.ln_u, 1, role="ref diode"))
     s.add(Device("MB1", "nmos", ("vbp", "ibias", "vss", "vss"), p.wn_u, p.ln_u, 1, role="mirror to PMOS rail"))
-    s.add(Device("MB2", "pmos", ("vbp", "vbp", "vdd", "vdd"), p.wp_u, p.lp_u, 1, role="PMOS diode"))
-    # fed by a resistor, not a mirror: vcn noise moves a1 and reaches the output
-    # through g_ds(M1) + 1/R2, so this diode runs at ~40 uA from a quiet source
-    s.add(Device("R3", "rppd", ("vdd", "vcn", "vss"), p.r3_w, p.r3_l, b=p.r3_b, role="cascode bias source"))
-    s.add(Device("MB4", "nmos", ("vcn", "vcn", "vss", "vss"), p.wcn, p.lcn, p.ngcn, role="cascode bias diode"))
-    # cascode bias for M7: PMOS diode fed by one NMOS unit
-    s.add(Device("MB5", "nmos", ("vcp", "ibias", "vss", "vss"), p.wn_u, p.ln_u, 1, role="cascode bias sink"))
-    s.add(Device("MB6", "pmos", ("vcp", "vcp", "vdd", "vdd"), p.wcp, p.lcp, 1, role="cascode bias diode"))
-    # reset bias: replica of M1's density (vrep ~ V(in)), then replica of Mf
-    s.add(Device("MB7", "pmos", ("vrep", "vbp", "vdd", "vdd"), p.wp_u, p.lp_u, 1, role="replica source"))
-    # same L and current density as M1, so V(vrep) = V_GS(M1) = V(in) over corners
-    wr1 = round(p.w1 * p.i_ref / p.i1 / 0.05) * 0.05
-    s.add(Device("MB8", "nmos", ("vrep", "vrep", "vss", "vss"), wr1, p.l1, max(1, round(wr1 / 5)), role="M1 density replica"))
-    # nA reset current: a 1/10 NMOS unit feeds a PMOS unit diode (vbr); the long
-    # narrow MB9 on vbr gives I_r ~ nA without a mirror ratio of 1000
-    s.add(Device("MB11", "nmos", ("vbr", "ibias", "vss", "vss"), p.wn_div, p.ln_u, 1, role="reset rail sink"))
-    s.add(Device("MB12", "pmos", ("vbr", "vbr", "vdd", "vdd"), p.wp_u, p.lp_u, 1, role="reset rail diode"))
-    s.add(Device("MB9", "pmos", ("vfb", "vbr", "vdd", "vdd"), p.wpr, p.lpr, 1, role="reset bias source"))
-    # replica of Mf: same 0.15 um finger (narrow-width Vth tracks over corners), ng fingers
-    s.add(Device("MB10", "nmos", ("vfb", "vfb", "vrep", "vss"), p.wf * p.ngfr, p.lfr, p.ngfr, role="Mf replica"))
+    s.add(Device("MB2", "pmos", ("vbp", "vbp", "vdd", "vdd"), p.wpb, p.lpb, p.ngpb, role="PMOS diode"))
+    # nA rail: a 1/10 NMOS unit feeds a PMOS unit diode (vbr); the long narrow MB9
+    # on vbr gives I_r ~ nA without a mirror ratio of 1000; MB13 turns it into an
+    # NMOS rail (vnr) for the sinks of the replica stack and of the reset floor
+    s.add(Device("MB11", "nmos", ("vbr", "ibias", "vss", "vss"), p.wn_div, p.ln_u, 1, role="nA rail sink"))
+    s.add(Device("MB12", "pmos", ("vbr", "vbr", "vdd", "vdd"), p.wp_u, p.lp_u, 1, role="nA rail diode"))
+    s.add(Device("MB9", "pmos", ("vnr", "vbr", "vdd", "vdd"), p.wpr, p.lpr, 1, role="I_r source"))
+    s.add(Device("MB13", "nmos", ("vnr", "vnr", "vss", "vss"), p.wnr, p.lnr, p.ng13, role="I_r diode"))
+    # replica stack: V(csa) = VDD - V_SG(MR1) when MF carries I_r / n_rep
+    s.add(Device("MR1", "pmos", ("r1", "r1", "vdd", "vdd"), p.wr1, p.lr1, 1, role="csa level replica"))
+    s.add(Device("MR2", "pmos", ("vg", "vg", "r1", "r1"), p.wf * p.n_rep / p.m_rep, p.lf, p.n_rep // p.m_rep,
+                 m=p.m_rep, role="MF replica"))
+    s.add(Device("MR3", "nmos", ("vg", "vnr", "vss", "vss"), p.wnr, p.lnr, p.ng13, role="replica sink"))
+    # vg follows VDD through the stack: hold it to VDD, not to ground
+    s.add(Device("CVG", "cmim", ("vg", "vdd"), p.cvg_side, p.cvg_side, role="reset gate decoupling"))
 
     # --- CSA ----------------------------------------------------------------
     s.add(Device("M1", "nmos", ("a1", "in", "vss", "vss"), p.w1, p.l1, p.ng1, role="CSA input"))
-    # high-current leg: an rppd resistor, not a mirrored PMOS (doc/adr/0004): a
-    # mirror multiplies its reference's noise by the ratio and the gate filter that
-    # would stop it cannot be built under the thin oxide's gate leakage
+    # high-current leg: an rppd resistor, not a mirrored PMOS (doc/adr/0004)
     s.add(Device("R2", "rppd", ("vdd", "a1", "vss"), p.r2_w, p.r2_l, b=p.r2_b, role="CSA high-current leg"))
     s.add(Device("M3", "nmos", ("csa", "vcn", "a1", "vss"), p.w3, p.l3, p.ng3, role="CSA cascode"))
-    s.add(Device("M4", "pmos", ("csa", "vbp", "vdd", "vdd"), p.wp_u * p.n_out, p.lp_u, p.n_out, role="CSA output leg"))
+    # regulated cascode: MBST holds a1 at its V_GS (M1's density, so M1 keeps
+    # V_DS ~ V_GS over corners) and multiplies the cascode's output resistance by
+    # its gain; its noise moves a1 like vcn's did, hence ~40 uA (doc/adr/0010)
+    s.add(Device("MBST", "nmos", ("vcn", "a1", "vss", "vss"), p.wbst, p.lbst, p.ngbst, role="cascode regulation amplifier"))
+    # resistor load: a PMOS load would carry the vbp rail's noise into a1
+    s.add(Device("RBL", "rppd", ("vdd", "vcn", "vss"), p.rbl_w, p.rbl_l, b=p.rbl_b, role="regulation amplifier load"))
+    s.add(Device("M4", "pmos", ("csa", "vbp", "vdd", "vdd"), p.wpb * p.n_out, p.lpb, p.ngpb * p.n_out, role="CSA output leg"))
     s.add(Device("CF", "cmim", ("in", "csa"), p.cf_side, p.cf_side, role="CSA feedback C"))
-    # reset path taken through a source follower: the DC loop then holds
-    # V(csa) = V(in) + V_GS(MSF) (~0.55 V) and the cascode stack gets its headroom
-    # (doc/adr/0003); C_f still closes the signal loop straight from csa
-    s.add(Device("MSF", "nmos", ("vdd", "csa", "rst", "vss"), p.wsf, p.lsf, 1, role="reset level shift"))
-    s.add(Device("MSS", "nmos", ("rst", "ibias", "vss", "vss"), p.wn_div, p.ln_u, 1, role="level shift sink"))
-    s.add(Device("MF", "nmos", ("rst", "vfb", "in", "vss"), p.wf, p.lf, 1, role="CSA MOS reset"))
-    # Mf's long gate (~60 fF) would sit in series across C_f: hold vfb to ground
-    s.add(Device("CFB", "cmim", ("vfb", "vss"), p.cfb_side, p.cfb_side, role="reset gate decoupling"))
+    # adaptive reset: PMOS in weak-inversion saturation, source and well at csa
+    s.add(Device("MF", "pmos", ("in", "vg", "csa", "csa"), p.wf, p.lf, 1, role="CSA adaptive reset"))
+    s.add(Device("M0", "nmos", ("in", "vnr", "vss", "vss"), p.w0, p.l0, 1, role="reset floor I_0"))
 
-    # --- CR-RC shaper --------------------------------------------------------
-    s.add(Device("CC", "cmim", ("x", "csa"), p.cc_side, p.cc_side, role="shaper coupling C"))
+    # --- pole-zero network and CR-RC shaper -----------------------------------
+    s.add(Device("CZ", "cmim", ("x", "csa"), p.cz_side, p.cz_side, role="pole-zero C (n_pz C_f)"))
+    s.add(Device("MI", "pmos", ("x", "vg", "csa", "csa"), p.wf * p.n_pz / p.m_pz, p.lf, p.n_pz // p.m_pz,
+                 m=p.m_pz, role="pole-zero copy of MF"))
+    s.add(Device("MOS", "nmos", ("x", "ibias", "vss", "vss"), p.wos, p.los, 1, role="shaper rest-level sink"))
     s.add(Device("RC", "rppd", ("x", "sin", "vss"), p.rc_w, p.rc_l, b=p.rc_b, role="shaper coupling R"))
-    s.add(Device("M5", "pmos", ("a2", "sin", "vdd", "vdd"), p.w5, p.l5, p.ng5, role="shaper input"))
-    s.add(Device("M6", "nmos", ("a2", "ibias", "vss", "vss"), p.wn_u * p.n_leg2, p.ln_u, p.n_leg2, role="shaper high-current leg"))
-    s.add(Device("M7", "pmos", ("out", "vcp", "a2", "vdd"), p.w7, p.l7, 1, role="shaper cascode"))
+    # vrs: a resistor-fed NMOS diode (~40 uA, quiet: its noise is the shaper's
+    # input noise); the pair holds sin at vrs
+    s.add(Device("R3", "rppd", ("vdd", "vrs", "vss"), p.r3_w, p.r3_l, b=p.r3_b, role="vrs source"))
+    s.add(Device("MB6", "nmos", ("vrs", "vrs", "vss", "vss"), p.wrs, p.lrs, p.ngrs, role="vrs diode"))
+    s.add(Device("M5T", "nmos", ("tl", "ibias", "vss", "vss"), p.wn_u, p.ln_u, 1, role="shaper pair tail"))
+    s.add(Device("M5A", "nmos", ("a2", "vrs", "tl", "vss"), p.w5, p.l5, p.ng5, role="shaper pair, reference side"))
+    s.add(Device("M5B", "nmos", ("d5", "sin", "tl", "vss"), p.w5, p.l5, p.ng5, role="shaper pair, input side"))
+    s.add(Device("M6A", "pmos", ("a2", "d5", "vdd", "vdd"), p.w6, p.l6, 1, role="shaper mirror load"))
+    s.add(Device("M6B", "pmos", ("d5", "d5", "vdd", "vdd"), p.w6, p.l6, 1, role="shaper mirror diode"))
+    s.add(Device("M7", "pmos", ("out", "a2", "vdd", "vdd"), p.w7, p.l7, 1, role="shaper output stage"))
     s.add(Device("M8", "nmos", ("out", "ibias", "vss", "vss"), p.wn_u * p.n_out2, p.ln_u, p.n_out2, role="shaper output leg"))
+    # Miller compensation with a nulling resistor (R_z ~ 1/g_m7)
+    s.add(Device("RZ", "rppd", ("a2", "cz2", "vss"), p.rz_w, p.rz_l, b=0, role="Miller zero resistor"))
+    s.add(Device("CCM", "cmim", ("cz2", "out"), p.ccm_side, p.ccm_side, role="Miller C"))
     s.add(Device("CF2", "cmim", ("sin", "out"), p.cf2_side, p.cf2_side, role="shaper feedback C"))
     s.add(Device("RF2", "rppd", ("out", "sin", "vss"), p.rf2_w, p.rf2_l, b=p.rf2_b, role="shaper feedback R"))
     return s

@@ -1,20 +1,37 @@
-"""Hand analysis of the channel: the first milestone's sizing, as code.
+"""Hand analysis of the channel (v2 netlist): the first milestone's sizing, as code.
 
     python -m necsa.sizing.hand [--out build/sizing]
 
 1. Read the conditions and limits from spec/channel.toml (C_det, t_p, VDD,
    gain, full scale, power).
-2. Characterize candidate input devices (sg13_lv_nmos, W x L x I grid) and the
+2. C_f from the CSA swing budget: the CSA output rises by Q/C_f from its rest
+   level (VDD - V(csa) ~ 0.3 V, less V_dsat of the output leg M4); the full-scale
+   charge must fit V_SWING_CSA with margin. The pole-zero network: C_z = n_pz
+   C(cf_side) (MI = n_pz fingers of the reset MF), its square side solved from the
+   kit's cmim area and edge densities.
+3. Characterize candidate input devices (sg13_lv_nmos, W x L x I grid) and the
    PMOS alternative with necsa.sizing.characterize: gm, C_gg, K_f/Cox^2, gate
-   leakage, g_m/g_ds, all from the kit's models.
-3. ENC of each candidate from v_e^2 = 8kT/(3gm) (x the measured excess factor)
+   leakage, g_m/g_ds, all from the kit's models; the regulated cascode (M3 and
+   its booster MBST), the output leg and the shaper core once, at the netlist's
+   geometries.
+4. ENC of each candidate from v_e^2 = 8kT/(3gm) (x the measured excess factor)
    + K_f/(Cox^2 W L f), integrated through the CR-RC shaper (necsa.sizing.enc)
-   with C_t = C_det + C_gg + C_f; keep the candidates that meet the headroom,
+   with C_t = C_det + C_gg + C_f, plus the adaptive reset's parallel noise: MF
+   (weak inversion) carries I_f = I_0 + I_G(M1) with shot noise 2 q I_f (x the
+   PMOS white-noise excess factor), the floor source M0 adds 2 q I_0 and M1's
+   gate current 2 q I_G. Keep the candidates that meet the headroom,
    open-loop-gain and leakage constraints; take the lowest current whose
    predicted total ENC is under 3/4 of the limit, then the lowest-ENC geometry.
-4. C_f from the CSA swing budget and the full-scale charge, the shaper's gain
-   C_c/C_f2 from the gain row, R_c and R_f2 from the peaking time.
-5. The peaking-time spread over the corner libraries' R and C extremes (read
+5. The shaper from the gain row: the charge into it is eta1 n_pz Q (eta1 the
+   CSA's finite-gain factor, the CSA loaded by R_c), so gain = eta1 n_pz / C_f2
+   h(tau1, tau2) eta2 (h the CR-RC peak, 1/e for equal taus; eta2 the shaper
+   core's finite-gain factor); R_c = t_p / C_z, R_f2 = t_p / C_f2.
+6. ENC parts of the chosen design (the above, the R2 leg, the cascode booster,
+   the output leg and its mirror chain, R_c, R_f2 and MI) and the ENC against
+   detector leakage (enc_at_leakage: the leakage's own shot noise, and MF and MI
+   carrying it). Not modelled: the shaper amplifier's own noise and the I_os sink
+   at x (together ~80 e- in .noise at typical), which the check's 30 % absorbs.
+7. The peaking-time spread over the corner libraries' R and C extremes (read
    from cornerRES.lib / cornerCAP.lib), which decides the one revision the
    milestone may make (doc/adr/0005).
 """
@@ -26,22 +43,33 @@ from dataclasses import dataclass, asdict, field
 from pathlib import Path
 
 from .. import BUILD, kit
+from ..benches.analytic import crrc_peak
 from ..spec import table as spectable
 from . import enc as encmod
 from .characterize import characterize, oxide_capacitance, K_B
 
+Q_E = encmod.Q_E
+
 # design choices that are not in the brief (each has its reason)
-V_SWING_CSA = 0.30     # V: CSA output room, V_in + V_GS(level shift) up to VDD - V_dsat(M4)
-C_F2 = 1.0e-12         # F: shaper feedback C; R_f2 = t_p / C_f2 ~ 1.5 Mohm balances rppd and cmim area
-I_OTHER = 130e-6       # A: bias, cascode-bias, shaper and follower branches of the netlist
+V_SWING_CSA = 0.20     # V: CSA output room: VDD - V(csa) at rest ~0.3 V (the MR1 replica) less V_dsat(M4) ~0.1 V
+SWING_MARGIN = 1.5     # C_f >= 1.5 x Q_fs / V_SWING_CSA: full scale uses 2/3 of the room
+N_PZ = 50              # C_z = n_pz C_f ~ 7.6 pF: R_c = t_p / C_z ~ 200 kohm (rppd area), its noise ~40 e-,
+                       # and the CSA, loaded by R_c, keeps eta1 ~ 0.9
+I_OTHER = 130e-6       # A: reference and rail diodes, booster (~40 uA), vrs (~40 uA), shaper tail and output, nA rails
 ENC_MARGIN = 0.75      # predicted ENC must sit under this fraction of the limit
 ETA_MIN = 0.65         # C_t/(A C_f) may cost at most 35 %: A moves +/-10 % over corners, the gain then < +/-4 %
-MIN_INTRINSIC_GAIN = 20.0   # g_m/g_ds of M1: with the cascode, A ~ 500 keeps the C_t/(A C_f) loss ~10 %
-MAX_GATE_LEAK = 0.1e-9      # A: above this the reset R_f (and its noise) is set by leakage, not by design
-RESET_MARGIN = 5.0          # I_sat(Mf) / I_G(M1): leakage moves the reset's V_DS by < 6 mV
-V_A1 = 0.28            # V: drain of M1 (cascode source), set by vcn
-I_OUT = 10e-6          # A: the CSA output leg (one PMOS unit on the 10 uA rail)
+MIN_INTRINSIC_GAIN = 20.0   # g_m/g_ds of M1: with the regulated cascode A is set by R_c, not r_o1
+MAX_GATE_LEAK = 0.1e-9      # A: above this M1's gate current, not I_0, sets the reset's floor (and its noise)
+V_A1 = 0.28            # V: drain of M1 (cascode source), held by the booster MBST at M1's V_GS
+V_CSA = 0.90           # V: CSA output at rest (VDD - 0.3 V)
+V_SHAPER = 0.50        # V: |V_DS| of the shaper core's devices, roughly (sin ~ 0.5 V, out ~ 0.7 V)
+I_OUT = 10e-6          # A: the CSA output leg (M4 on the 10 uA rail), and the shaper's output leg
+I_BST = 40e-6          # A: the booster MBST (its load RBL)
+I_PAIR = 5e-6          # A: each side of the shaper's input pair (10 uA tail)
+I_0 = 90e-12           # A: the netlist's floor current at typical (M0 = 0.15/100 um mirrored from the 2.8 nA replica
+                       # rail): 89.8 pA in the channel's .op at typical, as doc/adr/0009 states (13-370 pA over corners)
 UT_N = 1.3 * 0.02585   # n U_T of the reset device in weak inversion
+LEAK_REPORT = (0.0, 1e-9, 5e-9)   # A: leakage points of the ENC-vs-leakage estimate
 
 GRID_W = (50.0, 100.0, 200.0)     # um, 5 um fingers
 GRID_L = (0.5, 1.0, 2.0)
@@ -78,24 +106,38 @@ class Design:
     c_in: float
     c_f: float
     cf_side: float
-    open_loop_gain: float
-    eta_a: float
-    shaper_gain: float
-    cc_over_cf2: float
-    c_c: float
+    v_swing_csa: float
+    q_fs: float               # C, full-scale charge
+    open_loop_gain: float     # CSA, loaded by R_c
+    eta_a: float              # CSA charge-gain factor 1/(1 + C_t/(A C_f))
+    booster_gain: float
+    split: float              # share of M1's signal current the cascode passes to csa
+    n_pz: int
+    c_z: float
+    cz_side: float
     c_f2: float
+    cf2_side: float
     r_c: float
     r_f2: float
+    h_crrc: float             # CR-RC peak per unit step (1/e for equal taus)
+    shaper_a2: float          # shaper core open-loop gain
+    eta2: float               # shaper finite-gain factor 1/(1 + 1/(A2 beta))
     r2: float
-    r_f: float
+    i_0: float                # A, reset floor (M0)
+    i_gate1: float            # A, M1's gate current
+    i_f: float                # A, MF's current at zero leakage: I_0 + I_G
+    r_f: float                # ohm, MF's small-signal resistance n U_T / I_f
+    tau_f: float              # s, the CSA's reset pole C_f r_f (cancelled by the PZ network)
     enc_parts: dict
     enc_pred: float
+    enc_leakage: dict         # {"<I> nA": predicted ENC (e-)} from enc_at_leakage
     gain_pred: float          # V/C
     kf_nmos: float            # K_f/Cox^2, V^2 m^2
     kf_pmos: float
     gamma_nmos: float
     gamma_pmos: float
     cox: float
+    temp_k: float
     rc_spread: dict
     peaking_tol_needed: float
     candidates: list = field(default_factory=list)
@@ -116,6 +158,18 @@ def cmim_density() -> tuple:
     if not (area and edge):
         raise kit.NoKit("cmim area/edge capacitance not found in the kit's model files")
     return float(area.group(1)), float(edge.group(1))
+
+
+def cmim_cap(side: float, density=None) -> float:
+    """C (F) of a square cmim of side um: area s^2 plus edge 4 s."""
+    area, edge = density or cmim_density()
+    return area * side ** 2 + edge * 4 * side
+
+
+def cmim_side(c: float, density=None) -> float:
+    """Side (um) of the square cmim of capacitance c: area s^2 + edge 4 s = c."""
+    area, edge = density or cmim_density()
+    return (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * c)) / (2 * area)
 
 
 def corner_rc_spread() -> dict:
@@ -148,29 +202,61 @@ def corner_rc_spread() -> dict:
     return out
 
 
-def predict(c: Candidate, c_det, c_f, tau, temp_k, r_f, r2, i_leg2=None, r_c=None, split=1.0) -> dict:
+def _white(x):
+    """A flat density as a function of the frequency array."""
+    return lambda f: x + 0 * f
+
+
+def reset_parts(i_f, i_gate, tau, gamma_pmos, n_pz=None, i_leak=0.0) -> dict:
+    """Parallel-noise ENC parts (electrons) of the adaptive reset: MF carries
+    i_f = I_leak + I_0 + I_G in weak inversion, shot noise 2 q i_f times the PMOS
+    white-noise excess factor; M0 (2 q I_0) and M1's gate current (2 q I_G) at the
+    input; MI (n_pz fingers of MF, n_pz i_f) injects at x, where the signal is n_pz
+    Q, so it counts 1/n_pz of MF's power; the leakage's own shot noise 2 q I_leak."""
+    parts = {
+        "MF shot": encmod.enc_parallel(_white(2 * Q_E * gamma_pmos * i_f), tau),
+        "M0 shot": encmod.enc_parallel(_white(2 * Q_E * I_0), tau),
+        "gate leakage": encmod.enc_parallel(_white(2 * Q_E * i_gate), tau),
+    }
+    if n_pz:
+        parts["MI shot"] = encmod.enc_parallel(_white(2 * Q_E * gamma_pmos * i_f / n_pz), tau)
+    if i_leak:
+        parts["leakage shot"] = encmod.enc_parallel(_white(2 * Q_E * abs(i_leak)), tau)
+    return parts
+
+
+def predict(c: Candidate, c_det, c_f, tau, temp_k, r2, gamma_pmos, n_pz=None, i_leg2=None, r_c=None,
+            r_f2=None, split=1.0, e_bst2=None, g_a1=None) -> dict:
     """ENC parts (electrons) for one input device. i_leg2(f): current-noise density
     (A^2/Hz) of the CSA output leg and its mirror chain, which lands on the
     output node and is referred to the input by gm1; r_c: the shaper's input
     resistor, whose voltage noise adds at the CSA output (charge = v C_f);
-    split: the share of M1's signal current that the cascode passes to the output
-    (the rest flows into R2 and r_o1), which refers output-node noise by gm1 x split."""
+    r_f2: the shaper's feedback resistor, whose current noise at sin counts 1/n_pz
+    (the signal there is n_pz Q) and with R_c C_z's zero; split: the share of M1's
+    signal current that the cascode passes to the output (the rest flows into R2
+    and r_o1), which refers output-node noise by gm1 x split; e_bst2(f): the
+    booster's input voltage noise, which moves a1 and so the current
+    g_a1 = 1/R2 + g_ds1 that the cascode passes on."""
     kt = K_B * temp_k
     c_t = c_det + c.c_gg + c_f
     white = c.gamma_eff * 8 * kt / (3 * c.gm)
     af = c.kf_cox2 / ((c.w * 1e-6) * (c.l * 1e-6))
     parts = {
-        "M1 thermal": encmod.enc_series(lambda f: white + 0 * f, c_t, tau),
+        "M1 thermal": encmod.enc_series(_white(white), c_t, tau),
         "M1 1/f": encmod.enc_series(lambda f: af / f, c_t, tau),
         # R2 feeds a1: its current noise is cancelled by nothing, referred by gm1
-        "R2 leg": encmod.enc_series(lambda f: 4 * kt / r2 / c.gm ** 2 + 0 * f, c_t, tau),
-        "reset R_f": encmod.enc_parallel(lambda f: 4 * kt / r_f + 0 * f, tau),
-        "gate leakage": encmod.enc_parallel(lambda f: 2 * encmod.Q_E * c.i_gate + 0 * f, tau),
+        "R2 leg": encmod.enc_series(_white(4 * kt / r2 / c.gm ** 2), c_t, tau),
     }
+    parts.update(reset_parts(I_0 + c.i_gate, c.i_gate, tau, gamma_pmos, n_pz))
+    if e_bst2:
+        parts["booster"] = encmod.enc_series(lambda f: e_bst2(f) * (g_a1 / c.gm) ** 2, c_t, tau)
     if i_leg2:
         parts["output leg"] = encmod.enc_series(lambda f: i_leg2(f) / (c.gm * split) ** 2, c_t, tau)
     if r_c:
-        parts["R_c"] = encmod.enc_series(lambda f: 4 * kt * r_c + 0 * f, c_f, tau)
+        parts["R_c"] = encmod.enc_series(_white(4 * kt * r_c), c_f, tau)
+    if r_f2:
+        w2 = lambda f: (2 * math.pi * f * tau) ** 2
+        parts["R_f2"] = encmod.enc_parallel(lambda f: 4 * kt / r_f2 / n_pz ** 2 * (1 + w2(f)), tau)
     return parts
 
 
@@ -178,7 +264,30 @@ def _quad(parts):
     return math.sqrt(sum(v * v for v in parts.values()))
 
 
+def enc_leakage_parts(design, i_leak: float) -> dict:
+    """The design's ENC parts (electrons) with a detector leakage i_leak (A, drawn
+    from `in`, the signal's polarity; negative: pushed in) : the leakage's shot
+    noise, and MF carrying I_leak + I_0 + I_G (MI n_pz times that), through the
+    CR-RC parallel-noise integral; the other parts as at zero leakage.
+    design: a Design or design.json's dict."""
+    d = design.as_dict() if hasattr(design, "as_dict") else design
+    i_f = i_leak + d["i_0"] + d["i_gate1"]
+    if i_f <= 0:
+        raise ValueError(f"leakage {i_leak:g} A pushed into `in` exceeds I_0 + I_G: MF is off")
+    parts = dict(d["enc_parts"])
+    parts.update(reset_parts(i_f, d["i_gate1"], d["t_p"], d["gamma_pmos"], d["n_pz"], i_leak))
+    return parts
+
+
+def enc_at_leakage(design, i_leak: float) -> float:
+    """Predicted ENC (electrons) at detector leakage i_leak (A): enc_leakage_parts
+    in quadrature."""
+    return _quad(enc_leakage_parts(design, i_leak))
+
+
 def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Design:
+    from ..netlist.channel import ChannelParams
+    geo = ChannelParams()      # geometries of the devices this module does not size
     out_dir = Path(out_dir or BUILD / "sizing")
     table = table or spectable.load()
     cond = table.conditions
@@ -190,38 +299,46 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     enc_limit = table.rows["enc"].limit
     p_limit = table.rows["power"].limit * 1e-3
     q_fs = table.rows["dynamic_range"].full_scale_fC * 1e-15
-
-    # C_f: the full-scale charge must fit the CSA's output room with 1.5x margin
-    c_f_min = q_fs / V_SWING_CSA
-    c_f_raw = 1.5 * c_f_min
-    cmim_area, cmim_edge = cmim_density()
-    side = round(math.sqrt(c_f_raw / cmim_area) * 10) / 10
-    c_f = cmim_area * side ** 2 + cmim_edge * 4 * side
-
-    # the devices around M1, characterized once: the cascode M3 (10 uA, L = 2 um),
-    # and the unit PMOS/NMOS of the output leg and its mirror chain
-    m3 = characterize("nmos", 40.0, 2.0, 8, I_OUT, out_dir / "cascode", v_ds=0.25)
-    ol_p = characterize("pmos", 4.0, 2.0, 1, I_OUT, out_dir / "unit_pmos", v_ds=0.6)
-    ol_n = characterize("nmos", 2.0, 2.0, 1, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
-
-    def reset_r(c):
-        # the MOS reset sinks M1's gate leakage at V_DS ~ 0: I_sat(Mf) = RESET_MARGIN x I_G
-        return UT_N / (RESET_MARGIN * max(c.i_gate, 5e-12))
-
     g_target = gain_row.limit * 1e-3 / 1e-15          # V/C
 
-    def open_loop(c, r2):
-        # A ~ gm1 (r_casc || r_o4 || R_c), r_casc = (gm3/gds3)(r_o1 || R2); the step
-        # sees R_c, the shaper's input resistor, on the CSA output, and
-        # R_c = t_p / C_c depends on the gain split: iterate
+    # C_f: the full-scale charge must fit the CSA's output room with margin
+    dens = cmim_density()
+    c_f_raw = SWING_MARGIN * q_fs / V_SWING_CSA
+    side = round(math.sqrt(c_f_raw / dens[0]) * 10) / 10
+    c_f = cmim_cap(side, dens)
+    # the pole-zero copy: C_z = n_pz C(cf_side), area and edge; R_c = t_p / C_z
+    c_z = N_PZ * c_f
+    cz_side = cmim_side(c_z, dens)
+    r_c = t_p / c_z
+
+    # the devices around M1, characterized once at the netlist's geometries: the
+    # cascode M3 (10 uA) and its booster MBST (its V_GS holds a1, load RBL from
+    # VDD to vcn = a1 + V_GS(M3)), the output leg M4 and its PMOS rail diode MB2,
+    # the NMOS reference pair MB0/MB1
+    m3 = characterize("nmos", geo.w3, geo.l3, geo.ng3, I_OUT, out_dir / "cascode", v_ds=V_CSA - V_A1)
+    v_cn = V_A1 + m3.v_gs
+    bst = characterize("nmos", geo.wbst, geo.lbst, geo.ngbst, I_BST, out_dir / "booster", v_ds=v_cn)
+    r_bl = (vdd - v_cn) / I_BST
+    a_bst = bst.gm / (bst.gds + 1 / r_bl)
+    ol_p = characterize("pmos", geo.wpb * geo.n_out, geo.lpb, geo.n_out, I_OUT, out_dir / "out_pmos", v_ds=vdd - V_CSA)
+    ol_n = characterize("nmos", geo.wn_u, geo.ln_u, 1, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
+    # the PMOS alternative at the grid's middle geometry and lowest current: its
+    # white-noise excess factor stands for MF's while the candidates are ranked
+    # (redone at the chosen geometry below)
+    w_ref, l_ref = grid[0][len(grid[0]) // 2], grid[1][len(grid[1]) // 2]
+    p_ref = characterize("pmos", w_ref, l_ref, max(1, int(round(w_ref / 5))), grid[2][0],
+                         out_dir / "kf_pmos_ref", v_ds=V_A1)
+
+    def r_cascode(c, r2):
+        # regulated cascode: (gm3/gds3) (1 + A_bst) (r_o1 || R2)
         r_o1 = c.gm_gds / c.gm
-        r_casc = m3.gm / m3.gds * (r_o1 * r2 / (r_o1 + r2))
-        eta = 1.0
-        for _ in range(20):
-            r_c = t_p / (g_target * c_f / eta * math.e * C_F2)
-            a = c.gm / (1 / r_casc + ol_p.gds + 1 / r_c)
-            eta = 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
-        return a, eta
+        return m3.gm / m3.gds * (1 + a_bst) * (r_o1 * r2 / (r_o1 + r2))
+
+    def open_loop(c, r2):
+        # A ~ gm1 (r_casc || r_o4 || R_c): above 1/(2 pi R_c C_z) the CSA output
+        # sees R_c to the shaper's virtual ground
+        a = c.gm / (1 / r_cascode(c, r2) + ol_p.gds + 1 / r_c)
+        return a, 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
 
     ws, ls, is_ = grid
     cands = []
@@ -233,7 +350,7 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
                 c = Candidate(w, l, i, p.v_gs, p.gm, p.gm / p.gds, p.c_gg, p.kf_cox2,
                               p.gamma_eff, p.i_gate)
                 r2 = (vdd - V_A1) / max(i - I_OUT, 1e-6)
-                parts = predict(c, c_det, c_f, t_p, temp_k, reset_r(c), r2)
+                parts = predict(c, c_det, c_f, t_p, temp_k, r2, p_ref.gamma_eff)
                 c.enc_m1 = math.hypot(parts["M1 thermal"], parts["M1 1/f"])
                 c.enc_total = _quad(parts)
                 why = []
@@ -243,8 +360,9 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
                     why.append(f"gate leakage {c.i_gate * 1e12:.0f} pA")
                 if c.v_gs < V_A1:
                     why.append(f"V_GS {c.v_gs:.3f} below V(a1)")
-                if open_loop(c, r2)[1] < ETA_MIN:
-                    why.append(f"charge-gain factor {open_loop(c, r2)[1]:.3f} < {ETA_MIN}")
+                eta_c = open_loop(c, r2)[1]
+                if eta_c < ETA_MIN:
+                    why.append(f"charge-gain factor {eta_c:.3f} < {ETA_MIN}")
                 if (i + I_OTHER) * vdd > p_limit:
                     why.append("power")
                 c.feasible, c.why = not why, "; ".join(why)
@@ -256,37 +374,60 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
                            "; ".join(f"{c.w}/{c.l}@{c.i_d * 1e6:.0f}u: {c.why or c.enc_total}" for c in cands))
     i_best = min(c.i_d for c in ok)
     best = min((c for c in ok if c.i_d == i_best), key=lambda c: c.enc_total)
+    ng1 = int(round(best.w / 5))
 
     r2 = (vdd - V_A1) / (best.i_d - I_OUT)
     a_ol, eta = open_loop(best, r2)
 
-    shaper_gain = g_target * c_f / eta                 # peak volts out per CSA step volt
-    cc_over_cf2 = shaper_gain * math.e                 # CR-RC peak = (C_c/C_f2)/e per step
-    c_c = cc_over_cf2 * C_F2
-    r_f = reset_r(best)
-    # output leg: PMOS unit M4 (10 uA) on the rail of the PMOS diode MB2, whose
-    # current comes through the NMOS pair MB0/MB1: four unit devices' drain noise
-    # (white and flicker, as characterized) reaches the CSA output one to one
+    # the K_f argument of the source, redone for this kit's devices
+    pn = characterize("nmos", best.w, best.l, ng1, best.i_d, out_dir / "kf_nmos", v_ds=V_A1)
+    pp = characterize("pmos", best.w, best.l, ng1, best.i_d, out_dir / "kf_pmos", v_ds=V_A1)
+    cox = oxide_capacitance("nmos", out_dir / "cox")
 
+    # shaper: the core (NMOS pair M5 on a PMOS mirror M6, PMOS output stage M7 on
+    # the NMOS leg M8) has A2 = gm5/(gds5 + gds6) x gm7/(gds7 + gds8); its feedback
+    # factor beta = C_f2/(C_z + C_f2 + C_in2) gives eta2 = 1/(1 + 1/(A2 beta))
+    m5 = characterize("nmos", geo.w5, geo.l5, geo.ng5, I_PAIR, out_dir / "shaper_pair", v_ds=V_SHAPER)
+    m6 = characterize("pmos", geo.w6, geo.l6, 1, I_PAIR, out_dir / "shaper_load", v_ds=V_SHAPER)
+    m7 = characterize("pmos", geo.w7, geo.l7, 1, I_OUT, out_dir / "shaper_out", v_ds=V_SHAPER)
+    a2 = m5.gm / (m5.gds + m6.gds) * m7.gm / (m7.gds + ol_n.gds)
+    h, _ = crrc_peak(t_p, t_p)
+    # gain = eta1 / C_f x C_z / C_f2 x h x eta2 = eta1 n_pz h eta2 / C_f2; eta2
+    # depends on C_f2 through beta: iterate
+    eta2, c_f2 = 1.0, 0.0
+    for _ in range(20):
+        c_f2 = eta * (c_z / c_f) * h * eta2 / g_target
+        beta = c_f2 / (c_z + c_f2 + m5.c_gg)
+        eta2 = 1 / (1 + 1 / (a2 * beta))
+    r_f2 = t_p / c_f2
+
+    # output leg: M4 (10 uA) on the rail of the PMOS diode MB2, whose current comes
+    # through the NMOS pair MB0/MB1: four devices' drain noise (white and flicker,
+    # as characterized) reaches the CSA output one to one
     def i_leg2(f):
         # drain-current noise gm^2 (white + K_f/(Cox^2 W L f)) of M4, MB2 and MB0, MB1
         return sum(2 * d.gm ** 2 * (d.white + d.kf_cox2 / (d.w * d.l * 1e-12 * f)) for d in (ol_p, ol_n))
-    split = m3.gm / (m3.gm + 1 / r2 + best.gm / best.gm_gds)
-    parts = predict(best, c_det, c_f, t_p, temp_k, r_f, r2, i_leg2, t_p / c_c, split)
 
-    # the K_f argument of the source, redone for this kit's devices
-    pn = characterize("nmos", best.w, best.l, int(round(best.w / 5)), best.i_d, out_dir / "kf_nmos", v_ds=V_A1)
-    pp = characterize("pmos", best.w, best.l, int(round(best.w / 5)), best.i_d, out_dir / "kf_pmos", v_ds=V_A1)
-    cox = oxide_capacitance("nmos", out_dir / "cox")
+    def e_bst2(f):
+        return bst.white + bst.kf_cox2 / (bst.w * bst.l * 1e-12 * f)
+    g_a1 = 1 / r2 + best.gm / best.gm_gds
+    g_casc = m3.gm * (1 + a_bst)
+    split = g_casc / (g_casc + g_a1)
+    parts = predict(best, c_det, c_f, t_p, temp_k, r2, pp.gamma_eff, N_PZ, i_leg2, r_c, r_f2, split,
+                    e_bst2, g_a1)
 
     spread = corner_rc_spread()
     need = max(spread["slow"] - 1, 1 - spread["fast"])
 
-    d = Design(c_det, t_p, best.w, best.l, int(round(best.w / 5)), best.i_d, best.gm, best.c_gg,
-               c_f, side, a_ol, eta, shaper_gain, cc_over_cf2, c_c, C_F2, t_p / c_c, t_p / C_F2,
-               r2, r_f, parts, _quad(parts), eta / c_f * cc_over_cf2 / math.e,
-               pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, spread, need,
+    i_f = I_0 + best.i_gate
+    d = Design(c_det, t_p, best.w, best.l, ng1, best.i_d, best.gm, best.c_gg,
+               c_f, side, V_SWING_CSA, q_fs, a_ol, eta, a_bst, split,
+               N_PZ, c_z, round(cz_side, 3), c_f2, round(cmim_side(c_f2, dens), 3), r_c, r_f2,
+               h, a2, eta2, r2, I_0, best.i_gate, i_f, UT_N / i_f, c_f * UT_N / i_f,
+               parts, _quad(parts), {}, eta / c_f * (c_z / c_f2) * h * eta2,
+               pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, temp_k, spread, need,
                [asdict(c) for c in cands])
+    d.enc_leakage = {f"{i * 1e9:g} nA": enc_at_leakage(d, i) for i in LEAK_REPORT}
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "design.json").write_text(json.dumps(d.as_dict(), indent=1))
     return d
@@ -294,14 +435,19 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
 
 def report(d: Design) -> str:
     e = "\n".join(f"    {k:13s} {v:7.1f} e-" for k, v in d.enc_parts.items())
-    return f"""hand analysis (sizing code)
+    leak = ", ".join(f"{k}: {v:.0f} e-" for k, v in d.enc_leakage.items())
+    return f"""hand analysis (sizing code, v2 channel)
   input device   sg13_lv_nmos W/L = {d.w1:g}/{d.l1:g} um (ng={d.ng1}), I_D = {d.i1 * 1e6:.0f} uA, gm = {d.gm1 * 1e3:.2f} mS, C_gg = {d.c_in * 1e12:.2f} pF
   K_f/Cox^2      nmos {d.kf_nmos * 1e12:.3g} V^2um^2, pmos {d.kf_pmos * 1e12:.3g} V^2um^2 (pmos/nmos = {d.kf_pmos / d.kf_nmos:.1f}); white excess nmos {d.gamma_nmos:.2f}, pmos {d.gamma_pmos:.2f}; Cox = {d.cox * 1e3:.1f} fF/um^2
-  C_f            {d.c_f * 1e15:.1f} fF (cmim {d.cf_side:g} um square); CSA open-loop gain ~{d.open_loop_gain:.0f}, charge-gain factor {d.eta_a:.3f}
-  shaper         gain {d.shaper_gain:.2f}, C_c/C_f2 = {d.cc_over_cf2:.2f}: C_c = {d.c_c * 1e12:.2f} pF, C_f2 = {d.c_f2 * 1e12:.2f} pF, R_c = {d.r_c / 1e3:.0f} kohm, R_f2 = {d.r_f2 / 1e6:.2f} Mohm
-  leg resistor   R2 = {d.r2 / 1e3:.2f} kohm; reset R_f ~ {d.r_f / 1e6:.0f} Mohm
+  C_f            {d.c_f * 1e15:.1f} fF (cmim {d.cf_side:g} um square): {d.q_fs * 1e15:g} fC steps the CSA output by {d.q_fs / d.c_f * 1e3:.0f} mV of its {d.v_swing_csa * 1e3:.0f} mV room
+  CSA            open-loop gain ~{d.open_loop_gain:.0f} (loaded by R_c; booster gain {d.booster_gain:.1f}, cascode split {d.split:.3f}), charge-gain factor eta1 = {d.eta_a:.3f}
+  reset          I_0 = {d.i_0 * 1e12:.0f} pA + I_G(M1) = {d.i_gate1 * 1e12:.1f} pA: MF carries {d.i_f * 1e12:.0f} pA, R_f = n U_T / I_f ~ {d.r_f / 1e6:.0f} Mohm, C_f R_f = {d.tau_f * 1e6:.0f} us
+  pole-zero      n_pz = {d.n_pz}: C_z = {d.c_z * 1e12:.3f} pF (cmim {d.cz_side:.2f} um square)
+  shaper         C_f2 = {d.c_f2 * 1e12:.3f} pF (cmim {d.cf2_side:.2f} um square), R_c = {d.r_c / 1e3:.0f} kohm, R_f2 = {d.r_f2 / 1e6:.2f} Mohm; h = {d.h_crrc:.4f}, A2 ~{d.shaper_a2:.0f}, eta2 = {d.eta2:.4f}
+  leg resistor   R2 = {d.r2 / 1e3:.2f} kohm
   predicted ENC at {d.c_det * 1e12:g} pF, t_p = {d.t_p * 1e6:g} us: {d.enc_pred:.0f} e-
 {e}
+  ENC vs leakage {leak}
   predicted gain {d.gain_pred * 1e-12:.2f} mV/fC
   tau spread over corners: slow x{d.rc_spread['slow']:.3f}, fast x{d.rc_spread['fast']:.3f} -> an untrimmed peaking time needs +/-{d.peaking_tol_needed * 100:.1f} %"""
 

@@ -88,9 +88,11 @@ class Unmet:
     corner: str
     stage: str
     reason: str
+    explained_by: str | None = None
 
     def __str__(self):
-        return f"{self.row} @ {self.corner}/{self.stage}: {self.reason}"
+        adr = f" [explained by {self.explained_by}]" if self.explained_by else ""
+        return f"{self.row} @ {self.corner}/{self.stage}: {self.reason}{adr}"
 
 
 @dataclass
@@ -219,7 +221,8 @@ def evaluate(records: list, table: Table) -> Report:
                 bad = [x for x in rep.cell(row.key, r.corner, r.stage) if x.ok is False]
                 extra = f" ({len(bad)} of {len(rep.cell(row.key, r.corner, r.stage))} runs)" \
                     if r.run is not None else ""
-                rep.unmet.append(Unmet(row.key, r.corner, r.stage, r.note + extra))
+                rep.unmet.append(Unmet(row.key, r.corner, r.stage, r.note + extra,
+                                       row.explanation(table.points.get(r.corner))))
     return rep
 
 

@@ -45,6 +45,19 @@ class Row:
     derived_from: str | None = None
     formula: str | None = None
     full_scale_fC: float | None = None
+    # misses that the hand analysis of an ADR shows no design of this kind can
+    # avoid: [{rc_pairings = ["wcs/wcs", ..], adr = "doc/adr/..."}]; they stay on
+    # the unmet list, annotated with the ADR (nothing is waived)
+    explained: list | None = None
+
+    def explanation(self, point) -> str | None:
+        """The ADR explaining a miss of this row at `point` (a Point or None), if any."""
+        if point is None:
+            return None
+        for e in self.explained or []:
+            if point.rc_pairing in e.get("rc_pairings", []):
+                return e["adr"]
+        return None
 
     @property
     def binding(self) -> bool:
@@ -195,6 +208,22 @@ class Table:
         """CI's PVT points: typical first, then [pvt.short].points in file order."""
         typ = self.pvt["typical"]
         return [self.point(n) for n in [typ] + [n for n in self.pvt["short"]["points"] if n != typ]]
+
+    @property
+    def pole_zero(self) -> dict:
+        """[pole_zero]: the undershoot limit (%) and the leakages it is held at."""
+        return self.raw["pole_zero"]
+
+    def pole_zero_points(self) -> list:
+        """The leakage points of the typical point at [pole_zero].leak_nA."""
+        typ = self.typical()
+        return [p for p in self.leakage_points() if p.leak_nA in self.pole_zero["leak_nA"]
+                and (p.mos, p.res, p.cap, p.temp_C, p.vdd_V) == (typ.mos, typ.res, typ.cap, typ.temp_C, typ.vdd_V)]
+
+    @property
+    def headroom_min_V(self) -> float:
+        """[headroom].min_margin_mV in volts."""
+        return self.raw["headroom"]["min_margin_mV"] * 1e-3
 
     def leakage_points(self) -> list:
         """Each [leakage].typical_nA at the typical point, then each short_set_nA at
@@ -363,6 +392,12 @@ def _validate_points(t: Table) -> None:
     lk = t.leakage
     if not set(lk.get("rows", [])) <= set(t.rows) or not lk.get("typical_nA"):
         raise SpecError("[leakage] needs rows of the table and typical_nA")
+    pz = t.raw.get("pole_zero", {})
+    if not pz.get("leak_nA") or not set(pz["leak_nA"]) <= set(lk["typical_nA"]) or \
+            not pz.get("undershoot_max_pct", 0) > 0 or not pz.get("t_stop_us", 0) > 0:
+        raise SpecError("[pole_zero] needs undershoot_max_pct, t_stop_us and leak_nA among [leakage].typical_nA")
+    if not t.raw.get("headroom", {}).get("min_margin_mV", 0) > 0:
+        raise SpecError("[headroom] needs min_margin_mV > 0")
     if t.montecarlo.get("corner") in grid | {p.name for p in t.leakage_points()}:
         raise SpecError("montecarlo corner name clashes with a point")
     ext = t.extraction

@@ -1,0 +1,70 @@
+"""Headroom ([headroom] of the spec, doc/adr/0010): every MOS that must be
+saturated keeps |V_DS| - |V_DSsat| >= min_margin_mV at every PVT point CI runs,
+pre- and post-layout; the bench prints the three tightest devices per point. The
+gate is held to margins planted just past the limit, and the bench to both
+netlists' device lists."""
+import json
+
+import pytest
+
+from necsa import ROOT
+from necsa.benches import headroom
+from necsa.netlist.channel import channel
+
+
+@pytest.fixture(scope="module")
+def hr(flow_run):
+    return json.loads(flow_run["headroom"].read_text())
+
+
+def test_limit_is_the_spec_limit(hr, table):
+    assert hr["_limit_V"] == pytest.approx(table.raw["headroom"]["min_margin_mV"] * 1e-3)
+    assert table.headroom_min_V == pytest.approx(0.050)
+
+
+@pytest.mark.parametrize("stage", ["pre", "post"])
+def test_every_ci_point_has_headroom(hr, table, stage):
+    res = hr[stage]
+    assert set(res) == {p.name for p in table.short_set()}
+    dio = headroom.diodes(channel())
+    for name, r in res.items():
+        assert len(r["tightest"]) == 3, name
+        gated = {d: v for d, v in r["margins"].items() if d not in dio}
+        low = {d: round(v * 1e3) for d, v in gated.items() if v < table.headroom_min_V}
+        assert not low, f"{stage} {name}: below {table.headroom_min_V * 1e3:.0f} mV: {low}"
+        assert r["ok"] and not r["failures"]
+        # the three printed are the three least margins of the gated devices
+        assert [d for d, _ in r["tightest"]] == [d for d, _ in sorted(gated.items(), key=lambda x: x[1])[:3]]
+
+
+def test_report_prints_three_per_point(flow_run, table):
+    text = flow_run["report"].read_text()
+    for stage in ("pre", "post"):
+        assert f"headroom ({stage}):" in text
+    for p in table.short_set():
+        assert text.count(f"  {p.name} ") >= 2
+
+
+@pytest.mark.parametrize("delta,ok", [(-1e-4, False), (1e-4, True)])
+def test_gate_just_past_the_limit(table, delta, ok):
+    lim = table.headroom_min_V
+    m = {"M1": 0.2, "M4": lim + delta, "MB13": -0.03}        # MB13: a diode, not gated
+    assert headroom.judge(m, {"MB13"}, lim)[0] is ok
+    assert headroom.judge({"M1": 0.2, "MB13": -0.03}, {"MB13"}, lim)[0]
+    assert not headroom.judge({"M1": float("nan")}, set(), lim)[0]
+
+
+def test_bench_reads_every_mos_of_both_netlists(flow_run, table):
+    want = {d.name.upper() for d in channel().devices if d.kind in ("nmos", "pmos")}
+    assert {n for n, _ in headroom.devices_of(flow_run["spice"]).values()} == want
+    from necsa.flow import pex_netlist
+    assert {n for n, _ in headroom.devices_of(pex_netlist(flow_run)).values()} == want
+
+
+def test_pvt_report_headroom(table):
+    rep = json.loads((ROOT / table.pvt["report"]).read_text())
+    assert set(rep["headroom"]) == {p.name for p in table.pvt_grid()}
+    hs = rep["headroom_summary"]
+    assert hs["below_limit"] == [], hs
+    assert hs["worst_margin_V"] >= table.headroom_min_V
+    assert hs["worst_point"] in {p.name for p in table.short_set()}

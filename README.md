@@ -11,6 +11,19 @@ NMOS input and a split-leg cascode core, followed by a CR-RC shaper with a
 1.5 us peaking time. It ports the 0.35 um front end of the reference paper; the
 request is `../shared/reference/brief.txt`.
 
+The channel (v2, `necsa/netlist/channel.py`):
+- **reset**: a leakage-adaptive continuous reset after De Geronimo: a PMOS in
+  weak-inversion saturation carries the detector leakage, so its resistance
+  n U_T / I follows it; a copy of 50 of its fingers with C_z = 50 C_f feeds the
+  shaper, so the CSA's pole cancels at every leakage (`doc/adr/0009`). The reset
+  is unipolar, and the shaper's baseline moves with the leakage (about -85 mV/nA).
+- **headroom**: a regulated cascode, the CSA output held near VDD - 0.34 V by a
+  replica stack, and a two-stage shaper amplifier whose input and output rest
+  levels come from ground: every device that must be saturated keeps 50 mV over
+  V_dsat at all 225 PVT points (`doc/adr/0010`).
+- **pins**: `vdd vss ibias in csa out`; `ibias` takes the reference current a
+  bias tap sources into the channel (10 uA).
+
 `make` runs the main job (`python -m necsa.flow all`) into `build/`. The tests run
 the very same command, `make flow BUILD=build/ci`, and hold its outputs.
 
@@ -27,7 +40,10 @@ the very same command, `make flow BUILD=build/ci`, and hold its outputs.
    - `.noise` integrated to ENC (with the detector leakage's shot noise at the
      leakage points);
    - an INL sweep from 0.2 to 20 fC;
-   - stretch figures at typical: ENC slope and PSRR.
+   - stretch figures at typical: ENC slope and PSRR;
+   - headroom (`necsa/benches/headroom.py`): |V_DS| - |V_DSsat| of every MOS at
+     every short-set point, the three tightest printed per point, gated at
+     `[headroom].min_margin_mV` (diode-connected devices listed, not gated).
 4. **layout**: a klayout.db generator (`necsa/layout/`) using the kit's SG13_dev
    PCells and our own channel router. Hand-drawn substrate and well ties, pin
    labels on Metal3, and the CSA input and the shaper's summing node shielded
@@ -49,10 +65,12 @@ the very same command, `make flow BUILD=build/ci`, and hold its outputs.
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner.
 7. **post**: the short set of PVT points on the extracted netlist, each point
-   with its wire-RC corner.
+   with its wire-RC corner, and the headroom bench on it.
 8. **report**: `build/report.md`. It holds the figures (every point pre and post),
-   the ONE unmet list, the leakage table, the independent checks and the
-   sign-off verdicts with the LVS pin table.
+   the ONE unmet list, the leakage table (gain, peaking, baseline V(out), V(csa),
+   ENC), the independent checks (among them the pole-zero undershoot at 0, 1 and
+   5 nA on a 40 us transient, and the reset's resistance against n U_T / I), the
+   headroom tables and the sign-off verdicts with the LVS pin table.
 
 `make pvt` runs the full PVT grid (below) pre-layout and writes
 `doc/reports/pvt.md` and `pvt.json` (committed).
@@ -71,9 +89,14 @@ decks the main job ran and holds them to it.
   runs it pre- and post-layout; `tests/test_pvt.py` fails if the short set lacks
   a worst point of the committed sweep.
 - **Detector leakage** (`[leakage]`): a DC current drawn from `in` in the signal's
-  polarity, 0 to 5 nA, plus 1 nA of the opposite polarity at the typical point,
-  and 1 nA at every short-set point. Gain and peaking are required there; ENC vs
-  leakage (with the leakage's shot noise) is printed as a stretch table.
+  polarity, 0 to 5 nA at the typical point, and 1 nA at every short-set point.
+  Gain and peaking are required there; ENC vs leakage (with the leakage's shot
+  noise) is printed as a stretch table. The reset is unipolar: a biased pixel's
+  dark current flows in the signal's direction (`doc/adr/0009`).
+- **Pole-zero** (`[pole_zero]`): the undershoot limit (1 %) and the leakages it is
+  held at (0, 1, 5 nA).
+- **Headroom** (`[headroom]`): 50 mV over V_dsat at every point the flow runs;
+  `make pvt` prints the three tightest devices at all 225 points.
 - **RC corners** (`[extraction]`, `doc/adr/0008-rc-corners.md`): factors on wire R,
   C to ground and coupling C, derived from the kit's OpenRCX min/nom/max tables
   by `necsa/signoff/rc_corners.py`. Wire R follows the point's RES corner and wire
@@ -99,6 +122,9 @@ release). `tests/test_spec.py` parses the brief and fails on any difference.
 figures (one line per point and stage) and ONE unmet list:
 - the binding rows not met, or not measured, at some point and stage CI runs: a
   row missed at 85 C or at 1 nA of leakage is listed like one missed at 27 C;
+- a miss that an ADR's hand analysis shows no design of its kind can avoid (the
+  peaking time at the stacked RC corners, `doc/adr/0011`; `explained` in the row)
+  stays on the list, annotated with that ADR: nothing is waived;
 - before the release, the list is printed and does not fail;
 - once `released = true`, any row on it fails CI.
 

@@ -1,6 +1,6 @@
 # ADR 0002: complementary (PMOS-input) split-leg core for the shaper
 
-Status: accepted
+Status: accepted; partly superseded by 0010 (the v2 shaper is a two-stage amplifier with an NMOS input pair; the PMOS split-leg core and its 0.73 V rest level are gone)
 
 ## Context
 The brief wants a shaper core "of the same topology" as the CSA. For the electron

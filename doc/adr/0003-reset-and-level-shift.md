@@ -1,6 +1,6 @@
 # ADR 0003: MOS reset through a level shifter, biased by replicas
 
-Status: accepted
+Status: superseded by 0009
 
 ## Context
 - **Headroom.** With the reset straight across the CSA, V(csa) = V(in) = V_GS(M1),

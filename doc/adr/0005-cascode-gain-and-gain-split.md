@@ -1,6 +1,6 @@
 # ADR 0005: cascode open-loop gain at 1.2 V, and where the gain is made
 
-Status: accepted
+Status: accepted; partly superseded by 0010 (the cascode is regulated; C_f is 0.15 pF and the gain is split by the pole-zero ratio C_z/C_f = 50)
 
 ## Context
 - **Open-loop gain.** The sg13_lv devices give g_m/g_ds of only 20 to 28 at
