@@ -3,7 +3,6 @@ the peak stays under [pole_zero]'s limit at its leakages, and the reset's
 small-signal resistance agrees with n U_T / I at every leakage point -- both read
 from the main job's independent checks. The undershoot gate is held just past its
 limit, and a pole-zero copy mis-sized in the schematic (40 fingers for 50) fails it."""
-import json
 import math
 import os
 import time

@@ -135,10 +135,10 @@ def reset_resistance_hand(i_f: float, temp_c: float, n: float = N_SLOPE) -> floa
 
 
 def reset_resistance_sim(dut_file, cell, run_dir, corner="typical", cond=None, dv=1e-4) -> dict:
-    """The reset's small-signal resistance from a separate simulation: the CSA's
-    output forced to its own op-point voltage and stepped by dv (the gate vg held by
-    its decoupling, the input held by C_det and the CSA loop broken at csa): R_f =
-    dv / (change of MF's drain current). Also returns MF's current."""
+    """The reset's small-signal resistance from a separate simulation: MF alone, its
+    source and well at the channel's op-point V(csa), gate and drain held at the op
+    point's V(vg) and V(in); the source stepped by dv: R_f = dv / (change of MF's
+    drain current). Also returns MF's current in the channel and alone."""
     from .channel import _frame, Conditions
     from ..netlist.model import KINDS
     cond = cond or Conditions()
@@ -150,29 +150,19 @@ let v0 = v(csa)
 let i0 = abs({inst})
 {spice.echo('v_csa', 'v0')}
 {spice.echo('i_f', 'i0')}
+{spice.echo('vg0', 'v(x1.vg)')}
+{spice.echo('vin0', 'v(in)')}
 .endc
 .end
 """
     r0 = spice.run(frame + ctrl, Path(run_dir) / "op", "op")
-    # second run: csa held at the op voltage + dv by an ideal source (bench-side),
-    # vg and in at their op values by .nodeset-free DC sources of the same value
-    ctrl2 = f""".control
-op
-let vg0 = v(x1.vg)
-let vin0 = v(in)
-{spice.echo('vg0', 'vg0')}
-{spice.echo('vin0', 'vin0')}
-.endc
-.end
-"""
-    r1 = spice.run(frame + ctrl2, Path(run_dir) / "nodes", "nodes")
     lib = frame.split("\n.include")[0]
     body = f"""* MF alone at the channel's op point: source+well stepped, gate and drain held
 {lib}
 .temp {cond.temp}
 Vs s 0 {r0['v_csa']:.6f}
-Vg g 0 {r1['vg0']:.6f}
-Vd d 0 {r1['vin0']:.6f}
+Vg g 0 {r0['vg0']:.6f}
+Vd d 0 {r0['vin0']:.6f}
 """
     from ..netlist.channel import channel
     mf = channel(name=cell).device("MF")
