@@ -221,7 +221,7 @@ def step_report(p, table):
         rc = check.main([str(clean)])
     text = buf.getvalue()
     raw = json.loads(p["raw"].read_text())
-    leak = leakage.table_text(raw["pre"], table)
+    leak = leakage.table_text(raw["pre"], table, raw.get("post"))
     ind, ind_ok = checks.report(p, table)
     from .benches import headroom
     hr = {k: v for k, v in (json.loads(p["headroom"].read_text()) if p["headroom"].exists() else {}).items()

@@ -192,7 +192,14 @@ def test_monte_carlo_matches_brief():
 
 def test_extraction_runs_the_short_set_with_rc_pairs():
     ext = TABLE.extraction
-    assert ext["stage"] == "post" and [p.name for p in TABLE.post_points()] == [p.name for p in TABLE.short_set()]
+    assert ext["stage"] == "post"
+    assert [p.name for p in TABLE.post_points()] == [p.name for p in TABLE.short_set() + TABLE.leakage_points()]
+    # the leakage rows are required there pre and post, every row at the short set
+    for row in TABLE.binding():
+        cells = set(TABLE.required_cells(row))
+        assert {(p.name, s) for p in TABLE.short_set() for s in ("pre", "post")} <= cells
+        lk = {(p.name, s) for p in TABLE.leakage_points() for s in ("pre", "post")}
+        assert (lk <= cells) is (row.key in TABLE.leakage["rows"])
     pairings = {f"{q['cornerRES'].split('_', 1)[1]}/{q['cornerCAP'].split('_', 1)[1]}"
                 for q in TABLE.pvt["rc_pairings"]}
     assert set(ext["rc_pairs"]) == pairings

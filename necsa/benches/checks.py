@@ -181,7 +181,7 @@ def _point_checks(args) -> tuple:
     pas = analytic.passive_values(channel(name=cell), d / "passives", pt.sections, pt.temp_C)
     op = analytic.op_params(p["spice"], cell, d / "op", pt.sections, cond=cond)
     hand = analytic.hand_gain(op, pas, table.conditions["c_det_pF"] * 1e-12, design["c_in"])
-    tr, nz = r[f"{pt.name}/tran"], r[f"{pt.name}/noise"]
+    tr, nz = r[f"{pt.name}/tran"], r.get(f"{pt.name}/noise")
     dut = p["spice"] if stage == "pre" else pex_netlist(p, table.rc_corner(pt))
     if not tr["pulse"] and railed(tr, pt.vdd_V):
         # no pulse: the CSA sits at a rail, where no small-signal model holds;
@@ -197,6 +197,8 @@ def _point_checks(args) -> tuple:
             row("peaking us vs hand", tr["t_peak"] * 1e6, hand["t_peak"] * 1e6, *check_peaking(tr, hand))
         else:
             notes.append(f"{stage} {pt.name}: hand gain not applied, {', '.join(off)} out of saturation")
+    if nz is None:          # a post-layout leakage point: its transient only
+        return rows, notes
     run_dir = Path(p["root"]) / "runs" / stage / pt.name
     row("noise uV rms", nz["onoise_total"] * 1e6, enc_from_spectrum(run_dir / "noise") * 1e6,
         *check_noise_integral(nz, run_dir / "noise"))

@@ -9,18 +9,26 @@ from ..spec import check
 from .suite import enc
 
 
-def rows(raw_pre: dict, table) -> list:
-    """One dict per leakage point, in the table's order."""
+def rows(raw_pre: dict, table, raw_post: dict = None) -> list:
+    """One dict per leakage point, in the table's order (with the post-layout gain
+    and peaking time where raw_post has the point)."""
     out = []
     for pt in table.leakage_points():
         tr, nz = raw_pre[f"{pt.name}/tran"], raw_pre[f"{pt.name}/noise"]
         gain = tr["gain"] * 1e-12
         peak = tr["t_peak"] * 1e6 if tr["pulse"] else None
-        out.append({"point": pt.name, "base": pt.name.rsplit(".leak", 1)[0], "leak_nA": pt.leak_nA,
-                    "gain": gain, "peaking": peak, "v_out": tr["v_base"], "v_csa": tr["v_csa"],
-                    "enc": enc(nz, tr) if tr["pulse"] else None,
-                    "gain_ok": check.judge(table.rows["gain"], gain)[0],
-                    "peaking_ok": check.judge(table.rows["peaking"], peak)[0]})
+        r = {"point": pt.name, "base": pt.name.rsplit(".leak", 1)[0], "leak_nA": pt.leak_nA,
+             "gain": gain, "peaking": peak, "v_out": tr["v_base"], "v_csa": tr["v_csa"],
+             "enc": enc(nz, tr) if tr["pulse"] else None,
+             "gain_ok": check.judge(table.rows["gain"], gain)[0],
+             "peaking_ok": check.judge(table.rows["peaking"], peak)[0]}
+        tp = (raw_post or {}).get(f"{pt.name}/tran")
+        if tp:
+            r["gain_post"] = tp["gain"] * 1e-12
+            r["peaking_post"] = tp["t_peak"] * 1e6 if tp["pulse"] else None
+            r["gain_post_ok"] = check.judge(table.rows["gain"], r["gain_post"])[0]
+            r["peaking_post_ok"] = check.judge(table.rows["peaking"], r["peaking_post"])[0]
+        out.append(r)
     return out
 
 
@@ -30,20 +38,24 @@ def first_gain_miss(rs: list, base: str):
     return miss[0] if miss else None
 
 
-def table_text(raw_pre: dict, table) -> str:
-    rs = rows(raw_pre, table)
+def table_text(raw_pre: dict, table, raw_post: dict = None) -> str:
+    rs = rows(raw_pre, table, raw_post)
     f = lambda v, fmt: "no pulse" if v is None else format(v, fmt)
     mark = lambda ok: "ok" if ok else "FAIL"
-    head = ["point", "I_leak nA", "gain mV/fC", "peaking us", "V(out) V", "V(csa) V", "ENC e- (stretch)"]
+    post = lambda r, k, fmt: f"{f(r[k], fmt)} {mark(r[k + '_ok'])}" if k in r else "-"
+    head = ["point", "I_leak nA", "gain mV/fC", "peaking us", "gain post", "peaking post",
+            "V(out) V", "V(csa) V", "ENC e- (stretch)"]
     lines = [head] + [[r["point"], f"{r['leak_nA']:+g}", f"{r['gain']:.3g} {mark(r['gain_ok'])}",
-                       f"{f(r['peaking'], '.3f')} {mark(r['peaking_ok'])}", f"{r['v_out']:.3f}",
+                       f"{f(r['peaking'], '.3f')} {mark(r['peaking_ok'])}", post(r, "gain_post", ".3g"),
+                       post(r, "peaking_post", ".3f"), f"{r['v_out']:.3f}",
                        f"{r['v_csa']:.3f}", f(r["enc"], ".0f")] for r in rs]
     widths = [max(len(x[i]) for x in lines) for i in range(len(head))]
     text = ["  ".join(x.ljust(w) for x, w in zip(ln, widths)).rstrip() for ln in lines]
     typ = table.typical().name
     first = first_gain_miss(rs, typ)
-    text.append("+ draws the current from `in` (the signal's polarity), - pushes it in; ENC includes "
-                "the leakage's shot noise 2 q I; gain and peaking are judged against their rows")
+    text.append("+ draws the current from `in` (the signal's polarity); V(out) is the baseline; ENC "
+                "includes the leakage's shot noise 2 q I; gain and peaking (pre and post) are judged "
+                "against their rows")
     text.append("gain row first missed at the typical point, among the listed leakages, at: "
                 + (f"none up to {max(table.leakage['typical_nA']):g} nA" if first is None else f"{first:g} nA")
                 + " (`make pvt` bisects the edge: doc/reports/pvt.md)")

@@ -71,13 +71,14 @@ class Progress:
                   file=sys.stderr, flush=True)
 
 
-def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False) -> dict:
+def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True) -> dict:
     """Submit the benches of one point; returns {(point name, bench): future}."""
     cond = conditions(table, point)
     sec, n, d = point.sections, point.name, Path(run_dir)
-    fut = {(n, "tran"): ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond),
-           (n, "noise"): ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)}
-    if point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)
+    fut = {(n, "tran"): ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond)}
+    if noise:
+        fut[(n, "noise")] = ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)
+    if noise and point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)
         fut[(n, "noise_noshot")] = ex.submit(b.run_noise, dut, cell, d / "noise_noshot", sec,
                                              replace(cond, shot=False))
     for q in inl_charges:     # one job per charge: they spread over the workers
@@ -94,10 +95,12 @@ def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=Fals
 def point_records(raw, point, stage, rows=None) -> list:
     """Spec records of one point from its raw bench results (rows: only these)."""
     n = point.name
-    tr, nz = raw[(n, "tran")], raw[(n, "noise")]
+    tr, nz = raw[(n, "tran")], raw.get((n, "noise"))
     vals = {"gain": tr["gain"] * 1e-12,                       # V/C -> mV/fC
             "peaking": tr["t_peak"] * 1e6 if tr["pulse"] else None,
-            "enc": enc(nz, tr), "power": tr["power"] * 1e3}
+            "power": tr["power"] * 1e3}
+    if nz is not None:
+        vals["enc"] = enc(nz, tr)
     if (n, "inl") in raw:
         vals["inl"] = raw[(n, "inl")]["inl_pct"]
     if (n, "psrr") in raw:
@@ -109,11 +112,12 @@ def point_records(raw, point, stage, rows=None) -> list:
 
 
 def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CHARGES_FC,
-               stretch_at=None, rows_for=None, label=None) -> tuple:
+               stretch_at=None, rows_for=None, label=None, noise_for=None) -> tuple:
     """All benches at the given points. dut_for(point) -> netlist file (the post stage
     pairs each point with its wire-RC corner's netlist). Leakage points run the
     transient and .noise only. stretch_at: the point name that also runs the stretch
-    benches. rows_for(point) -> rows to record (None: all). Returns (records, raw) with
+    benches. rows_for(point) -> rows to record (None: all); noise_for(point) -> False
+    skips its .noise benches (default: run them). Returns (records, raw) with
     raw {"<point>/<bench>": results}."""
     run_root = Path(run_root)
     futs = {}
@@ -121,7 +125,8 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
         for p in points:
             charges = () if p.role == "leakage" else inl_charges
             futs.update(submit_point(ex, dut_for(p), cell, table, p, run_root / stage / p.name,
-                                     charges, stretch=(p.name == stretch_at)))
+                                     charges, stretch=(p.name == stretch_at),
+                                     noise=noise_for(p) if noise_for else True))
         prog = Progress(len(futs), label or f"{stage} benches")
         for f in futs.values():
             f.add_done_callback(prog.tick)
@@ -138,13 +143,15 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
 def run_stage(dut_for, cell, table, stage, run_root) -> tuple:
     """CI's benches of one stage: the short set (pre and post), and, pre-layout, the
     leakage points (their rows: [leakage].rows) and the stretch benches at typical."""
+    lk = set(table.leakage["rows"])
+    rows_for = lambda p: lk if p.role == "leakage" else None
     if stage == "pre":
         points = table.short_set() + table.leakage_points()
-        lk = set(table.leakage["rows"])
         return run_points(dut_for, cell, table, stage, points, run_root,
-                          stretch_at=table.typical().name,
-                          rows_for=lambda p: lk if p.role == "leakage" else None)
-    return run_points(dut_for, cell, table, stage, table.post_points(), run_root)
+                          stretch_at=table.typical().name, rows_for=rows_for)
+    # post: the leakage points run their transient only (their rows: gain, peaking)
+    return run_points(dut_for, cell, table, stage, table.post_points(), run_root, rows_for=rows_for,
+                      noise_for=lambda p: p.role != "leakage")
 
 
 def run_mc(dut_mm, cell, table, run_root, runs=None, seed=None) -> tuple:

@@ -20,8 +20,8 @@ Signal path (negative detector charge, electron-collecting anode):
           PMOS output stage M7 with the NMOS leg M8, Miller C_m through R_z; C_f2 ||
           R_f2 (rppd) from out to sin. MOS sinks I_os at x, which lifts the output's
           rest level by I_os R_f2 above sin (doc/adr/0010).
-The CSA output rests near VDD - 0.34 V and rises; the shaper output rests near
-0.75 V (ground-referenced) and falls. n_pz I_leak flows into the shaper and moves
+The CSA output rests near VDD - 0.37 V and rises; the shaper output rests near
+0.71 V (ground-referenced) and falls. n_pz I_leak flows into the shaper and moves
 its baseline down by n_pz I_leak R_f2 (doc/adr/0009).
 
 Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is
@@ -77,7 +77,7 @@ class ChannelParams:
     cz_side: float = 71.0         # um, square cmim: n_pz x C(cf_side) (area and edge)
     n_rep: int = 20               # MR2 = n_rep fingers of MF: V_SG(MR2 at I_r) = V_SG(MF at I_r/n_rep)
     m_rep: int = 2                # drawn as m_rep copies
-    wr1: float = 0.4              # MR1: sets VDD - V(csa)
+    wr1: float = 0.2              # MR1: sets VDD - V(csa)
     lr1: float = 12.0
     cvg_side: float = 20.0        # um, vg decoupling cmim (to vdd)
     wn_div: float = 0.8           # 1/10 NMOS unit for the nA rail
@@ -90,15 +90,15 @@ class ChannelParams:
     l0: float = 100.0
     # shaper: two-stage amplifier, NMOS pair (sin inverting, vrs setting sin's
     # DC level from ground), PMOS mirror load, PMOS output stage, Miller C
-    w5: float = 48.0              # input pair M5A/M5B
+    w5: float = 128.0             # input pair M5A/M5B (weak inversion: a low V_GS keeps the tail's room)
     l5: float = 1.0
-    ng5: int = 12
+    ng5: int = 32
     w6: float = 4.0               # mirror load M6A/M6B (5 uA each)
     l6: float = 1.0
     w7: float = 16.0              # output stage M7 (10 uA): low V_dsat at the top of the output swing
     l7: float = 1.0
     n_out2: int = 1               # shaper output leg, x i_ref (fingers of the NMOS unit)
-    wrs: float = 5.0              # vrs diode: V(sin) ~ 0.55 V
+    wrs: float = 6.6              # vrs diode: V(sin) ~ 0.5 V
     lrs: float = 2.0
     ngrs: int = 1
     r3_w: float = 1.0             # vrs source resistor (rppd)

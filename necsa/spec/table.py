@@ -245,8 +245,9 @@ class Table:
         return {p.name: p for p in self.short_set() + self.leakage_points()}
 
     def post_points(self) -> list:
-        """Points of the post-layout stage ([extraction].points = "short")."""
-        return self.short_set()
+        """Points of the post-layout stage ([extraction].points = "short"): the short
+        set, then its leakage points (there for the leakage rows)."""
+        return self.short_set() + self.leakage_points()
 
     def rc_corner(self, point: Point) -> str:
         """The wire-RC corner that the post-layout benches pair with this point."""
@@ -254,24 +255,24 @@ class Table:
 
     def required_cells(self, row) -> list:
         """(point, stage) cells at which a binding row must be measured: every point of
-        the short set pre and post, and every leakage point for the leakage rows."""
+        the short set pre and post, and every leakage point pre and post for the
+        leakage rows."""
         cells = self.required()
         if row.key in self.leakage["rows"]:
-            cells += [(p.name, "pre") for p in self.leakage_points()]
+            cells += [(p.name, s) for s in ("pre", self.extraction["stage"]) for p in self.leakage_points()]
         return cells
 
     def required(self) -> list:
         """(point, stage) cells at which every binding row must be measured."""
         return [(p.name, "pre") for p in self.short_set()] + \
-               [(p.name, self.extraction["stage"]) for p in self.post_points()]
+               [(p.name, self.extraction["stage"]) for p in self.short_set()]
 
     def columns(self) -> list:
         """(point, stage) lines of the printed figures table: each short-set point pre
-        and post, then the leakage points, then the Monte Carlo."""
+        and post, then each leakage point pre and post, then the Monte Carlo."""
         cols = []
-        for p in self.short_set():
+        for p in self.short_set() + self.leakage_points():
             cols += [(p.name, "pre"), (p.name, self.extraction["stage"])]
-        cols += [(p.name, "pre") for p in self.leakage_points()]
         return cols + [(self.montecarlo["corner"], self.montecarlo["stage"])]
 
 

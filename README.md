@@ -17,7 +17,7 @@ The channel (v2, `necsa/netlist/channel.py`):
   n U_T / I follows it; a copy of 50 of its fingers with C_z = 50 C_f feeds the
   shaper, so the CSA's pole cancels at every leakage (`doc/adr/0009`). The reset
   is unipolar, and the shaper's baseline moves with the leakage (about -85 mV/nA).
-- **headroom**: a regulated cascode, the CSA output held near VDD - 0.34 V by a
+- **headroom**: a regulated cascode, the CSA output held near VDD - 0.37 V by a
   replica stack, and a two-stage shaper amplifier whose input and output rest
   levels come from ground: every device that must be saturated keeps 50 mV over
   V_dsat at all 225 PVT points (`doc/adr/0010`).

@@ -39,7 +39,7 @@ simulation gave:
   ratio is an area-plus-edge ratio on one layer. The only residual is the drain
   voltage: MF runs at V_SD of about 0.58 V, MI at about 0.4 V.
 - **Gate bias.** vg comes from a replica stack hung from VDD:
-  - MR1 (0.4/12 um PMOS diode) sets VDD - V(csa), about 0.34 V at typical.
+  - MR1 (0.2/12 um PMOS diode) sets VDD - V(csa), about 0.37 V at typical.
   - Below it, MR2 (20 fingers of MF) carries I_r. I_r is about 2.8 nA from the nA
     rail (MB9 into the diode MB13), and MR3 mirrors it.
   - MR2 at I_r has the V_SG of MF at I_r/20 = 0.14 nA. So V(csa) = VDD - V_SG(MR1)
@@ -62,9 +62,9 @@ simulation gave:
   R_c and R_f2, so the output's rest level moves down by n_pz I_leak R_f2. That is
   about -85 mV/nA at typical (by hand: 50 x 1.64 MOhm = 82 mV/nA, with R_f2 from
   the kit at typical).
-- **Output room under leakage.** By hand: at typical the output rests about 0.75 V
+- **Output room under leakage.** By hand: at typical the output rests about 0.71 V
   above ground (ADR 0010), and a 20 fC pulse takes 0.40 V of it. That leaves
-  (0.75 - 0.40) / 0.083 = 4.2 nA of leakage before the bottom of a 20 fC pulse
+  (0.71 - 0.40) / 0.083 = 3.7 nA of leakage before the bottom of a 20 fC pulse
   reaches ground, less the output leg's saturation voltage.
 - **Test charge.** The leakage table measures gain at the bench's test charge,
   80 nA x 40 ns (about 3.2 fC). A baseline holder is the brief's phase 2.
@@ -75,21 +75,21 @@ simulation gave:
 Figures from `make flow` (build/report.md: the leakage table and the independent
 checks); ENC includes the leakage's own shot noise 2 q I.
 
-| leakage | gain | peaking time | baseline V(out) | ENC | of which MF | undershoot (40 us) | R_f sim / n U_T/I |
+| leakage | gain pre / post | peaking time pre / post | baseline V(out) | ENC | of which MF | undershoot (40 us) | R_f sim / n U_T/I |
 |---|---|---|---|---|---|---|---|
-| 0 nA | 20.11 mV/fC | 1.489 us | 0.752 V | 192 e- | 59 e- | 0 % | 292 / 315 Mohm |
-| 0.1 nA | 20.08 mV/fC | 1.490 us | 0.744 V | 205 e- | 82 e- | - | 151 / 163 Mohm |
-| 0.5 nA | 20.05 mV/fC | 1.496 us | 0.711 V | 250 e- | 143 e- | - | 51.8 / 55.4 Mohm |
-| 1 nA | 20.05 mV/fC | 1.503 us | 0.669 V | 299 e- | 195 e- | 0.017 % | 28.8 / 30.4 Mohm |
-| 2 nA | 20.06 mV/fC | 1.513 us | 0.586 V | 381 e- | 275 e- | - | 15.5 / 16.0 Mohm |
-| 5 nA | 20.08 mV/fC | 1.534 us | 0.338 V | 568 e- | 445 e- | 0.024 % | 6.90 / 6.59 Mohm |
+| 0 nA | 20.16 / 19.50 mV/fC | 1.488 / 1.517 us | 0.712 V | 193 e- | 59 e- | 0 % | 292 / 315 Mohm |
+| 0.1 nA | 20.15 / 19.48 mV/fC | 1.489 / 1.518 us | 0.704 V | 205 e- | 82 e- | - | 151 / 163 Mohm |
+| 0.5 nA | 20.14 / 19.46 mV/fC | 1.494 / 1.522 us | 0.671 V | 251 e- | 143 e- | - | 51.8 / 55.4 Mohm |
+| 1 nA | 20.16 / 19.46 mV/fC | 1.500 / 1.526 us | 0.630 V | 299 e- | 195 e- | 0.014 % | 28.8 / 30.4 Mohm |
+| 2 nA | 20.19 / 19.47 mV/fC | 1.509 / 1.533 us | 0.547 V | 380 e- | 274 e- | - | 15.6 / 16.0 Mohm |
+| 5 nA | 20.25 / 19.51 mV/fC | 1.522 / 1.545 us | 0.299 V | 566 e- | 443 e- | 0.017 % | 6.91 / 6.59 Mohm |
 
 - **What the reset adds to the ENC.** MF's own contribution is 59, 195 and 445 e-
   at 0, 1 and 5 nA (.noise, per device); at 0 nA it carries the floor I_0 plus
   M1's gate current (~110 pA), and M0 adds 49 e-. In quadrature with the rest the
-  channel goes from 192 e- (0 nA) to 299 e- (1 nA) and 568 e- (5 nA); the sizing
+  channel goes from 193 e- (0 nA) to 299 e- (1 nA) and 566 e- (5 nA); the sizing
   code's enc_at_leakage predicts 168, 289 and 551 e-.
-- **Baseline.** -83 mV/nA (0.752 V at 0 nA, 0.338 V at 5 nA).
+- **Baseline.** -83 mV/nA (0.712 V at 0 nA, 0.299 V at 5 nA).
 - **Copy ratio.** The DC ratio I(MI)/I(MF) was 49.5-49.8 at 0, 1 and 5 nA (design
   50) in the design-time simulation.
 - **A mis-sized copy.** MI with 40 fingers for C_z = 50 C_f crosses the baseline by

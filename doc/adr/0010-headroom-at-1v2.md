@@ -40,24 +40,32 @@ Each item below is forced by 1.2 V.
   - **No third device.** MBST and RBL form a separate branch, so no third device
     is stacked under M4.
 - **(b) CSA output level.** The CSA output rests at VDD - V_SG(MR1), about
-  VDD - 0.34 V (ADR 0009). From there:
+  VDD - 0.37 V (ADR 0009). From there:
   - M4 (PMOS, W/L = 16 at 10 uA) keeps its margin through the 20 fC swing:
     Q/C_f = 0.13 V with C_f = 0.15 pF.
   - MI keeps V_SD >= V_dsat + 50 mV down to the shaper input.
+  - **With leakage.** V(csa) rises by n U_T ln(I/I_f0) with leakage, about 75 mV
+    at 1 nA and 85 C. With the CSA output at VDD - 0.34 V, M4 kept 38 mV at 1 nA on
+    sf bcs/bcs 85 C 1.08 V: its output conductance rose 2.5x and the charge gain
+    fell 3 % (pre), 17.25 mV/fC, and with the extraction's -3 % it missed the gain
+    row post-layout (16.6 mV/fC at sf bcs/wcs 85 C 1.08 V, 1 nA). The level moved
+    to VDD - 0.37 V (MR1 0.2/12 um), and sin with it to about 0.49 V (MB6 6.6/2 um,
+    the pair widened to 128/1 um so its tail keeps room); M4 then keeps 58 mV at
+    1 nA there, and no margin at 0 nA fell below 65 mV.
 - **(c) Shaper amplifier.** The shaper is a two-stage amplifier:
   - an NMOS input pair M5A/M5B, with tail M5T;
   - a PMOS mirror load, M6A/M6B;
   - a PMOS output stage, M7, with the NMOS output leg M8;
   - a Miller C, CCM, with a nulling rppd, RZ.
 
-  The pair holds sin at vrs, about 0.5 V, which comes from a resistor-fed NMOS
-  diode (R3 into MB6).
+  The pair (128/1 um, weak inversion) holds sin at vrs, about 0.49 V, which comes
+  from a resistor-fed NMOS diode (R3 into MB6).
   - **Why not v1's core.** The v1 core, a single PMOS stage with a cascode, rests
     its input at VDD - V_SG(M5). That level spreads 0.41-0.56 V over PVT. It could
     not leave room for both MI's drain and the output's 0.4 V swing: the window
     closed to about 0 between ff 85 C and ss -40 C, at 1.08 V.
   - **Output rest level.** The output now rests at V(sin) + I_os R_f2, about
-    0.75 V, referenced to ground. MOS (1.0/22 um NMOS on the ibias rail) sinks
+    0.71 V, referenced to ground. MOS (1.0/22 um NMOS on the ibias rail) sinks
     I_os, about 140 nA, at x.
 - **(d) Mirror units.** The NMOS mirror unit became 8/2 um, and the PMOS rail unit
   32/2 um (4 fingers). Both changes lower V_dsat and flicker noise.
@@ -67,13 +75,14 @@ The least margin of each device that appears among the three tightest at some po
 
 | device | worst margin | point |
 |---|---|---|
+| MI | 66 mV | ss.bcs-bcs.85C.1.08V |
 | M0 | 66 mV | ff.wcs-wcs.85C.1.08V |
-| MI | 68 mV | ss.bcs-bcs.85C.1.08V |
-| M5T | 72 mV | ss.wcs-wcs.-40C.1.08V |
+| M5T | 68 mV | ss.wcs-wcs.-40C.1.08V |
 | M1 | 80 mV | ff.wcs-wcs.85C.1.08V |
-| M5B | 96 mV | ss.bcs-bcs.85C.1.08V |
-| M7 | 98 mV | ss.wcs-wcs.85C.1.08V |
-| M4 | 110 mV | ff.bcs-bcs.85C.1.08V |
+| M5B | 98 mV | ss.bcs-bcs.85C.1.08V |
+| M4 | 141 mV | ff.bcs-bcs.85C.1.08V |
+| M7 | 153 mV | ss.wcs-wcs.27C.1.08V |
+| M3 | 188 mV | ss.bcs-bcs.-40C.1.08V |
 
 No point is below 50 mV. The main job repeats the bench at CI's short set pre- and
 post-layout (build/report.md, section Headroom).
