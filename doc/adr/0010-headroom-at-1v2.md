@@ -50,8 +50,9 @@ Each item below is forced by 1.2 V.
     fell 3 % (pre), 17.25 mV/fC, and with the extraction's -3 % it missed the gain
     row post-layout (16.6 mV/fC at sf bcs/wcs 85 C 1.08 V, 1 nA). The level moved
     to VDD - 0.37 V (MR1 0.2/12 um), and sin with it to about 0.49 V (MB6 6.6/2 um,
-    the pair widened to 128/1 um so its tail keeps room); M4 then keeps 58 mV at
-    1 nA there, and no margin at 0 nA fell below 65 mV.
+    the pair widened to 128/1 um so its tail keeps room); with 1 nA at every one
+    of the 225 points no margin is then below 66 mV (M0), and at 0 nA none below
+    66 mV (MI, M0).
 - **(c) Shaper amplifier.** The shaper is a two-stage amplifier:
   - an NMOS input pair M5A/M5B, with tail M5T;
   - a PMOS mirror load, M6A/M6B;
