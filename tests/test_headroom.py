@@ -68,3 +68,10 @@ def test_pvt_report_headroom(table):
     assert hs["below_limit"] == [], hs
     assert hs["worst_margin_V"] >= table.headroom_min_V
     assert hs["worst_point"] in {p.name for p in table.short_set()}
+
+
+@pytest.mark.parametrize("k,ok", [(1.0 + 0.0099, True), (1.0 + 0.0101, False), (1.0 - 0.0099, True), (1.0 - 0.0101, False)])
+def test_vds_cross_check_tolerance_just_past(k, ok):
+    from necsa.benches import checks
+    assert checks.VDS_TOL == 0.01
+    assert checks.agree(0.25 * k, 0.25, checks.VDS_TOL)[0] is ok

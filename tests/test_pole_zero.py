@@ -81,3 +81,10 @@ def test_missized_copy_in_schematic_fails_undershoot(table):
         verdicts.append((pt.leak_nA, u["undershoot_pct"], checks.check_undershoot(u, table)[0]))
     assert not all(ok for _, _, ok in verdicts), verdicts
     assert any(v > table.pole_zero["undershoot_max_pct"] for _, v, _ in verdicts if math.isfinite(v))
+
+
+@pytest.mark.parametrize("k,ok", [(1.0 + checks.RESET_TOL - 1e-3, True), (1.0 + checks.RESET_TOL + 1e-3, False),
+                                  (1.0 - checks.RESET_TOL + 1e-3, True), (1.0 - checks.RESET_TOL - 1e-3, False)])
+def test_reset_resistance_tolerance_just_past(k, ok):
+    r = analytic.reset_resistance_hand(1e-9, 27.0)
+    assert checks.agree(r * k, r, checks.RESET_TOL)[0] is ok
