@@ -37,12 +37,17 @@ def test_every_ci_point_has_headroom(hr, table, stage):
         assert [d for d, _ in r["tightest"]] == [d for d, _ in sorted(gated.items(), key=lambda x: x[1])[:3]]
 
 
-def test_report_prints_three_per_point(flow_run, table):
-    text = flow_run["report"].read_text()
+def test_report_prints_three_per_point(flow_run, hr, table):
+    """The report's headroom section: per stage one line per short-set point with the
+    three tightest devices and their margins as in headroom.json, and the verdict."""
+    lines = flow_run["report"].read_text().splitlines()
     for stage in ("pre", "post"):
-        assert f"headroom ({stage}):" in text
-    for p in table.short_set():
-        assert text.count(f"  {p.name} ") >= 2
+        head = next(i for i, ln in enumerate(lines) if ln.startswith(f"headroom ({stage}):"))
+        body = lines[head + 1: head + 1 + len(table.short_set())]
+        for p, ln in zip(table.short_set(), body):
+            assert ln.split()[0] == p.name, ln
+            want = ", ".join(f"{d} {v * 1e3:.0f} mV" for d, v in hr[stage][p.name]["tightest"])
+            assert want in ln and ln.rstrip().endswith("ok"), ln
 
 
 @pytest.mark.parametrize("delta,ok", [(-1e-4, False), (1e-4, True)])

@@ -67,16 +67,17 @@ def op_params(dut_file, cell, run_dir, corner="typical", names=SIGNAL_MOS, cond=
     """gm, gds of the named MOS devices at the channel's op point (bench frame of
     necsa.benches.channel, at cond's temperature, supply and leakage), as
     {"M1.gm": .., "M1.gds": .., "M1.ids": .., "M1.sat": |V_DS| - |V_DSsat| (V)}."""
-    from .channel import _frame, Conditions
+    from .channel import _frame, Conditions, mos_vec
     from ..netlist.model import KINDS
     body = []
     for n in names:
         for kind in ("nmos", "pmos"):
-            inst = f"n.x1.x{n.lower()}.n{KINDS[kind][0]}"
-            body.append(f"if length(@{inst}[gm]) > 0\n{spice.echo(n + '.gm', f'@{inst}[gm]')}\n"
-                        f"{spice.echo(n + '.gds', f'@{inst}[gds]')}\n"
-                        f"{spice.echo(n + '.ids', f'abs(@{inst}[ids])')}\n"
-                        f"{spice.echo(n + '.sat', f'abs(@{inst}[vds])-abs(@{inst}[vdss])')}\nend")
+            gm, gds, ids, vds, vdss = (mos_vec(f"X{n}", KINDS[kind][0], q)
+                                       for q in ("gm", "gds", "ids", "vds", "vdss"))
+            body.append(f"if length({gm}) > 0\n{spice.echo(n + '.gm', gm)}\n"
+                        f"{spice.echo(n + '.gds', gds)}\n"
+                        f"{spice.echo(n + '.ids', f'abs({ids})')}\n"
+                        f"{spice.echo(n + '.sat', f'abs({vds})-abs({vdss})')}\nend")
     deck = _frame(dut_file, cell, corner, cond or Conditions(), "") + ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
     return spice.run(deck, Path(run_dir), "op")
 
@@ -139,10 +140,10 @@ def reset_resistance_sim(dut_file, cell, run_dir, corner="typical", cond=None, d
     source and well at the channel's op-point V(csa), gate and drain held at the op
     point's V(vg) and V(in); the source stepped by dv: R_f = dv / (change of MF's
     drain current). Also returns MF's current in the channel and alone."""
-    from .channel import _frame, Conditions
+    from .channel import _frame, Conditions, mos_vec
     from ..netlist.model import KINDS
     cond = cond or Conditions()
-    inst = f"@n.x1.xmf.n{KINDS['pmos'][0]}[ids]"
+    inst = mos_vec("XMF", KINDS["pmos"][0], "ids")
     frame = _frame(dut_file, cell, corner, cond, "")
     ctrl = f""".control
 op
@@ -156,9 +157,8 @@ let i0 = abs({inst})
 .end
 """
     r0 = spice.run(frame + ctrl, Path(run_dir) / "op", "op")
-    lib = frame.split("\n.include")[0]
     body = f"""* MF alone at the channel's op point: source+well stepped, gate and drain held
-{lib}
+{spice.lib_lines(corner)}
 .temp {cond.temp}
 Vs s 0 {r0['v_csa']:.6f}
 Vg g 0 {r0['vg0']:.6f}

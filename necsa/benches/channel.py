@@ -52,6 +52,13 @@ Cl out 0 {cond.c_load}
 """
 
 
+def mos_vec(inst: str, model: str, param: str) -> str:
+    """ngspice's op vector of a kit MOS inside the DUT (X1) of a bench frame: inst is
+    its instance line's name as in the netlist (e.g. XM1, XMM1__f0), model its kit
+    model (the OSDI device sits in the model subcircuit as n<model>)."""
+    return f"@n.x1.{inst.lower()}.n{model}[{param}]"
+
+
 def _leak(cond: Conditions) -> str:
     """Detector leakage: a DC current drawn from `in` (the signal current's direction)."""
     return f"Ileak in 0 DC {cond.i_leak:.6g}\n" if cond.i_leak else ""

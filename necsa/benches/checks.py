@@ -206,9 +206,9 @@ def _point_checks(args) -> tuple:
         if tr["pulse"] and pt.leak_nA:
             sim, ref, ok, ratio = check_shot(nz, r[f"{pt.name}/noise_noshot"], tr, hand, pt.leak_A)
             row("shot ENC e-", sim, ref, ok, ratio)
-        typ = table.typical()
+        t0 = table.typical()
         if tr["pulse"] and (pt.mos, pt.res, pt.cap, pt.temp_C, pt.vdd_V) == \
-                (typ.mos, typ.res, typ.cap, typ.temp_C, typ.vdd_V):
+                (t0.mos, t0.res, t0.cap, t0.temp_C, t0.vdd_V):
             # ENC with the reset's and the leakage's shot noise vs the sizing code
             from ..sizing.hand import enc_at_leakage
             enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)

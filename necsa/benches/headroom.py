@@ -34,12 +34,11 @@ def devices_of(dut_file) -> dict:
 
 def margins(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
     """{device: min over its fingers of |vds| - |vdss|} (V) at the op point."""
-    from .channel import _frame, Conditions
+    from .channel import _frame, Conditions, mos_vec
     devs = devices_of(dut_file)
     body = []
     for k, (inst, (name, model)) in enumerate(sorted(devs.items())):
-        v = f"@n.x1.{inst}.n{model}"
-        body.append(spice.echo(f"{k}", f"abs({v}[vds])-abs({v}[vdss])"))
+        body.append(spice.echo(f"{k}", f"abs({mos_vec(inst, model, 'vds')})-abs({mos_vec(inst, model, 'vdss')})"))
     deck = _frame(dut_file, cell, corner, cond or Conditions(), "") + \
         ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
     r = spice.run(deck, Path(run_dir), "headroom")
@@ -102,13 +101,12 @@ def vds_cross(dut_file, cell, run_dir, subckt, names, corner="typical", cond=Non
     netlist: the model's own |vds| and |v(d) - v(s)| from the node voltages of the
     same .op, {device: (model V, nodes V)} -- a swapped terminal, a wrong device or
     a sign slip shows as a disagreement."""
-    from .channel import _frame, Conditions
+    from .channel import _frame, Conditions, mos_vec
     node = lambda n: f"v({n})" if n in subckt.pins else f"v(x1.{n})"
     body = []
     for k, n in enumerate(names):
         d = subckt.device(n)
-        model = d.model
-        body.append(spice.echo(f"m{k}", f"abs(@n.x1.x{n.lower()}.n{model}[vds])"))
+        body.append(spice.echo(f"m{k}", f"abs({mos_vec('X' + n, d.model, 'vds')})"))
         body.append(spice.echo(f"n{k}", f"abs({node(d.nodes[0])}-{node(d.nodes[2])})"))
     deck = _frame(dut_file, cell, corner, cond or Conditions(), "") + \
         ".control\nop\n" + "\n".join(body) + "\n.endc\n.end\n"
