@@ -1,7 +1,9 @@
-# necsa flow: sizing -> netlist -> benches -> layout -> DRC -> LVS -> RC extraction
-# -> post-layout benches -> report (figures table + the one unmet list).
+# necsa flow, one for every block (BLOCK=bias, BLOCK=channel or all, in build order):
+# sizing -> netlist -> benches -> layout -> DRC -> LVS -> RC extraction
+# -> post-layout benches -> report (figures per block + the one unmet list).
 PY      ?= .venv/bin/python
 BUILD   ?= build
+BLOCK   ?= all
 MC_RUNS ?= 200
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -21,38 +23,40 @@ $(STAMP): requirements.txt scripts/setup.sh scripts/install_pex.sh
 setup: $(STAMP)
 
 flow: $(STAMP)
-	$(PY) -m necsa.flow all --build $(BUILD)
+	$(PY) -m necsa.flow all --block $(BLOCK) --build $(BUILD)
 
 sizing: $(STAMP)
-	$(PY) -m necsa.flow sizing --build $(BUILD)
+	$(PY) -m necsa.flow sizing --block $(BLOCK) --build $(BUILD)
 
 pre: $(STAMP)
-	$(PY) -m necsa.flow pre --build $(BUILD)
+	$(PY) -m necsa.flow pre --block $(BLOCK) --build $(BUILD)
 
 layout: $(STAMP)
-	$(PY) -m necsa.flow layout --build $(BUILD)
+	$(PY) -m necsa.flow layout --block $(BLOCK) --build $(BUILD)
 
 # layout, kit DRC (block level, no density) and LVS, RC extraction
 signoff: $(STAMP)
-	$(PY) -m necsa.flow layout signoff pex --build $(BUILD)
+	$(PY) -m necsa.flow layout signoff pex --block $(BLOCK) --build $(BUILD)
 
 post: $(STAMP)
-	$(PY) -m necsa.flow post --build $(BUILD)
+	$(PY) -m necsa.flow post --block $(BLOCK) --build $(BUILD)
 
 report: $(STAMP)
-	$(PY) -m necsa.flow report --build $(BUILD)
+	$(PY) -m necsa.flow report --block $(BLOCK) --build $(BUILD)
 
 # the tests run the main job once (build/ci) and hold it to the spec
 test: $(STAMP)
 	$(PY) -m pytest -q -ra tests
 
-# the full PVT grid (225 points) pre-layout -> doc/reports/pvt.{md,json} (commit them)
+# the channel's full PVT grid (225 points, on the system bench with the bias block)
+# pre-layout -> doc/reports/pvt.{md,json} (commit them)
 pvt: $(STAMP)
-	$(PY) -m necsa.flow pvt --build $(BUILD)
+	$(PY) -m necsa.flow pvt --block channel --build $(BUILD)
 
-# a longer fixed-seed Monte Carlo than CI's
+# a longer fixed-seed Monte Carlo than CI's (both blocks: the channel's figures and
+# the bias block's tap spread)
 mc: $(STAMP)
-	$(PY) -m necsa.flow pre report --mc $(MC_RUNS) --build $(BUILD)
+	$(PY) -m necsa.flow pre report --block $(BLOCK) --mc $(MC_RUNS) --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,12 @@
 """Shared fixtures. The main job runs once per session exactly as the README says,
-`make flow BUILD=build/ci` (a subprocess, relative build folder, output streamed to
-the terminal and kept in build/ci.log); the tests then hold its outputs to the spec,
-and the terminal summary prints build/ci/report.md (the figures, the leakage table,
-the ONE unmet list, the independent checks and the sign-off with the pin table)."""
+`make flow BUILD=build/ci` (both blocks, a subprocess, relative build folder, output
+streamed to the terminal and kept in build/ci.log); the tests then hold its outputs
+to the specs, and the terminal summary prints build/ci/report.md (every block's
+figures, the ONE unmet list, the blocks' sections, independent checks and sign-off
+with the pin tables).
+
+flow_run is the channel's paths dict (necsa.blocks.base.paths) plus the run's
+status, log and time; bias_run the bias block's."""
 import os
 import shutil
 import subprocess
@@ -24,7 +28,13 @@ def pytest_configure(config):
 @pytest.fixture(scope="session")
 def table():
     from necsa.spec import table as spectable
-    return spectable.load()
+    return spectable.load(block="channel")
+
+
+@pytest.fixture(scope="session")
+def bias_table():
+    from necsa.spec import table as spectable
+    return spectable.load(block="bias")
 
 
 def _stream(cmd, log, config):
@@ -43,21 +53,45 @@ def _stream(cmd, log, config):
 
 @pytest.fixture(scope="session")
 def flow_run(pytestconfig):
-    """The README's main job, `make flow BUILD=build/ci`; returns the flow's paths
-    dict plus its exit status ("status") and the log ("log")."""
-    from necsa import flow
+    """The README's main job, `make flow BUILD=build/ci` (every block); returns the
+    channel's paths dict plus the job's exit status ("status") and log ("log")."""
+    from necsa.blocks.base import paths
     kit.kit_dir()                                   # NoKit ("nokit") fails the tests
     if CI_BUILD.exists():
         shutil.rmtree(CI_BUILD)
     t0 = time.time()
     rc = _stream(["make", "flow", f"BUILD={CI_BUILD_REL}"], CI_LOG, pytestconfig)
-    p = flow.paths(CI_BUILD)
+    p = paths(CI_BUILD, "channel")
     p["status"], p["log"], p["seconds"] = rc, CI_LOG, round(time.time() - t0)
     _RAN.append(p)
     return p
 
 
+@pytest.fixture(scope="session")
+def bias_run(flow_run):
+    """The bias block's paths of the same main job."""
+    from necsa.blocks.base import paths
+    p = paths(CI_BUILD, "bias")
+    p["status"], p["log"] = flow_run["status"], flow_run["log"]
+    return p
+
+
 _RAN = []     # the flow ran in this session: its report is printed at the end
+
+
+def block_figures(report_text: str, block: str) -> str:
+    """The part of the report's figures section that is one block's spec table and
+    figures (from its "spec table ... block=<block>" line to the next block's or the
+    unmet list)."""
+    out, on = [], False
+    for ln in report_text.splitlines():
+        if ln.startswith("spec table "):
+            on = f" block={block} " in ln + " "
+        elif ln.startswith("UNMET binding rows:") or ln.startswith("## "):
+            on = False
+        if on:
+            out.append(ln)
+    return "\n".join(out)
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -9,6 +9,8 @@ import json
 
 from necsa.spec import check
 
+from conftest import block_figures
+
 
 def test_main_job_ran_to_its_end(flow_run):
     tail = "".join(flow_run["log"].read_text().splitlines(keepends=True)[-40:])
@@ -76,14 +78,15 @@ def test_report_shows_leakage_table_and_rc_pairs(flow_run, table):
     for p in table.leakage_points():
         assert p.name in text
     assert "gain row first missed at the typical point, among the listed leakages, at:" in text
+    figs = block_figures(text, "channel")
     for p in table.post_points():
-        line = next(ln for ln in text.splitlines() if ln.startswith(f"{p.name}/post "))
+        line = next(ln for ln in figs.splitlines() if ln.startswith(f"{p.name}/post "))
         assert f" {table.rc_corner(p)} " in line
 
 
 def test_unmet_list_printed_and_release_rule(flow_run, table):
     text = flow_run["report"].read_text()
-    assert "UNMET binding rows:" in text
+    assert text.count("UNMET binding rows:") == 1          # ONE list, over every block
     rep = check.evaluate(_records(flow_run), table)
     # every miss at a point CI runs is on the list, whatever its temperature or leakage
     missed = {(r.row, r.corner, r.stage) for r in rep.results if r.ok is False and r.row in table.rows
@@ -91,7 +94,7 @@ def test_unmet_list_printed_and_release_rule(flow_run, table):
     listed = {(u.row, u.corner, u.stage) for u in rep.unmet}
     assert missed <= listed
     for u in rep.unmet:
-        assert f"{u.row} @ {u.corner}/{u.stage}" in text
+        assert f"channel: {u.row} @ {u.corner}/{u.stage}" in text
     if table.released:
         assert not rep.unmet, [f"{u.row}@{u.corner}/{u.stage}" for u in rep.unmet]
 

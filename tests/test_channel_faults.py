@@ -8,7 +8,7 @@ labels swapped, the ibias label deleted, the out label moved off its Metal3.
 The kit deck pairs top pins by topology and calls all three a match; the gate
 fails them and names the pin.  The clean channel passes the gate with all six
 pins paired by name.
-Each fault is drawn by the same generator as the clean layout (flow.SHIELD too),
+Each fault is drawn by the same generator as the clean layout (the channel's SHIELD too),
 in its own run folder."""
 import os
 import re
@@ -17,7 +17,7 @@ import time
 import pytest
 
 from necsa import BUILD
-from necsa.flow import SHIELD
+from necsa.blocks.channel import SHIELD
 from necsa.layout.generate import layout
 from necsa.netlist.channel import ChannelParams, channel
 from necsa.signoff.drc import run_drc

@@ -7,7 +7,8 @@ import json
 import numpy as np
 import pytest
 
-from necsa.benches import analytic, channel as b, checks
+from necsa.benches import analytic, channel as b, checks, suite
+from necsa.blocks.channel import dut
 from necsa.netlist.channel import channel
 
 
@@ -16,15 +17,16 @@ def typical(flow_run, table):
     raw = json.loads(flow_run["raw"].read_text())
     typ = table.typical()
     tr = raw["pre"][f"{typ.name}/tran"]
-    d = flow_run["root"] / "runs" / "t_checks"
+    d = flow_run["runs"] / "t_checks"
     s = channel(name="necsa_channel")
     sec = typ.sections
-    hand = analytic.hand_gain(analytic.op_params(flow_run["spice"], s.name, d / "op", sec),
+    cond = suite.conditions(table, typ)
+    hand = analytic.hand_gain(analytic.op_params(dut(flow_run, "pre"), s.name, d / "op", sec, cond=cond),
                               analytic.passive_values(s, d / "pas", sec),
                               table.conditions["c_det_pF"] * 1e-12,
                               json.loads((flow_run["sizing"] / "design.json").read_text())["c_in"])
-    ac = analytic.ac_impulse(flow_run["spice"], s.name, d / "ac", sec)
-    t, v = b.waveform(flow_run["root"] / "runs" / "pre" / typ.name / "tran" / "tran.raw", "v(out)")
+    ac = analytic.ac_impulse(dut(flow_run, "pre"), s.name, d / "ac", sec, cond)
+    t, v = b.waveform(flow_run["runs"] / "pre" / typ.name / "tran" / "tran.raw", "v(out)")
     return tr, hand, t, v, ac
 
 
@@ -72,7 +74,7 @@ def test_swapped_edge_is_caught(typical):
 def test_wrong_node_edge_is_caught(typical, flow_run):
     tr, hand, t, v, ac = typical
     # the peak of the CSA's rising edge (a node too early) instead of the shaper's
-    typ = flow_run["root"] / "runs" / "pre" / table_typ(flow_run)
+    typ = flow_run["runs"] / "pre" / table_typ(flow_run)
     tc, vc = b.waveform(typ / "tran" / "tran.raw", "v(csa)")
     sel = np.nonzero(tc >= tr["t_centroid"])[0]
     t_wrong = tc[sel[np.argmax(vc[sel])]] - tr["t_centroid"]
@@ -103,7 +105,7 @@ def test_agreement_gate_edges(tol):
 
 def table_typ(flow_run):
     from necsa.spec import table
-    return table.load().typical().name
+    return table.load(block="channel").typical().name
 
 
 def test_inl_check_catches_planted_errors(flow_run):
@@ -122,7 +124,7 @@ def test_noise_integral_catches_planted_errors(flow_run, table):
     raw = json.loads(flow_run["raw"].read_text())["pre"]
     typ = table.typical().name
     nz = raw[f"{typ}/noise"]
-    d = flow_run["root"] / "runs" / "pre" / typ / "noise"
+    d = flow_run["runs"] / "pre" / typ / "noise"
     assert checks.check_noise_integral(nz, d)[0]
     for k in (2.0, 0.5, 2 ** 0.5, -1.0):      # a factor 2, a power taken for rms, a sign
         assert not checks.check_noise_integral(dict(nz, onoise_total=nz["onoise_total"] * k), d)[0]
@@ -136,10 +138,10 @@ def test_shot_noise_check_catches_planted_errors(flow_run, table):
     pts = [p for p in table.leakage_points() if p.leak_nA and raw[f"{p.name}/tran"]["pulse"]]
     assert pts, "no leakage point with a pulse"
     p = pts[0]
-    d = flow_run["root"] / "runs" / "t_shot"
+    d = flow_run["runs"] / "t_shot"
     s = channel(name="necsa_channel")
     cond = suite.conditions(table, p)
-    hand = analytic.hand_gain(analytic.op_params(flow_run["spice"], s.name, d / "op", p.sections, cond=cond),
+    hand = analytic.hand_gain(analytic.op_params(dut(flow_run, "pre"), s.name, d / "op", p.sections, cond=cond),
                               analytic.passive_values(s, d / "pas", p.sections, p.temp_C),
                               table.conditions["c_det_pF"] * 1e-12,
                               json.loads((flow_run["sizing"] / "design.json").read_text())["c_in"])

@@ -1,8 +1,9 @@
 """What the main job actually ran, read back from its ngspice decks, against the spec:
-the corner sections, temperatures, supplies, leakage currents, the netlist of each
-post-layout point (its wire-RC corner) and the RC factors in that netlist, the INL
-charges and the Monte Carlo's count and seed. The limits the report applied are
-the spec's, and the spec's rows are the brief's (tests/test_spec.py)."""
+the corner sections, temperatures, supplies, leakage currents, the netlists of each
+point (the channel's system bench: the channel and the bias block, both at the
+post-layout point's wire-RC corner) and the RC factors in them, the INL charges and
+the Monte Carlo's count and seed. The limits the report applied are the spec's, and
+the spec's rows are the brief's (tests/test_spec.py)."""
 import json
 import re
 from pathlib import Path
@@ -13,6 +14,8 @@ from necsa.benches.suite import INL_CHARGES_FC
 from necsa.signoff import rc_corners
 from necsa.spec import check
 from necsa.spec.table import point_name
+
+from conftest import block_figures
 
 
 def deck_facts(sp: Path) -> dict:
@@ -25,6 +28,9 @@ def deck_facts(sp: Path) -> dict:
             "vdd": float(re.search(r"^Vdd\s+vdd\s+0\s+(?:DC\s+)?(\S+)", text, re.M).group(1)),
             "leak_nA": float(leak.group(1)) * 1e9 if leak else 0.0,
             "dut": re.search(r"^\.include\s+(\S+)\s*$", text, re.M).group(1),
+            "includes": re.findall(r"^\.include\s+(\S+)\s*$", text, re.M),
+            "vddb": (lambda m: float(m.group(1)) if m else None)(
+                re.search(r"^Vddb\s+vddb\s+0\s+(?:DC\s+)?(\S+)", text, re.M)),
             "seed": (lambda m: int(m.group(1)) if m else None)(re.search(r"^setseed\s+(\d+)", text, re.M))}
 
 
@@ -60,10 +66,15 @@ def test_every_deck_runs_its_point(ran, table, stage):
             leak = pt.leak_nA if pt.role == "leakage" else None
             assert point_name(f["libs"]["cornerMOSlv"], f["libs"]["cornerRES"], f["libs"]["cornerCAP"],
                               f["temp"], f["vdd"], leak) == name
+            # the system bench: the channel, then the bias block feeding it, at one RC corner,
+            # the bias block on its own source at the point's supply
+            names = [Path(x).name for x in f["includes"]]
             if stage == "post":
-                assert Path(f["dut"]).name == f"necsa_channel_pex_{table.rc_corner(pt)}.spice", sp
+                rc = table.rc_corner(pt)
+                assert names == [f"necsa_channel_pex_{rc}.spice", f"necsa_bias_pex_{rc}.spice"], sp
             else:
-                assert Path(f["dut"]).name == "necsa_channel.spice", sp
+                assert names == ["necsa_channel.spice", "necsa_bias.spice"], sp
+            assert f["vddb"] == pytest.approx(pt.vdd_V, abs=1e-12), sp
             n += 1
     assert n > 0
 
@@ -84,9 +95,10 @@ def test_monte_carlo_decks(ran, table, flow_run):
     mc = table.montecarlo
     assert ran["mc"]["runs"] == mc["runs"] and ran["mc"]["seed"] == mc["seed"]
     seeds = []
-    for sp in decks(flow_run["root"] / "runs" / "mc"):
+    for sp in decks(flow_run["runs"] / "mc"):
         f = deck_facts(sp)
         assert f["libs"] == mc["sections"]
+        assert [Path(x).name for x in f["includes"]] == ["necsa_channel_mm.spice", "necsa_bias_mm.spice"], sp
         assert f["temp"] == table.conditions["temperature_C"] and f["vdd"] == table.conditions["vdd_V"]
         seeds.append(f["seed"])
     assert sorted(seeds) == list(range(mc["seed"], mc["seed"] + mc["runs"]))
@@ -112,11 +124,77 @@ def test_spec_rc_factors_are_the_kit_derivation(table):
     assert table.extraction["rc_corners"] == derived
 
 
-def test_report_applies_the_spec_limits(flow_run, table):
-    """The limit column the report printed is the spec's, for every row."""
-    text = flow_run["report"].read_text()
+@pytest.mark.parametrize("block", ["channel", "bias"])
+def test_report_applies_the_spec_limits(flow_run, block):
+    """The limit column the report printed is the spec's, for every row of each block."""
+    from necsa.spec import table as spectable
+    table = spectable.load(block=block)
+    text = block_figures(flow_run["report"].read_text(), block)
     for row in table.rows.values():
         line = next(ln for ln in text.splitlines() if ln.startswith(row.key + " "))
-        assert row.limit_text() in line and row.figure_text() in line, row.key
+        assert row.limit_text() in line, row.key
+        assert (row.figure_text() if row.from_brief else " - ") in line, row.key
         if row.gated:
             assert check.judge(row, row.edges()[row.sides()[0]])[0]
+
+
+# ------------------------------------------------------------------ the bias block
+def test_bias_table_shares_the_channels_grid_and_rc_corners(table, bias_table):
+    for k in ("cornerMOSlv", "rc_pairings", "temperatures_C", "supplies_V", "typical"):
+        assert bias_table.pvt[k] == table.pvt[k], k
+    assert bias_table.extraction["rc_corners"] == table.extraction["rc_corners"]
+    assert bias_table.extraction["rc_pairs"] == table.extraction["rc_pairs"]
+    # the drift row reaches 125 C beyond the grid; the start-up runs at its ends
+    assert min(bias_table.drift["temperatures_C"]) == min(table.pvt["temperatures_C"])
+    assert max(bias_table.drift["temperatures_C"]) == 125.0
+    assert bias_table.startup["temperatures_C"] == [-40.0, 27.0, 125.0]
+    assert bias_table.startup["ramps_s"] == [1e-6, 1e-4, 1e-2]
+
+
+def _bias_deck(sp: Path) -> dict:
+    text = sp.read_text()
+    f = deck_facts(sp)
+    pwl = re.search(r"^Vdd\s+vdd\s+0\s+PWL\(0 0 (\S+) (\S+)\)", text, re.M)
+    f["ramp"] = float(pwl.group(1)) if pwl else None
+    f["vdd"] = float(pwl.group(2)) if pwl else f["vdd"]
+    f["ic_vp"] = (lambda m: float(m.group(1)) if m else None)(re.search(r"v\(x1\.vp\)=(\S+)", text))
+    return f
+
+
+@pytest.mark.parametrize("stage", ["pre", "post"])
+def test_bias_decks_run_their_points(bias_run, bias_table, stage):
+    ran = json.loads(bias_run["ran"].read_text())[stage]
+    want_dc = bias_table.pvt_grid() if stage == "pre" else bias_table.short_set()
+    assert list(ran["dc"]) == [p.name for p in want_dc]
+    for name, info in ran["dc"].items():
+        pt = bias_table.points[name]
+        (sp,) = decks(Path(info["run_dir"]))
+        f = _bias_deck(sp)
+        assert f["libs"] == pt.sections and f["temp"] == pt.temp_C, sp
+        assert f["vdd"] == pytest.approx(pt.vdd_V, abs=1e-12), sp
+        name_dut = Path(f["dut"]).name
+        assert name_dut == ("necsa_bias.spice" if stage == "pre"
+                            else f"necsa_bias_pex_{bias_table.rc_corner(pt)}.spice"), sp
+    assert [n for n in ran["startup"]] == [p.name for p in bias_table.startup_points()]
+    for pt in bias_table.startup_points():
+        info = ran["startup"][pt.name]
+        tran = _bias_deck(Path(info["run_dir"]) / "tran" / "tran.sp")
+        assert tran["libs"] == pt.sections and tran["temp"] == pt.temp_C
+        assert tran["vdd"] == pytest.approx(bias_table.conditions["vdd_V"], abs=1e-12)
+        if pt.mode == "ramp":
+            assert tran["ramp"] == pytest.approx(pt.ramp_s, rel=1e-6), pt.name
+        else:
+            assert tran["ramp"] is None
+            assert tran["ic_vp"] == (pytest.approx(pt.vdd_V) if pt.mode == "zero_state" else 0.0), pt.name
+
+
+def test_bias_monte_carlo_decks(bias_run, bias_table):
+    mc = bias_table.montecarlo
+    ran = json.loads(bias_run["ran"].read_text())["mc"]
+    assert ran["runs"] == mc["runs"] and ran["seed"] == mc["seed"]
+    seeds = []
+    for sp in decks(bias_run["runs"] / "mc"):
+        f = deck_facts(sp)
+        assert f["libs"] == mc["sections"] and Path(f["dut"]).name == "necsa_bias_mm.spice"
+        seeds.append(f["seed"])
+    assert sorted(seeds) == list(range(mc["seed"], mc["seed"] + mc["runs"]))

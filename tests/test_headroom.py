@@ -62,7 +62,7 @@ def test_gate_just_past_the_limit(table, delta, ok):
 def test_bench_reads_every_mos_of_both_netlists(flow_run, table):
     want = {d.name.upper() for d in channel().devices if d.kind in ("nmos", "pmos")}
     assert {n for n, _ in headroom.devices_of(flow_run["spice"]).values()} == want
-    from necsa.flow import pex_netlist
+    from necsa.blocks.base import pex_netlist
     assert {n for n, _ in headroom.devices_of(pex_netlist(flow_run)).values()} == want
 
 

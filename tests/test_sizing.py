@@ -6,6 +6,8 @@ import math
 
 import pytest
 
+from necsa.blocks.channel import dut
+
 from necsa.netlist.channel import ChannelParams, channel
 from necsa.sizing import enc, hand
 
@@ -115,6 +117,6 @@ def test_netlist_follows_the_sizing(design):
 
 def test_input_device_runs_at_the_sized_current(design, flow_run):
     from necsa.benches import analytic
-    op = analytic.op_params(flow_run["spice"], "necsa_channel", flow_run["root"] / "runs" / "t_op", "typical", names=("M1",))
+    op = analytic.op_params(dut(flow_run, "pre"), "necsa_channel", flow_run["runs"] / "t_op", "typical", names=("M1",))
     # R2 sets M1's current; the replica bias assumes the sized density
     assert op["M1.ids"] == pytest.approx(design["i1"], rel=0.15)

@@ -1,7 +1,8 @@
-"""The specification table against the brief, and the checker's gates.
+"""The blocks' specification tables against the brief, and the checker's gates.
 
-Rows come from spec/channel.toml at collection time, so a new row is tested
-without editing this file. Figures come from the parsed brief, never retyped.
+Rows come from spec/<block>.toml at collection time, so a new row (or block) is
+tested without editing this file. Figures come from the parsed brief, never retyped;
+a block's own rows (source = "block") are held to their own rules.
 """
 import copy
 import dataclasses
@@ -19,7 +20,8 @@ from necsa.spec import check, table as tablemod
 
 REPO = Path(__file__).resolve().parent.parent
 BRIEF_PATH = REPO.parent / "shared" / "reference" / "brief.txt"
-TABLE = tablemod.load()
+TABLES = tablemod.load_all()
+TABLE = TABLES["channel"]
 BRIEF = briefmod.load(BRIEF_PATH)
 
 ROWS = list(TABLE.rows.values())
@@ -28,11 +30,19 @@ GATED = [r for r in BINDING if r.gated]
 STRETCH = [r for r in ROWS if not r.binding]
 REQUIRED = TABLE.required()
 MC = TABLE.montecarlo
+# every block's rows, as (table, row)
+ALL = [(t, r) for t in TABLES.values() for r in t.rows.values()]
+ALL_GATED = [(t, r) for t, r in ALL if r.gated]
+BLOCK_ROWS = [(t, r) for t, r in ALL if not r.from_brief]
 E_CHARGE = 1.602176634e-19          # C, exact by the SI definition (independent of scipy)
 
 
 def ids(rows):
     return [r.key for r in rows]
+
+
+def tids(pairs):
+    return [f"{t.block}.{r.key}" for t, r in pairs]
 
 
 def electrons(q_fC):
@@ -49,6 +59,7 @@ def good_value(row):
     return {"max": lambda: 0.5 * row.limit, "min": lambda: 2.0 * row.limit,
             "window": lambda: row.limit,
             "range": lambda: [0.5 * row.limit[0], 2.0 * row.limit[1]],
+            "between": lambda: (row.limit[0] + row.limit[1]) / 2,
             "measure": lambda: 1.0}[row.sense]()
 
 
@@ -85,11 +96,23 @@ def drop(recs, key, corner, stage):
             if not (r["row"] == key and r["corner"] == corner and r["stage"] == stage)]
 
 
-def cells_of(row):
-    cells = list(TABLE.required_cells(TABLE.rows[row.derived_from] if row.derived_from else row))
-    if row.key in MC.get("rows", []):
-        cells.append((MC["corner"], MC["stage"]))
+def cells_of(row, table=TABLE):
+    cells = list(table.required_cells(table.rows[row.derived_from] if row.derived_from else row))
+    if row.key in table.montecarlo.get("rows", []):
+        cells.append((table.montecarlo["corner"], table.montecarlo["stage"]))
     return cells
+
+
+def some_cells(row, table):
+    """A few required cells of a row: the first and last of each stage (the bias
+    block's grid rows have 230 cells; every one is held by the same code)."""
+    cells = cells_of(row, table)
+    pick = []
+    for st in ("pre", "post"):
+        cs = [c for c in cells if c[1] == st]
+        pick += cs[:1] + cs[-1:] if cs else []
+    mc = [c for c in cells if c[0] == table.montecarlo["corner"]]
+    return list(dict.fromkeys(pick + mc))
 
 
 # ------------------------------------------------------------ table vs brief
@@ -102,14 +125,36 @@ def test_brief_lists_parsed_whole():
         assert len([r for r in BRIEF.rows if r.kind == kind]) == n
 
 
-def test_table_agrees_with_brief():
-    assert tablemod.compare_with_brief(TABLE, BRIEF) == []
+def test_tables_agree_with_brief():
+    assert tablemod.compare_with_brief(TABLES, BRIEF) == []
+    # one block alone lacks the other's brief rows: the comparison says which
+    missing = tablemod.compare_with_brief(TABLE, BRIEF)
+    assert missing and all(d.startswith("brief row missing from the tables") for d in missing)
+    assert {d.split(": ", 1)[1].strip("'") for d in missing} == \
+        {r.text for r in TABLES["bias"].rows.values() if r.from_brief}
+
+
+def test_a_brief_row_in_two_tables_is_an_error():
+    raw = copy.deepcopy(TABLES["bias"].raw)
+    raw["rows"]["enc_again"] = copy.deepcopy(TABLE.raw["rows"]["enc"])
+    twice = dict(TABLES, bias=tablemod.from_dict(raw, TABLES["bias"].path))
+    assert any("in 2 tables" in d for d in tablemod.compare_with_brief(twice, BRIEF))
+
+
+def test_blocks_and_their_tables():
+    assert tuple(TABLES) == tablemod.BLOCKS == ("bias", "channel")
+    for b, t in TABLES.items():
+        assert t.block == b and t.path.name == f"{b}.toml" and t.cell == f"necsa_{b}"
+    with pytest.raises(tablemod.SpecError, match="not 'bias'"):
+        tablemod.load(TABLE.path, block="bias")
+    with pytest.raises(tablemod.SpecError, match="no block"):
+        tablemod.load(block="nokit")
 
 
 @pytest.mark.parametrize("br", BRIEF.rows, ids=[r.text for r in BRIEF.rows])
 def test_every_brief_row_is_in_the_table(br):
-    rows = [r for r in ROWS if r.text == br.text]
-    assert len(rows) == 1, f"brief row {br.text!r} not in the table once"
+    rows = [r for t, r in ALL if r.text == br.text]
+    assert len(rows) == 1, f"brief row {br.text!r} not in the tables once"
     row = rows[0]
     assert row.kind == br.kind
     assert row.sense == br.sense
@@ -124,7 +169,7 @@ def test_every_brief_row_is_in_the_table(br):
         assert row.limit is None and row.sense == "measure"
 
 
-@pytest.mark.parametrize("row", ROWS, ids=ids(ROWS))
+@pytest.mark.parametrize("row", [r for _, r in ALL if r.from_brief], ids=tids([x for x in ALL if x[1].from_brief]))
 def test_row_limit_is_the_brief_figure_unless_revised(row):
     br = BRIEF.by_text(row.text)
     assert br is not None, f"{row.key}: text is not a row of the brief"
@@ -138,6 +183,22 @@ def test_row_limit_is_the_brief_figure_unless_revised(row):
         pairs = zip(row.limit, br.figure) if row.sense == "range" else [(row.limit, br.figure)]
         for new, old in pairs:
             assert 0.5 <= new / old <= 2.0
+
+
+@pytest.mark.parametrize("table,row", BLOCK_ROWS, ids=tids(BLOCK_ROWS))
+def test_a_blocks_own_row_is_not_the_briefs_and_is_not_revised(table, row):
+    assert BRIEF.by_text(row.text) is None and row.reason and row.reason.strip()
+    assert row.binding and row.gated and not row.revised and row.at
+    raw = copy.deepcopy(table.raw)
+    raw["rows"][row.key].pop("reason")
+    with pytest.raises(tablemod.SpecError, match="reason"):
+        tablemod.from_dict(raw, table.path)
+    raw = copy.deepcopy(table.raw)
+    lim = raw["rows"][row.key]["limit"]
+    raw["rows"][row.key]["limit"] = [x * 1.1 for x in lim] if isinstance(lim, list) else lim * 1.1
+    raw["rows"][row.key].update(revised_reason="hand analysis", brief_figure=raw["rows"][row.key]["figure"])
+    with pytest.raises(tablemod.SpecError, match="not revised"):
+        tablemod.from_dict(raw, table.path)
 
 
 def test_pvt_grid_spans_the_brief_libraries():
@@ -286,29 +347,32 @@ def limit_edges(row):
     if row.sense == "window":
         return {"below": row.limit * (1 - row.limit_tolerance),
                 "above": row.limit * (1 + row.limit_tolerance)}
+    if row.sense == "between":
+        return {"below": row.limit[0], "above": row.limit[1]}
     return {"max": {"above": row.limit}, "min": {"below": row.limit}}[row.sense]
 
 
 def test_row_sides_and_edges_agree_with_the_sense():
-    for row in GATED:
+    for _, row in ALL_GATED:
         assert set(row.sides()) == set(limit_edges(row))
         assert row.edges() == pytest.approx(limit_edges(row), rel=1e-12)
 
 
-EDGE_CASES = [(r, side, cell) for r in GATED for side in r.sides() for cell in cells_of(r)]
+EDGE_CASES = [(t, r, side, cell) for t, r in ALL_GATED for side in r.sides()
+              for cell in (cells_of(r, t) if t.block == "channel" else some_cells(r, t))]
 
 
-@pytest.mark.parametrize("row,side,cell", EDGE_CASES,
-                         ids=[f"{r.key}-{s}-{c[0]}/{c[1]}" for r, s, c in EDGE_CASES])
+@pytest.mark.parametrize("table,row,side,cell", EDGE_CASES,
+                         ids=[f"{t.block}.{r.key}-{s}-{c[0]}/{c[1]}" for t, r, s, c in EDGE_CASES])
 @pytest.mark.parametrize("where", ["past", "inside"])
-def test_gate_edge(row, side, cell, where):
+def test_gate_edge(table, row, side, cell, where):
     edge = limit_edges(row)[side]
     # 0.5% beyond the edge, or 0.5% back inside it
     outward = 1.005 if side == "above" else 0.995
     inward = 0.995 if side == "above" else 1.005
     value = edge * (outward if where == "past" else inward)
-    recs = set_value(full_records(), row, *cell, value)
-    rep = check.evaluate(recs, TABLE)
+    recs = set_value(full_records(table), row, *cell, value, table=table)
+    rep = check.evaluate(recs, table)
     if where == "past":
         assert rep.verdict(row.key, *cell) is False
         assert any(u.row == row.key and (u.corner, u.stage) == cell for u in rep.unmet)
@@ -317,24 +381,46 @@ def test_gate_edge(row, side, cell, where):
         assert row.key not in rep.unmet_rows()
 
 
-def test_all_met_gives_empty_unmet_list():
-    rep = check.evaluate(full_records(), TABLE)
+@pytest.mark.parametrize("table", list(TABLES.values()), ids=list(TABLES))
+def test_all_met_gives_empty_unmet_list(table):
+    rep = check.evaluate(full_records(table), table)
     assert rep.unmet == []
-    for row in GATED:
-        for cell in cells_of(row):
-            assert rep.verdict(row.key, *cell) is True
+    for row in table.binding():
+        if row.gated:
+            for cell in cells_of(row, table):
+                assert rep.verdict(row.key, *cell) is True
 
 
-@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
-def test_factor_two_on_the_wrong_side_fails(row):
+@pytest.mark.parametrize("table,row", ALL_GATED, ids=tids(ALL_GATED))
+def test_factor_two_on_the_wrong_side_fails(table, row):
     """min taken for max (or a window read one-sided) is caught by a 2x figure."""
-    c, s = REQUIRED[0]
-    centre = row.limit
+    c, s = cells_of(row, table)[0]
+    centre = good_value(row) if row.sense == "between" else row.limit
     cases = {"max": [(2.0, False), (0.5, True)], "min": [(0.5, False), (2.0, True)],
-             "window": [(2.0, False), (0.5, False), (1.0, True)]}[row.sense]
+             "window": [(2.0, False), (0.5, False), (1.0, True)],
+             "between": [(2.0, False), (0.5, False), (1.0, True)]}[row.sense]
     for factor, ok in cases:
-        rep = check.evaluate(set_value(full_records(), row, c, s, centre * factor), TABLE)
+        rep = check.evaluate(set_value(full_records(table), row, c, s, centre * factor, table=table), table)
         assert rep.verdict(row.key, c, s) is ok, (factor, ok)
+
+
+def test_every_case_of_a_cell_is_judged():
+    """A cell with several cases (a tap at an output voltage) fails when one case
+    misses, and the unmet entry names that case."""
+    t = TABLES["bias"]
+    row = t.rows["tap_current"]
+    c, s = cells_of(row, t)[0]
+    recs = [r for r in full_records(t) if not (r["row"] == row.key and (r["corner"], r["stage"]) == (c, s))]
+    mid = good_value(row)
+    recs += [{"row": row.key, "corner": c, "stage": s, "case": f"t{k}@0.8V", "value": mid} for k in range(4)]
+    assert check.evaluate(recs, t).verdict(row.key, c, s) is True
+    recs[-1]["value"] = row.limit[1] * 1.01
+    rep = check.evaluate(recs, t)
+    assert rep.verdict(row.key, c, s) is False
+    assert any(u.row == row.key and "t3@0.8V" in u.reason and u.block == "bias" for u in rep.unmet)
+    recs.append(dict(recs[-1]))         # the same case twice is an error
+    with pytest.raises(check.FiguresError):
+        check.evaluate(recs, t)
 
 
 def test_enc_twice_the_limit_fails():
@@ -532,10 +618,11 @@ def run_cli(tmp_path, recs, toml_text=None):
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
     cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--brief", str(BRIEF_PATH)]
+    tp = TABLE.path
     if toml_text is not None:
         tp = tmp_path / "channel.toml"
         tp.write_text(toml_text)
-        cmd += ["--table", str(tp)]
+    cmd += ["--table", str(tp)]
     return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
 
 
@@ -549,8 +636,8 @@ def test_cli_exit_status(tmp_path):
     p = run_cli(tmp_path, full_records())
     assert p.returncode == 0, p.stderr
     assert "UNMET binding rows: none" in p.stdout
-    for col in (f"{c}/{s}" for c, s in TABLE.columns()):
-        assert col in p.stdout
+    for label, _ in TABLE.columns():
+        assert label in p.stdout
 
     p = run_cli(tmp_path, miss)
     assert p.returncode == 0 and "enc @" in p.stdout           # listed, not failing
@@ -567,3 +654,63 @@ def test_cli_exit_status(tmp_path):
     assert drift != text
     p = run_cli(tmp_path, full_records(), drift)
     assert p.returncode == 2 and "brief" in p.stderr
+
+
+@pytest.mark.parametrize("table,row", [x for x in ALL_GATED if x[0].block != "channel"],
+                         ids=tids([x for x in ALL_GATED if x[0].block != "channel"]))
+def test_missing_measurement_of_a_block_row_is_listed(table, row):
+    for cell in some_cells(row, table):
+        rep = check.evaluate(drop(full_records(table), row.key, *cell), table)
+        assert any(u.row == row.key and (u.corner, u.stage) == cell and u.reason.startswith("not measured")
+                   and u.block == table.block for u in rep.unmet), cell
+
+
+def test_one_unmet_list_over_the_blocks():
+    """Records of both blocks go to their own tables; the printed report has one
+    unmet list naming each entry's block, and a record of no block is refused."""
+    recs = [dict(r, block=b) for b, t in TABLES.items() for r in full_records(t)]
+    reps = check.evaluate_all(recs, TABLES)
+    assert [r.table.block for r in reps] == list(TABLES) and all(r.unmet == [] for r in reps)
+    tap = TABLES["bias"].rows["tap_current"]
+    c, s = cells_of(tap, TABLES["bias"])[0]
+    for r in recs:
+        if r["block"] == "bias" and r["row"] == "tap_current" and (r["corner"], r["stage"]) == (c, s):
+            r["value"] = tap.limit[0] * 0.9
+    enc = TABLE.rows["enc"]
+    for r in recs:
+        if r["block"] == "channel" and r["row"] == "enc" and (r["corner"], r["stage"]) == REQUIRED[0]:
+            r["value"] = enc.limit * 1.1
+    reps = check.evaluate_all(recs, TABLES)
+    out = check.format_report(reps)
+    assert out.count("UNMET binding rows:") == 1
+    assert f"bias: tap_current @ {c}/{s}" in out and f"channel: enc @ {REQUIRED[0][0]}/{REQUIRED[0][1]}" in out
+    with pytest.raises(check.FiguresError):
+        check.evaluate_all([{k: v for k, v in recs[0].items() if k != "block"}], TABLES)
+    with pytest.raises(check.FiguresError):
+        check.evaluate_all([dict(recs[0], block="nokit")], TABLES)
+
+
+def test_cli_every_block(tmp_path):
+    """Without --table the CLI checks every block's table (and the whole brief): records
+    carry their block; one released table with a miss fails, an unreleased one lists it."""
+    recs = [dict(r, block=b) for b, t in TABLES.items() for r in full_records(t)]
+    fig = tmp_path / "figures.json"
+    fig.write_text(json.dumps({"records": recs}))
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--brief", str(BRIEF_PATH)]
+    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    assert "block=bias" in p.stdout and "block=channel" in p.stdout and "UNMET binding rows: none" in p.stdout
+    # the bias block released with a tap current just under its window
+    tap = TABLES["bias"].rows["tap_current"]
+    c, s = cells_of(tap, TABLES["bias"])[0]
+    for r in recs:
+        if r["block"] == "bias" and r["row"] == "tap_current" and (r["corner"], r["stage"]) == (c, s):
+            r["value"] = tap.limit[0] * 0.995
+    fig.write_text(json.dumps({"records": recs}))
+    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0 and f"bias: tap_current @ {c}/{s}" in p.stdout
+    rel = tmp_path / "bias.toml"
+    rel.write_text(re.sub(r"^released = false$", "released = true", TABLES["bias"].path.read_text(), flags=re.M))
+    p = subprocess.run(cmd + ["--table", str(rel), "--table", str(TABLE.path)], cwd=REPO, capture_output=True,
+                       text=True, timeout=120)
+    assert p.returncode == 1 and "FAILS (released)" in p.stdout, p.stdout[-2000:] + p.stderr

@@ -4,6 +4,12 @@ Every bench instantiates the DUT subcircuit by pin order
 (vdd vss ibias in csa out), so the schematic netlist and the extracted one run
 through the same deck. Results come back as RESULT lines (necsa.spice).
 
+The DUT is a netlist file (the channel fed by an ideal reference source of
+cond.i_ref) or a System: the channel fed through tap t0 by the bias block
+(necsa_bias), whose other three taps are loaded as a channel loads them
+(channel_load), the bias block on its own supply source Vddb at the same voltage,
+so the channel's power row can take a quarter of the bias block's current.
+
 Conventions (the spec's conditions):
 - the detector is C_det (5 pF) from `in` to ground; charge arrives as a current
   pulse that pulls electrons into `in` (I x T, default 80 nA x 40 ns = 3.2 fC);
@@ -37,19 +43,71 @@ class Conditions:
     shot: bool = True          # .noise: the leakage's shot noise 2 q |I| into `in`
 
 
-def _frame(dut_file: Path, cell: str, corner, cond: Conditions, extra: str, mismatch=False) -> str:
+@dataclass(frozen=True)
+class System:
+    """The channel netlist fed by the bias block's netlist through tap t0 (both
+    schematic, or both extracted at one RC corner)."""
+    channel: Path
+    bias: Path
+    bias_cell: str = "necsa_bias"
+
+
+def channel_file(dut) -> Path:
+    """The channel netlist of a DUT (a file, or a System)."""
+    return Path(dut.channel if isinstance(dut, System) else dut)
+
+
+BIAS_TAPS = ("ibias", "t1", "t2", "t3")     # t0 is the channel's ibias node
+
+
+def channel_load(node: str, subckt=None, prefix="XL") -> str:
+    """What a channel's `ibias` pin hangs on a tap, as bench lines on `node`: every
+    MOS of the channel whose gate or drain is on ibias, the diode-connected ones as
+    diodes on the node (they take the tap current), the others with their gates on
+    the node and their drains on the bench's own supply vddl (their gate load; what
+    they draw is the other channels' and is counted nowhere)."""
+    from ..netlist.channel import channel
+    s = subckt or channel()
+    out = []
+    for d in s.devices:
+        if d.kind not in ("nmos", "pmos") or "ibias" not in (d.nodes[0], d.nodes[1]):
+            continue
+        dn = node if d.nodes[0] == "ibias" else "vddl"
+        src = {"vss": "vss", "vdd": "vddl"}.get(d.nodes[2], "vss")
+        out.append(f"{prefix}{node}_{d.name} {dn} {node} {src} {src} {d.model} {d.param_text()}")
+    return "\n".join(out) + "\n"
+
+
+def _reference(dut, cond: Conditions) -> str:
+    """The channel's reference: an ideal source of cond.i_ref, or the bias block."""
+    if not isinstance(dut, System):
+        return f"Ib vdd ibias {cond.i_ref}\n"
+    loads = "".join(channel_load(t) for t in BIAS_TAPS[1:])
+    return (f".include {Path(dut.bias).resolve()}\n"
+            f"Vddb vddb 0 {cond.vdd}\nVddl vddl 0 {cond.vdd}\n"
+            f"XB vddb vss {' '.join(BIAS_TAPS)} {dut.bias_cell}\n" + loads)
+
+
+def _frame(dut_file, cell: str, corner, cond: Conditions, extra: str, mismatch=False) -> str:
     return f"""* necsa channel bench ({cell}, corner {corner})
 {spice.lib_lines(corner, mismatch)}
-.include {Path(dut_file).resolve()}
+.include {channel_file(dut_file).resolve()}
 .temp {cond.temp}
 Vdd vdd 0 {cond.vdd}
 Vss vss 0 0
-Ib vdd ibias {cond.i_ref}
-Cdet in 0 {cond.c_det}
+{_reference(dut_file, cond)}Cdet in 0 {cond.c_det}
 Cl out 0 {cond.c_load}
 {_leak(cond)}X1 {PIN_ORDER} {cell}
 {extra}
 """
+
+
+def power_expr(dut, vdd: float, i_vdd="i(Vdd)", i_vddb="i(Vddb)") -> str:
+    """The channel's power (W) as an ngspice expression: its own supply current plus,
+    fed by the bias block, a quarter of the bias block's (which sources four taps);
+    fed by the ideal source, that source's current comes from Vdd already."""
+    share = f"+{i_vddb}/4" if isinstance(dut, System) else ""
+    return f"-({i_vdd}{share})*{vdd}"
 
 
 def mos_vec(inst: str, model: str, param: str) -> str:
@@ -93,6 +151,7 @@ meas tran cbase find v(csa) at={cond.t0 - 0.1e-6}
 meas tran cpk max v(csa) from={cond.t0} to={cond.t0 + 1e-6}
 meas tran inbase find v(in) at={cond.t0 - 0.1e-6}
 meas tran iddq find i(Vdd) at={cond.t0 - 0.1e-6}
+{"meas tran iddb find i(Vddb) at=" + format(cond.t0 - 0.1e-6, "g") if isinstance(dut_file, System) else "let iddb = 0"}
 {spice.echo('q', f'{q:.6g}')}
 {spice.echo('t_centroid', f'{tc:.6g}')}
 {spice.echo('v_base', 'vbase')}
@@ -100,7 +159,9 @@ meas tran iddq find i(Vdd) at={cond.t0 - 0.1e-6}
 {spice.echo('csa_amp', 'cpk-cbase')}
 {spice.echo('v_in', 'inbase')}
 {spice.echo('v_csa', 'cbase')}
-{spice.echo('power', f'-iddq*{cond.vdd}')}
+{spice.echo('power', power_expr(dut_file, cond.vdd, 'iddq', 'iddb'))}
+{spice.echo('idd_channel', '-iddq')}
+{spice.echo('idd_bias', '-iddb')}
 write tran.raw v(out) v(csa) v(in)
 .endc
 .end
@@ -135,7 +196,7 @@ def power_deck(dut_file, cell, corner="typical", cond=None) -> str:
     ctrl = f""".control
 op
 {spice.echo('idd', '-i(Vdd)')}
-{spice.echo('power', f'-i(Vdd)*{cond.vdd}')}
+{spice.echo('power', power_expr(dut_file, cond.vdd))}
 .endc
 .end
 """
@@ -201,7 +262,8 @@ def psrr_deck(dut_file, cell, corner="typical", cond=None, f=1e4) -> str:
     """Supply rejection at f: 1 V of AC on VDD, |v(out)| in dB below it."""
     cond = cond or Conditions()
     frame = _frame(dut_file, cell, corner, cond, "").replace(
-        f"Vdd vdd 0 {cond.vdd}", f"Vdd vdd 0 DC {cond.vdd} AC 1")
+        f"Vdd vdd 0 {cond.vdd}", f"Vdd vdd 0 DC {cond.vdd} AC 1").replace(
+        f"Vddb vddb 0 {cond.vdd}", f"Vddb vddb 0 DC {cond.vdd} AC 1")
     ctrl = f""".control
 ac lin 1 {f} {f}
 {spice.echo('psrr_db', '-20*log10(abs(v(out)))')}

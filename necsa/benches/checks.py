@@ -18,7 +18,9 @@
 - at a leakage point, the leakage's shot noise in the .noise bench vs 2 q I through
   the hand CR-RC (necsa.benches.analytic.enc_parallel); where the channel gives no
   pulse, the CSA output's rail stands in for the hand gain;
-- power (transient op) vs the supply current of a separate .op bench;
+- power (transient op) vs the supply current of a separate .op bench; the power
+  row carries a quarter of the bias block's current, and that current, read on the
+  system bench, vs the bias block's own DC bench at the same point (BIAS_SHARE_TOL);
 - the pole-zero cancellation ([pole_zero] of the spec): at its leakages of the
   typical point a long transient's undershoot after the peak stays under
   undershoot_max_pct of the amplitude (a gate: a mis-sized copy fails it);
@@ -48,6 +50,7 @@ SIGNAL_DEVICES = ("M1", "M3", "M4", "MF", "MI", "M5B", "M6A", "M7", "M8")   # th
 SHOT_TOL = 0.25
 VDS_TOL = 0.01         # the same .op read two ways
 RESET_TOL = 0.30       # MF alone vs n U_T / I_f: n is a hand figure (1.3); a factor of 2 fails
+BIAS_SHARE_TOL = 0.03  # the taps into the channel loads (~0.5 V) vs held at 0.55 V: their output conductance
 
 
 def agree(value, ref, tol) -> tuple:
@@ -171,18 +174,20 @@ def run_checks(p: dict, table) -> tuple:
 def _point_checks(args) -> tuple:
     """The independent checks of one point and stage: (rows, notes)."""
     p, table, stage, pt, r, design = args
-    from ..flow import CELL as cell, pex_netlist
+    from ..blocks.channel import dut as dut_of
     from ..netlist.channel import channel
     from . import analytic, channel as b, suite
+    cell = p["cell"]
     rows, notes = [], []
     row = lambda what, v, ref, ok, ratio: rows.append((stage, pt.name, what, v, ref, ok, ratio))
     cond = suite.conditions(table, pt)
-    d = Path(p["root"]) / "runs" / "checks" / stage / pt.name
+    d = Path(p["runs"]) / "checks" / stage / pt.name
     pas = analytic.passive_values(channel(name=cell), d / "passives", pt.sections, pt.temp_C)
-    op = analytic.op_params(p["spice"], cell, d / "op", pt.sections, cond=cond)
+    # the hand model's op point: the schematic system, as the pre-layout benches ran it
+    op = analytic.op_params(dut_of(p, "pre"), cell, d / "op", pt.sections, cond=cond)
     hand = analytic.hand_gain(op, pas, table.conditions["c_det_pF"] * 1e-12, design["c_in"])
     tr, nz = r[f"{pt.name}/tran"], r.get(f"{pt.name}/noise")
-    dut = p["spice"] if stage == "pre" else pex_netlist(p, table.rc_corner(pt))
+    dut = dut_of(p, stage, pt)
     if not tr["pulse"] and railed(tr, pt.vdd_V):
         # no pulse: the CSA sits at a rail, where no small-signal model holds;
         # the rail itself is the independent evidence
@@ -199,7 +204,7 @@ def _point_checks(args) -> tuple:
             notes.append(f"{stage} {pt.name}: hand gain not applied, {', '.join(off)} out of saturation")
     if nz is None:          # a post-layout leakage point: its transient only
         return rows, notes
-    run_dir = Path(p["root"]) / "runs" / stage / pt.name
+    run_dir = Path(p["runs"]) / stage / pt.name
     row("noise uV rms", nz["onoise_total"] * 1e6, enc_from_spectrum(run_dir / "noise") * 1e6,
         *check_noise_integral(nz, run_dir / "noise"))
     if pt.role == "leakage":
@@ -229,12 +234,20 @@ def _point_checks(args) -> tuple:
         hr = json.loads(Path(p["headroom"]).read_text()).get("pre", {}).get(pt.name) \
             if Path(p["headroom"]).exists() else None
         if hr:
-            xs = headroom.vds_cross(p["spice"], cell, d / "vds", channel(name=cell),
+            xs = headroom.vds_cross(dut, cell, d / "vds", channel(name=cell),
                                     [n for n, _ in hr["tightest"]], pt.sections, cond)
             for n, (vm, vn) in xs.items():
                 row(f"V_DS of {n} V (headroom)", vm, vn, *agree(vm, vn, VDS_TOL))
     pw = b.run_power(dut, cell, d / "power", pt.sections, cond)
     row("power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw))
+    if stage == "pre":
+        # the bias share: the system's bias supply current vs the bias block's own DC
+        # bench at the same point (taps held at 0.55 V instead of the channel loads)
+        from ..blocks.base import load, paths
+        bdc = load(paths(p["root"], "bias")["raw"]).get("pre", {}).get(f"{pt.name}/dc")
+        if bdc:
+            row("bias block supply uA (system vs own)", tr["idd_bias"] * 1e6, bdc["idd"] * 1e6,
+                *agree(tr["idd_bias"], bdc["idd"], BIAS_SHARE_TOL))
     typ = pt.name == table.typical().name
     if typ:
         enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)
@@ -262,5 +275,5 @@ def report(p: dict, table) -> tuple:
                  f" gain vs hand {GAIN_TOL:.0%}, peaking vs hand {PEAK_TOL:.0%}, ENC vs sizing {ENC_TOL:.0%} at typical,"
                  f" M1 {M1_TOL:.0%}, noise integral {NOISE_TOL:.0%}, shot noise {SHOT_TOL:.0%},"
                  f" V_DS {VDS_TOL:.0%}, reset R {RESET_TOL:.0%}, undershoot under {table.pole_zero['undershoot_max_pct']:g} %,"
-                 f" power {POWER_TOL:.0%}, INL {INL_TOL:.0%})")
+                 f" power {POWER_TOL:.0%}, bias share {BIAS_SHARE_TOL:.0%}, INL {INL_TOL:.0%})")
     return "\n".join(lines), ok_all

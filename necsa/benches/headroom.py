@@ -23,7 +23,8 @@ def devices_of(dut_file) -> dict:
     """{instance (lower case): (device name, model)} of every MOS line of the netlist:
     `X<name>` in the generated netlist; `XM<name>[__f<k>]` in the extracted one
     (the CDL prefix M, one line per finger)."""
-    text = Path(dut_file).read_text()
+    from .channel import channel_file
+    text = channel_file(dut_file).read_text()
     extracted = bool(re.search(r"^XR\S+\s.*\brppd\b.*postsim", text, re.M | re.I))
     out = {}
     for inst, model in _MOS.findall(text):
@@ -66,17 +67,21 @@ def judge(m: dict, diode_names: set, min_v: float) -> tuple:
     return not bad, sorted(bad, key=lambda x: x[1])
 
 
-def run_points(dut_for, cell, table, points, stage, run_root, subckt) -> dict:
+def run_points(dut_for, cell, table, points, stage, run_root, subckt, i_ref=None) -> dict:
     """Margins at each point (in parallel): {point: {"margins": {..}, "tightest": [..],
-    "ok": bool, "failures": [..]}}."""
+    "ok": bool, "failures": [..]}}. i_ref: the ideal reference of a DUT without the
+    bias block."""
     from concurrent.futures import ThreadPoolExecutor
+    from dataclasses import replace
     from .suite import conditions, jobs
     dio = diodes(subckt)
     lim = table.headroom_min_V
 
     def one(pt):
-        m = margins(dut_for(pt), cell, Path(run_root) / stage / pt.name / "headroom", pt.sections,
-                    conditions(table, pt))
+        cond = conditions(table, pt)
+        if i_ref is not None:
+            cond = replace(cond, i_ref=i_ref)
+        m = margins(dut_for(pt), cell, Path(run_root) / stage / pt.name / "headroom", pt.sections, cond)
         ok, bad = judge(m, dio, lim)
         return pt.name, {"margins": m, "tightest": tightest(m, dio), "ok": ok, "failures": bad,
                          "diodes": {n: m[n] for n in sorted(dio) if n in m}}

@@ -1,5 +1,6 @@
 """The full PVT sweep (`make pvt`): every point of the spec's grid (MOS corner x
-RES/CAP pairing x temperature x supply), pre-layout, every binding row (INL on
+RES/CAP pairing x temperature x supply), pre-layout on the system bench (the channel
+fed by the bias block, necsa.blocks.channel.dut), every binding row (INL on
 [pvt].sweep_inl_fC). Writes doc/reports/pvt.json (every point's figures, the worst
 point of each row on each side, the misses) and doc/reports/pvt.md (the same for
 people). The worst points make CI's short set ([pvt.short] in spec/channel.toml);
@@ -131,8 +132,10 @@ def _v(v):
 
 def markdown(rep: dict, table) -> str:
     g = rep["grid"]
-    lines = ["# PVT sweep of the channel (pre-layout)", "",
-             "Written by `make pvt` (necsa/benches/pvt.py); the data is in the .json beside this file.",
+    lines = ["# PVT sweep of the channel (pre-layout, on the system bench)", "",
+             "Written by `make pvt` (necsa/benches/pvt.py); the data is in the .json beside this file. "
+             "The channel is fed through tap t0 by the bias block (its schematic), the other taps loaded as "
+             "a channel loads them; the power row carries a quarter of the bias block's current.",
              "",
              f"- grid: {len(g['cornerMOSlv'])} MOS corners ({', '.join(g['cornerMOSlv'])}) x "
              f"{len(g['rc_pairings'])} RES/CAP pairings "

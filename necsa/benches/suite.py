@@ -71,9 +71,14 @@ class Progress:
                   file=sys.stderr, flush=True)
 
 
-def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True) -> dict:
-    """Submit the benches of one point; returns {(point name, bench): future}."""
+def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True,
+                 i_ref=None) -> dict:
+    """Submit the benches of one point; returns {(point name, bench): future}.
+    i_ref: the ideal reference current of a DUT without the bias block (default:
+    the one the channel was sized for)."""
     cond = conditions(table, point)
+    if i_ref is not None:
+        cond = replace(cond, i_ref=i_ref)
     sec, n, d = point.sections, point.name, Path(run_dir)
     fut = {(n, "tran"): ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond)}
     if noise:
@@ -112,12 +117,13 @@ def point_records(raw, point, stage, rows=None) -> list:
 
 
 def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CHARGES_FC,
-               stretch_at=None, rows_for=None, label=None, noise_for=None) -> tuple:
+               stretch_at=None, rows_for=None, label=None, noise_for=None, i_ref=None) -> tuple:
     """All benches at the given points. dut_for(point) -> netlist file (the post stage
     pairs each point with its wire-RC corner's netlist). Leakage points run the
     transient and .noise only. stretch_at: the point name that also runs the stretch
     benches. rows_for(point) -> rows to record (None: all); noise_for(point) -> False
-    skips its .noise benches (default: run them). Returns (records, raw) with
+    skips its .noise benches (default: run them); i_ref: the ideal reference of a
+    DUT without the bias block. Returns (records, raw) with
     raw {"<point>/<bench>": results}."""
     run_root = Path(run_root)
     futs = {}
@@ -126,7 +132,7 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
             charges = () if p.role == "leakage" else inl_charges
             futs.update(submit_point(ex, dut_for(p), cell, table, p, run_root / stage / p.name,
                                      charges, stretch=(p.name == stretch_at),
-                                     noise=noise_for(p) if noise_for else True))
+                                     noise=noise_for(p) if noise_for else True, i_ref=i_ref))
         prog = Progress(len(futs), label or f"{stage} benches")
         for f in futs.values():
             f.add_done_callback(prog.tick)

@@ -50,9 +50,9 @@ class ChannelParams:
     r2_l: float = 44.0
     r2_b: int = 0
     n_out: int = 1                # CSA output leg = n_out x i_ref
-    wpb: float = 32.0             # PMOS rail diode MB2, output leg M4, booster load: W/L = 16, low V_dsat at 10 uA
-    lpb: float = 2.0
-    ngpb: int = 4                 # fingers per rail unit (an 8 um finger keeps the well tie within LU.a)
+    wpb: float = 64.0             # PMOS rail diode MB2 and output leg M4: W/L = 32, so M4 stays saturated with
+    lpb: float = 2.0              # 1 nA of leakage at 85 C and 1.08 V on the bias block's PTAT current (doc/adr/0013)
+    ngpb: int = 8                 # fingers per rail unit (an 8 um finger keeps the well tie within LU.a)
     # unit devices of the mirrors (one finger each)
     wn_u: float = 8.0
     ln_u: float = 2.0
@@ -109,7 +109,7 @@ class ChannelParams:
     rz_l: float = 10.0
     wos: float = 1.0              # I_os sink at x: W/L of the NMOS unit / 90 (large area: its 1/f lands at the shaper input)
     los: float = 22.0
-    cf2_side: float = 23.45       # um, C_f2
+    cf2_side: float = 23.58       # um, C_f2: centres the gain between the cold pre-layout and hot post-layout extremes (doc/adr/0013)
     rc_w: float = 0.5
     rc_l: float = 31.0            # um per segment
     rc_b: int = 10               # bends: total length (b+1) x l

@@ -1,17 +1,20 @@
-"""Hold measured figures against the specification table; print it and the unmet list.
+"""Hold measured figures against the blocks' specification tables; print them and
+the ONE unmet list.
 
 CLI:
-    python -m necsa.spec.check figures.json [--table spec/channel.toml] [--brief PATH]
+    python -m necsa.spec.check figures.json [--table spec/<block>.toml ...] [--brief PATH]
 
-It loads and validates the table, compares it with the brief (a difference is
-an error), evaluates every record, prints the rows (limit in force, the brief's
-figure beside it, stretch rows marked "stretch, not gated"), the figures (one
-line per point and stage: every PVT point of CI's short set pre and post, the
-leakage points, the Monte Carlo) and then ONE unmet list of binding rows: those
-that miss at some point/stage and those not measured at a required one.
+It loads and validates the tables (default: every block's, spec/*.toml), compares
+them together with the brief (a difference is an error), evaluates every record
+against its block's table, prints per block the rows (limit in force, the brief's
+figure beside it, stretch rows marked "stretch, not gated"), the figures (one line
+per point and stage, or per group of points: the short set pre and post, the
+leakage points, a grid, start-up runs, the Monte Carlo) and then ONE unmet list
+over all blocks: binding rows that miss at some point/stage and those not measured
+at a required one, each entry named by its block.
 
 Exit status: 0 = fine (or not released: unmet rows are listed, not failing);
-1 = released and some binding row unmet; 2 = bad input (table, brief, JSON).
+1 = a released table has a binding row unmet; 2 = bad input (table, brief, JSON).
 
 figures.json, written by the benches (either a bare list or {"records": [...]}):
     {"records": [
@@ -21,13 +24,16 @@ figures.json, written by the benches (either a bare list or {"records": [...]}):
       {"row": "power", "corner": "mc", "stage": "pre", "run": 7, "value": 0.41},
       {"row": "peaking_trim", "corner": "tt.typ-typ.27C.1.20V", "stage": "pre", "value": [0.9, 3.2]}
     ]}
-  row    - a key of spec/channel.toml [rows.*]
+  block  - the block (spec/<block>.toml); may be left out when one table is checked
+  row    - a key of the block's table [rows.*]
   corner - a point name (necsa.spec.table.point_name) of the points CI runs
            (Table.points), or the Monte Carlo corner ([montecarlo].corner)
   stage  - "pre" (schematic) or "post" (after RC extraction)
   value  - in the row's `unit`; [shortest, longest] for a range row; null when the
            bench ran but could not measure (counts as a miss)
   run    - Monte Carlo run index (MC records only; one record per run)
+  case   - one of several values of a cell (e.g. "t2@0.8V": a tap at an output
+           voltage); every case is judged, the worst printed
 Rows with `derived_from` (dynamic_range, enc_150) are computed from their source
 row's records; a record given for them as well must agree with the derivation.
 """
@@ -80,6 +86,7 @@ class Result:
     note: str = ""
     run: int | None = None
     derived: bool = False
+    case: str | None = None
 
 
 @dataclass
@@ -89,10 +96,12 @@ class Unmet:
     stage: str
     reason: str
     explained_by: str | None = None
+    block: str | None = None
 
     def __str__(self):
         adr = f" [explained by {self.explained_by}]" if self.explained_by else ""
-        return f"{self.row} @ {self.corner}/{self.stage}: {self.reason}{adr}"
+        head = f"{self.block}: " if self.block else ""
+        return f"{head}{self.row} @ {self.corner}/{self.stage}: {self.reason}{adr}"
 
 
 @dataclass
@@ -125,7 +134,8 @@ def _finite(v) -> bool:
 
 
 def judge(row: Row, value) -> tuple[bool | None, str]:
-    """Verdict and reason for one value against the row's limit in force."""
+    """Verdict and reason for one value against the row's limit in force (a
+    "between" row: the value within [low, high])."""
     if row.sense == "range":
         if not (isinstance(value, (list, tuple)) and len(value) == 2
                 and all(_finite(v) for v in value)):
@@ -160,6 +170,8 @@ def _check_record(table: Table, rec: dict) -> None:
         raise FiguresError(f"record stage {rec['stage']!r} not in {tablemod.STAGES}")
     if "value" not in rec:
         raise FiguresError(f"record without 'value': {rec}")
+    if rec.get("block", table.block) != table.block:
+        raise FiguresError(f"record of block {rec['block']!r} checked against the {table.block} table")
 
 
 def evaluate(records: list, table: Table) -> Report:
@@ -169,7 +181,7 @@ def evaluate(records: list, table: Table) -> Report:
     # measured records, then derived ones
     given = {}
     for rec in records:
-        key = (rec["row"], rec["corner"], rec["stage"], rec.get("run"))
+        key = (rec["row"], rec["corner"], rec["stage"], rec.get("run"), rec.get("case"))
         if key in given:
             raise FiguresError(f"two records for {key}")
         given[key] = rec["value"]
@@ -179,9 +191,9 @@ def evaluate(records: list, table: Table) -> Report:
         if not row.derived_from:
             continue
         src = {k: v for k, v in given.items() if k[0] == row.derived_from}
-        for (_, c, s, run), v in src.items():
+        for (_, c, s, run, case), v in src.items():
             d = FORMULAS[row.formula](v, row) if _finite(v) and v > 0 else None
-            values[(row.key, c, s, run)] = (d, True)
+            values[(row.key, c, s, run, case)] = (d, True)
         for k, v in given.items():
             if k[0] != row.key:
                 continue
@@ -191,12 +203,14 @@ def evaluate(records: list, table: Table) -> Report:
                     rep.results.append(Result(row.key, k[1], k[2], v, False,
                                               f"reported {v} disagrees with "
                                               f"{row.formula}({row.derived_from}) = {d:.4g}",
-                                              k[3]))
+                                              k[3], case=k[4]))
             else:
                 values[k] = (v, False)
-    for (key, c, s, run), (v, derived) in values.items():
+    for (key, c, s, run, case), (v, derived) in values.items():
         ok, note = judge(table.rows[key], v)
-        rep.results.append(Result(key, c, s, v, ok, note, run, derived))
+        if not ok and case:
+            note = f"{case}: {note}"
+        rep.results.append(Result(key, c, s, v, ok, note, run, derived, case))
 
     # one unmet list: misses anywhere, and required cells not measured
     mc = table.montecarlo
@@ -209,11 +223,11 @@ def evaluate(records: list, table: Table) -> Report:
         for c, s, runs in want:
             rs = rep.cell(row.key, c, s)
             if not rs:
-                rep.unmet.append(Unmet(row.key, c, s, "not measured"))
+                rep.unmet.append(Unmet(row.key, c, s, "not measured", block=table.block))
             elif runs is not None and len({r.run for r in rs}) < runs:
                 rep.unmet.append(Unmet(row.key, c, s,
                                        f"not measured: {len({r.run for r in rs})} "
-                                       f"of {runs} Monte Carlo runs"))
+                                       f"of {runs} Monte Carlo runs", block=table.block))
         seen = set()
         for r in rep.results:
             if r.row == row.key and r.ok is False and (r.corner, r.stage) not in seen:
@@ -222,7 +236,7 @@ def evaluate(records: list, table: Table) -> Report:
                 extra = f" ({len(bad)} of {len(rep.cell(row.key, r.corner, r.stage))} runs)" \
                     if r.run is not None else ""
                 rep.unmet.append(Unmet(row.key, r.corner, r.stage, r.note + extra,
-                                       row.explanation(table.points.get(r.corner))))
+                                       row.explanation(table.points.get(r.corner)), block=table.block))
     return rep
 
 
@@ -236,12 +250,17 @@ def _worst(row: Row, rs: list) -> Result:
     bad = [r for r in rs if r.ok is False]
     if bad:
         rs = bad
-    if row.sense == "window" and all(_finite(r.value) for r in rs):
+    if not all(_finite(r.value) for r in rs):
+        return next((r for r in rs if not _finite(r.value)), rs[0])
+    if row.sense == "window":
         return max(rs, key=lambda r: abs(math.log(abs(r.value / row.limit) or 1e-300)))
-    if row.sense == "max" and all(_finite(r.value) for r in rs):
+    if row.sense == "max":
         return max(rs, key=lambda r: r.value)
-    if row.sense == "min" and all(_finite(r.value) for r in rs):
+    if row.sense == "min":
         return min(rs, key=lambda r: r.value)
+    if row.sense == "between":       # nearest an edge (or farthest past one)
+        lo, hi = row.limit
+        return max(rs, key=lambda r: max(lo / r.value if r.value > 0 else math.inf, r.value / hi))
     return rs[0]
 
 
@@ -256,47 +275,93 @@ def _cell_text(row: Row, rs: list) -> str:
     return f"{runs}{_fmt_value(w.value)} {mark}".strip()
 
 
-def format_report(rep: Report) -> str:
-    """The rows (limit in force, the brief's figure, kind), then the figures: one line
-    per point and stage (post lines name their wire-RC corner), a column per row, the
-    worst value of a cell with its verdict; then the ONE unmet list."""
+def format_block(rep: Report) -> str:
+    """One block: the rows (limit in force, the brief's figure or the block's reason,
+    kind), then the figures: one line per point and stage or group of points (post
+    lines of one point name their wire-RC corner), a column per row, the worst value
+    of a line with its verdict."""
     t = rep.table
-    out = [f"spec table {t.path}  released={str(t.released).lower()}",
+    sets = [f"short set of {len(t.short_set())} points pre and post"]
+    if t.leakage_points():
+        sets.append(f"{len(t.leakage_points())} leakage points")
+    if any(r.at and "grid" in r.at.values() for r in t.rows.values()):
+        sets.append(f"the whole grid ({len(t.pvt_grid())} points) pre-layout")
+    if t.startup_points():
+        sets.append(f"{len(t.startup_points())} start-up runs pre and post")
+    out = [f"spec table {t.path}  block={t.block}  released={str(t.released).lower()}",
            "conditions: " + ", ".join(f"{k}={v}" for k, v in t.conditions.items()),
            f"PVT grid: {len(t.pvt['cornerMOSlv'])} MOS x {len(t.pvt['rc_pairings'])} RES/CAP x "
            f"{len(t.pvt['temperatures_C'])} T x {len(t.pvt['supplies_V'])} VDD = {len(t.pvt_grid())} "
-           f"points (`make pvt`); CI: short set of {len(t.short_set())} points pre and post, "
-           f"{len(t.leakage_points())} leakage points, {t.montecarlo['corner']} = "
+           f"points; CI: {', '.join(sets)}, {t.montecarlo['corner']} = "
            f"{t.montecarlo['runs']} runs seed {t.montecarlo['seed']}",
-           "point names: <mos>.<res>-<cap>.<T>C.<VDD>V[.leak<I>nA] (+: drawn from `in`, the signal's polarity)",
+           "point names: <mos>.<res>-<cap>.<T>C.<VDD>V[.leak<I>nA] (+: drawn from `in`, the signal's polarity)"
+           + ("; su.<mos>.<T>C.<ramp|start>: start-up runs" if t.startup_points() else ""),
            ""]
     head = ["row", "limit", "brief", "note"]
     lines = []
     for row in t.rows.values():
         note = "binding" if row.binding else "stretch, not gated"
+        if not row.from_brief:
+            note += "; the block's own row" + (f" (typ {row.typical:g} {row.unit})" if row.typical else "")
         if row.revised:
             note += f"; revised: {row.revised_reason}"
         if row.derived_from:
             note += f"; from {row.derived_from}"
         if row.key in t.leakage.get("rows", []):
             note += "; also at every leakage point"
-        lines.append([row.key, row.limit_text(), row.figure_text(), note])
-    out += _columns([head] + lines) + [""]
+        lines.append([row.key, row.limit_text(), row.figure_text() if row.from_brief else "-", note])
+    out += _columns([head] + lines)
+    own = [r for r in t.rows.values() if not r.from_brief]
+    if own:
+        out += ["the block's own rows (the brief writes none for this block):"]
+        out += [f"  {r.key}: {r.text}; why: {r.reason}" for r in own]
+    out += [""]
     keys = [k for k in t.rows if any(r.row == k for r in rep.results)] or list(t.rows)
     head = ["point/stage", "rc"] + keys
     lines = []
-    for c, s in t.columns():
-        rc = t.rc_corner(t.points[c]) if s == t.extraction["stage"] and c in t.points else ""
-        lines.append([f"{c}/{s}", rc] + [_cell_text(t.rows[k], rep.cell(k, c, s)) for k in keys])
-    out += _columns([head] + lines) + [""]
-    if rep.unmet:
-        verdict = "FAILS (released)" if t.released else "listed, not failing (not released)"
-        out.append(f"UNMET binding rows: {len(rep.unmet_rows())} "
-                   f"({len(rep.unmet)} point/stage entries), {verdict}")
-        out += [f"  {u}" for u in rep.unmet]
-    else:
-        out.append("UNMET binding rows: none")
+    for label, cells in t.columns():
+        rc = ""
+        if len(cells) == 1 and cells[0][1] == t.extraction["stage"] and cells[0][0] in t.points:
+            rc = t.rc_corner(t.points[cells[0][0]])
+        lines.append([label, rc] + [_cell_text(t.rows[k], [r for c, s in cells for r in rep.cell(k, c, s)])
+                                    for k in keys])
+    out += _columns([head] + lines)
     return "\n".join(out)
+
+
+def format_unmet(reps) -> str:
+    """The ONE unmet list over the blocks' reports."""
+    unmet = [u for rep in reps for u in rep.unmet]
+    if not unmet:
+        return "UNMET binding rows: none"
+    released = any(rep.table.released and rep.unmet for rep in reps)
+    verdict = "FAILS (released)" if released else "listed, not failing (not released)"
+    rows = {(u.block, u.row) for u in unmet}
+    out = [f"UNMET binding rows: {len(rows)} ({len(unmet)} point/stage entries), {verdict}"]
+    return "\n".join(out + [f"  {u}" for u in unmet])
+
+
+def format_report(rep) -> str:
+    """One report (a block) or several (a list, in build order): each block's table
+    and figures, then the ONE unmet list."""
+    reps = rep if isinstance(rep, (list, tuple)) else [rep]
+    return "\n\n".join([format_block(r) for r in reps] + [format_unmet(reps)])
+
+
+def evaluate_all(records: list, tables: dict) -> list:
+    """Reports of every block (tables: block -> Table, in build order); each record
+    goes to its block's table (a record without a block to the only table)."""
+    by_block = {b: [] for b in tables}
+    for rec in records:
+        b = rec.get("block")
+        if b is None:
+            if len(tables) != 1:
+                raise FiguresError(f"record without 'block' among {len(tables)} tables: {rec}")
+            b = next(iter(tables))
+        if b not in tables:
+            raise FiguresError(f"record for unknown block {b!r}: {rec}")
+        by_block[b].append(rec)
+    return [evaluate(by_block[b], t) for b, t in tables.items()]
 
 
 def _columns(lines) -> list:
@@ -317,24 +382,32 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m necsa.spec.check",
                                  description=__doc__.split("\n")[0])
     ap.add_argument("figures", type=Path)
-    ap.add_argument("--table", type=Path, default=tablemod.TABLE_PATH)
+    ap.add_argument("--table", type=Path, action="append", default=None,
+                    help="a block's spec table (repeat for several; default: every block's)")
     ap.add_argument("--brief", type=Path, default=None,
                     help="brief.txt (default: ../shared/reference/brief.txt)")
     a = ap.parse_args(argv)
     try:
-        t = tablemod.load(a.table)
-        bpath = a.brief or t.brief_path()
+        ts = [tablemod.load(t) for t in a.table] if a.table else list(tablemod.load_all().values())
+        tables = {t.block: t for t in ts}
+        if len(tables) != len(ts):
+            raise tablemod.SpecError("two tables of one block")
+        bpath = a.brief or ts[0].brief_path()
         if not bpath.exists():
             raise tablemod.SpecError(f"brief not found at {bpath}")
-        diffs = tablemod.compare_with_brief(t, briefmod.load(bpath))
+        # the brief's rows are spread over the blocks: compare the full set when it is given
+        full = set(tables) == set(tablemod.BLOCKS)
+        b = briefmod.load(bpath)
+        diffs = tablemod.compare_with_brief(tables, b) if full else \
+            [d for d in tablemod.compare_with_brief(tables, b) if not d.startswith("brief row missing")]
         if diffs:
             raise tablemod.SpecError("table differs from the brief:\n  " + "\n  ".join(diffs))
-        rep = evaluate(read_figures(a.figures), t)
+        reps = evaluate_all(read_figures(a.figures), tables)
     except (tablemod.SpecError, FiguresError, OSError, json.JSONDecodeError) as e:
         print(f"spec check error: {e}", file=sys.stderr)
         return 2
-    print(format_report(rep))
-    return rep.exit_status
+    print(format_report(reps))
+    return max(r.exit_status for r in reps)
 
 
 if __name__ == "__main__":

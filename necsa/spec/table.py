@@ -1,9 +1,14 @@
-"""Load and validate spec/channel.toml (the specification table as data).
+"""Load and validate a block's spec table, spec/<block>.toml (the specification as
+data): spec/channel.toml, spec/bias.toml (one file per block; BLOCKS in build order).
 
 Validation refuses a table that the brief's rules forbid: a limit revised by
 more than a factor of 2, or revised without a reason, or a revision that does
-not carry the brief's figure beside it. `compare_with_brief` lists every way
-the table differs from the parsed brief (used by the tests and the checker).
+not carry the brief's figure beside it. A row is the brief's (its text is a row
+of the brief) or the block's own (`source = "block"`: a row the brief does not
+write, such as the bias block's tap-current window, with its `reason`); a block
+row is never revised. `compare_with_brief` lists every way the tables together
+differ from the parsed brief: each brief row in exactly one table, with the
+brief's figure (used by the tests and the checker).
 """
 from __future__ import annotations
 
@@ -16,8 +21,13 @@ from pathlib import Path
 from necsa import ROOT
 from necsa.spec import brief as briefmod
 
-TABLE_PATH = ROOT / "spec" / "channel.toml"
-SENSES = ("min", "max", "window", "range", "measure")
+SPEC_DIR = ROOT / "spec"
+BLOCKS = ("bias", "channel")        # build order: the channel's benches run on the bias block's netlists
+TABLE_PATH = SPEC_DIR / "channel.toml"
+SENSES = ("min", "max", "window", "range", "between", "measure")
+SOURCES = ("brief", "block")
+# point sets a row can be required at ([rows.x].at = {pre = "grid", post = "short"})
+POINT_SETS = ("short", "grid", "leakage", "startup_ramp", "startup_zero", "drift", "typical")
 KINDS = ("binding", "stretch")
 STAGES = ("pre", "post")
 FORMULAS = ("copy", "full_scale_over")
@@ -49,6 +59,12 @@ class Row:
     # avoid: [{rc_pairings = ["wcs/wcs", ..], adr = "doc/adr/..."}]; they stay on
     # the unmet list, annotated with the ADR (nothing is waived)
     explained: list | None = None
+    # "brief" (the text is a row of the brief) or "block" (the block's own row; reason says why)
+    source: str = "brief"
+    reason: str | None = None
+    typical: float | None = None    # a block row's design value, printed beside its limit
+    # where the row is required: {stage: point set} (default: the short set pre and post)
+    at: dict | None = None
 
     def explanation(self, point) -> str | None:
         """The ADR explaining a miss of this row at `point` (a Point or None), if any."""
@@ -68,6 +84,10 @@ class Row:
         return self.binding and self.sense != "measure"
 
     @property
+    def from_brief(self) -> bool:
+        return self.source == "brief"
+
+    @property
     def revised(self) -> bool:
         return _as_list(self.limit) != _as_list(self.figure) or (
             self.sense == "window" and self.limit_tolerance != self.tolerance)
@@ -75,7 +95,7 @@ class Row:
     def sides(self) -> list[str]:
         """The sides on which a value can miss the limit."""
         return {"max": ["above"], "min": ["below"], "window": ["below", "above"],
-                "range": ["below", "above"], "measure": []}[self.sense]
+                "range": ["below", "above"], "between": ["below", "above"], "measure": []}[self.sense]
 
     def edges(self) -> dict:
         """Limit value at each side (window: centre x (1 -/+ tolerance))."""
@@ -86,7 +106,7 @@ class Row:
         if self.sense == "window":
             return {"below": self.limit * (1 - self.limit_tolerance),
                     "above": self.limit * (1 + self.limit_tolerance)}
-        if self.sense == "range":
+        if self.sense in ("range", "between"):
             return {"below": self.limit[0], "above": self.limit[1]}
         return {}
 
@@ -100,6 +120,8 @@ class Row:
             return f">= {_g(self.limit)}{u}"
         if self.sense == "window":
             return f"{_g(self.limit)}{u} +/-{_g(100 * self.limit_tolerance)}%"
+        if self.sense == "between":
+            return f"within {_g(self.limit[0])}..{_g(self.limit[1])}{u}"
         return f"covers {_g(self.limit[0])}..{_g(self.limit[1])}{u}"
 
     def figure_text(self) -> str:
@@ -108,7 +130,7 @@ class Row:
             return "-"
         if self.sense == "window":
             return f"{_g(self.figure)}{u} +/-{_g(100 * self.tolerance)}%"
-        if self.sense == "range":
+        if self.sense in ("range", "between"):
             return f"{_g(self.figure[0])}..{_g(self.figure[1])}{u}"
         return f"{_g(self.figure)}{u}"
 
@@ -127,7 +149,9 @@ def point_name(mos: str, res: str, cap: str, temp_C: float, vdd_V: float, leak_n
 class Point:
     """One condition the benches run at: corner sections, temperature, supply and,
     for a leakage point, the detector leakage drawn from `in` (nA; + is the signal's
-    polarity). role: "typical", "pvt" or "leakage"."""
+    polarity). role: "typical", "pvt", "leakage", "drift" (a temperature of the bias
+    block's drift row off the grid) or "startup" (a start-up run of the bias block:
+    mode "ramp" with its ramp time, "zero_state" or "all_zero")."""
     name: str
     mos: str
     res: str
@@ -136,6 +160,8 @@ class Point:
     vdd_V: float
     leak_nA: float | None = None
     role: str = "pvt"
+    mode: str | None = None
+    ramp_s: float | None = None
 
     @property
     def sections(self) -> dict:
@@ -149,6 +175,20 @@ class Point:
     @property
     def leak_A(self) -> float:
         return (self.leak_nA or 0.0) * 1e-9
+
+
+def _time_text(t_s: float) -> str:
+    """1e-06 -> "1us", 0.0001 -> "100us", 0.01 -> "10ms"."""
+    for unit, k in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if t_s >= k:
+            return f"{t_s / k:g}{unit}"
+    return f"{t_s:g}s"
+
+
+def startup_name(mos: str, temp_C: float, mode: str, ramp_s: float | None = None) -> str:
+    """"su.<mos>.<T>C.ramp<t>" or "su.<mos>.<T>C.<mode>", e.g. "su.ss.-40C.ramp10ms"."""
+    tail = f"ramp{_time_text(ramp_s)}" if mode == "ramp" else mode
+    return f"su.{mos.split('_', 1)[1]}.{temp_C:g}C.{tail}"
 
 
 def make_point(mos, res, cap, temp_C, vdd_V, leak_nA=None, role=None) -> Point:
@@ -169,6 +209,11 @@ class Table:
     extraction: dict
     brief_rel: str
     raw: dict = field(repr=False, default_factory=dict)
+    block: str = "channel"
+
+    @property
+    def cell(self) -> str:
+        return f"necsa_{self.block}"
 
     def binding(self):
         return [r for r in self.rows.values() if r.binding]
@@ -227,7 +272,9 @@ class Table:
 
     def leakage_points(self) -> list:
         """Each [leakage].typical_nA at the typical point, then each short_set_nA at
-        every point of the short set."""
+        every point of the short set (none when the block has no [leakage])."""
+        if not self.leakage:
+            return []
         out, seen = [], set()
         plan = [(self.typical(), self.leakage["typical_nA"])]
         plan += [(p, self.leakage["short_set_nA"]) for p in self.short_set()]
@@ -239,10 +286,63 @@ class Table:
                     out.append(p)
         return out
 
+    # -------------------------------------------------- the bias block's point sets
+    @property
+    def drift(self) -> dict:
+        """[drift]: the temperatures of the reference-drift row (typical corners, VDD)."""
+        return self.raw.get("drift", {})
+
+    def drift_points(self) -> list:
+        """The typical point's sections and supply at each [drift].temperatures_C (a
+        grid point where the temperature is on the grid)."""
+        typ = self.typical()
+        out = []
+        for t in self.drift.get("temperatures_C", []):
+            p = make_point(typ.mos, typ.res, typ.cap, t, typ.vdd_V, role="drift")
+            out.append(self._grid.get(p.name, p))
+        return out
+
+    @property
+    def startup(self) -> dict:
+        """[startup]: MOS corners x temperatures x (each VDD ramp, and the two starts
+        with VDD already up), at the typical RES/CAP sections and the nominal VDD."""
+        return self.raw.get("startup", {})
+
+    def startup_points(self, modes=("ramp", "zero_state", "all_zero")) -> list:
+        su = self.startup
+        if not su:
+            return []
+        typ = self.typical()
+        out = []
+        for m in self.pvt["cornerMOSlv"]:
+            for t in su["temperatures_C"]:
+                runs = [("ramp", r) for r in su["ramps_s"]] + [(z, None) for z in su["zero_modes"]]
+                for mode, ramp in runs:
+                    if mode in modes:
+                        out.append(Point(startup_name(m, t, mode, ramp), m, typ.res, typ.cap, float(t),
+                                         typ.vdd_V, role="startup", mode=mode, ramp_s=ramp))
+        return out
+
+    def point_set(self, name: str) -> list:
+        """The points of a named set ([rows.x].at): short, grid, leakage, startup_ramp,
+        startup_zero, drift, typical."""
+        if name not in POINT_SETS:
+            raise SpecError(f"no point set {name!r} (one of {POINT_SETS})")
+        return {"short": self.short_set, "grid": self.pvt_grid, "leakage": self.leakage_points,
+                "startup_ramp": lambda: self.startup_points(("ramp",)),
+                "startup_zero": lambda: self.startup_points(tuple(self.startup.get("zero_modes", ()))),
+                "drift": self.drift_points, "typical": lambda: [self.typical()]}[name]()
+
     @functools.cached_property
     def points(self) -> dict:
-        """name -> Point of every point CI runs (the short set, then the leakage points)."""
-        return {p.name: p for p in self.short_set() + self.leakage_points()}
+        """name -> Point of every point a record may name: the short set, the leakage
+        points, the grid, the drift temperatures and the start-up runs."""
+        pts = self.short_set() + self.leakage_points() + self.pvt_grid() + self.drift_points() \
+            + self.startup_points()
+        out = {}
+        for p in pts:
+            out.setdefault(p.name, p)
+        return out
 
     def post_points(self) -> list:
         """Points of the post-layout stage ([extraction].points = "short"): the short
@@ -254,26 +354,43 @@ class Table:
         return self.extraction["rc_pairs"][point.rc_pairing]
 
     def required_cells(self, row) -> list:
-        """(point, stage) cells at which a binding row must be measured: every point of
-        the short set pre and post, and every leakage point pre and post for the
-        leakage rows."""
+        """(point, stage) cells at which a binding row must be measured: its `at` sets,
+        else every point of the short set pre and post, and every leakage point pre
+        and post for the leakage rows."""
+        if row.at:
+            return [(p.name, st) for st, name in row.at.items() for p in self.point_set(name)]
         cells = self.required()
-        if row.key in self.leakage["rows"]:
+        if row.key in self.leakage.get("rows", []):
             cells += [(p.name, s) for s in ("pre", self.extraction["stage"]) for p in self.leakage_points()]
         return cells
 
     def required(self) -> list:
-        """(point, stage) cells at which every binding row must be measured."""
+        """(point, stage) cells at which every binding row without `at` must be measured."""
         return [(p.name, "pre") for p in self.short_set()] + \
                [(p.name, self.extraction["stage"]) for p in self.short_set()]
 
     def columns(self) -> list:
-        """(point, stage) lines of the printed figures table: each short-set point pre
-        and post, then each leakage point pre and post, then the Monte Carlo."""
-        cols = []
+        """Lines of the printed figures table, each (label, [(point, stage), ..]): one
+        line per short-set point pre and post, per leakage point pre and post; for a
+        block whose rows run on the whole grid, one line for the grid per stage (its
+        worst value); the start-up runs and drift temperatures; then the Monte Carlo."""
+        lines = []
+        post = self.extraction["stage"]
+        stages_of = lambda name: sorted({st for r in self.rows.values() if r.at for st, n in r.at.items()
+                                         if n == name})
+        for st in stages_of("grid"):
+            lines.append((f"grid ({len(self.pvt_grid())} points)/{st}", [(p.name, st) for p in self.pvt_grid()]))
         for p in self.short_set() + self.leakage_points():
-            cols += [(p.name, "pre"), (p.name, self.extraction["stage"])]
-        return cols + [(self.montecarlo["corner"], self.montecarlo["stage"])]
+            lines += [(f"{p.name}/pre", [(p.name, "pre")]), (f"{p.name}/{post}", [(p.name, post)])]
+        su = self.startup
+        groups = [(f"ramp{_time_text(r)}", ("ramp", r)) for r in su.get("ramps_s", [])] + \
+                 [(z, (z, None)) for z in su.get("zero_modes", [])]
+        for label, (mode, ramp) in groups:
+            runs = [p for p in self.startup_points((mode,)) if p.ramp_s == ramp]
+            for st in ("pre", post):
+                lines.append((f"su.{label} ({len(runs)} runs)/{st}", [(p.name, st) for p in runs]))
+        mc = (self.montecarlo["corner"], self.montecarlo["stage"])
+        return lines + [(f"{mc[0]}/{mc[1]}", [mc])]
 
 
 def _g(x) -> str:
@@ -297,6 +414,13 @@ def validate_row(row: Row) -> None:
         raise SpecError(f"{k}: kind {row.kind!r} not in {KINDS}")
     if row.sense not in SENSES:
         raise SpecError(f"{k}: sense {row.sense!r} not in {SENSES}")
+    if row.source not in SOURCES:
+        raise SpecError(f"{k}: source {row.source!r} not in {SOURCES}")
+    if row.source == "block" and not (row.reason and row.reason.strip()):
+        raise SpecError(f"{k}: a block's own row needs its reason")
+    for st, name in (row.at or {}).items():
+        if st not in STAGES or name not in POINT_SETS:
+            raise SpecError(f"{k}: at {{{st} = {name!r}}}: stage in {STAGES}, point set in {POINT_SETS}")
     if row.sense == "measure":
         if row.binding:
             raise SpecError(f"{k}: a binding row needs a figure")
@@ -305,10 +429,10 @@ def validate_row(row: Row) -> None:
         return
     if row.figure is None or row.limit is None:
         raise SpecError(f"{k}: sense {row.sense} needs figure and limit")
-    if row.sense == "range":
+    if row.sense in ("range", "between"):
         if not (isinstance(row.limit, list) and len(row.limit) == 2
                 and row.limit[0] < row.limit[1]):
-            raise SpecError(f"{k}: a range limit is [low, high]")
+            raise SpecError(f"{k}: a {row.sense} limit is [low, high]")
     elif not isinstance(row.limit, (int, float)) or not math.isfinite(row.limit):
         raise SpecError(f"{k}: limit must be a finite number")
     if row.sense == "window":
@@ -320,6 +444,9 @@ def validate_row(row: Row) -> None:
         raise SpecError(f"{k}: formula {row.formula!r} not in {FORMULAS}")
     if row.formula == "full_scale_over" and not row.full_scale_fC:
         raise SpecError(f"{k}: full_scale_over needs full_scale_fC")
+    if row.source == "block" and (row.revised or row.revised_reason or row.brief_figure is not None):
+        # the brief's revision rule is for the brief's figures; a block row is set once
+        raise SpecError(f"{k}: a block's own row is not revised (limit == figure)")
     if not row.revised:
         if row.revised_reason or row.brief_figure is not None:
             raise SpecError(f"{k}: revision fields set but limit equals the figure")
@@ -331,7 +458,7 @@ def validate_row(row: Row) -> None:
         raise SpecError(f"{k}: a revised row carries brief_figure == figure "
                         f"({row.figure!r}), got {row.brief_figure!r}")
     pairs = list(zip(_as_list(row.limit), _as_list(row.figure))) \
-        if row.sense == "range" else [(row.limit, row.figure)]
+        if row.sense in ("range", "between") else [(row.limit, row.figure)]
     if row.sense == "window":
         pairs.append((row.limit_tolerance, row.tolerance))
     for new, old in pairs:
@@ -367,10 +494,13 @@ def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
     for k in mc.get("rows", []):
         if k not in rows:
             raise SpecError(f"montecarlo row {k!r} is no row")
+    block = d.get("block", "channel")
+    if block not in BLOCKS:
+        raise SpecError(f"block {block!r} not in {BLOCKS}")
     t = Table(path=Path(path), released=d["released"], rows=rows, pvt=d.get("pvt", {}),
               leakage=d.get("leakage", {}), conditions=d.get("conditions", {}), montecarlo=mc,
               extraction=d.get("extraction", {}),
-              brief_rel=d.get("brief", {}).get("path", "shared/reference/brief.txt"), raw=d)
+              brief_rel=d.get("brief", {}).get("path", "shared/reference/brief.txt"), raw=d, block=block)
     _validate_points(t)
     return t
 
@@ -390,15 +520,28 @@ def _validate_points(t: Table) -> None:
     bad = [n for n in pv.get("short", {}).get("points", []) if n not in grid]
     if bad:
         raise SpecError(f"[pvt.short] points not on the grid: {bad}")
+    # the channel's sections (leakage, pole-zero, headroom); a block without them has none
+    for sec in BLOCK_SECTIONS.get(t.block, ()):
+        if sec not in t.raw:
+            raise SpecError(f"the {t.block} table needs [{sec}]")
     lk = t.leakage
-    if not set(lk.get("rows", [])) <= set(t.rows) or not lk.get("typical_nA"):
+    if lk and (not set(lk.get("rows", [])) <= set(t.rows) or not lk.get("typical_nA")):
         raise SpecError("[leakage] needs rows of the table and typical_nA")
-    pz = t.raw.get("pole_zero", {})
-    if not pz.get("leak_nA") or not set(pz["leak_nA"]) <= set(lk["typical_nA"]) or \
-            not pz.get("undershoot_max_pct", 0) > 0 or not pz.get("t_stop_us", 0) > 0:
+    pz = t.raw.get("pole_zero")
+    if pz is not None and (not pz.get("leak_nA") or not set(pz["leak_nA"]) <= set(lk.get("typical_nA", [])) or
+                           not pz.get("undershoot_max_pct", 0) > 0 or not pz.get("t_stop_us", 0) > 0):
         raise SpecError("[pole_zero] needs undershoot_max_pct, t_stop_us and leak_nA among [leakage].typical_nA")
-    if not t.raw.get("headroom", {}).get("min_margin_mV", 0) > 0:
+    if "headroom" in t.raw and not t.raw["headroom"].get("min_margin_mV", 0) > 0:
         raise SpecError("[headroom] needs min_margin_mV > 0")
+    su = t.startup
+    if su and (not su.get("temperatures_C") or not su.get("ramps_s") or not all(r > 0 for r in su["ramps_s"])
+               or not set(su.get("zero_modes", [])) <= {"zero_state", "all_zero"}
+               or not 0 < su.get("settle_pct", 0) < 100 or not su.get("t_stop_us", 0) > 0):
+        raise SpecError("[startup] needs temperatures_C, ramps_s > 0, zero_modes, settle_pct, t_stop_us")
+    for row in t.rows.values():
+        for name in (row.at or {}).values():
+            if not t.point_set(name):
+                raise SpecError(f"{row.key}: at {name!r}: the table has no such points")
     if t.montecarlo.get("corner") in grid | {p.name for p in t.leakage_points()}:
         raise SpecError("montecarlo corner name clashes with a point")
     ext = t.extraction
@@ -417,28 +560,57 @@ def _validate_points(t: Table) -> None:
             raise SpecError(f"[extraction.rc_corners] {k}: positive r, c_ground, c_coupling")
 
 
-def load(path: Path | None = None) -> Table:
-    path = Path(path or TABLE_PATH)
+# sections a block's table must have
+BLOCK_SECTIONS = {"channel": ("leakage", "pole_zero", "headroom"), "bias": ("startup", "drift")}
+
+
+def block_path(block: str) -> Path:
+    if block not in BLOCKS:
+        raise SpecError(f"no block {block!r} (blocks: {BLOCKS})")
+    return SPEC_DIR / f"{block}.toml"
+
+
+def load(path: Path | None = None, block: str | None = None) -> Table:
+    """A block's table: by path, or by block name (default: the channel)."""
+    path = Path(path or block_path(block or "channel"))
     with open(path, "rb") as f:
-        return from_dict(tomllib.load(f), path)
+        t = from_dict(tomllib.load(f), path)
+    if block and t.block != block:
+        raise SpecError(f"{path} is the table of block {t.block!r}, not {block!r}")
+    return t
 
 
-def compare_with_brief(table: Table, b: briefmod.Brief) -> list[str]:
-    """Every difference between the table and the brief; empty when they agree."""
+def load_all() -> dict:
+    """block -> Table of every block, in build order."""
+    return {b: load(block=b) for b in BLOCKS}
+
+
+def compare_with_brief(tables, b: briefmod.Brief) -> list[str]:
+    """Every difference between the tables (one Table, or several: a list or a dict
+    block -> Table) and the brief; empty when they agree. Each brief row is in
+    exactly one table; a block's own rows (source = "block") are not the brief's."""
+    if isinstance(tables, Table):
+        tables = [tables]
+    elif isinstance(tables, dict):
+        tables = list(tables.values())
     diffs = []
-    by_text = {r.text: r for r in table.rows.values()}
-    by_name = {}     # so a reworded figure or sense is named precisely
-    for r in table.rows.values():
+    rows = [(t, r) for t in tables for r in t.rows.values() if r.from_brief]
+    by_text, by_name = {}, {}     # by name so a reworded figure or sense is named precisely
+    for t, r in rows:
+        by_text.setdefault(r.text, []).append((t, r))
         try:
-            by_name.setdefault((r.kind, briefmod.parse_row(r.text, r.kind).name), r)
+            by_name.setdefault((r.kind, briefmod.parse_row(r.text, r.kind).name), (t, r))
         except ValueError:
             pass
     for br in b.rows:
-        row = by_text.get(br.text) or by_name.get((br.kind, br.name))
-        if row is None:
-            diffs.append(f"brief row missing from the table: {br.text!r}")
+        hits = by_text.get(br.text) or ([by_name[(br.kind, br.name)]] if (br.kind, br.name) in by_name else [])
+        if not hits:
+            diffs.append(f"brief row missing from the tables: {br.text!r}")
             continue
-        k = row.key
+        if len(hits) > 1:
+            diffs.append(f"brief row in {len(hits)} tables ({', '.join(t.block for t, _ in hits)}): {br.text!r}")
+        t, row = hits[0]
+        k = f"{t.block}.{row.key}" if len(tables) > 1 else row.key
         if row.text != br.text:
             diffs.append(f"{k}: text {row.text!r} but the brief says {br.text!r}")
         if row.kind != br.kind:
@@ -456,30 +628,34 @@ def compare_with_brief(table: Table, b: briefmod.Brief) -> list[str]:
         if br.full_scale and (row.full_scale_fC, "fC") != br.full_scale:
             diffs.append(f"{k}: full scale {row.full_scale_fC} fC, brief {br.full_scale}")
     brief_texts = {r.text for r in b.rows}
-    for row in table.rows.values():
+    for t, row in rows:
         if row.text not in brief_texts:
             diffs.append(f"{row.key}: text not a row of the brief: {row.text!r}")
-    cond = table.conditions
-    for name, want in (("vdd_V", b.supply_V), ("c_det_pF", b.c_det_pF),
-                       ("pulse_nA", b.pulse_nA), ("pulse_ns", b.pulse_ns),
-                       ("peaking_us", b.peaking_us)):
-        if want is None or cond.get(name) != want:
-            diffs.append(f"conditions.{name} = {cond.get(name)} but the brief says {want}")
-    inl = [r for r in b.rows if r.condition_range and r.condition_range[2] == "fC"]
-    for r in inl:
-        if list(cond.get("inl_range_fC", [])) != list(r.condition_range[:2]):
-            diffs.append(f"conditions.inl_range_fC {cond.get('inl_range_fC')} "
-                         f"but the brief says {r.condition_range[:2]}")
-    if table.montecarlo.get("runs") != b.mc_runs_ci:
-        diffs.append(f"montecarlo.runs {table.montecarlo.get('runs')} "
-                     f"but the brief says {b.mc_runs_ci}")
-    mc_libs = set(table.montecarlo.get("sections", {}))
-    if mc_libs != set(b.corner_libs):
-        diffs.append(f"montecarlo: libraries {sorted(mc_libs)} "
-                     f"but the brief names {b.corner_libs}")
-    libs = {"cornerMOSlv"} | {k for q in table.pvt.get("rc_pairings", []) for k in q}
-    if libs != set(b.corner_libs):
-        diffs.append(f"pvt: libraries {sorted(libs)} but the brief names {b.corner_libs}")
-    if b.supply_V not in table.pvt.get("supplies_V", []):
-        diffs.append(f"pvt: supplies {table.pvt.get('supplies_V')} miss the brief's {b.supply_V} V")
+    for table in tables:
+        cond = table.conditions
+        # the detector and pulse conditions are the channel's; every block runs at the brief's supply
+        names = (("vdd_V", b.supply_V), ("c_det_pF", b.c_det_pF), ("pulse_nA", b.pulse_nA),
+                 ("pulse_ns", b.pulse_ns), ("peaking_us", b.peaking_us)) if table.block == "channel" \
+            else (("vdd_V", b.supply_V),)
+        for name, want in names:
+            if want is None or cond.get(name) != want:
+                diffs.append(f"{table.block}: conditions.{name} = {cond.get(name)} but the brief says {want}")
+        if table.block == "channel":
+            inl = [r for r in b.rows if r.condition_range and r.condition_range[2] == "fC"]
+            for r in inl:
+                if list(cond.get("inl_range_fC", [])) != list(r.condition_range[:2]):
+                    diffs.append(f"conditions.inl_range_fC {cond.get('inl_range_fC')} "
+                                 f"but the brief says {r.condition_range[:2]}")
+        if table.montecarlo.get("runs") != b.mc_runs_ci:
+            diffs.append(f"{table.block}: montecarlo.runs {table.montecarlo.get('runs')} "
+                         f"but the brief says {b.mc_runs_ci}")
+        mc_libs = set(table.montecarlo.get("sections", {}))
+        if mc_libs != set(b.corner_libs):
+            diffs.append(f"{table.block}: montecarlo: libraries {sorted(mc_libs)} "
+                         f"but the brief names {b.corner_libs}")
+        libs = {"cornerMOSlv"} | {k for q in table.pvt.get("rc_pairings", []) for k in q}
+        if libs != set(b.corner_libs):
+            diffs.append(f"{table.block}: pvt: libraries {sorted(libs)} but the brief names {b.corner_libs}")
+        if b.supply_V not in table.pvt.get("supplies_V", []):
+            diffs.append(f"{table.block}: pvt: supplies {table.pvt.get('supplies_V')} miss the brief's {b.supply_V} V")
     return diffs

@@ -1,0 +1,164 @@
+"""The channel block: CSA + CR-RC shaper (necsa.netlist.channel), spec/channel.toml.
+
+Its benches run on the system bench: the channel fed through tap t0 by the bias
+block, the other three taps loaded as a channel loads them
+(necsa.benches.channel.System), both schematic pre-layout and both extracted at the
+point's RC corner post-layout. So every channel figure, and the power row with its
+quarter of the bias block's current, is the channel as the IP delivers it.
+
+The window bench proves the bias block's tap-current window ([rows.tap_current] of
+spec/bias.toml): the channel alone, fed by an ideal reference at each edge of the
+window, meets every binding row (or misses it only where an ADR explains the miss)
+and the headroom rule at every short-set point.
+"""
+import json
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from .base import Block, load, merge_records, paths, pex_netlist, save
+from ..netlist.channel import channel
+
+# the CSA input and the shaper's summing node run between supply tracks: 12 fF
+# from `in` to the inverted shaper output fed back 9 % of the charge gain, and
+# 24 fF from `out` to `sin` sat across C_f2 (+3 % peaking time) (doc/adr/0007)
+SHIELD = ("in", "sin")
+
+
+def bias_paths(p: dict) -> dict:
+    return paths(p["root"], "bias")
+
+
+def dut(p: dict, stage: str, point=None):
+    """What the channel's benches instantiate at a stage: the system of the channel
+    and the bias block, both schematic ("pre"), both with mismatch ("mc"), or both
+    extracted at the point's RC corner ("post")."""
+    from ..benches.channel import System
+    from ..spec import table as spectable
+    pb = bias_paths(p)
+    if stage == "pre":
+        return System(p["spice"], pb["spice"])
+    if stage == "mc":
+        return System(p["spice_mm"], pb["spice_mm"])
+    rc = spectable.load(block="channel").rc_corner(point)
+    return System(pex_netlist(p, rc), pex_netlist(pb, rc))
+
+
+def _ran(p, stage, points, dut_for, table):
+    """What the benches of a stage ran: per point its sections, temperature, supply,
+    leakage, netlists and (post) RC corner; the tests hold this and the decks to the spec."""
+    save(p["ran"], stage, {pt.name: {"sections": pt.sections, "temp_C": pt.temp_C, "vdd_V": pt.vdd_V,
+                                     "leak_nA": pt.leak_nA, "role": pt.role,
+                                     "dut": str(dut_for(pt).channel), "bias": str(dut_for(pt).bias),
+                                     "rc": table.rc_corner(pt) if stage == "post" else None,
+                                     "run_dir": str(p["runs"] / stage / pt.name)}
+                           for pt in points})
+
+
+def power_lines(raw: dict, table) -> list:
+    """Per short-set point and stage: the channel's own supply current, the bias
+    block's (four taps and its core), and the power row: VDD (I_channel + I_bias / 4)."""
+    lines = [f"{'point/stage':30s} {'I_channel uA':>12s} {'I_bias uA':>10s} {'share uA':>9s} {'power mW':>9s}"]
+    for pt in table.short_set():
+        for st in ("pre", "post"):
+            tr = raw.get(st, {}).get(f"{pt.name}/tran")
+            if tr and "idd_bias" in tr:
+                lines.append(f"{pt.name + '/' + st:30s} {tr['idd_channel'] * 1e6:12.2f} {tr['idd_bias'] * 1e6:10.2f} "
+                             f"{tr['idd_bias'] / 4 * 1e6:9.2f} {tr['power'] * 1e3:9.4f}")
+    return lines
+
+
+class Channel(Block):
+    name = "channel"
+    shield = SHIELD
+    needs = ("bias",)
+    checks_module = "necsa.benches.checks"
+    sizing_module = "necsa.sizing.hand"
+
+    def netlist(self):
+        return channel(name="necsa_channel")
+
+    def pre(self, p, table, mc_runs=None):
+        from ..benches import suite
+        t = time.time()
+        dut_for = lambda pt: dut(p, "pre")
+        recs, raw = suite.run_stage(dut_for, p["cell"], table, "pre", p["runs"])
+        mrecs, mraw = suite.run_mc(dut(p, "mc"), p["cell"], table, p["runs"], runs=mc_runs)
+        merge_records(p["figures"], "pre", recs + mrecs, self.name)
+        save(p["raw"], "pre", raw)
+        _ran(p, "pre", table.short_set() + table.leakage_points(), dut_for, table)
+        save(p["ran"], "mc", {"runs": len(mraw), "seed": table.montecarlo["seed"],
+                              "sections": table.montecarlo["sections"]})
+        self.headroom(p, table, "pre", dut_for)
+        self.window(p, table)
+        print(f"pre-layout benches: {len(recs)} figures, {len(mrecs)} Monte Carlo figures, {time.time() - t:.0f} s")
+
+    def post(self, p, table):
+        from ..benches import suite
+        t = time.time()
+        dut_for = lambda pt: dut(p, "post", pt)
+        recs, raw = suite.run_stage(dut_for, p["cell"], table, "post", p["runs"])
+        merge_records(p["figures"], "post", recs, self.name)
+        save(p["raw"], "post", raw)
+        _ran(p, "post", table.post_points(), dut_for, table)
+        self.headroom(p, table, "post", dut_for)
+        print(f"post-layout benches: {len(recs)} figures, {time.time() - t:.0f} s")
+
+    def headroom(self, p, table, stage, dut_for):
+        """|V_DS| - |V_DSsat| of every MOS at every PVT point of the short set (no
+        leakage: the rule is held at the spec's PVT points), into headroom.json."""
+        from ..benches import headroom
+        res = headroom.run_points(dut_for, p["cell"], table, table.short_set(), stage, p["runs"], self.netlist())
+        save(p["headroom"], stage, res)
+        save(p["headroom"], "_limit_V", table.headroom_min_V)
+        print("\n".join(headroom.report_lines(res, stage, table.headroom_min_V)))
+        return res
+
+    def window(self, p, table):
+        """The window bench: the channel alone on an ideal reference at each edge of
+        the bias block's tap-current window, at every short-set point: every binding
+        row and the headroom rule (window.json)."""
+        from ..benches import window
+        from ..spec import table as spectable
+        edges = spectable.load(block="bias").rows["tap_current"].limit
+        res = window.run(p["spice"], p["cell"], table, [e * 1e-6 for e in edges], p["runs"] / "window",
+                         self.netlist())
+        (p["dir"] / "window.json").write_text(json.dumps(res, indent=1, default=float))
+        print("\n".join(window.report_lines(res)))
+        return res
+
+    def sections(self, p, table):
+        from ..benches import headroom, leakage, window
+        raw = load(p["raw"])
+        md, ok = [], True
+        if raw.get("pre"):
+            md += ["### Detector leakage (typical point, and 1 nA at every short-set point)", "",
+                   "```", leakage.table_text(raw["pre"], table, raw.get("post")), "```", ""]
+        hr = {k: v for k, v in load(p["headroom"]).items() if not k.startswith("_")}
+        if hr:
+            lines = [ln for st, res in hr.items() for ln in headroom.report_lines(res, st, table.headroom_min_V)]
+            ok &= all(r["ok"] for res in hr.values() for r in res.values())
+            md += ["### Headroom (doc/adr/0010)", "", "```", "\n".join(lines), "```", ""]
+        if raw.get("pre"):
+            md += ["### Power with the bias share (system bench: the channel's own supply + a quarter of the "
+                   "bias block's)", "", "```", "\n".join(power_lines(raw, table)), "```", ""]
+        w = load(p["dir"] / "window.json")
+        if w:
+            ok &= w["ok"]
+            md += ["### Tap-current window (spec/bias.toml [rows.tap_current]; doc/adr/0012)", "",
+                   "```", "\n".join(window.report_lines(w)), "```", ""]
+        return md, ok
+
+    def pvt(self, p, table):
+        """The full PVT grid on the system bench, pre-layout, into doc/reports/pvt.{md,json}."""
+        from .. import ROOT
+        from ..benches import leakage, pvt
+        out_dir = Path((ROOT / table.pvt["report"]).parent)
+        d = dut(p, "pre")
+        res = pvt.sweep(d, p["cell"], table, p["runs"])
+        res["leak_threshold"] = leakage.gain_threshold(d, p["cell"], table, p["runs"] / "pvt")
+        (p["dir"] / "pvt_sweep.json").write_text(json.dumps(res, indent=1))
+        print(pvt.write(res, table, out_dir))
+
+
+BLOCK = Channel()

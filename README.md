@@ -5,13 +5,29 @@ make         # installs everything (scripts/setup.sh), then runs the main job on
 make test    # runs the tests (installs first if needed); .ci/run calls this
 ```
 
-necsa is a low-noise charge-readout channel for CdZnTe detector ASICs, delivered
-as IP on IHP SG13G2 at 1.2 V. It has a charge-sensitive amplifier (CSA) with an
-NMOS input and a split-leg cascode core, followed by a CR-RC shaper with a
-1.5 us peaking time. It ports the 0.35 um front end of the reference paper; the
-request is `../shared/reference/brief.txt`.
+necsa is a low-noise charge-readout channel for CdZnTe detector ASICs, with the
+bias that feeds it, delivered as IP on IHP SG13G2 at 1.2 V. The channel has a
+charge-sensitive amplifier (CSA) with an NMOS input and a split-leg cascode core,
+followed by a CR-RC shaper with a 1.5 us peaking time. It ports the 0.35 um front
+end of the reference paper; the request is `../shared/reference/brief.txt`.
 
-The channel (v2, `necsa/netlist/channel.py`):
+Two blocks, one flow (`necsa/blocks/`), built in this order:
+
+**bias** (`necsa/netlist/bias.py`, `spec/bias.toml`, `doc/adr/0012`): a beta
+multiplier on rppd (NMOS pair of 1 and 8 units in weak-to-moderate inversion,
+R_B = 1 x 36 um of rppd, PMOS mirror), a start-up (a weak pull-up sensed by the
+core and an injector that is off once it runs), and four PMOS taps, each sourcing
+about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
+- **pins**: `vdd vss t0 t1 t2 t3`.
+- **tap window** [5, 13] uA: the channel meets every binding row and its headroom
+  rule on an ideal reference at both edges (the window bench); the taps span 5.5 to
+  12 uA over the grid (PTAT over rppd: about +3500 ppm/K).
+- **start-up**: VDD ramps of 1 us, 100 us and 10 ms at every MOS corner and -40, 27,
+  125 C, and two starts with VDD up (from the zero-current state, from all nodes at
+  0 V): every tap within 2 % of its DC value within five ramp times after the ramp
+  (5 us for the starts). The residual of the start-up is MS1's tens of nA.
+
+**channel** (v2, `necsa/netlist/channel.py`, `spec/channel.toml`):
 - **reset**: a leakage-adaptive continuous reset after De Geronimo: a PMOS in
   weak-inversion saturation carries the detector leakage, so its resistance
   n U_T / I follows it; a copy of 50 of its fingers with C_z = 50 C_f feeds the
@@ -22,19 +38,38 @@ The channel (v2, `necsa/netlist/channel.py`):
   levels come from ground: every device that must be saturated keeps 50 mV over
   V_dsat at all 225 PVT points (`doc/adr/0010`).
 - **pins**: `vdd vss ibias in csa out`; `ibias` takes the reference current a
-  bias tap sources into the channel (10 uA).
+  bias tap sources into the channel.
+- **system bench**: the channel's benches run with the bias block feeding `ibias`
+  through tap t0, the other three taps loaded as a channel loads them
+  (`necsa/benches/channel.py`, `System`): both schematic pre-layout, both extracted
+  at the point's RC corner post-layout. Its power row is the channel's own supply
+  current plus a quarter of the bias block's.
 
-`make` runs the main job (`python -m necsa.flow all`) into `build/`. The tests run
-the very same command, `make flow BUILD=build/ci`, and hold its outputs.
+`make` runs the main job (`python -m necsa.flow all --block all`) into `build/`;
+`make BLOCK=bias` (or `BLOCK=channel`) runs one block, and
+`python -m necsa.flow STEPS --block channel|bias|all` any steps (channel by default).
+The channel's benches need the bias block's netlists: a channel-only run writes
+them, and extracts the bias block first when its post-layout netlists are missing.
+The tests run the very same command as `make`, `make flow BUILD=build/ci`, and hold
+its outputs. Every block's files are in `build/<block>/` (`necsa_<block>.spice`,
+`.cdl`, `.gds`, `figures.json`, `signoff.json`, `ran.json`, `pex/`, `runs/`); the
+report is `build/report.md`. The steps, per block:
 
-1. **sizing**: hand analysis as code (`necsa/sizing/hand.py`). It characterizes
-   sg13_lv_nmos and sg13_lv_pmos with ngspice (gm, C_gg, K_f/Cox^2, gate
-   leakage), integrates v_e^2 = 8kT/(3gm) + K_f/(Cox^2 W L f) through the CR-RC
-   shaper, and picks the input W/L and current, C_f and the shaper's ratio.
-2. **netlist**: `necsa/netlist/channel.py` writes both the simulation subcircuit
+1. **sizing**: hand analysis as code. The channel's (`necsa/sizing/hand.py`)
+   characterizes sg13_lv_nmos and sg13_lv_pmos with ngspice (gm, C_gg, K_f/Cox^2,
+   gate leakage), integrates v_e^2 = 8kT/(3gm) + K_f/(Cox^2 W L f) through the
+   CR-RC shaper, and picks the input W/L and current, C_f and the shaper's ratio.
+   The bias block's (`necsa/sizing/bias.py`) reads the pair's V_GS from the same
+   characterization and gives R_B, the taps' V_dsat budget at 1.08 V, the Pelgrom
+   sigma of a tap and the start-up residual.
+2. **netlist**: `necsa/netlist/<block>.py` writes both the simulation subcircuit
    and the LVS schematic (CDL) from one device list.
 3. **pre**: the benches at CI's points (see "PVT, leakage and RC corners" below),
-   plus a 40-run fixed-seed Monte Carlo.
+   plus a 40-run fixed-seed Monte Carlo. For the bias block
+   (`necsa/benches/bias.py`): the DC bench at every one of the 225 grid points
+   (every tap at 0.3, 0.55 and 0.8 V, supply sensitivity over 1.08..1.32 V, power,
+   the start-up residual), the 75 start-up runs, the drift temperatures
+   (-40..125 C) and its Monte Carlo (the tap spread). For the channel:
    - step-charge transient: 80 nA x 40 ns into 5 pF, giving gain, peaking time,
      power and the DC levels of `out` and `csa`;
    - `.noise` integrated to ENC (with the detector leakage's shot noise at the
@@ -43,11 +78,14 @@ the very same command, `make flow BUILD=build/ci`, and hold its outputs.
    - stretch figures at typical: ENC slope and PSRR;
    - headroom (`necsa/benches/headroom.py`): |V_DS| - |V_DSsat| of every MOS at
      every short-set point, the three tightest printed per point, gated at
-     `[headroom].min_margin_mV` (diode-connected devices listed, not gated).
+     `[headroom].min_margin_mV` (diode-connected devices listed, not gated);
+   - the window bench (`necsa/benches/window.py`): the channel alone on an ideal
+     reference at each edge of the bias block's tap window, every binding row and
+     the headroom rule at every short-set point (a gate of the report).
 4. **layout**: a klayout.db generator (`necsa/layout/`) using the kit's SG13_dev
-   PCells and our own channel router. Hand-drawn substrate and well ties, pin
-   labels on Metal3, and the CSA input and the shaper's summing node shielded
-   between supply tracks.
+   PCells and our own channel router, the same for every block. Hand-drawn
+   substrate and well ties, pin labels on Metal3, and (the channel's recipe) the
+   CSA input and the shaper's summing node shielded between supply tracks.
 5. **signoff**: the kit's DRC deck at block level with the antenna rules
    (`--antenna`) and without density (density and fill belong to a finished
    tile), gated on zero items. The kit's LVS deck in deep mode, with the verdict
@@ -65,19 +103,33 @@ the very same command, `make flow BUILD=build/ci`, and hold its outputs.
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner.
 7. **post**: the short set of PVT points on the extracted netlist, each point
-   with its wire-RC corner, and the headroom bench on it.
-8. **report**: `build/report.md`. It holds the figures (every point pre and post),
-   the ONE unmet list, the leakage table (gain, peaking, baseline V(out), V(csa),
-   ENC), the independent checks (among them the pole-zero undershoot at 0, 1 and
-   5 nA on a 40 us transient, and the reset's resistance against n U_T / I), the
-   headroom tables and the sign-off verdicts with the LVS pin table.
+   with its wire-RC corner (the channel: its headroom bench too; the bias block:
+   its start-up runs and drift temperatures too).
+8. **report**: `build/report.md`. It holds every block's figures (every point pre
+   and post) and ONE unmet list over the blocks, then a section per block. The
+   channel's: the leakage table (gain, peaking, baseline V(out), V(csa), ENC), the
+   power with the bias share, the headroom tables, the window bench. The bias
+   block's: the tap currents at the short set, every start-up run, the drift, and
+   whether its short set holds this run's worst grid points. Each block's
+   independent checks (the channel's: the pole-zero undershoot at 0, 1 and 5 nA
+   on a 40 us transient, the reset's resistance against n U_T / I, the bias share
+   against the bias block's own bench; the bias block's: the tap current against
+   the beta multiplier by hand, the drift's sign and size against T / R_B(T), the
+   tap spread against Pelgrom, the power against six branches, the supply
+   sensitivity against an AC run, each start-up's settling time read twice) and
+   sign-off verdicts with the LVS pin table.
 
-`make pvt` runs the full PVT grid (below) pre-layout and writes
-`doc/reports/pvt.md` and `pvt.json` (committed).
+`make pvt` runs the channel's full PVT grid (below) on the system bench pre-layout
+and writes `doc/reports/pvt.md` and `pvt.json` (committed).
 
 ## PVT, leakage and RC corners
-All of it is data in `spec/channel.toml`; `tests/test_conditions.py` reads the
-decks the main job ran and holds them to it.
+All of it is data in `spec/channel.toml` (and, the same grid and RC corners, in
+`spec/bias.toml`); `tests/test_conditions.py` reads the decks the main job ran and
+holds them to it. The bias block runs its DC bench at every grid point in CI (it is
+small) and its own short set post-layout: the worst grid point of each of its rows,
+which the report checks against each run (`[pvt.short]` of `spec/bias.toml`); its
+drift row runs the typical corners from -40 to 125 C (`[drift]`), its start-up rows
+the runs of `[startup]`.
 - **PVT point**: one MOS corner (tt, ss, ff, sf, fs), one RES/CAP pairing (typ/typ,
   wcs/wcs, bcs/bcs, wcs/bcs, bcs/wcs), one temperature (-40, 27, 85 C) and one
   supply (1.08, 1.2, 1.32 V): 225 points, named like `ff.bcs-bcs.85C.1.08V`.
@@ -105,7 +157,8 @@ decks the main job ran and holds them to it.
 ## Where things are
 | concern | folder |
 |---|---|
-| spec table (data) and its checker | `spec/channel.toml`, `necsa/spec/` |
+| the blocks: each one's benches, sections, checks | `necsa/blocks/` |
+| spec tables (data, one per block) and the checker | `spec/channel.toml`, `spec/bias.toml`, `necsa/spec/` |
 | sizing (hand analysis) | `necsa/sizing/` |
 | netlists | `necsa/netlist/` |
 | benches, analytic and independent checks | `necsa/benches/` |
@@ -115,11 +168,16 @@ decks the main job ran and holds them to it.
 | tests; test inputs we wrote; files from elsewhere | `tests/`, `tests/cases/`, `tests/fixtures/` |
 
 ## The spec and the unmet list
-`spec/channel.toml` carries every binding and stretch row of the brief, with its
-figure, sense, the limit in force and a `released` flag (false until the first
-release). `tests/test_spec.py` parses the brief and fails on any difference.
-`python -m necsa.spec.check build/figures.clean.json` prints the rows, the
-figures (one line per point and stage) and ONE unmet list:
+`spec/channel.toml` and `spec/bias.toml` together carry every binding and stretch
+row of the brief (each in one table: the tap spread and the reference drift are the
+bias block's), with its figure, sense, the limit in force and a `released` flag
+(false until the first release). The brief writes no binding row for the bias
+block; its binding rows (tap-current window, supply sensitivity, start-up, power)
+are the block's own (`source = "block"`), each with its reason, and are not revised.
+`tests/test_spec.py` parses the brief and fails on any difference.
+`python -m necsa.spec.check build/figures.clean.json` prints, per block, the rows
+and the figures (one line per point and stage, or per group: the grid, the start-up
+runs) and then ONE unmet list over the blocks, each entry named by its block:
 - the binding rows not met, or not measured, at some point and stage CI runs: a
   row missed at 85 C or at 1 nA of leakage is listed like one missed at 27 C;
 - a miss that an ADR's hand analysis shows no design of its kind can avoid (the
@@ -132,13 +190,15 @@ Stretch rows are printed and gate nothing.
 
 ## Make targets
 - `make flow`: the main job (`BUILD=dir` picks the build folder, default `build`).
+- `BLOCK=bias` or `BLOCK=channel` on any target: that block only (default `all`).
 - `make test`: pytest. The test session runs `make flow BUILD=build/ci` once,
   streams its output, holds its outputs to the gates, and prints
   `build/ci/report.md` at the end.
 - `make signoff`: layout, DRC, LVS and extraction.
 - `make pvt`: the full PVT sweep into `doc/reports/` (commit the result; re-pick
   `[pvt.short]` from it).
-- `make mc MC_RUNS=200`: a longer fixed-seed Monte Carlo.
+- `make mc MC_RUNS=200`: a longer fixed-seed Monte Carlo (the channel's figures and the bias
+  block's tap spread).
 
 Parallel ngspice runs: set `NECSA_JOBS` (CI uses 2). Each run has its own folder
 and one thread.

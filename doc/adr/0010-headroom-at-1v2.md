@@ -1,6 +1,6 @@
 # ADR 0010: Headroom over -40..85 C at 1.2 V: the level plan
 
-Status: accepted; partly supersedes 0002 and 0005 (see the last section)
+Status: accepted; partly supersedes 0002 and 0005 (see the last section); M4's W/L revised by 0013
 
 ## Context
 - **The grid.** spec/channel.toml `[pvt]` has 225 PVT points: 5 MOS corners x
