@@ -92,10 +92,13 @@ def test_startup_at_every_run(bias_run, bias_table, stage):
         v = recs[(row, pt.name)]
         assert check.judge(bias_table.rows[row], v)[0], (stage, pt.name, v)
     raw = json.loads(bias_run["raw"].read_text())[stage]
-    # the start-up is off once started: its injector carries nothing, the residual is tens of nA
+    # the start-up is off once started: its injector leaks under 0.1 % of a tap (about
+    # 2 nA at ff 125 C, pA when cold), the residual is MS1's tens of nA
     for pt in bias_table.startup_points():
         r = raw[f"{pt.name}/su"]
-        assert r["i_ms3_end"] < 1e-9 and 10e-9 < r["i_ms1_end"] < 200e-9, (pt.name, r["i_ms3_end"], r["i_ms1_end"])
+        tap = min(r["i_dc"].values())
+        assert r["i_ms3_end"] < 1e-3 * tap and 10e-9 < r["i_ms1_end"] < 200e-9, \
+            (pt.name, r["i_ms3_end"], r["i_ms1_end"])
 
 
 def test_report_shows_the_bias_block(bias_run, bias_table):
@@ -147,7 +150,7 @@ def test_channel_power_carries_the_bias_share(flow_run, table):
         for pt in table.short_set():
             tr = raw[st][f"{pt.name}/tran"]
             want = (tr["idd_channel"] + tr["idd_bias"] / 4) * pt.vdd_V
-            assert tr["power"] == pytest.approx(want, rel=1e-6), (st, pt.name)
+            assert tr["power"] == pytest.approx(want, rel=1e-5), (st, pt.name)     # 6 digits echoed
             assert 30e-6 < tr["idd_bias"] < 90e-6, (st, pt.name, tr["idd_bias"])
     text = flow_run["report"].read_text()
     assert "Power with the bias share" in text and "bias block supply uA (system vs own)" in text

@@ -18,9 +18,9 @@ from necsa.spec.table import point_name
 from conftest import block_figures
 
 
-def deck_facts(sp: Path) -> dict:
+def deck_facts(sp: Path, text: str = None) -> dict:
     """The conditions one ngspice deck sets, read from its text."""
-    text = sp.read_text()
+    text = text if text is not None else sp.read_text()
     libs = dict(re.findall(r"^\.lib\s+(\S+)\.lib\s+(\S+)\s*$", text, re.M))
     leak = re.search(r"^Ileak\s+in\s+0\s+DC\s+(\S+)\s*$", text, re.M)
     return {"libs": libs,
@@ -153,10 +153,10 @@ def test_bias_table_shares_the_channels_grid_and_rc_corners(table, bias_table):
 
 def _bias_deck(sp: Path) -> dict:
     text = sp.read_text()
-    f = deck_facts(sp)
     pwl = re.search(r"^Vdd\s+vdd\s+0\s+PWL\(0 0 (\S+) (\S+)\)", text, re.M)
+    # a ramp's deck: read its supply from the PWL, the rest as any deck
+    f = deck_facts(sp, text.replace(pwl.group(0), f"Vdd vdd 0 {pwl.group(2)}") if pwl else None)
     f["ramp"] = float(pwl.group(1)) if pwl else None
-    f["vdd"] = float(pwl.group(2)) if pwl else f["vdd"]
     f["ic_vp"] = (lambda m: float(m.group(1)) if m else None)(re.search(r"v\(x1\.vp\)=(\S+)", text))
     return f
 

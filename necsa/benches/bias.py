@@ -37,7 +37,7 @@ ends with .control ... .endc and echoes RESULT lines (necsa.spice).
   gives the independent reading t_settle_meas (max over taps and edges; 0 where a
   tap crosses neither edge -- also when it never gets there, which t_settle
   reports as t_stop). The transients integrate by Gear: the trapezoidal default
-  leaves a step-to-step ringing of the uic start (+/-0.3 % at -40 C) to the end.
+  leaves a step-to-step ringing of a start from a held state (+/-0.3 % at -40 C) to the end.
 - run_mc: run_dc's op only (taps at 0.55 V) with mismatch drawn by seed: the four
   tap currents (their spread about their own mean is the tap mirrors' mismatch,
   the common vp cancels) and gm/Id of MT0 (for the Pelgrom estimate).
@@ -245,7 +245,6 @@ def startup_deck(dut_file, cell, corner, temp, mode, i_dc: dict, ramp=None, vdd=
     tstep, tstop, tmax = _timing(mode, ramp)
     taps = f"Vddl vddl 0 {vdd}\n" + _loads()
     frame = _frame(dut_file, cell, corner, temp, vdd, taps)
-    uic = ""
     if mode == "ramp":
         frame = frame.replace(f"Vdd vdd 0 {vdd}\n", f"Vdd vdd 0 PWL(0 0 {ramp:.6g} {vdd})\n")
     else:
@@ -277,12 +276,12 @@ def startup_deck(dut_file, cell, corner, temp, mode, i_dc: dict, ramp=None, vdd=
         "v(vdd)", "v(x1.vn)", "v(x1.vp)", "v(x1.sx)",
         mos_vec(inst(dut_file, "MS1"), PMOS, "ids"), mos_vec(inst(dut_file, "MS3"), NMOS, "ids")])
     last = "[length(time)-1]"
-    # Gear integration: with the trapezoidal default the uic start leaves an
+    # Gear integration: with the trapezoidal default a start from a held state leaves an
     # undamped step-to-step ringing of the capacitive currents (seen: +/-0.3 % of
     # the tap current at -40 C, alternating each step for the whole run)
     body = ["option method=gear",
             f"save {save}",
-            f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}{uic}",
+            f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
             *meas,
             *(spice.echo(f"end_{t}", f"i(Vm{k}){last}") for k, t in enumerate(TAPS)),
             _guard("i_ms1_end", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')}{last})", "0"),

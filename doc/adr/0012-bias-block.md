@@ -65,9 +65,10 @@ Status: accepted
 5. **Start-up.** MS1 (PMOS 0.15/80 um, gate at vss) pulls node sx up; MS2 (NMOS 10/1,
    gate on vn) pulls it down once the core conducts; MS3 (NMOS 2/1, gate sx) injects
    current from vp into vn while sx is high.
-   - Started, sx sits at about 1 mV and MS3 has V_GS = -0.2 V: it carries under 1 pA
-     (under 0.2 nA at ff 125 C). The residual is MS1's current through MS2: 46-105 nA
-     over corners and temperature (71 nA at typical), 0.15 % of the block's supply.
+   - Started, sx sits at about 1 mV and MS3 has V_GS = -0.13 to -0.29 V: it leaks
+     fA when cold, 0.26 nA at most over the grid (85 C), 2 nA at ff 125 C: under
+     0.03 % of a tap. The residual is MS1's current through MS2: 37-131 nA over the
+     grid (71 nA at typical), 0.15 % of the block's supply.
    - From the zero-current state (vp at VDD, vn at 0, VDD up) every tap is within 2 %
      in about 1 us at every corner and temperature; after a 1 us ramp within 0.9
      ramp times; 100 us and 10 ms ramps settle before the ramp ends (the taps follow
@@ -79,9 +80,11 @@ Status: accepted
    1.08..1.32 V. A cascode under MPB does not fit at 1.08 V with MN2's V_DS and
    I R_B; the window has the room. Spec: 40 %/V.
 7. **Noise.** The tap's and the core's current noise reach the channel with MB0's
-   own: the channel's ENC at typical is 200.8 e- fed by the bias block at 8.45 uA,
-   against 190 e- on an ideal 8.5 uA (192.5 e- on 10 uA). The core's positive loop
-   (MPB's noise, mirrored) is the larger part.
+   own: fed by the bias block at 8.45 uA the channel's ENC at typical is 202 e-
+   (with ADR 0013's wider output leg), against 182-190 e- on an ideal 5-8.5 uA
+   reference. The core's positive loop (MPB's noise, mirrored) is the larger part.
+   The sizing code's ENC (169 e-) leaves the bias block out: the check against it
+   now reads 1.20 of its 1.30 tolerance.
 
 ## Consequences
 - The channel's benches run on the system bench from now on: the channel fed

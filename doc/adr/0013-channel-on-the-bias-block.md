@@ -29,12 +29,12 @@ Status: accepted; revises M4's W/L of ADR 0010 (b)
    hot post-layout one.
 
 ## Consequences
-- The extremes at 1 nA become about 22.91 mV/fC (pre, cold) and 17.06 mV/fC (post,
-  hot, estimated from the pre-layout change before the extraction; the main job's
-  report has the measured value). The margin is about 0.4 % on each side: the gain
-  row stays the channel's tightest, and the next lever is the extraction's -3 %
-  (the parasitic C on `in` and `csa`) or a trim.
+- Measured in the main job (the short set of the new sweep): the gain's extremes
+  are 22.92 mV/fC (pre-layout, ff wcs/bcs -40 C 1.32 V, 1 nA) and 17.19 mV/fC
+  (post-layout, ss bcs/wcs 85 C 1.08 V; 17.20 with 1 nA): 0.35 % and 1.1 % inside
+  the window. The gain row stays the channel's tightest; the next lever is the
+  extraction's -3 % (the parasitic C on `in` and `csa`) or a trim.
 - The wider PMOS pair adds current noise at the CSA output: ENC +1 to +2 e- at the
-  short-set points.
+  short-set points; the worst is 290 e- post-layout at ff wcs/wcs 85 C 1.08 V.
 - The channel tolerates the tap window [5, 13] uA as before (the window bench):
   the upper edge is still M7's headroom at ss wcs/wcs 85 C 1.08 V.
