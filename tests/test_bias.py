@@ -245,3 +245,36 @@ def test_window_bench_fails_past_what_the_channel_tolerates(table):
     assert not ok16["ok"] and not ok16["headroom_ok"], ok16
     assert ok16["tightest"][0][0] == "M7" and ok16["tightest"][0][1] < table.headroom_min_V
     assert not res["ok"]
+
+
+def test_short_set_check_fails_when_a_worst_point_is_left_out(bias_table):
+    """The report's gate on the bias block's short set: made-up grid records whose
+    extremes all sit on short-set points pass it; the highest tap current moved to a
+    point outside [pvt.short] fails it and names that point."""
+    from necsa.blocks.bias import short_set_check
+    short = [p.name for p in bias_table.short_set()]
+    outside = next(p.name for p in bias_table.pvt_grid() if p.name not in short)
+    rows = [r for r in bias_table.binding() if r.at and r.at.get("pre") == "grid"]
+
+    def recs(high_tap_at):
+        out = []
+        for p in bias_table.pvt_grid():
+            for row in rows:
+                lo, hi = row.limit if row.sense == "between" else (0.0, row.limit)
+                v = (lo + hi) / 2
+                if p.name == short[1]:                                   # every row's high side
+                    v = hi * 0.99
+                if row.sense == "between" and p.name == short[2]:      # the tap's low side
+                    v = lo * 1.01
+                if row.key == "tap_current" and p.name == short[1] and high_tap_at != short[1]:
+                    v = (lo + hi) / 2
+                if row.key == "tap_current" and p.name == high_tap_at:
+                    v = hi * 0.999
+                out.append({"row": row.key, "corner": p.name, "stage": "pre", "value": v})
+        return out
+
+    ok = short_set_check(recs(short[1]), bias_table)
+    assert ok["ok"] and ok["missing"] == [], ok
+    bad = short_set_check(recs(outside), bias_table)
+    assert not bad["ok"] and bad["missing"] == [outside], bad
+    assert bad["worst"]["tap_current"]["above"]["point"] == outside

@@ -12,7 +12,6 @@ Its benches (necsa.benches.bias):
 - the drift temperatures at typical (the reference-drift stretch row);
 - a fixed-seed Monte Carlo at typical: the four taps of each run (the tap-spread row).
 """
-import json
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path

@@ -13,7 +13,6 @@ and the headroom rule at every short-set point.
 """
 import json
 import time
-from dataclasses import replace
 from pathlib import Path
 
 from .base import Block, load, merge_records, paths, pex_netlist, save
