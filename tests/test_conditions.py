@@ -3,7 +3,7 @@ the corner sections, temperatures, supplies, leakage currents, the netlists of e
 point (the channel's system bench: the channel and the bias block, both at the
 post-layout point's wire-RC corner) and the RC factors in them, the INL charges and
 the Monte Carlo's count and seed. The limits the report applied are the spec's, and
-the spec's rows are the brief's (tests/test_spec.py)."""
+the spec's rows are the request's (tests/test_spec.py)."""
 import json
 import re
 from pathlib import Path
@@ -79,7 +79,7 @@ def test_every_deck_runs_its_point(ran, table, stage):
     assert n > 0
 
 
-def test_inl_charges_span_the_brief_range(ran, table):
+def test_inl_charges_span_the_request_range(ran, table):
     lo, hi = table.conditions["inl_range_fC"]
     assert min(INL_CHARGES_FC) == lo and max(INL_CHARGES_FC) == hi
     lo2, hi2 = min(table.pvt["sweep_inl_fC"]), max(table.pvt["sweep_inl_fC"])
@@ -133,7 +133,7 @@ def test_report_applies_the_spec_limits(flow_run, block):
     for row in table.rows.values():
         line = next(ln for ln in text.splitlines() if ln.startswith(row.key + " "))
         assert row.limit_text() in line, row.key
-        assert (row.figure_text() if row.from_brief else " - ") in line, row.key
+        assert (row.figure_text() if row.from_request else " - ") in line, row.key
         if row.gated:
             assert check.judge(row, row.edges()[row.sides()[0]])[0]
 

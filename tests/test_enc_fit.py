@@ -1,4 +1,4 @@
-"""The brief's acceptance: ENC over peaking time, fitted to sqrt(a/tau_p + b),
+"""The request's acceptance: ENC over peaking time, fitted to sqrt(a/tau_p + b),
 gives a consistent curve. The shaper's R_c and R_f2 are scaled together (tau_p
 from 0.8 to 2.7 us); at each point the transient gives tau_p and the gain, .noise
 the output noise. The fit must hold within 5 %, with a, b > 0; the full form with the reset's

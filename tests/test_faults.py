@@ -1,4 +1,4 @@
-"""Planted design faults must fail the spec row they break (the brief's
+"""Planted design faults must fail the spec row they break (the request's
 acceptance): C_f doubled fails the gain row, the shaper's coupling capacitor cut
 to a quarter fails the peaking-time row (in v2 the coupling capacitor is the
 pole-zero capacitor C_z). The clean design passes both rows in

@@ -1,7 +1,7 @@
-"""The blocks' specification tables against the brief, and the checker's gates.
+"""The blocks' specification tables against the request, and the checker's gates.
 
 Rows come from spec/<block>.toml at collection time, so a new row (or block) is
-tested without editing this file. Figures come from the parsed brief, never retyped;
+tested without editing this file. Figures come from the parsed request, never retyped;
 a block's own rows (source = "block") are held to their own rules.
 """
 import copy
@@ -15,14 +15,14 @@ from pathlib import Path
 import pytest
 
 from necsa import kit
-from necsa.spec import brief as briefmod
+from necsa.spec import request as requestmod
 from necsa.spec import check, table as tablemod
 
 REPO = Path(__file__).resolve().parent.parent
-BRIEF_PATH = REPO.parent / "shared" / "reference" / "brief.txt"
+REQUEST_PATH = REPO.parent / "shared" / "reference" / "request-analog-platform-group.txt"
 TABLES = tablemod.load_all()
 TABLE = TABLES["channel"]
-BRIEF = briefmod.load(BRIEF_PATH)
+REQUEST = requestmod.load(REQUEST_PATH)
 
 ROWS = list(TABLE.rows.values())
 BINDING = [r for r in ROWS if r.binding]
@@ -33,7 +33,7 @@ MC = TABLE.montecarlo
 # every block's rows, as (table, row)
 ALL = [(t, r) for t in TABLES.values() for r in t.rows.values()]
 ALL_GATED = [(t, r) for t, r in ALL if r.gated]
-BLOCK_ROWS = [(t, r) for t, r in ALL if not r.from_brief]
+BLOCK_ROWS = [(t, r) for t, r in ALL if not r.from_request]
 E_CHARGE = 1.602176634e-19          # C, exact by the SI definition (independent of scipy)
 
 
@@ -115,30 +115,30 @@ def some_cells(row, table):
     return list(dict.fromkeys(pick + mc))
 
 
-# ------------------------------------------------------------ table vs brief
-def test_brief_lists_parsed_whole():
+# ------------------------------------------------------------ table vs request
+def test_request_lists_parsed_whole():
     # count the '- ' items under each header by a different route than the parser
     for header, kind in (("Binding rows", "binding"), ("Stretch rows", "stretch")):
-        block = BRIEF.text.split(header, 1)[1].split("\n\n", 1)[0]
+        block = REQUEST.text.split(header, 1)[1].split("\n\n", 1)[0]
         n = sum(1 for ln in block.splitlines() if ln.startswith("- "))
         assert n > 0
-        assert len([r for r in BRIEF.rows if r.kind == kind]) == n
+        assert len([r for r in REQUEST.rows if r.kind == kind]) == n
 
 
-def test_tables_agree_with_brief():
-    assert tablemod.compare_with_brief(TABLES, BRIEF) == []
-    # one block alone lacks the other's brief rows: the comparison says which
-    missing = tablemod.compare_with_brief(TABLE, BRIEF)
-    assert missing and all(d.startswith("brief row missing from the tables") for d in missing)
+def test_tables_agree_with_request():
+    assert tablemod.compare_with_request(TABLES, REQUEST) == []
+    # one block alone lacks the other's request rows: the comparison says which
+    missing = tablemod.compare_with_request(TABLE, REQUEST)
+    assert missing and all(d.startswith("request row missing from the tables") for d in missing)
     assert {d.split(": ", 1)[1].strip("'") for d in missing} == \
-        {r.text for r in TABLES["bias"].rows.values() if r.from_brief}
+        {r.text for r in TABLES["bias"].rows.values() if r.from_request}
 
 
-def test_a_brief_row_in_two_tables_is_an_error():
+def test_a_request_row_in_two_tables_is_an_error():
     raw = copy.deepcopy(TABLES["bias"].raw)
     raw["rows"]["enc_again"] = copy.deepcopy(TABLE.raw["rows"]["enc"])
     twice = dict(TABLES, bias=tablemod.from_dict(raw, TABLES["bias"].path))
-    assert any("in 2 tables" in d for d in tablemod.compare_with_brief(twice, BRIEF))
+    assert any("in 2 tables" in d for d in tablemod.compare_with_request(twice, REQUEST))
 
 
 def test_blocks_and_their_tables():
@@ -151,10 +151,10 @@ def test_blocks_and_their_tables():
         tablemod.load(block="nokit")
 
 
-@pytest.mark.parametrize("br", BRIEF.rows, ids=[r.text for r in BRIEF.rows])
-def test_every_brief_row_is_in_the_table(br):
+@pytest.mark.parametrize("br", REQUEST.rows, ids=[r.text for r in REQUEST.rows])
+def test_every_request_row_is_in_the_table(br):
     rows = [r for t, r in ALL if r.text == br.text]
-    assert len(rows) == 1, f"brief row {br.text!r} not in the tables once"
+    assert len(rows) == 1, f"request row {br.text!r} not in the tables once"
     row = rows[0]
     assert row.kind == br.kind
     assert row.sense == br.sense
@@ -169,40 +169,39 @@ def test_every_brief_row_is_in_the_table(br):
         assert row.limit is None and row.sense == "measure"
 
 
-@pytest.mark.parametrize("row", [r for _, r in ALL if r.from_brief], ids=tids([x for x in ALL if x[1].from_brief]))
-def test_row_limit_is_the_brief_figure_unless_revised(row):
-    br = BRIEF.by_text(row.text)
-    assert br is not None, f"{row.key}: text is not a row of the brief"
+@pytest.mark.parametrize("row", [r for _, r in ALL if r.from_request], ids=tids([x for x in ALL if x[1].from_request]))
+def test_row_limit_is_the_request_figure(row):
+    """Limits never change: the limit in force is the request's figure (and, for a
+    window, its tolerance), parsed from the request."""
+    br = REQUEST.by_text(row.text)
+    assert br is not None, f"{row.key}: text is not a row of the request"
     if row.sense == "measure":
+        assert row.limit is None and br.figure is None
         return
-    if not row.revised:
-        assert row.limit == br.figure
-        assert row.revised_reason is None and row.brief_figure is None
-    else:
-        assert row.brief_figure == br.figure and row.revised_reason
-        pairs = zip(row.limit, br.figure) if row.sense == "range" else [(row.limit, br.figure)]
-        for new, old in pairs:
-            assert 0.5 <= new / old <= 2.0
+    assert row.limit == br.figure
+    if br.sense == "window":
+        assert row.limit_tolerance == br.tolerance
+        lo, hi = row.edges()["below"], row.edges()["above"]
+        assert (lo, hi) == pytest.approx((br.figure * (1 - br.tolerance), br.figure * (1 + br.tolerance)))
 
 
 @pytest.mark.parametrize("table,row", BLOCK_ROWS, ids=tids(BLOCK_ROWS))
-def test_a_blocks_own_row_is_not_the_briefs_and_is_not_revised(table, row):
-    assert BRIEF.by_text(row.text) is None and row.reason and row.reason.strip()
-    assert row.binding and row.gated and not row.revised and row.at
+def test_a_blocks_own_row_is_not_the_requests_and_keeps_its_figure(table, row):
+    assert REQUEST.by_text(row.text) is None and row.reason and row.reason.strip()
+    assert row.binding and row.gated and row.at and row.limit == row.figure
     raw = copy.deepcopy(table.raw)
     raw["rows"][row.key].pop("reason")
     with pytest.raises(tablemod.SpecError, match="reason"):
         tablemod.from_dict(raw, table.path)
     raw = copy.deepcopy(table.raw)
-    lim = raw["rows"][row.key]["limit"]
-    raw["rows"][row.key]["limit"] = [x * 1.1 for x in lim] if isinstance(lim, list) else lim * 1.1
-    raw["rows"][row.key].update(revised_reason="hand analysis", brief_figure=raw["rows"][row.key]["figure"])
-    with pytest.raises(tablemod.SpecError, match="not revised"):
+    fig = raw["rows"][row.key]["figure"]
+    raw["rows"][row.key]["limit"] = [x * 1.1 for x in fig] if isinstance(fig, list) else fig * 1.1
+    with pytest.raises(tablemod.SpecError, match="limits never change"):
         tablemod.from_dict(raw, table.path)
 
 
-def test_pvt_grid_spans_the_brief_libraries():
-    libs = BRIEF.corner_libs
+def test_pvt_grid_spans_the_request_libraries():
+    libs = REQUEST.corner_libs
     assert len(libs) >= 3
     grid = TABLE.pvt_grid()
     assert len(grid) == len({p.name for p in grid}) == (
@@ -215,7 +214,7 @@ def test_pvt_grid_spans_the_brief_libraries():
         sides = {p.sections[lib] for p in grid}
         assert typ.sections[lib] in sides and len(sides - {typ.sections[lib]}) >= 2, lib
     # the nominal conditions are on the grid, with a point on each side of them
-    for key, nom in (("temperatures_C", TABLE.conditions["temperature_C"]), ("supplies_V", BRIEF.supply_V)):
+    for key, nom in (("temperatures_C", TABLE.conditions["temperature_C"]), ("supplies_V", REQUEST.supply_V)):
         vals = TABLE.pvt[key]
         assert nom in vals and min(vals) < nom < max(vals), key
 
@@ -224,7 +223,7 @@ def test_short_set_runs_typical_and_extremes():
     short = TABLE.short_set()
     assert short[0].name == TABLE.pvt["typical"]
     ext = [p for p in short if p.role != "typical"]
-    assert len(ext) >= 2         # the brief: typical and at least two extreme points
+    assert len(ext) >= 2         # the request: typical and at least two extreme points
     for p in ext:
         assert p.name != TABLE.pvt["typical"]
 
@@ -242,10 +241,10 @@ def test_corner_sections_exist_in_the_kit():
         pytest.fail(str(e))       # an unknown kit is a failure called nokit
 
 
-def test_monte_carlo_matches_brief():
-    assert MC["runs"] == BRIEF.mc_runs_ci
+def test_monte_carlo_matches_request():
+    assert MC["runs"] == REQUEST.mc_runs_ci
     assert isinstance(MC["seed"], int)
-    assert set(MC["sections"]) == set(BRIEF.corner_libs)
+    assert set(MC["sections"]) == set(REQUEST.corner_libs)
     assert all(s.endswith("_mismatch") for s in MC["sections"].values())
     typ = TABLE.typical().sections
     assert all(MC["sections"][k] == typ[k] + "_mismatch" for k in typ)
@@ -302,21 +301,21 @@ def test_explained_misses_cite_an_existing_adr_and_only_their_pairings():
     assert all(not r.explained for k, r in TABLE.rows.items() if k != "peaking")
 
 
-def test_conditions_match_brief():
+def test_conditions_match_request():
     c = TABLE.conditions
-    assert c["c_det_pF"] == BRIEF.c_det_pF
-    assert c["pulse_nA"] == BRIEF.pulse_nA
-    assert c["pulse_ns"] == BRIEF.pulse_ns
-    assert c["vdd_V"] == BRIEF.supply_V
-    assert c["peaking_us"] == BRIEF.peaking_us
-    # the test pulse is "about" the brief's electron count
+    assert c["c_det_pF"] == REQUEST.c_det_pF
+    assert c["pulse_nA"] == REQUEST.pulse_nA
+    assert c["pulse_ns"] == REQUEST.pulse_ns
+    assert c["vdd_V"] == REQUEST.supply_V
+    assert c["peaking_us"] == REQUEST.peaking_us
+    # the test pulse is "about" the request's electron count
     q = c["pulse_nA"] * 1e-9 * c["pulse_ns"] * 1e-9 / E_CHARGE
-    assert abs(q / BRIEF.pulse_electrons - 1) < 0.02
-    inl = [r for r in BRIEF.rows if r.condition_range and r.condition_range[2] == "fC"]
+    assert abs(q / REQUEST.pulse_electrons - 1) < 0.02
+    inl = [r for r in REQUEST.rows if r.condition_range and r.condition_range[2] == "fC"]
     assert inl and c["inl_range_fC"] == list(inl[0].condition_range[:2])
-    # the binding peaking row is centred on the brief's peaking time
+    # the binding peaking row is centred on the request's peaking time
     peak = [r for r in BINDING if r.unit == "us" and r.sense == "window"]
-    assert peak and peak[0].figure == BRIEF.peaking_us
+    assert peak and peak[0].figure == REQUEST.peaking_us
     # the C_det in the ENC row's name is the detector of the conditions
     enc = TABLE.rows["enc"]
     assert f"{c['c_det_pF']:g} pF" in enc.text
@@ -324,21 +323,21 @@ def test_conditions_match_brief():
 
 @pytest.mark.parametrize("row", [r for r in BINDING if r.sense in ("min", "max")],
                          ids=ids([r for r in BINDING if r.sense in ("min", "max")]))
-def test_a_flipped_sense_in_the_brief_is_detected(row):
+def test_a_flipped_sense_in_the_request_is_detected(row):
     flip = {"or less": "or more", "or more": "or less"}
     old = next(k for k in flip if row.text.endswith(k))
-    text = BRIEF.text.replace(row.text, row.text[: -len(old)] + flip[old])
+    text = REQUEST.text.replace(row.text, row.text[: -len(old)] + flip[old])
     assert any(row.key in d and "sense" in d
-               for d in tablemod.compare_with_brief(TABLE, briefmod.parse(text)))
+               for d in tablemod.compare_with_request(TABLE, requestmod.parse(text)))
 
 
 @pytest.mark.parametrize("row", GATED, ids=ids(GATED))
-def test_a_changed_figure_in_the_brief_is_detected(row):
+def test_a_changed_figure_in_the_request_is_detected(row):
     fig = f"{row.figure:g}"
     assert fig in row.text
     new = row.text.replace(fig, f"{2 * row.figure:g}", 1)
-    text = BRIEF.text.replace(row.text, new)
-    assert tablemod.compare_with_brief(TABLE, briefmod.parse(text)) != []
+    text = REQUEST.text.replace(row.text, new)
+    assert tablemod.compare_with_request(TABLE, requestmod.parse(text)) != []
 
 
 # ------------------------------------------------------------ gate edges
@@ -446,7 +445,7 @@ def test_a_value_that_is_not_a_number_fails(bad):
 def test_dynamic_range_is_full_scale_over_enc():
     dr = TABLE.rows["dynamic_range"]
     assert dr.derived_from == "enc"
-    br = BRIEF.by_text(dr.text)
+    br = REQUEST.by_text(dr.text)
     assert (dr.full_scale_fC, "fC") == br.full_scale
     assert check.electrons(dr.full_scale_fC) == pytest.approx(electrons(br.full_scale[0]), rel=1e-12)
     c, s = REQUIRED[0]
@@ -569,55 +568,46 @@ def test_figures_file_forms(tmp_path):
         check.read_figures(f)
 
 
-# ------------------------------------------------------------ revision rules
-def revised(key, **fields):
-    raw = copy.deepcopy(TABLE.raw)
+# ------------------------------------------------------------ limits never change
+def with_fields(table, key, **fields):
+    raw = copy.deepcopy(table.raw)
     raw["rows"][key].update(fields)
     return raw
 
 
-@pytest.mark.parametrize("row", GATED, ids=ids(GATED))
-def test_revision_rules(row):
-    reason = "hand analysis, milestone 1: gm/Id limit at 1.2 V"
-    for factor in (2.0, 0.5):     # at most 2x, with a reason and the brief figure: accepted
-        t = tablemod.from_dict(revised(row.key, limit=row.figure * factor,
-                                       revised_reason=reason, brief_figure=row.figure))
-        assert t.rows[row.key].revised
-        # the brief's figure is printed beside the revised limit
-        line = next(ln for ln in check.format_report(check.evaluate([], t)).splitlines()
-                    if ln.startswith(row.key + " "))
-        assert t.rows[row.key].figure_text() in line and "revised" in line
-    for factor in (2.01, 0.49):   # beyond 2x: refused
-        with pytest.raises(tablemod.SpecError, match="factor"):
-            tablemod.from_dict(revised(row.key, limit=row.figure * factor,
-                                       revised_reason=reason, brief_figure=row.figure))
-    with pytest.raises(tablemod.SpecError, match="reason"):
-        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, brief_figure=row.figure))
-    with pytest.raises(tablemod.SpecError, match="reason"):
-        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, revised_reason="  ",
-                                   brief_figure=row.figure))
-    with pytest.raises(tablemod.SpecError, match="brief_figure"):
-        tablemod.from_dict(revised(row.key, limit=row.figure * 1.5, revised_reason=reason))
+@pytest.mark.parametrize("table,row", ALL_GATED, ids=tids(ALL_GATED))
+def test_no_revision_path(table, row):
+    """A table that carries a limit of its own, a revised tolerance, or the fields of
+    a revision is refused, whatever the factor or the reason."""
+    fig = row.figure
+    scaled = lambda k: [x * k for x in fig] if isinstance(fig, list) else fig * k
+    tries = [dict(limit=scaled(k)) for k in (2.0, 1.01, 0.5)] + [dict(limit=fig)]
+    tries += [dict(revised_reason="hand analysis, milestone 1"), dict(request_figure=fig),
+              dict(limit=scaled(1.5), revised_reason="hand analysis", request_figure=fig)]
     if row.sense == "window":
-        with pytest.raises(tablemod.SpecError, match="factor"):
-            tablemod.from_dict(revised(row.key, limit_tolerance=row.tolerance * 2.5,
-                                       revised_reason=reason, brief_figure=row.figure))
+        tries.append(dict(limit_tolerance=row.tolerance * 2))
+    for fields in tries:
+        with pytest.raises(tablemod.SpecError, match="limits never change"):
+            tablemod.from_dict(with_fields(table, row.key, **fields), table.path)
+    # a request row whose figure was changed is a difference from the request
+    if row.from_request:
+        t = tablemod.from_dict(with_fields(table, row.key, figure=scaled(1.01)), table.path)
+        diffs = tablemod.compare_with_request({**TABLES, table.block: t}, REQUEST)
+        assert any(d.startswith(f"{table.block}.{row.key}: figure") for d in diffs), diffs
 
 
-def test_revised_limit_is_the_one_enforced():
-    enc = TABLE.rows["enc"]
-    t = tablemod.from_dict(revised("enc", limit=enc.figure * 1.5, revised_reason="hand analysis",
-                                   brief_figure=enc.figure))
-    c, s = REQUIRED[0]
-    rep = check.evaluate(set_value(full_records(), enc, c, s, enc.figure * 1.2), t)
-    assert rep.verdict("enc", c, s) is True
+def test_spec_code_has_no_revision_path():
+    """The spec code carries no factor-2 allowance and no revision fields."""
+    src = (REPO / "necsa" / "spec" / "table.py").read_text() + (REPO / "necsa" / "spec" / "check.py").read_text()
+    assert "MAX_REVISION" not in src and ".revised" not in src
+    assert not {"limit", "limit_tolerance", "revised_reason", "request_figure"} & set(tablemod.Row.__dataclass_fields__)
 
 
 # ------------------------------------------------------------ CLI
 def run_cli(tmp_path, recs, toml_text=None):
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
-    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--brief", str(BRIEF_PATH)]
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH)]
     tp = TABLE.path
     if toml_text is not None:
         tp = tmp_path / "channel.toml"
@@ -648,12 +638,12 @@ def test_cli_exit_status(tmp_path):
     p = run_cli(tmp_path, full_records(), released)
     assert p.returncode == 0, p.stdout + p.stderr
 
-    # a table drifted from the brief is an error, not a verdict
-    pair = f"figure = {enc.figure}\nlimit = {enc.limit}"
-    drift = text.replace(pair, f"figure = {enc.figure * 2}\nlimit = {enc.limit * 2}", 1)
+    # a table drifted from the request is an error, not a verdict
+    pair = f"figure = {enc.figure}\n"
+    drift = text.replace(pair, f"figure = {enc.figure * 2}\n", 1)
     assert drift != text
     p = run_cli(tmp_path, full_records(), drift)
-    assert p.returncode == 2 and "brief" in p.stderr
+    assert p.returncode == 2 and "request" in p.stderr
 
 
 @pytest.mark.parametrize("table,row", [x for x in ALL_GATED if x[0].block != "channel"],
@@ -691,12 +681,12 @@ def test_one_unmet_list_over_the_blocks():
 
 
 def test_cli_every_block(tmp_path):
-    """Without --table the CLI checks every block's table (and the whole brief): records
+    """Without --table the CLI checks every block's table (and the whole request): records
     carry their block; one released table with a miss fails, an unreleased one lists it."""
     recs = [dict(r, block=b) for b, t in TABLES.items() for r in full_records(t)]
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
-    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--brief", str(BRIEF_PATH)]
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH)]
     p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stderr
     assert "block=bias" in p.stdout and "block=channel" in p.stdout and "UNMET binding rows: none" in p.stdout

@@ -50,7 +50,7 @@ from .characterize import characterize, oxide_capacitance, K_B
 
 Q_E = encmod.Q_E
 
-# design choices that are not in the brief (each has its reason)
+# design choices that are not in the request (each has its reason)
 V_SWING_CSA = 0.20     # V: CSA output room: VDD - V(csa) at rest ~0.3 V (the MR1 replica) less V_dsat(M4) ~0.1 V
 SWING_MARGIN = 1.5     # C_f >= 1.5 x Q_fs / V_SWING_CSA: full scale uses 2/3 of the room
 N_PZ = 50              # C_z = n_pz C_f ~ 7.6 pF: R_c = t_p / C_z ~ 200 kohm (rppd area), its noise ~40 e-,

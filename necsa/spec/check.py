@@ -2,11 +2,11 @@
 the ONE unmet list.
 
 CLI:
-    python -m necsa.spec.check figures.json [--table spec/<block>.toml ...] [--brief PATH]
+    python -m necsa.spec.check figures.json [--table spec/<block>.toml ...] [--request PATH]
 
 It loads and validates the tables (default: every block's, spec/*.toml), compares
-them together with the brief (a difference is an error), evaluates every record
-against its block's table, prints per block the rows (limit in force, the brief's
+them together with the request (a difference is an error), evaluates every record
+against its block's table, prints per block the rows (limit in force, the request's
 figure beside it, stretch rows marked "stretch, not gated"), the figures (one line
 per point and stage, or per group of points: the short set pre and post, the
 leakage points, a grid, start-up runs, the Monte Carlo) and then ONE unmet list
@@ -14,7 +14,7 @@ over all blocks: binding rows that miss at some point/stage and those not measur
 at a required one, each entry named by its block.
 
 Exit status: 0 = fine (or not released: unmet rows are listed, not failing);
-1 = a released table has a binding row unmet; 2 = bad input (table, brief, JSON).
+1 = a released table has a binding row unmet; 2 = bad input (table, request, JSON).
 
 figures.json, written by the benches (either a bare list or {"records": [...]}):
     {"records": [
@@ -48,7 +48,7 @@ from pathlib import Path
 
 from scipy.constants import elementary_charge
 
-from necsa.spec import brief as briefmod
+from necsa.spec import request as requestmod
 from necsa.spec import table as tablemod
 from necsa.spec.table import Row, Table
 
@@ -276,7 +276,7 @@ def _cell_text(row: Row, rs: list) -> str:
 
 
 def format_block(rep: Report) -> str:
-    """One block: the rows (limit in force, the brief's figure or the block's reason,
+    """One block: the rows (limit in force, the request's figure or the block's reason,
     kind), then the figures: one line per point and stage or group of points (post
     lines of one point name their wire-RC corner), a column per row, the worst value
     of a line with its verdict."""
@@ -297,23 +297,21 @@ def format_block(rep: Report) -> str:
            "point names: <mos>.<res>-<cap>.<T>C.<VDD>V[.leak<I>nA] (+: drawn from `in`, the signal's polarity)"
            + ("; su.<mos>.<T>C.<ramp|start>: start-up runs" if t.startup_points() else ""),
            ""]
-    head = ["row", "limit", "brief", "note"]
+    head = ["row", "limit", "request", "note"]
     lines = []
     for row in t.rows.values():
         note = "binding" if row.binding else "stretch, not gated"
-        if not row.from_brief:
+        if not row.from_request:
             note += "; the block's own row" + (f" (typ {row.typical:g} {row.unit})" if row.typical else "")
-        if row.revised:
-            note += f"; revised: {row.revised_reason}"
         if row.derived_from:
             note += f"; from {row.derived_from}"
         if row.key in t.leakage.get("rows", []):
             note += "; also at every leakage point"
-        lines.append([row.key, row.limit_text(), row.figure_text() if row.from_brief else "-", note])
+        lines.append([row.key, row.limit_text(), row.figure_text() if row.from_request else "-", note])
     out += _columns([head] + lines)
-    own = [r for r in t.rows.values() if not r.from_brief]
+    own = [r for r in t.rows.values() if not r.from_request]
     if own:
-        out += ["the block's own rows (the brief writes none for this block):"]
+        out += ["the block's own rows (the request writes none for this block):"]
         out += [f"  {r.key}: {r.text}; why: {r.reason}" for r in own]
     out += [""]
     keys = [k for k in t.rows if any(r.row == k for r in rep.results)] or list(t.rows)
@@ -384,24 +382,24 @@ def main(argv=None) -> int:
     ap.add_argument("figures", type=Path)
     ap.add_argument("--table", type=Path, action="append", default=None,
                     help="a block's spec table (repeat for several; default: every block's)")
-    ap.add_argument("--brief", type=Path, default=None,
-                    help="brief.txt (default: ../shared/reference/brief.txt)")
+    ap.add_argument("--request", type=Path, default=None,
+                    help="request-analog-platform-group.txt (default: ../shared/reference/request-analog-platform-group.txt)")
     a = ap.parse_args(argv)
     try:
         ts = [tablemod.load(t) for t in a.table] if a.table else list(tablemod.load_all().values())
         tables = {t.block: t for t in ts}
         if len(tables) != len(ts):
             raise tablemod.SpecError("two tables of one block")
-        bpath = a.brief or ts[0].brief_path()
+        bpath = a.request or ts[0].request_path()
         if not bpath.exists():
-            raise tablemod.SpecError(f"brief not found at {bpath}")
-        # the brief's rows are spread over the blocks: compare the full set when it is given
+            raise tablemod.SpecError(f"request not found at {bpath}")
+        # the request's rows are spread over the blocks: compare the full set when it is given
         full = set(tables) == set(tablemod.BLOCKS)
-        b = briefmod.load(bpath)
-        diffs = tablemod.compare_with_brief(tables, b) if full else \
-            [d for d in tablemod.compare_with_brief(tables, b) if not d.startswith("brief row missing")]
+        b = requestmod.load(bpath)
+        diffs = tablemod.compare_with_request(tables, b) if full else \
+            [d for d in tablemod.compare_with_request(tables, b) if not d.startswith("request row missing")]
         if diffs:
-            raise tablemod.SpecError("table differs from the brief:\n  " + "\n  ".join(diffs))
+            raise tablemod.SpecError("table differs from the request:\n  " + "\n  ".join(diffs))
         reps = evaluate_all(read_figures(a.figures), tables)
     except (tablemod.SpecError, FiguresError, OSError, json.JSONDecodeError) as e:
         print(f"spec check error: {e}", file=sys.stderr)

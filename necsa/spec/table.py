@@ -1,14 +1,15 @@
 """Load and validate a block's spec table, spec/<block>.toml (the specification as
 data): spec/channel.toml, spec/bias.toml (one file per block; BLOCKS in build order).
 
-Validation refuses a table that the brief's rules forbid: a limit revised by
-more than a factor of 2, or revised without a reason, or a revision that does
-not carry the brief's figure beside it. A row is the brief's (its text is a row
-of the brief) or the block's own (`source = "block"`: a row the brief does not
-write, such as the bias block's tap-current window, with its `reason`); a block
-row is never revised. `compare_with_brief` lists every way the tables together
-differ from the parsed brief: each brief row in exactly one table, with the
-brief's figure (used by the tests and the checker).
+Limits never change. A row's limit is its figure: the request's figure for a row
+of the request (its text is a row of "Request from the analog platform group",
+Binding rows or Stretch rows), or, for a block's own row (`source = "block"`: a
+row the request does not write, such as the bias block's tap-current window),
+the figure it was first given, with its `reason`. A table that carries a limit
+of its own (`limit`, `limit_tolerance`) or a revision (`revised_reason`, a
+figure beside the limit) is refused. `compare_with_request` lists every way the
+tables together differ from the parsed request: each request row in exactly one
+table, with the request's figure and tolerance (used by the tests and the checker).
 """
 from __future__ import annotations
 
@@ -19,23 +20,24 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from necsa import ROOT
-from necsa.spec import brief as briefmod
+from necsa.spec import request as requestmod
 
 SPEC_DIR = ROOT / "spec"
 BLOCKS = ("bias", "channel")        # build order: the channel's benches run on the bias block's netlists
 TABLE_PATH = SPEC_DIR / "channel.toml"
 SENSES = ("min", "max", "window", "range", "between", "measure")
-SOURCES = ("brief", "block")
+SOURCES = ("request", "block")
 # point sets a row can be required at ([rows.x].at = {pre = "grid", post = "short"})
 POINT_SETS = ("short", "grid", "leakage", "startup_ramp", "startup_zero", "drift", "typical")
 KINDS = ("binding", "stretch")
 STAGES = ("pre", "post")
 FORMULAS = ("copy", "full_scale_over")
-MAX_REVISION = 2.0      # the brief: a factor of 2 at most
+# fields a row may not carry: a limit of its own, or a revision of it
+NO_LIMIT_FIELDS = ("limit", "limit_tolerance", "revised_reason", "request_figure")
 
 
 class SpecError(ValueError):
-    """The table breaks a rule of the brief, or is malformed."""
+    """The table breaks a rule of the request, or is malformed."""
 
 
 @dataclass
@@ -46,12 +48,8 @@ class Row:
     bench: str
     unit: str
     sense: str
-    figure: object = None       # the brief's figure (float, or [lo, hi] for range)
+    figure: object = None       # the request's figure (float, or [lo, hi] for range): the limit
     tolerance: float | None = None
-    limit: object = None        # in force
-    limit_tolerance: float | None = None
-    revised_reason: str | None = None
-    brief_figure: object = None
     derived_from: str | None = None
     formula: str | None = None
     full_scale_fC: float | None = None
@@ -59,8 +57,8 @@ class Row:
     # avoid: [{rc_pairings = ["wcs/wcs", ..], adr = "doc/adr/..."}]; they stay on
     # the unmet list, annotated with the ADR (nothing is waived)
     explained: list | None = None
-    # "brief" (the text is a row of the brief) or "block" (the block's own row; reason says why)
-    source: str = "brief"
+    # "request" (the text is a row of the request) or "block" (the block's own row; reason says why)
+    source: str = "request"
     reason: str | None = None
     typical: float | None = None    # a block row's design value, printed beside its limit
     # where the row is required: {stage: point set} (default: the short set pre and post)
@@ -84,13 +82,18 @@ class Row:
         return self.binding and self.sense != "measure"
 
     @property
-    def from_brief(self) -> bool:
-        return self.source == "brief"
+    def from_request(self) -> bool:
+        return self.source == "request"
 
     @property
-    def revised(self) -> bool:
-        return _as_list(self.limit) != _as_list(self.figure) or (
-            self.sense == "window" and self.limit_tolerance != self.tolerance)
+    def limit(self):
+        """The limit in force: the row's figure, always (limits never change)."""
+        return self.figure
+
+    @property
+    def limit_tolerance(self) -> float | None:
+        """A window's relative tolerance in force: the row's tolerance."""
+        return self.tolerance
 
     def sides(self) -> list[str]:
         """The sides on which a value can miss the limit."""
@@ -207,7 +210,7 @@ class Table:
     conditions: dict
     montecarlo: dict
     extraction: dict
-    brief_rel: str
+    request_rel: str
     raw: dict = field(repr=False, default_factory=dict)
     block: str = "channel"
 
@@ -221,9 +224,9 @@ class Table:
     def stretch(self):
         return [r for r in self.rows.values() if not r.binding]
 
-    def brief_path(self) -> Path:
-        # brief_rel is relative to the repo root's parent (../shared in CI)
-        return ROOT.parent / self.brief_rel
+    def request_path(self) -> Path:
+        # request_rel is relative to the repo root's parent (../shared in CI)
+        return ROOT.parent / self.request_rel
 
     # ------------------------------------------------------------------ points
     def pvt_grid(self) -> list:
@@ -401,13 +404,6 @@ def _as_list(x):
     return list(x) if isinstance(x, (list, tuple)) else x
 
 
-def _ratio(a, b) -> float:
-    if b == 0 or a == 0:
-        return math.inf if a != b else 1.0
-    r = abs(a / b)
-    return max(r, 1 / r) if a / b > 0 else math.inf
-
-
 def validate_row(row: Row) -> None:
     k = row.key
     if row.kind not in KINDS:
@@ -424,47 +420,23 @@ def validate_row(row: Row) -> None:
     if row.sense == "measure":
         if row.binding:
             raise SpecError(f"{k}: a binding row needs a figure")
-        if row.figure is not None or row.limit is not None:
-            raise SpecError(f"{k}: a measured-only row has no figure or limit")
+        if row.figure is not None:
+            raise SpecError(f"{k}: a measured-only row has no figure")
         return
-    if row.figure is None or row.limit is None:
-        raise SpecError(f"{k}: sense {row.sense} needs figure and limit")
+    if row.figure is None:
+        raise SpecError(f"{k}: sense {row.sense} needs a figure")
     if row.sense in ("range", "between"):
-        if not (isinstance(row.limit, list) and len(row.limit) == 2
-                and row.limit[0] < row.limit[1]):
-            raise SpecError(f"{k}: a {row.sense} limit is [low, high]")
-    elif not isinstance(row.limit, (int, float)) or not math.isfinite(row.limit):
-        raise SpecError(f"{k}: limit must be a finite number")
-    if row.sense == "window":
-        for name in ("tolerance", "limit_tolerance"):
-            t = getattr(row, name)
-            if t is None or not 0 < t < 1:
-                raise SpecError(f"{k}: window {name} must be relative, in (0, 1)")
+        if not (isinstance(row.figure, list) and len(row.figure) == 2
+                and row.figure[0] < row.figure[1]):
+            raise SpecError(f"{k}: a {row.sense} figure is [low, high]")
+    elif not isinstance(row.figure, (int, float)) or not math.isfinite(row.figure):
+        raise SpecError(f"{k}: figure must be a finite number")
+    if row.sense == "window" and (row.tolerance is None or not 0 < row.tolerance < 1):
+        raise SpecError(f"{k}: window tolerance must be relative, in (0, 1)")
     if row.derived_from and row.formula not in FORMULAS:
         raise SpecError(f"{k}: formula {row.formula!r} not in {FORMULAS}")
     if row.formula == "full_scale_over" and not row.full_scale_fC:
         raise SpecError(f"{k}: full_scale_over needs full_scale_fC")
-    if row.source == "block" and (row.revised or row.revised_reason or row.brief_figure is not None):
-        # the brief's revision rule is for the brief's figures; a block row is set once
-        raise SpecError(f"{k}: a block's own row is not revised (limit == figure)")
-    if not row.revised:
-        if row.revised_reason or row.brief_figure is not None:
-            raise SpecError(f"{k}: revision fields set but limit equals the figure")
-        return
-    # a revision: once, with a reason, by 2x at most, brief figure beside it
-    if not (row.revised_reason and row.revised_reason.strip()):
-        raise SpecError(f"{k}: limit revised without revised_reason")
-    if _as_list(row.brief_figure) != _as_list(row.figure):
-        raise SpecError(f"{k}: a revised row carries brief_figure == figure "
-                        f"({row.figure!r}), got {row.brief_figure!r}")
-    pairs = list(zip(_as_list(row.limit), _as_list(row.figure))) \
-        if row.sense in ("range", "between") else [(row.limit, row.figure)]
-    if row.sense == "window":
-        pairs.append((row.limit_tolerance, row.tolerance))
-    for new, old in pairs:
-        if _ratio(new, old) > MAX_REVISION * (1 + 1e-12):
-            raise SpecError(f"{k}: revision {old} -> {new} is beyond a factor "
-                            f"of {MAX_REVISION:g}")
 
 
 def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
@@ -473,6 +445,9 @@ def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
     rows = {}
     known = set(Row.__dataclass_fields__) - {"key"}
     for key, r in d.get("rows", {}).items():
+        moved = sorted(set(r) & set(NO_LIMIT_FIELDS))
+        if moved:
+            raise SpecError(f"{key}: {moved}: limits never change; a row's limit is its figure")
         extra = set(r) - known
         if extra:
             raise SpecError(f"{key}: unknown fields {sorted(extra)}")
@@ -500,9 +475,16 @@ def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
     t = Table(path=Path(path), released=d["released"], rows=rows, pvt=d.get("pvt", {}),
               leakage=d.get("leakage", {}), conditions=d.get("conditions", {}), montecarlo=mc,
               extraction=d.get("extraction", {}),
-              brief_rel=d.get("brief", {}).get("path", "shared/reference/brief.txt"), raw=d, block=block)
+              request_rel=_request_rel(d), raw=d, block=block)
     _validate_points(t)
     return t
+
+
+def _request_rel(d: dict) -> str:
+    rel = d.get("request", {}).get("path")
+    if not rel:
+        raise SpecError("[request] needs path (the request, relative to the repo root's parent)")
+    return rel
 
 
 def _validate_points(t: Table) -> None:
@@ -585,77 +567,77 @@ def load_all() -> dict:
     return {b: load(block=b) for b in BLOCKS}
 
 
-def compare_with_brief(tables, b: briefmod.Brief) -> list[str]:
+def compare_with_request(tables, b: requestmod.Request) -> list[str]:
     """Every difference between the tables (one Table, or several: a list or a dict
-    block -> Table) and the brief; empty when they agree. Each brief row is in
-    exactly one table; a block's own rows (source = "block") are not the brief's."""
+    block -> Table) and the request; empty when they agree. Each request row is in
+    exactly one table; a block's own rows (source = "block") are not the request's."""
     if isinstance(tables, Table):
         tables = [tables]
     elif isinstance(tables, dict):
         tables = list(tables.values())
     diffs = []
-    rows = [(t, r) for t in tables for r in t.rows.values() if r.from_brief]
+    rows = [(t, r) for t in tables for r in t.rows.values() if r.from_request]
     by_text, by_name = {}, {}     # by name so a reworded figure or sense is named precisely
     for t, r in rows:
         by_text.setdefault(r.text, []).append((t, r))
         try:
-            by_name.setdefault((r.kind, briefmod.parse_row(r.text, r.kind).name), (t, r))
+            by_name.setdefault((r.kind, requestmod.parse_row(r.text, r.kind).name), (t, r))
         except ValueError:
             pass
     for br in b.rows:
         hits = by_text.get(br.text) or ([by_name[(br.kind, br.name)]] if (br.kind, br.name) in by_name else [])
         if not hits:
-            diffs.append(f"brief row missing from the tables: {br.text!r}")
+            diffs.append(f"request row missing from the tables: {br.text!r}")
             continue
         if len(hits) > 1:
-            diffs.append(f"brief row in {len(hits)} tables ({', '.join(t.block for t, _ in hits)}): {br.text!r}")
+            diffs.append(f"request row in {len(hits)} tables ({', '.join(t.block for t, _ in hits)}): {br.text!r}")
         t, row = hits[0]
         k = f"{t.block}.{row.key}" if len(tables) > 1 else row.key
         if row.text != br.text:
-            diffs.append(f"{k}: text {row.text!r} but the brief says {br.text!r}")
+            diffs.append(f"{k}: text {row.text!r} but the request says {br.text!r}")
         if row.kind != br.kind:
-            diffs.append(f"{k}: kind {row.kind} but the brief says {br.kind}")
+            diffs.append(f"{k}: kind {row.kind} but the request says {br.kind}")
         if row.sense != br.sense:
-            diffs.append(f"{k}: sense {row.sense} but the brief says {br.sense}")
+            diffs.append(f"{k}: sense {row.sense} but the request says {br.sense}")
         if _as_list(row.figure) != _as_list(br.figure):
-            diffs.append(f"{k}: figure {row.figure} but the brief says {br.figure}")
+            diffs.append(f"{k}: figure {row.figure} but the request says {br.figure}")
         if br.unit is not None and row.unit != br.unit:
-            diffs.append(f"{k}: unit {row.unit!r} but the brief says {br.unit!r}")
+            diffs.append(f"{k}: unit {row.unit!r} but the request says {br.unit!r}")
         if br.unit is None and br.figure is not None and row.unit != "":
-            diffs.append(f"{k}: the brief's figure has no unit, table says {row.unit!r}")
+            diffs.append(f"{k}: the request's figure has no unit, table says {row.unit!r}")
         if br.tolerance is not None and row.tolerance != br.tolerance:
-            diffs.append(f"{k}: tolerance {row.tolerance} but the brief says {br.tolerance}")
+            diffs.append(f"{k}: tolerance {row.tolerance} but the request says {br.tolerance}")
         if br.full_scale and (row.full_scale_fC, "fC") != br.full_scale:
-            diffs.append(f"{k}: full scale {row.full_scale_fC} fC, brief {br.full_scale}")
-    brief_texts = {r.text for r in b.rows}
+            diffs.append(f"{k}: full scale {row.full_scale_fC} fC, request {br.full_scale}")
+    request_texts = {r.text for r in b.rows}
     for t, row in rows:
-        if row.text not in brief_texts:
-            diffs.append(f"{row.key}: text not a row of the brief: {row.text!r}")
+        if row.text not in request_texts:
+            diffs.append(f"{row.key}: text not a row of the request: {row.text!r}")
     for table in tables:
         cond = table.conditions
-        # the detector and pulse conditions are the channel's; every block runs at the brief's supply
+        # the detector and pulse conditions are the channel's; every block runs at the request's supply
         names = (("vdd_V", b.supply_V), ("c_det_pF", b.c_det_pF), ("pulse_nA", b.pulse_nA),
                  ("pulse_ns", b.pulse_ns), ("peaking_us", b.peaking_us)) if table.block == "channel" \
             else (("vdd_V", b.supply_V),)
         for name, want in names:
             if want is None or cond.get(name) != want:
-                diffs.append(f"{table.block}: conditions.{name} = {cond.get(name)} but the brief says {want}")
+                diffs.append(f"{table.block}: conditions.{name} = {cond.get(name)} but the request says {want}")
         if table.block == "channel":
             inl = [r for r in b.rows if r.condition_range and r.condition_range[2] == "fC"]
             for r in inl:
                 if list(cond.get("inl_range_fC", [])) != list(r.condition_range[:2]):
                     diffs.append(f"conditions.inl_range_fC {cond.get('inl_range_fC')} "
-                                 f"but the brief says {r.condition_range[:2]}")
+                                 f"but the request says {r.condition_range[:2]}")
         if table.montecarlo.get("runs") != b.mc_runs_ci:
             diffs.append(f"{table.block}: montecarlo.runs {table.montecarlo.get('runs')} "
-                         f"but the brief says {b.mc_runs_ci}")
+                         f"but the request says {b.mc_runs_ci}")
         mc_libs = set(table.montecarlo.get("sections", {}))
         if mc_libs != set(b.corner_libs):
             diffs.append(f"{table.block}: montecarlo: libraries {sorted(mc_libs)} "
-                         f"but the brief names {b.corner_libs}")
+                         f"but the request names {b.corner_libs}")
         libs = {"cornerMOSlv"} | {k for q in table.pvt.get("rc_pairings", []) for k in q}
         if libs != set(b.corner_libs):
-            diffs.append(f"{table.block}: pvt: libraries {sorted(libs)} but the brief names {b.corner_libs}")
+            diffs.append(f"{table.block}: pvt: libraries {sorted(libs)} but the request names {b.corner_libs}")
         if b.supply_V not in table.pvt.get("supplies_V", []):
-            diffs.append(f"{table.block}: pvt: supplies {table.pvt.get('supplies_V')} miss the brief's {b.supply_V} V")
+            diffs.append(f"{table.block}: pvt: supplies {table.pvt.get('supplies_V')} miss the request's {b.supply_V} V")
     return diffs

@@ -1,10 +1,10 @@
-"""Read the request (brief.txt) into data, so the spec table can be held to it.
+"""Read the request (request-analog-platform-group.txt) into data, so the spec table can be held to it.
 
-Nothing here retypes the brief: rows, figures, units, senses, corner library
+Nothing here retypes the request: rows, figures, units, senses, corner library
 names, the Monte Carlo count and the test conditions are all parsed from the
 text. The tests compare spec/channel.toml with what this module returns.
 
-Row forms the parser understands (the brief's own wording decides the sense):
+Row forms the parser understands (the request's own wording decides the sense):
   "<name>: <fig> <unit>, within <tol>%"   -> window, centre fig, relative tol
   "<name>: <fig> <unit> or less"          -> max
   "<name>: <fig> <unit> or more"          -> min
@@ -26,32 +26,32 @@ from necsa import ROOT
 NUM = r"-?\d+(?:[.,]\d+)*"
 
 
-def brief_path(repo_root: Path | None = None) -> Path:
-    """The brief sits beside the repo, in shared/reference (read-only)."""
+def request_path(repo_root: Path | None = None) -> Path:
+    """The request sits beside the repo, in shared/reference (read-only)."""
     root = Path(repo_root) if repo_root else ROOT
-    return root.parent / "shared" / "reference" / "brief.txt"
+    return root.parent / "shared" / "reference" / "request-analog-platform-group.txt"
 
 
 def _num(s: str) -> float:
-    # "20,000" is a thousands separator in the brief, never a decimal comma
+    # "20,000" is a thousands separator in the request, never a decimal comma
     return float(s.replace(",", ""))
 
 
 @dataclass
-class BriefRow:
-    text: str                 # the row as the brief words it
+class RequestRow:
+    text: str                 # the row as the request words it
     kind: str                 # "binding" | "stretch"
     name: str                 # the part before the figure
     sense: str                # "min" | "max" | "window" | "range" | "measure"
     figure: float | list | None = None
-    unit: str | None = None   # None when the brief gives none
+    unit: str | None = None   # None when the request gives none
     tolerance: float | None = None   # relative, for windows
     condition_range: tuple | None = None   # e.g. (0.2, 20.0, "fC")
     full_scale: tuple | None = None        # e.g. (20.0, "fC") for "over ENC"
 
 
 @dataclass
-class Brief:
+class Request:
     text: str
     rows: list = field(default_factory=list)
     corner_libs: list = field(default_factory=list)
@@ -89,10 +89,10 @@ def _list_after(text: str, header_re: str) -> list[str]:
                 elif items or s:
                     break
             return items
-    raise ValueError(f"brief has no list under {header_re!r}")
+    raise ValueError(f"request has no list under {header_re!r}")
 
 
-def _name_extras(row: BriefRow) -> None:
+def _name_extras(row: RequestRow) -> None:
     m = re.search(rf"from ({NUM}) to ({NUM}) (\S+)", row.name)
     if m and row.sense != "range":
         row.condition_range = (_num(m.group(1)), _num(m.group(2)), m.group(3))
@@ -101,41 +101,41 @@ def _name_extras(row: BriefRow) -> None:
         row.full_scale = (_num(m.group(1)), m.group(2))
 
 
-def parse_row(item: str, kind: str) -> BriefRow:
+def parse_row(item: str, kind: str) -> RequestRow:
     if ":" in item:
         # the figure follows the last colon; a name may hold commas (power row)
         name, rest = item.rsplit(":", 1)
         rest = rest.strip()
         m = re.fullmatch(rf"({NUM})\s*(.*?),\s*within ({NUM})\s*%", rest)
         if m:
-            row = BriefRow(item, kind, name.strip(), "window", _num(m.group(1)),
+            row = RequestRow(item, kind, name.strip(), "window", _num(m.group(1)),
                            m.group(2).strip() or None, _num(m.group(3)) / 100)
         else:
             m = re.fullmatch(rf"({NUM})\s*(.*?)\s+or (less|more)", rest)
             if not m:
-                raise ValueError(f"brief row not understood: {item!r}")
+                raise ValueError(f"request row not understood: {item!r}")
             sense = "max" if m.group(3) == "less" else "min"
-            row = BriefRow(item, kind, name.strip(), sense, _num(m.group(1)),
+            row = RequestRow(item, kind, name.strip(), sense, _num(m.group(1)),
                            m.group(2).strip() or None)
     else:
         m = re.fullmatch(rf"(.*?)\s+trimmable from ({NUM}) to ({NUM}) (\S+)", item)
         m2 = re.fullmatch(rf"(.*?)\s+of ({NUM}) (\S+)", item)
         if m:
-            row = BriefRow(item, kind, m.group(1), "range",
+            row = RequestRow(item, kind, m.group(1), "range",
                            [_num(m.group(2)), _num(m.group(3))], m.group(4))
         elif m2:
             # sense resolved later from the binding row about the same quantity
-            row = BriefRow(item, kind, m2.group(1), "", _num(m2.group(2)), m2.group(3))
+            row = RequestRow(item, kind, m2.group(1), "", _num(m2.group(2)), m2.group(3))
         else:
             mu = re.search(r"\bin (\S+/\S+)$", item)   # "ENC slope in e-/pF"
-            row = BriefRow(item, kind, item, "measure", None,
+            row = RequestRow(item, kind, item, "measure", None,
                            mu.group(1) if mu else None)
     _name_extras(row)
     return row
 
 
-def parse(text: str) -> Brief:
-    b = Brief(text=text)
+def parse(text: str) -> Request:
+    b = Request(text=text)
     for item in _list_after(text, r"Binding rows\b.*:$"):
         b.rows.append(parse_row(item, "binding"))
     for item in _list_after(text, r"Stretch rows\b.*:$"):
@@ -148,7 +148,7 @@ def parse(text: str) -> Brief:
             if len(ref) != 1:
                 raise ValueError(f"no binding row gives the sense of {r.text!r}")
             r.sense = ref[0].sense
-    # names of the corner libraries, in the order the brief gives them
+    # names of the corner libraries, in the order the request gives them
     seen = []
     for c in re.findall(r"\bcorner[A-Z][A-Za-z]*", text):
         if c not in seen:
@@ -168,5 +168,5 @@ def parse(text: str) -> Brief:
     return b
 
 
-def load(path: Path | None = None) -> Brief:
-    return parse(Path(path or brief_path()).read_text(encoding="utf-8"))
+def load(path: Path | None = None) -> Request:
+    return parse(Path(path or request_path()).read_text(encoding="utf-8"))

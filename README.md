@@ -9,7 +9,7 @@ necsa is a low-noise charge-readout channel for CdZnTe detector ASICs, with the
 bias that feeds it, delivered as IP on IHP SG13G2 at 1.2 V. The channel has a
 charge-sensitive amplifier (CSA) with an NMOS input and a split-leg cascode core,
 followed by a CR-RC shaper with a 1.5 us peaking time. It ports the 0.35 um front
-end of the reference paper; the request is `../shared/reference/brief.txt`.
+end of the reference paper; the request is `../shared/reference/request-analog-platform-group.txt`.
 
 Two blocks, one flow (`necsa/blocks/`), built in this order:
 
@@ -169,12 +169,12 @@ the runs of `[startup]`.
 
 ## The spec and the unmet list
 `spec/channel.toml` and `spec/bias.toml` together carry every binding and stretch
-row of the brief (each in one table: the tap spread and the reference drift are the
+row of the request (each in one table: the tap spread and the reference drift are the
 bias block's), with its figure, sense, the limit in force and a `released` flag
-(false until the first release). The brief writes no binding row for the bias
+(false until the first release). The request writes no binding row for the bias
 block; its binding rows (tap-current window, supply sensitivity, start-up, power)
 are the block's own (`source = "block"`), each with its reason, and are not revised.
-`tests/test_spec.py` parses the brief and fails on any difference.
+`tests/test_spec.py` parses the request and fails on any difference.
 `python -m necsa.spec.check build/figures.clean.json` prints, per block, the rows
 and the figures (one line per point and stage, or per group: the grid, the start-up
 runs) and then ONE unmet list over the blocks, each entry named by its block:
@@ -207,7 +207,7 @@ and one thread.
 - Python 3.11 venv: numpy, scipy, pytest, spicelib (reads ngspice's .raw files),
   klayout.
 - klayout-pex in its own Python 3.12 venv (`scripts/install_pex.sh`).
-- Every package the brief names is served by the registries, so no substitute is
+- Every package the request names is served by the registries, so no substitute is
   used.
 - ngspice 45, KLayout, Magic and the IHP kit (`$PDK_ROOT/ihp-sg13g2`) come with
   the machine. A missing one fails with `nokit`; it never skips.

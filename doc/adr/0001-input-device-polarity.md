@@ -5,7 +5,7 @@ Status: accepted (first milestone, hand analysis)
 ## Context
 The source (0.35 um) chose an NMOS input because its K_f was 3.5x lower than the
 PMOS's, and because a grounded-source PMOS input would need split supplies. The
-brief asks for that argument to be redone for sg13_lv_nmos against sg13_lv_pmos.
+request asks for that argument to be redone for sg13_lv_nmos against sg13_lv_pmos.
 
 ## Measured (necsa.sizing.characterize, the kit's PSP models, W/L = 100/1 um, 100 uA, V_DS = 0.28 V)
 - K_f/Cox^2: NMOS 2.13e-10 V^2 um^2, PMOS 6.64e-10 V^2 um^2 (PMOS/NMOS = 3.1).

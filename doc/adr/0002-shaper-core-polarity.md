@@ -3,7 +3,7 @@
 Status: accepted; partly superseded by 0010 (the v2 shaper is a two-stage amplifier with an NMOS input pair; the PMOS split-leg core and its 0.73 V rest level are gone)
 
 ## Context
-The brief wants a shaper core "of the same topology" as the CSA. For the electron
+The request wants a shaper core "of the same topology" as the CSA. For the electron
 charge of a CdZnTe anode, the CSA output rises. The CR-RC shaper core inverts, so
 its output falls. An NMOS-input core biases its output at V_GS (~0.3 V at 1.2 V),
 which leaves no room to fall 400 mV (20 fC at 20 mV/fC).

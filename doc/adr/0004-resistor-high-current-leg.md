@@ -25,7 +25,7 @@ low-current cascode output leg. A mirrored PMOS high-current leg (18:1 from the
   not pass on. Output-node noise is therefore referred by gm1 times the split
   (about 0.55); the sizing code models this (`split` in necsa/sizing/hand.py).
 - **PSRR.** Supply ripple goes through R2 straight into a1. PSRR at 10 kHz is
-  about -3 dB (stretch row, no figure in the brief). A regulated or filtered
+  about -3 dB (stretch row, no figure in the request). A regulated or filtered
   analog supply for R2 is the remedy; it is left for the bias issue.
 - **Next noise item.** The output leg (M4 plus the MB0/MB1/MB2 chain, 10 uA) is
   now second after M1, at about 110 e-. Degenerating it is the path to the

@@ -67,7 +67,7 @@ simulation gave:
   (0.71 - 0.40) / 0.083 = 3.7 nA of leakage before the bottom of a 20 fC pulse
   reaches ground, less the output leg's saturation voltage.
 - **Test charge.** The leakage table measures gain at the bench's test charge,
-  80 nA x 40 ns (about 3.2 fC). A baseline holder is the brief's phase 2.
+  80 nA x 40 ns (about 3.2 fC). A baseline holder is the request's phase 2.
 - **Noise.** MF's noise grows with its current, on top of the leakage's own 2 q I.
   The spec prints ENC against leakage as a stretch table.
 

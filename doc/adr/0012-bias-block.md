@@ -3,7 +3,7 @@
 Status: accepted
 
 ## Context
-- **The request.** The brief's third requirement: "a constant-gm or beta-multiplier
+- **The request.** The request's third requirement: "a constant-gm or beta-multiplier
   reference on rppd with a start-up circuit, distributed as currents to four channel
   taps through mirrors". Until now the channel took an ideal 10 uA on `ibias`.
 - **What a tap drives.** The channel's `ibias` sinks the reference into the NMOS
