@@ -13,18 +13,23 @@ bias block first, since the channel's benches run on its netlists). Per block
 4. layout   klayout.db generator with the kit's PCells and our router -> necsa_<block>.gds
 5. signoff  kit DRC (block level: antenna on, density off) and kit LVS (deep mode)
             with the project's pin gate -> signoff.json
+   faults   the block's planted faults, each through its gate beside its clean case
+            -> faults.json (necsa.benches.faults)
 6. pex      RC extraction (klayout-pex 2.5D, cmim kept as a device), then one netlist
             per wire-RC corner of [extraction.rc_corners] (doc/adr/0008)
 7. post     the block's benches on the extracted netlist (each point with its RC corner)
-8. report   every block's figures against its spec table and ONE unmet list over the
-            blocks (python -m necsa.spec.check), the blocks' own sections, independent
-            checks, sign-off and extraction -> <build>/report.md; exits non-zero on a
-            failed check, gate or sign-off
+8. report   every block's figures against its spec table, the items of the request
+            (spec/deliverables.toml) this run built, and ONE unmet list over the blocks
+            and the items (python -m necsa.spec.check), the blocks' own sections,
+            independent checks (checks.json), sign-off and extraction ->
+            <build>/report.md; exits non-zero on a failed check, gate or sign-off
 `pvt` (not in `all`: `make pvt`) runs the channel's full PVT grid on the system
 bench and writes doc/reports/pvt.{md,json}, whose worst points make its short set.
 
 Each step writes into the build folder; later steps read what earlier ones wrote.
-A block's ran.json lists every point, stage and netlist its benches ran.
+A block's ran.json lists every point, stage and netlist its benches ran. A run
+from the first step writes <build>/run.json (its start, steps and blocks; the
+report adds its time so far): evidence older than the run's start builds no item.
 """
 import argparse
 import contextlib
@@ -36,7 +41,7 @@ import time
 from .blocks import BLOCKS, ORDER
 from .blocks.base import load, paths, pex_netlist
 
-STEPS_ALL = ["sizing", "pre", "layout", "signoff", "pex", "post", "report"]
+STEPS_ALL = ["sizing", "pre", "layout", "signoff", "faults", "pex", "post", "report"]
 
 
 def step_netlist(p, block):
@@ -70,6 +75,7 @@ def step_signoff(p):
            "lvs_devices": f"{len(paired)} of {len(lvs.devices)} devices paired, parameters compared: {', '.join(keys)}",
            "lvs_params": lvs.param_table(), "lvs_mapped": lvs.mapped, "lvs_pins": lvs.pin_table(),
            "lvs_pin_errors": lvs.pin_errors, "lvs_pin_rows": lvs.pins,
+           "lvs_bodies": lvs.body_table(), "lvs_body_errors": lvs.body_errors,
            "drc_rules_checked": len(drc.rules), "drc_antenna_rules": sum(r.startswith("Ant.") for r in drc.rules),
            "seconds": round(time.time() - t)}
     p["signoff"].write_text(json.dumps(res, indent=1))
@@ -77,6 +83,7 @@ def step_signoff(p):
           f"antenna ({res['drc_note']})")
     print(f"LVS ({p['block']}): {'match' if lvs.match else 'MISMATCH'}: {lvs.summary()}; {res['lvs_devices']}")
     print("LVS pins:\n" + res["lvs_pins"])
+    print("LVS rppd bodies:\n" + res["lvs_bodies"])
     return res
 
 
@@ -136,21 +143,28 @@ def step_report(root, names, tables):
     the sign-off; writes <build>/report.md. Returns the exit status."""
     from .spec import check
     ps = {n: paths(root, n) for n in names}
-    clean = ps[names[0]]["root"] / "figures.clean.json"
+    root = ps[names[0]]["root"]
+    clean = root / "figures.clean.json"
     recs = [{k: v for k, v in r.items() if not k.startswith("_")}
             for n in names for r in load(ps[n]["figures"]).get("records", [])]
     clean.write_text(json.dumps({"records": recs}, indent=1))
+    run = load(root / "run.json")
+    if run:
+        run["seconds"] = round(time.time() - run["started"])
+        (root / "run.json").write_text(json.dumps(run, indent=1))
+    # the independent checks first: their verdicts (checks.json) are evidence of the items
+    done = {n: (BLOCKS[n].sections(ps[n], tables[n]), BLOCKS[n].checks(ps[n], tables[n])) for n in names}
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
-        rc = check.main([str(clean)] + [a for n in names for a in ("--table", str(tables[n].path))])
+        rc = check.main([str(clean), "--build", str(root)]
+                        + [a for n in names for a in ("--table", str(tables[n].path))])
     text = buf.getvalue()
     md = [f"# necsa: {', '.join(names)}", "",
           "## Figures and the unmet list (every block)", "", "```", text.rstrip(), "```", ""]
     printed = [text.rstrip()]
     for n in names:
-        p, t, blk = ps[n], tables[n], BLOCKS[n]
-        sec, ok = blk.sections(p, t)
-        ind, ind_ok = blk.checks(p, t)
+        p, t = ps[n], tables[n]
+        (sec, ok), (ind, ind_ok) = done[n]
         md += [f"## Block {n}", ""] + sec + ["### Independent checks", "", "```", ind, "```", "",
                                              "### Sign-off", ""] + _signoff_md(p, t)
         printed += [f"== block {n}"] + [ln for ln in sec if ln not in ("```", "")] + [ind]
@@ -189,6 +203,11 @@ def main(argv=None):
     if bad:
         ap.error(f"unknown step {bad[0]}")
     root = paths(a.build)["root"]
+    if steps and steps[0] == STEPS_ALL[0]:
+        # a run from the first step: the evidence of the items of the request is this run's
+        root.mkdir(parents=True, exist_ok=True)
+        (root / "run.json").write_text(json.dumps({"started": time.time(), "steps": steps, "blocks": names},
+                                                  indent=1))
     rc = 0
     for n in names:
         blk, p, t = BLOCKS[n], paths(root, n), tables[n]
@@ -209,6 +228,8 @@ def main(argv=None):
             elif st == "signoff":
                 so = step_signoff(p)
                 rc |= 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
+            elif st == "faults":
+                blk.faults(p, t)
             elif st == "pex":
                 step_pex(p, t)
             elif st == "post":

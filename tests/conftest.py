@@ -87,7 +87,7 @@ def block_figures(report_text: str, block: str) -> str:
     for ln in report_text.splitlines():
         if ln.startswith("spec table "):
             on = f" block={block} " in ln + " "
-        elif ln.startswith("UNMET binding rows:") or ln.startswith("## "):
+        elif ln.startswith("UNMET (one list):") or ln.startswith("## "):
             on = False
         if on:
             out.append(ln)

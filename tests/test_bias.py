@@ -120,7 +120,7 @@ def test_report_shows_the_bias_block(bias_run, bias_table):
 def test_no_bias_entry_on_the_unmet_list(bias_run, bias_table):
     rep = check.evaluate(_records(bias_run), bias_table)
     assert rep.unmet == [], [str(u) for u in rep.unmet]
-    assert "bias: " not in bias_run["report"].read_text().split("UNMET binding rows:", 1)[1].split("```")[0]
+    assert "bias: " not in bias_run["report"].read_text().split("UNMET (one list):", 1)[1].split("```")[0]
 
 
 def test_independent_checks_agree(bias_run):

@@ -86,7 +86,7 @@ def test_report_shows_leakage_table_and_rc_pairs(flow_run, table):
 
 def test_unmet_list_printed_and_release_rule(flow_run, table):
     text = flow_run["report"].read_text()
-    assert text.count("UNMET binding rows:") == 1          # ONE list, over every block
+    assert text.count("UNMET (one list):") == 1          # ONE list, over every block
     rep = check.evaluate(_records(flow_run), table)
     # every miss at a point CI runs is on the list, whatever its temperature or leakage
     missed = {(r.row, r.corner, r.stage) for r in rep.results if r.ok is False and r.row in table.rows

@@ -1,8 +1,9 @@
-"""Planted layout faults on the channel itself must fail at their gate:
-the CSA feedback net opened -> LVS, the input device mis-sized -> LVS on its W,
+"""Planted layout faults on the channel itself must fail at their gate. The main
+job runs the request's (necsa.benches.faults -> faults.json, held here): the CSA
+feedback net opened -> LVS, the input device mis-sized -> LVS on its W, two nets
+shorted -> LVS, a metal spacing cut below its rule -> DRC. These tests draw the rest:
 the pole-zero copy MI drawn with the wrong N (9 fingers per copy instead of 10,
-N = 45 instead of 50) -> LVS on its W (the deck's total over the m copies),
-two nets shorted -> LVS, a metal spacing cut below its rule -> DRC, and three
+N = 45 instead of 50) -> LVS on its W (the deck's total over the m copies), and three
 pin-label faults -> the LVS pin gate (necsa/signoff/lvs.py): the csa and out
 labels swapped, the ibias label deleted, the out label moved off its Metal3.
 The kit deck pairs top pins by topology and calls all three a match; the gate
@@ -10,6 +11,7 @@ fails them and names the pin.  The clean channel passes the gate with all six
 pins paired by name.
 Each fault is drawn by the same generator as the clean layout (the channel's SHIELD too),
 in its own run folder."""
+import json
 import os
 import re
 import time
@@ -17,10 +19,10 @@ import time
 import pytest
 
 from necsa import BUILD
+from necsa.benches import faults
 from necsa.blocks.channel import SHIELD
 from necsa.layout.generate import layout
 from necsa.netlist.channel import ChannelParams, channel
-from necsa.signoff.drc import run_drc
 from necsa.signoff.lvs import run_lvs
 
 RUN = BUILD / "test_channel_faults" / f"run-{os.getpid()}-{int(time.time() * 1000)}"
@@ -33,31 +35,34 @@ def _build(tag, fault):
     return rep, d
 
 
-@pytest.mark.parametrize("tag,fault,note,net", [
-    ("open_feedback", "open:csa", "fault open", "CSA"),
-    ("short_in_csa", "short:in,csa", "fault short", None),
+@pytest.fixture(scope="module")
+def planted(flow_run):
+    """The main job's planted faults (necsa.benches.faults -> faults.json)."""
+    return json.loads((flow_run["dir"] / "faults.json").read_text())
+
+
+@pytest.mark.parametrize("tag,note,net", [
+    ("open_feedback", "fault open", "CSA"),
+    ("short_in_csa", "fault short", None),
 ])
-def test_net_fault_fails_lvs(tag, fault, note, net):
-    rep, d = _build(tag, fault)
-    assert any(note in n for n in rep["notes"]), rep["notes"]
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
-    assert not res.match, res.summary()
-    assert res.mismatches, res.summary()
+def test_net_fault_fails_lvs(planted, tag, note, net):
+    f = planted[tag]
+    assert any(note in n for n in f["notes"]), f["notes"]
+    assert f["gate"] == "LVS" and f["clean_passes"] and f["caught"], f
+    assert f["mismatches"], f
     if net:
         # the opened net itself is named, not just "the circuits differ"
-        assert any(f"net {net} " in m for m in res.mismatches), res.summary()
+        assert any(f"net {net} " in m for m in f["mismatches"]), f["mismatches"]
 
 
-def test_input_device_missized_fails_lvs_on_w():
+def test_input_device_missized_fails_lvs_on_w(planted):
     s = channel()
-    w_bad = s.device("M1").w * 0.8
-    rep, d = _build("m1_w", f"size:M1:w={w_bad:g}")
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
-    assert not res.match
+    w_bad = s.device("M1").w * faults.M1_W_FACTOR
+    f = planted["m1_missized"]
+    assert f["fault"] == f"size:M1:w={w_bad:g}" and f["caught"]
     # only the input device differs, only in W, and by the planted amount
-    bad = [x for x in res.devices if x.get("differs")]
-    assert [(x["schematic"], x["differs"]) for x in bad] == [("M1", ["W"])], res.summary()
-    assert any(f"W layout {w_bad:.1f} vs schematic {s.device('M1').w:.1f}" in m for m in res.mismatches), res.summary()
+    assert f["differs"] == [["M1", ["W"]]], f
+    assert any(f"W layout {w_bad:.1f} vs schematic {s.device('M1').w:.1f}" in m for m in f["mismatches"]), f
 
 
 def test_pole_zero_copy_wrong_n_fails_lvs():
@@ -80,13 +85,12 @@ def test_pole_zero_copy_wrong_n_fails_lvs():
         res.summary()
 
 
-def test_spacing_cut_fails_drc():
-    rep, d = _build("spacing", "spacing")
-    assert any("fault spacing" in n for n in rep["notes"]), rep["notes"]
-    res = run_drc(rep["gds"], d / "drc")
-    assert res.count > 0, res.summary()
+def test_spacing_cut_fails_drc(planted):
+    f = planted["spacing"]
+    assert any("fault spacing" in n for n in f["notes"]), f["notes"]
+    assert f["gate"] == "DRC" and f["clean_passes"] and f["caught"] and f["drc_items"] > 0, f
     # the cut is between two Metal3 tracks: the Metal3 spacing rule catches it
-    assert any(k.startswith("M3.") for k in res.by_rule), res.by_rule
+    assert any(k.startswith("M3.") for k in f["drc_by_rule"]), f["drc_by_rule"]
 
 
 # ------------------------------------------------------------------ pin gate

@@ -74,7 +74,7 @@ def test_make_passes_the_block(block):
 
 def test_report_has_a_section_per_block_and_one_unmet_list(flow_run):
     text = flow_run["report"].read_text()
-    assert text.count("UNMET binding rows:") == 1
+    assert text.count("UNMET (one list):") == 1
     for b in ORDER:
         assert f"## Block {b}" in text and f" block={b} " in text
     assert text.index("## Block bias") < text.index("## Block channel")

@@ -604,10 +604,15 @@ def test_spec_code_has_no_revision_path():
 
 
 # ------------------------------------------------------------ CLI
+# one item, built in any checkout: the figures' part of the unmet list alone
+ONE_BUILT = REPO / "tests" / "cases" / "deliverables_one_built.toml"
+
+
 def run_cli(tmp_path, recs, toml_text=None):
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
-    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH)]
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH),
+           "--deliverables", str(ONE_BUILT)]
     tp = TABLE.path
     if toml_text is not None:
         tp = tmp_path / "channel.toml"
@@ -625,7 +630,7 @@ def test_cli_exit_status(tmp_path):
 
     p = run_cli(tmp_path, full_records())
     assert p.returncode == 0, p.stderr
-    assert "UNMET binding rows: none" in p.stdout
+    assert "UNMET (one list): none" in p.stdout
     for label, _ in TABLE.columns():
         assert label in p.stdout
 
@@ -672,7 +677,7 @@ def test_one_unmet_list_over_the_blocks():
             r["value"] = enc.limit * 1.1
     reps = check.evaluate_all(recs, TABLES)
     out = check.format_report(reps)
-    assert out.count("UNMET binding rows:") == 1
+    assert out.count("UNMET (one list):") == 1
     assert f"bias: tap_current @ {c}/{s}" in out and f"channel: enc @ {REQUIRED[0][0]}/{REQUIRED[0][1]}" in out
     with pytest.raises(check.FiguresError):
         check.evaluate_all([{k: v for k, v in recs[0].items() if k != "block"}], TABLES)
@@ -686,10 +691,11 @@ def test_cli_every_block(tmp_path):
     recs = [dict(r, block=b) for b, t in TABLES.items() for r in full_records(t)]
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
-    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH)]
+    cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH),
+           "--deliverables", str(ONE_BUILT)]
     p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stderr
-    assert "block=bias" in p.stdout and "block=channel" in p.stdout and "UNMET binding rows: none" in p.stdout
+    assert "block=bias" in p.stdout and "block=channel" in p.stdout and "UNMET (one list): none" in p.stdout
     # the bias block released with a tap current just under its window
     tap = TABLES["bias"].rows["tap_current"]
     c, s = cells_of(tap, TABLES["bias"])[0]

@@ -28,7 +28,7 @@ import math
 import re
 
 from .. import kit
-from .checks import agree
+from .checks import agree, save_rows
 
 K_Q = 1.380649e-23 / 1.602176634e-19     # k/q (V/K)
 T0 = 273.15
@@ -271,6 +271,7 @@ def report(p: dict, table) -> tuple:
         lines.append(f"{st:5s} {pt:{w}s} {what:36s} {v:10.4g} {ref:12.4g} {ratio:7.3f}  "
                      f"{'agrees' if ok else 'DISAGREES'}")
     ok_all = bool(rows) and all(r[5] for r in rows)
+    save_rows(p, rows)
     lines.append(f"independent checks: {sum(r[5] for r in rows)} of {len(rows)} agree (tap current vs hand "
                  f"{TAP_HAND_TOL:.0%}, drift vs T/R_B {DRIFT_TOL:.0%} and its sign, tap spread vs Pelgrom within "
                  f"x{PELGROM_FACTOR:g}, power {POWER_TOL:.0%}, supply sensitivity vs AC {SENS_TOL:.0%}, settling "

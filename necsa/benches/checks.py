@@ -262,6 +262,14 @@ def _point_checks(args) -> tuple:
     return rows, notes
 
 
+def save_rows(p: dict, rows: list) -> None:
+    """The block's independent checks of this run, one dict a row, into checks.json
+    (the items of the request read their verdicts from it)."""
+    keys = ("stage", "point", "figure", "bench", "independent", "ok", "ratio")
+    (Path(p["dir"]) / "checks.json").write_text(json.dumps(
+        {"rows": [dict(zip(keys, (*r[:5], bool(r[5]), r[6]))) for r in rows]}, indent=1, default=float))
+
+
 def report(p: dict, table) -> tuple:
     rows, notes = run_checks(p, table)
     w = max([len(r[1]) for r in rows] + [5])
@@ -269,6 +277,7 @@ def report(p: dict, table) -> tuple:
     for stage, point, what, v, ref, ok, r in rows:
         lines.append(f"{stage:5s} {point:{w}s} {what:34s} {v:10.4g} {ref:12.4g} {r:7.3f}  {'agrees' if ok else 'DISAGREES'}")
     ok_all = bool(rows) and all(r[5] for r in rows)
+    save_rows(p, rows)
     lines += notes
     lines.append(f"independent checks: {sum(r[5] for r in rows)} of {len(rows)} agree"
                  f" (gain vs AC impulse {GAIN_AC_TOL:.0%}, peaking vs AC impulse {PEAK_AC_TOL:.0%},"

@@ -9,6 +9,7 @@ the spec check and the report) and calls the block for the rest:
 
     sizing(p)              hand analysis -> p["sizing"]/design.json
     pre(p, table, mc)      the benches on the schematic, the Monte Carlo
+    faults(p, table)       the block's planted faults through their gates -> faults.json
     post(p, table)         the benches on the extracted netlist
     checks(p, table)       independent checks -> (text, ok)
     sections(p, table)     the block's own report sections -> (markdown lines, ok)
@@ -81,6 +82,10 @@ class Block:
 
     def post(self, p: dict, table) -> None:
         raise NotImplementedError
+
+    def faults(self, p: dict, table) -> None:
+        """The block's planted faults, each through its gate (none by default)."""
+        print(f"{self.name}: no planted faults run by the main job")
 
     def checks(self, p: dict, table) -> tuple:
         import importlib

@@ -90,6 +90,8 @@ class Channel(Block):
                               "sections": table.montecarlo["sections"]})
         self.headroom(p, table, "pre", dut_for)
         self.window(p, table)
+        from ..benches import enc_fit
+        print("\n".join(enc_fit.report_lines(enc_fit.run(p, suite.jobs()))))
         print(f"pre-layout benches: {len(recs)} figures, {len(mrecs)} Monte Carlo figures, {time.time() - t:.0f} s")
 
     def post(self, p, table):
@@ -102,6 +104,13 @@ class Channel(Block):
         _ran(p, "post", table.post_points(), dut_for, table)
         self.headroom(p, table, "post", dut_for)
         print(f"post-layout benches: {len(recs)} figures, {time.time() - t:.0f} s")
+
+    def faults(self, p, table):
+        """The planted faults (necsa.benches.faults) -> faults.json."""
+        from ..benches import faults, suite
+        t = time.time()
+        res = faults.run_channel(p, table, suite.jobs())
+        print("\n".join(faults.report_lines(res)) + f"\nplanted faults: {time.time() - t:.0f} s")
 
     def headroom(self, p, table, stage, dut_for):
         """|V_DS| - |V_DSsat| of every MOS at every PVT point of the short set (no
@@ -141,6 +150,18 @@ class Channel(Block):
         if raw.get("pre"):
             md += ["### Power with the bias share (system bench: the channel's own supply + a quarter of the "
                    "bias block's)", "", "```", "\n".join(power_lines(raw, table)), "```", ""]
+        fit = load(p["dir"] / "enc_fit.json")
+        if fit:
+            from ..benches import enc_fit
+            ok &= fit["ok"]
+            md += ["### ENC over peaking time (R_c and R_f2 scaled together; Acceptance, item 1)", "",
+                   "```", "\n".join(enc_fit.report_lines(fit)), "```", ""]
+        fl = load(p["dir"] / "faults.json")
+        if fl:
+            from ..benches import faults
+            ok &= all(f["clean_passes"] and f["caught"] for f in fl.values())
+            md += ["### Planted faults (each through its gate, beside the clean case)", "",
+                   "```", "\n".join(faults.report_lines(fl)), "```", ""]
         w = load(p["dir"] / "window.json")
         if w:
             ok &= w["ok"]

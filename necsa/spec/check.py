@@ -2,19 +2,23 @@
 the ONE unmet list.
 
 CLI:
-    python -m necsa.spec.check figures.json [--table spec/<block>.toml ...] [--request PATH]
+    python -m necsa.spec.check figures.json [--table spec/<block>.toml ...] [--build DIR]
+                               [--deliverables spec/deliverables.toml] [--request PATH]
 
 It loads and validates the tables (default: every block's, spec/*.toml), compares
 them together with the request (a difference is an error), evaluates every record
 against its block's table, prints per block the rows (limit in force, the request's
 figure beside it, stretch rows marked "stretch, not gated"), the figures (one line
 per point and stage, or per group of points: the short set pre and post, the
-leakage points, a grid, start-up runs, the Monte Carlo) and then ONE unmet list
-over all blocks: binding rows that miss at some point/stage and those not measured
-at a required one, each entry named by its block.
+leakage points, a grid, start-up runs, the Monte Carlo), the items of the request
+(spec/deliverables.toml) with which of them the run in --build (default: the folder
+of the figures file) built, and then ONE unmet list over all blocks: binding rows
+that miss at some point/stage and those not measured at a required one, each entry
+named by its block, and every item of the request not built, with its section.
 
-Exit status: 0 = fine (or not released: unmet rows are listed, not failing);
-1 = a released table has a binding row unmet; 2 = bad input (table, request, JSON).
+Exit status: 0 = fine (or not released: the list is printed, not failing);
+1 = a table is released while the list holds an entry (the release is refused);
+2 = bad input (table, deliverables, request, JSON).
 
 figures.json, written by the benches (either a bare list or {"records": [...]}):
     {"records": [
@@ -48,6 +52,7 @@ from pathlib import Path
 
 from scipy.constants import elementary_charge
 
+from necsa.spec import deliverables
 from necsa.spec import request as requestmod
 from necsa.spec import table as tablemod
 from necsa.spec.table import Row, Table
@@ -126,7 +131,9 @@ class Report:
 
     @property
     def exit_status(self) -> int:
-        return 1 if (self.table.released and self.unmet) else 0
+        """The figures' part of the verdict (exit_status() adds the items of the request)."""
+        return exit_status([self])
+
 
 
 def _finite(v) -> bool:
@@ -154,7 +161,16 @@ def judge(row: Row, value) -> tuple[bool | None, str]:
     if "below" in edges:
         ok &= value >= edges["below"] - EPS * abs(edges["below"])
     u = f" {row.unit}" if row.unit else ""
-    return ok, "" if ok else f"{value:.4g}{u} misses {row.limit_text()}"
+    return ok, "" if ok else f"{_past(value, edges)}{u} misses {row.limit_text()}"
+
+
+def _past(value: float, edges: dict) -> str:
+    """value with 4 significant digits, or as many more as it takes not to print as an edge."""
+    for digits in range(4, 13):
+        text = f"{value:.{digits}g}"
+        if all(text != f"{e:g}" and float(text) != e for e in edges.values()):
+            return text
+    return repr(value)
 
 
 def _check_record(table: Table, rec: dict) -> None:
@@ -210,6 +226,8 @@ def evaluate(records: list, table: Table) -> Report:
         ok, note = judge(table.rows[key], v)
         if not ok and case:
             note = f"{case}: {note}"
+        if not ok and run is not None:
+            note = f"run {run}: {note}"
         rep.results.append(Result(key, c, s, v, ok, note, run, derived, case))
 
     # one unmet list: misses anywhere, and required cells not measured
@@ -232,8 +250,9 @@ def evaluate(records: list, table: Table) -> Report:
         for r in rep.results:
             if r.row == row.key and r.ok is False and (r.corner, r.stage) not in seen:
                 seen.add((r.corner, r.stage))
-                bad = [x for x in rep.cell(row.key, r.corner, r.stage) if x.ok is False]
-                extra = f" ({len(bad)} of {len(rep.cell(row.key, r.corner, r.stage))} runs)" \
+                cell = rep.cell(row.key, r.corner, r.stage)
+                # runs, not records: a run of the bias block holds a record per tap
+                extra = f" ({len({x.run for x in cell if x.ok is False})} of {len({x.run for x in cell})} runs)" \
                     if r.run is not None else ""
                 rep.unmet.append(Unmet(row.key, r.corner, r.stage, r.note + extra,
                                        row.explanation(table.points.get(r.corner)), block=table.block))
@@ -327,23 +346,43 @@ def format_block(rep: Report) -> str:
     return "\n".join(out)
 
 
-def format_unmet(reps) -> str:
-    """The ONE unmet list over the blocks' reports."""
+def format_unmet(reps, status=None) -> str:
+    """The ONE unmet list over the blocks' reports: every binding figure missed or not
+    measured at a point and stage, then every item of the request (status: from
+    necsa.spec.deliverables.evaluate) not built in this run, with its section."""
+    from necsa.spec import deliverables
     unmet = [u for rep in reps for u in rep.unmet]
-    if not unmet:
-        return "UNMET binding rows: none"
-    released = any(rep.table.released and rep.unmet for rep in reps)
-    verdict = "FAILS (released)" if released else "listed, not failing (not released)"
+    todo = deliverables.unbuilt(status or [])
+    released = any(rep.table.released for rep in reps)
+    if not unmet and not todo:
+        return "UNMET (one list): none"
+    verdict = "release refused, FAILS (released)" if released else "listed, not failing (not released)"
     rows = {(u.block, u.row) for u in unmet}
-    out = [f"UNMET binding rows: {len(rows)} ({len(unmet)} point/stage entries), {verdict}"]
-    return "\n".join(out + [f"  {u}" for u in unmet])
+    n_items = sum(s.built is not None for s in status or [])
+    out = [f"UNMET (one list): {len(unmet)} binding-figure entries ({len(rows)} rows), "
+           f"{len(todo)} of {n_items} items of the request not built; {verdict}"]
+    out += [f"  {u}" for u in unmet]
+    out += [f"  not built: {s}" for s in todo]
+    return "\n".join(out)
 
 
-def format_report(rep) -> str:
+def format_report(rep, status=None) -> str:
     """One report (a block) or several (a list, in build order): each block's table
-    and figures, then the ONE unmet list."""
+    and figures, the items of the request, then the ONE unmet list."""
+    from necsa.spec import deliverables
     reps = rep if isinstance(rep, (list, tuple)) else [rep]
-    return "\n\n".join([format_block(r) for r in reps] + [format_unmet(reps)])
+    parts = [format_block(r) for r in reps]
+    if status:
+        parts.append(deliverables.format_status(status))
+    return "\n\n".join(parts + [format_unmet(reps, status)])
+
+
+def exit_status(reps, status=None) -> int:
+    """1 when a table is released while the one list holds an entry (a missed figure
+    or an item not built): no release while it holds a row."""
+    from necsa.spec import deliverables
+    held = any(r.unmet for r in reps) or bool(deliverables.unbuilt(status or []))
+    return 1 if any(r.table.released for r in reps) and held else 0
 
 
 def evaluate_all(records: list, tables: dict) -> list:
@@ -382,6 +421,11 @@ def main(argv=None) -> int:
     ap.add_argument("figures", type=Path)
     ap.add_argument("--table", type=Path, action="append", default=None,
                     help="a block's spec table (repeat for several; default: every block's)")
+    ap.add_argument("--build", type=Path, default=None,
+                    help="the run's build folder, whose outputs decide which items of the request are built "
+                         "(default: the folder of the figures file)")
+    ap.add_argument("--deliverables", type=Path, default=None,
+                    help="the items of the request (default: spec/deliverables.toml)")
     ap.add_argument("--request", type=Path, default=None,
                     help="request-analog-platform-group.txt (default: ../shared/reference/request-analog-platform-group.txt)")
     a = ap.parse_args(argv)
@@ -401,11 +445,14 @@ def main(argv=None) -> int:
         if diffs:
             raise tablemod.SpecError("table differs from the request:\n  " + "\n  ".join(diffs))
         reps = evaluate_all(read_figures(a.figures), tables)
-    except (tablemod.SpecError, FiguresError, OSError, json.JSONDecodeError) as e:
+        items = deliverables.load(a.deliverables, request_text=bpath.read_text(encoding="utf-8"))
+        status = deliverables.evaluate(items, a.build or a.figures.resolve().parent)
+    except (tablemod.SpecError, FiguresError, deliverables.DeliverablesError, OSError,
+            json.JSONDecodeError) as e:
         print(f"spec check error: {e}", file=sys.stderr)
         return 2
-    print(format_report(reps))
-    return max(r.exit_status for r in reps)
+    print(format_report(reps, status))
+    return exit_status(reps, status)
 
 
 if __name__ == "__main__":

@@ -170,3 +170,56 @@ def parse(text: str) -> Request:
 
 def load(path: Path | None = None) -> Request:
     return parse(Path(path or request_path()).read_text(encoding="utf-8"))
+
+
+# ------------------------------------------------------------------ sections
+@dataclass
+class Section:
+    """A section of the request: a paragraph, cited by its title (the words before
+    its first ':' or '.', cut at the first ',' and at eight words), with its list
+    items (numbered or '- ') and its sentences."""
+    title: str
+    text: str
+    items: list = field(default_factory=list)
+    sentences: list = field(default_factory=list)
+
+
+def _title(paragraph: str) -> str:
+    head = re.split(r"[:.](?:\s|$)", paragraph.strip(), maxsplit=1)[0]
+    head = head.split(",", 1)[0].strip()
+    return " ".join(head.split()[:8])
+
+
+def _sentences(text: str) -> list[str]:
+    # a sentence ends at '.', ';'-free: ". " before a capital or the end
+    flat = " ".join(text.split())
+    return [s.strip() for s in re.split(r"(?<=\.)\s+(?=[A-Z])", flat) if s.strip()]
+
+
+def sections(text: str) -> list[Section]:
+    """The request's sections in order, one per paragraph (blank-line separated)."""
+    out = []
+    for para in re.split(r"\n\s*\n", text.strip()):
+        lines = [ln.strip() for ln in para.strip().splitlines() if ln.strip()]
+        items = [re.sub(r"^(?:\d+\.|-)\s+", "", ln) for ln in lines if re.match(r"^(?:\d+\.|-)\s+", ln)]
+        out.append(Section(_title(para), para.strip(), items, _sentences(para)))
+    titles = [s.title for s in out]
+    if len(set(titles)) != len(titles):
+        raise ValueError(f"two sections of the request share a title: {titles}")
+    return out
+
+
+def resolve(citation: str, secs: list[Section]) -> tuple:
+    """(section, part text) of a citation "<title>", "<title>, item N" or
+    "<title>, sentence N"; raises ValueError when the request has no such part."""
+    m = re.fullmatch(r"(.*?)(?:, (item|sentence) (\d+))?", citation.strip())
+    title, kind, n = m.group(1), m.group(2), m.group(3)
+    sec = next((s for s in secs if s.title == title), None)
+    if sec is None:
+        raise ValueError(f"the request has no section {title!r} (sections: {[s.title for s in secs]})")
+    if kind is None:
+        return sec, sec.text
+    parts = sec.items if kind == "item" else sec.sentences
+    if not 1 <= int(n) <= len(parts):
+        raise ValueError(f"{citation!r}: {sec.title!r} has {len(parts)} {kind}s")
+    return sec, parts[int(n) - 1]

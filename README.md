@@ -9,7 +9,10 @@ necsa is a low-noise charge-readout channel for CdZnTe detector ASICs, with the
 bias that feeds it, delivered as IP on IHP SG13G2 at 1.2 V. The channel has a
 charge-sensitive amplifier (CSA) with an NMOS input and a split-leg cascode core,
 followed by a CR-RC shaper with a 1.5 us peaking time. It ports the 0.35 um front
-end of the reference paper; the request is `../shared/reference/request-analog-platform-group.txt`.
+end of the source design (Gan et al. 2013, "Design of a Low-Noise Front-End Readout
+Circuit for CdZnTe Detectors"). The specification's source is the "Request from the
+analog platform group" (`../shared/reference/INDEX.md` lists the reference documents;
+`[request].path` of each spec table says where the flow reads it).
 
 Two blocks, one flow (`necsa/blocks/`), built in this order:
 
@@ -81,7 +84,11 @@ report is `build/report.md`. The steps, per block:
      `[headroom].min_margin_mV` (diode-connected devices listed, not gated);
    - the window bench (`necsa/benches/window.py`): the channel alone on an ideal
      reference at each edge of the bias block's tap window, every binding row and
-     the headroom rule at every short-set point (a gate of the report).
+     the headroom rule at every short-set point (a gate of the report);
+   - ENC over peaking time (`necsa/benches/enc_fit.py`): R_c and R_f2 scaled
+     together (tau_p 0.8 to 2.8 us), fitted to sqrt(a/tau_p + b) within 5 %
+     ("Request from the analog platform group", Acceptance, item 1) ->
+     `enc_fit.json`.
 4. **layout**: a klayout.db generator (`necsa/layout/`) using the kit's SG13_dev
    PCells and our own channel router, the same for every block. Hand-drawn
    substrate and well ties, pin labels on Metal3, and (the channel's recipe) the
@@ -100,14 +107,28 @@ report is `build/report.md`. The steps, per block:
      view carries the l that the extractor reads on the kit PCell drawn at the
      schematic's size, measured on a separate probe layout. Every such mapping
      is printed in the report, and a resistor drawn at another l still fails.
+     That l reads only the body edges next to the ports, so the **rppd body
+     check** also measures every rppd's drawn body (area / w², in squares),
+     paired with its schematic resistor through the LVS cross-reference, against
+     the same measure of the kit PCell drawn at the schematic's w, l, b, ps on
+     the probe. A body off by more than one 5 nm grid step per stripe end (at
+     most 0.5 %), e.g. inner stripes drawn longer, fails LVS naming the
+     resistor; the body table is printed after the pin table and kept in
+     `signoff.json`.
+   - **faults** (`necsa/benches/faults.py`): the channel's planted faults, each
+     through its gate beside its clean case (the clean layout's gates are this
+     run's sign-off): C_f doubled -> the gain row, the coupling capacitor C_z cut
+     to a quarter -> the peaking row, the feedback net opened, in and csa
+     shorted, M1 at 0.8 W -> LVS, a Metal3 spacing cut -> DRC; into `faults.json`.
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner.
 7. **post**: the short set of PVT points on the extracted netlist, each point
    with its wire-RC corner (the channel: its headroom bench too; the bias block:
    its start-up runs and drift temperatures too).
 8. **report**: `build/report.md`. It holds every block's figures (every point pre
-   and post) and ONE unmet list over the blocks, then a section per block. The
-   channel's: the leakage table (gain, peaking, baseline V(out), V(csa), ENC), the
+   and post), the items of the request with what this run built, and ONE unmet
+   list over the blocks and the items, then a section per block. The
+   channel's: the ENC fit, the planted faults, the leakage table (gain, peaking, baseline V(out), V(csa), ENC), the
    power with the bias share, the headroom tables, the window bench. The bias
    block's: the tap currents at the short set, every start-up run, the drift, and
    whether its short set holds this run's worst grid points. Each block's
@@ -116,8 +137,8 @@ report is `build/report.md`. The steps, per block:
    against the bias block's own bench; the bias block's: the tap current against
    the beta multiplier by hand, the drift's sign and size against T / R_B(T), the
    tap spread against Pelgrom, the power against six branches, the supply
-   sensitivity against an AC run, each start-up's settling time read twice) and
-   sign-off verdicts with the LVS pin table.
+   sensitivity against an AC run, each start-up's settling time read twice; their
+   rows in `checks.json`) and sign-off verdicts with the LVS pin and body tables.
 
 `make pvt` runs the channel's full PVT grid (below) on the system bench pre-layout
 and writes `doc/reports/pvt.md` and `pvt.json` (committed).
@@ -158,7 +179,7 @@ the runs of `[startup]`.
 | concern | folder |
 |---|---|
 | the blocks: each one's benches, sections, checks | `necsa/blocks/` |
-| spec tables (data, one per block) and the checker | `spec/channel.toml`, `spec/bias.toml`, `necsa/spec/` |
+| spec tables (data, one per block), the items of the request, the checker | `spec/channel.toml`, `spec/bias.toml`, `spec/deliverables.toml`, `necsa/spec/` |
 | sizing (hand analysis) | `necsa/sizing/` |
 | netlists | `necsa/netlist/` |
 | benches, analytic and independent checks | `necsa/benches/` |
@@ -170,21 +191,41 @@ the runs of `[startup]`.
 ## The spec and the unmet list
 `spec/channel.toml` and `spec/bias.toml` together carry every binding and stretch
 row of the request (each in one table: the tap spread and the reference drift are the
-bias block's), with its figure, sense, the limit in force and a `released` flag
-(false until the first release). The request writes no binding row for the bias
-block; its binding rows (tap-current window, supply sensitivity, start-up, power)
-are the block's own (`source = "block"`), each with its reason, and are not revised.
-`tests/test_spec.py` parses the request and fails on any difference.
-`python -m necsa.spec.check build/figures.clean.json` prints, per block, the rows
-and the figures (one line per point and stage, or per group: the grid, the start-up
-runs) and then ONE unmet list over the blocks, each entry named by its block:
-- the binding rows not met, or not measured, at some point and stage CI runs: a
-  row missed at 85 C or at 1 nA of leakage is listed like one missed at 27 C;
+bias block's), with its figure, sense and a `released` flag (false until the first
+release). **Limits never change**: a row's limit is its figure, the request's own
+(`tests/test_spec.py` parses the request, "Binding rows" and "Stretch rows", and
+fails on any row whose figure or tolerance differs), and a table that carries a
+limit or a revision of its own (`limit`, `limit_tolerance`, `revised_reason`) is
+refused. The request writes no binding row for the bias block; its binding rows
+(tap-current window, supply sensitivity, start-up, power) are the block's own
+(`source = "block"`), each with its reason, and keep the figure they were first given.
+
+`spec/deliverables.toml` lists every item of the request (`necsa/spec/deliverables.py`):
+each requirement, binding and stretch row, acceptance item, phase-2 item and the
+rules of its closing paragraphs, each citing its section of the request by title
+("Requirements, item 4", "Acceptance, item 3", "Phase 2") and naming its evidence: a
+file, a gate's verdict or a figure that one run of the main job wrote (a layout's
+`signoff.json`, `faults.json`, `checks.json`, the spec rows' records), or, for the
+items about the project itself, a test or a tracked file. "Built" is computed from
+that evidence, never typed: an output missing, older than the run (`run.json`), or
+with its gate failed leaves the item unbuilt. Three items the request asks only of
+kinds of block necsa has none of (memories, SDC, Liberty) are printed as not applicable.
+
+`python -m necsa.spec.check build/figures.clean.json` (the report step runs it with
+`--build build`) prints, per block, the rows and the figures (one line per point and
+stage, or per group: the grid, the start-up runs), the items of the request with
+which of them the run built, and then ONE unmet list:
+- the binding rows not met, or not measured, at some point and stage CI runs, each
+  named by its block: a row missed at 85 C or at 1 nA of leakage is listed like one
+  missed at 27 C;
 - a miss that an ADR's hand analysis shows no design of its kind can avoid (the
   peaking time at the stacked RC corners, `doc/adr/0011`; `explained` in the row)
   stays on the list, annotated with that ADR: nothing is waived;
+- every item of the request not built in this run, with its section (`not built:
+  [Requirements, item 4] common_centroid_channel: ...`);
 - before the release, the list is printed and does not fail;
-- once `released = true`, any row on it fails CI.
+- a table with `released = true` is refused (the check exits 1) while the list holds
+  an entry, a missed figure or an item not built.
 
 Stretch rows are printed and gate nothing.
 
