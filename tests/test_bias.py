@@ -120,7 +120,8 @@ def test_report_shows_the_bias_block(bias_run, bias_table):
 def test_no_bias_entry_on_the_unmet_list(bias_run, bias_table):
     rep = check.evaluate(_records(bias_run), bias_table)
     assert rep.unmet == [], [str(u) for u in rep.unmet]
-    assert "bias: " not in bias_run["report"].read_text().split("UNMET (one list):", 1)[1].split("```")[0]
+    # no figure entry of the bias block (its items of the request not built are "not built: ..." lines)
+    assert "\n  bias: " not in bias_run["report"].read_text().split("UNMET (one list):", 1)[1].split("```")[0]
 
 
 def test_independent_checks_agree(bias_run):
@@ -128,7 +129,7 @@ def test_independent_checks_agree(bias_run):
     sec = text.split("## Block bias", 1)[1].split("## Block channel", 1)[0]
     assert "DISAGREES" not in sec and "independent checks:" in sec
     for what in ("tap current uA vs hand", "drift ppm/K vs T/R_B(T)", "tap spread % vs Pelgrom",
-                 "power mW vs 6 branches", "supply sens %/V vs AC", "settle us vs meas"):
+                 "power mW vs 6 branches", "supply sens %/V of t3 vs AC", "settle us vs meas"):
         assert what in sec, what
 
 

@@ -268,8 +268,12 @@ def test_the_ci_report_lists_every_item_not_built(ci_status, flow_run):
     ("drc_bias", lambda r: _set_json(r, "bias/signoff.json", lambda d: d.update(drc_items=1))),
     ("fault_open_feedback", lambda r: _set_json(r, "channel/faults.json",
                                                 lambda d: d["open_feedback"].update(caught=False))),
-    ("enc_vs_sizing", lambda r: _set_json(r, "channel/checks.json", lambda d: [
-        x.update(ok=False) for x in d["rows"] if x["figure"].startswith("ENC e- (sizing)")])),
+    # the ENC-vs-sizing comparison left out of the run (the other checks still agree)
+    ("enc_vs_sizing", lambda r: _set_json(r, "channel/checks.json", lambda d: d.update(rows=[
+        x for x in d["rows"] if not x["figure"].startswith("ENC e- (sizing)")]))),
+    # one disagreeing check of the bias block: the item over every independent check
+    ("ci_independent_checks", lambda r: _set_json(r, "bias/checks.json", lambda d: next(
+        x for x in reversed(d["rows"]) if x["stage"] == "pre").update(ok=False))),
     ("bias_taps", lambda r: _set_json(r, "bias/figures.json", lambda d: d.update(records=[
         x for x in d["records"] if not (x["row"] == "tap_current" and (x.get("case") or "").startswith("t3"))]))),
     ("enc_fit", lambda r: _set_json(r, "channel/enc_fit.json", lambda d: d.update(ok=False))),

@@ -915,7 +915,9 @@ class _BiasChecks:
                 dc = {"vdd": q.vdd_V, "i_op": {x: i for x in ("t0", "t1", "t2", "t3")}, "i_ms1": 7e-8,
                       "gm_id_mt0": 11.0, "supply_sens_pct_per_V": {x: 30.0 for x in ("t0", "t1", "t2", "t3")}}
                 dc["power"] = bc.hand_power(dc) * self.ratio("power", st, q.name)
-                dc["supply_sens_ac_pct_per_V"] = {x: 30.0 / self.ratio("sens", st, q.name) for x in dc["i_op"]}
+                # the planted sensitivity on one tap (t2) alone: the other three agree
+                dc["supply_sens_ac_pct_per_V"] = {x: 30.0 / (self.ratio("sens", st, q.name) if x == "t2" else 1.0)
+                                                  for x in dc["i_op"]}
                 r[f"{q.name}/dc"] = dc
             # the drift: I ~ T over a flat R_B, i.e. exactly the hand figure, scaled at 125 C
             lo, mid, hi = bc.DRIFT_SPAN
@@ -949,7 +951,7 @@ BIAS_CHECKS = [
     ("tap", "tap current uA vs hand", "TAP_HAND_TOL", [("pre", _BTYP), ("post", _BTYP)]),
     ("drift", "drift ppm/K vs T/R_B(T)", "DRIFT_TOL", [("pre", _BTYP), ("post", _BTYP)]),
     ("power", "power mW vs 6 branches", "POWER_TOL", [("pre", _BS[2]), ("post", _BS[1])]),
-    ("sens", "supply sens %/V vs AC", "SENS_TOL", [("post", _BS[3]), ("pre", _BS[1])]),
+    ("sens", "supply sens %/V of t2 vs AC", "SENS_TOL", [("post", _BS[3]), ("pre", _BS[1])]),
     ("settle", "settle us vs meas", "SETTLE_TOL", [("pre", _SU[11]), ("post", _SU[len(_SU) - 4])]),
 ]
 BIAS_CASES = [(w, f, tol, at, side) for w, f, tol, ats in BIAS_CHECKS for at in ats for side in ("above", "below")]
@@ -991,3 +993,29 @@ def test_bias_check_one_item_just_outside_its_tolerance(tmp_path, monkeypatch, w
     w.plant[(what, *at)] = _bias_ratio_past(what, tol, side, "inside")
     text, ok = w.report()
     assert ok and _disagreeing(text) == [], text
+
+
+@pytest.mark.parametrize("where", ["grid", "mc"])
+def test_tap_window_one_case_not_measured_is_named(where):
+    """One tap at one voltage left out at one point (or one tap of one Monte Carlo
+    run), every other case measured and met: that cell alone is listed, naming the case."""
+    t = BIAS
+    row = t.rows["tap_current"]
+    mc = t.montecarlo
+    mid = good_value(row)
+    base = [r for r in full_records(t) if r["row"] != "tap_current"]
+    cells = [(c, s) for c, s in t.required_cells(row)]
+    recs = base + [{"row": "tap_current", "corner": c, "stage": s, "case": k, "value": mid}
+                   for c, s in cells for k in ("t0@0.3V", "t1@0.3V", "t2@0.8V")]
+    recs += mc_tap_records(t, lambda i, tap: mid)
+    assert check.evaluate(recs, t).unmet == []
+    if where == "grid":
+        c, s = cells[len(cells) // 2]
+        recs = [r for r in recs if not (r["corner"] == c and r["stage"] == s and r.get("case") == "t2@0.8V")]
+        want = [("tap_current", c, s, "not measured: case t2@0.8V")]
+    else:
+        c, s = mc["corner"], mc["stage"]
+        recs = [r for r in recs if not (r["corner"] == c and r.get("run") == MC_RUN and r.get("case") == "t1")]
+        want = [("tap_current", c, s, f"not measured: run {MC_RUN}: case t1")]
+    rep = check.evaluate(recs, t)
+    assert [(u.row, u.corner, u.stage, u.reason) for u in rep.unmet] == want

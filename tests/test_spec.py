@@ -19,8 +19,8 @@ from necsa.spec import request as requestmod
 from necsa.spec import check, table as tablemod
 
 REPO = Path(__file__).resolve().parent.parent
-REQUEST_PATH = REPO.parent / "shared" / "reference" / "request-analog-platform-group.txt"
 TABLES = tablemod.load_all()
+REQUEST_PATH = TABLES["channel"].request_path()
 TABLE = TABLES["channel"]
 REQUEST = requestmod.load(REQUEST_PATH)
 
@@ -116,6 +116,21 @@ def some_cells(row, table):
 
 
 # ------------------------------------------------------------ table vs request
+def test_every_table_reads_the_request_the_index_names():
+    """The reference index (shared/reference/INDEX.md) names each document's file
+    beside the title it is cited by: the tables read the file it gives for the
+    "Request from the analog platform group"."""
+    index = REQUEST_PATH.parent / "INDEX.md"
+    rows = [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in index.read_text().splitlines()
+            if ln.startswith("|")]
+    head = rows[0]
+    files = {r[head.index("cite as")]: r[head.index("file")] for r in rows[2:]}
+    want = files["Request from the analog platform group"]
+    assert {t.request_path() for t in TABLES.values()} == {REQUEST_PATH} and REQUEST_PATH.name == want
+    assert REQUEST.text.startswith("Request from the analog platform group.")
+
+
+
 def test_request_lists_parsed_whole():
     # count the '- ' items under each header by a different route than the parser
     for header, kind in (("Binding rows", "binding"), ("Stretch rows", "stretch")):

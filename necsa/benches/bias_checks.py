@@ -249,9 +249,9 @@ def run_checks(p: dict, table) -> list:
             hp = hand_power(r)
             row(st, pt.name, "power mW vs 6 branches + residual", r["power"] * 1e3, hp * 1e3,
                 *agree(r["power"], hp, POWER_TOL))
-            for t in ("t0",):
+            for t in sorted(r["supply_sens_pct_per_V"]):       # every tap the row judges
                 s, a = r["supply_sens_pct_per_V"][t], r["supply_sens_ac_pct_per_V"][t]
-                row(st, pt.name, "supply sens %/V vs AC at VDD", s, a, *agree(s, a, SENS_TOL))
+                row(st, pt.name, f"supply sens %/V of {t} vs AC at VDD", s, a, *agree(s, a, SENS_TOL))
     # 6. every start-up run: the waveform's settling time vs ngspice's own meas
     for st in stages:
         for pt in table.startup_points():

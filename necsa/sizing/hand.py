@@ -32,8 +32,8 @@
    carrying it). Not modelled: the shaper amplifier's own noise and the I_os sink
    at x (together ~80 e- in .noise at typical), which the check's 30 % absorbs.
 7. The peaking-time spread over the corner libraries' R and C extremes (read
-   from cornerRES.lib / cornerCAP.lib), which decides the one revision the
-   milestone may make (doc/adr/0005).
+   from cornerRES.lib / cornerCAP.lib), against the peaking-time row's +/-20 %
+   (a limit never changes; doc/adr/0006, 0011).
 """
 import argparse
 import json

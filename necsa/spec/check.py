@@ -238,6 +238,11 @@ def evaluate(records: list, table: Table) -> Report:
         cells = table.required_cells(table.rows[row.derived_from] if row.derived_from else row)
         want = [(c, s, None) for c, s in cells] + ([(mc["corner"], mc["stage"], mc["runs"])]
                            if row.key in mc.get("rows", []) else [])
+        # a row measured in cases (a tap at a voltage) is measured in every case at every
+        # cell: the cases of the row's other cells (of its Monte Carlo runs) are the set
+        cases = {True: set(), False: set()}          # by "is the Monte Carlo cell"
+        for c, s, _ in want:
+            cases[c == mc["corner"]] |= {r.case for r in rep.cell(row.key, c, s) if r.case}
         for c, s, runs in want:
             rs = rep.cell(row.key, c, s)
             if not rs:
@@ -246,6 +251,14 @@ def evaluate(records: list, table: Table) -> Report:
                 rep.unmet.append(Unmet(row.key, c, s,
                                        f"not measured: {len({r.run for r in rs})} "
                                        f"of {runs} Monte Carlo runs", block=table.block))
+            elif any(r.case for r in rs):       # a cell measured in cases: every case of the row
+                want_cases = cases[c == mc["corner"]]
+                for run in sorted({r.run for r in rs}, key=lambda x: -1 if x is None else x):
+                    lack = sorted(want_cases - {r.case for r in rs if r.run == run})
+                    if lack:
+                        head = f"run {run}: " if run is not None else ""
+                        rep.unmet.append(Unmet(row.key, c, s, f"not measured: {head}case {', '.join(lack)}",
+                                               block=table.block))
         seen = set()
         for r in rep.results:
             if r.row == row.key and r.ok is False and (r.corner, r.stage) not in seen:
@@ -427,7 +440,7 @@ def main(argv=None) -> int:
     ap.add_argument("--deliverables", type=Path, default=None,
                     help="the items of the request (default: spec/deliverables.toml)")
     ap.add_argument("--request", type=Path, default=None,
-                    help="request-analog-platform-group.txt (default: ../shared/reference/request-analog-platform-group.txt)")
+                    help="the request's text (default: [request].path of the tables)")
     a = ap.parse_args(argv)
     try:
         ts = [tablemod.load(t) for t in a.table] if a.table else list(tablemod.load_all().values())

@@ -1,4 +1,5 @@
-"""Read the request (request-analog-platform-group.txt) into data, so the spec table can be held to it.
+"""Read the request ("Request from the analog platform group") into data, so the
+spec tables can be held to it. Its path is the tables' [request].path.
 
 Nothing here retypes the request: rows, figures, units, senses, corner library
 names, the Monte Carlo count and the test conditions are all parsed from the
@@ -21,15 +22,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from necsa import ROOT
 
 NUM = r"-?\d+(?:[.,]\d+)*"
-
-
-def request_path(repo_root: Path | None = None) -> Path:
-    """The request sits beside the repo, in shared/reference (read-only)."""
-    root = Path(repo_root) if repo_root else ROOT
-    return root.parent / "shared" / "reference" / "request-analog-platform-group.txt"
 
 
 def _num(s: str) -> float:
@@ -168,8 +162,9 @@ def parse(text: str) -> Request:
     return b
 
 
-def load(path: Path | None = None) -> Request:
-    return parse(Path(path or request_path()).read_text(encoding="utf-8"))
+def load(path: Path) -> Request:
+    """The request at `path` (a spec table's request_path())."""
+    return parse(Path(path).read_text(encoding="utf-8"))
 
 
 # ------------------------------------------------------------------ sections

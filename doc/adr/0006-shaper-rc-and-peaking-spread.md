@@ -19,8 +19,8 @@ Status: accepted
   are both about 1.3 us.
 - **Centering.** The peaking time is centred on the post-layout figure. Extraction
   adds about 3 % (out-sin coupling on C_f2).
-- **Limit.** The peaking-time limit stays at the request's +/-20 % and is NOT
-  revised. The hand analysis shows the RC product alone spans +/-21 % at the
+- **Limit.** The peaking-time limit is the request's +/-20 % (limits never
+  change). The hand analysis shows the RC product alone spans +/-21 % at the
   stacked corners. The measured spread is smaller (+19 % / -17 % pre-layout),
   because part of t_p does not scale with RC, but the margin is about 1 to 2 %.
 - **Trim.** A peaking-time trim (the 1 to 3 us stretch row) is the designed

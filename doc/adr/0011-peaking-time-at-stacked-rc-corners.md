@@ -74,8 +74,7 @@ res_bcs + cap_bcs at -40 C. Taking 85 - 27 = 58 K and 27 - (-40) = 67 K:
   3 us", a later issue.
 - **What a trim removes.** A trim set per die removes the RES and CAP terms, which
   are fixed on a die. The temperature term that is left is x1.0215 (2.1 %).
-- **Limit.** The limit is not revised. ADR 0006 kept it at the first milestone, and
-  the request fixes the table after that milestone.
+- **Limit.** The limit is the request's figure, +/-20 %: limits never change.
 - **Nominal.** The typical t_p stays at the best centring: 1.489 us measured
   (doc/reports/pvt.md), against 1.486 us computed. Extraction adds about 2 %
   (about 1.52 us post-layout).
