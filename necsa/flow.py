@@ -33,11 +33,13 @@ report adds its time so far): evidence older than the run's start builds no item
 """
 import argparse
 import contextlib
+from concurrent.futures import ProcessPoolExecutor
 import io
 import json
 import sys
 import time
 
+from . import timing
 from .blocks import BLOCKS, ORDER
 from .blocks.base import load, paths, pex_netlist
 
@@ -172,6 +174,8 @@ def step_report(root, names, tables):
         so = load(p["signoff"])
         if so and not (so["drc_items"] == 0 and so["lvs_match"]):
             rc |= 1
+    md += ["## Step times and tool runs (timing.json; the report's own runs so far)", "", "```",
+           timing.table(timing.summary(root)), "```", ""]
     ps[names[0]]["report"].write_text("\n".join(md))
     print("\n".join(printed))
     return rc
@@ -208,38 +212,83 @@ def main(argv=None):
         root.mkdir(parents=True, exist_ok=True)
         (root / "run.json").write_text(json.dumps({"started": time.time(), "steps": steps, "blocks": names},
                                                   indent=1))
+        timing.start(root)
+    else:
+        timing.resume(root)
     rc = 0
     for n in names:
-        blk, p, t = BLOCKS[n], paths(root, n), tables[n]
+        blk = BLOCKS[n]
         for dep in blk.needs:          # the channel's benches run on the bias block's netlists
             step_netlist(paths(root, dep), BLOCKS[dep])
-        step_netlist(p, blk)
-        for st in steps:
-            if st in ("report", "netlist"):
+        step_netlist(paths(root, n), blk)
+    with ProcessPoolExecutor(1) as background:
+        extraction = {}
+        for n, st in order(names, steps):
+            blk, p, t = BLOCKS[n], paths(root, n), tables[n]
+            if st == "pex" and "layout" in steps:
+                # kpex is one single-threaded process: it runs beside the benches
+                # from the block's layout on (doc/adr/0014)
+                print(f"== {n}: pex (beside the next steps)", flush=True)
+                extraction[n] = background.submit(_pex_beside, str(root), n)
                 continue
+            for b in [x for x in [n] + list(blk.needs) if x in extraction] if st == "post" else []:
+                extraction.pop(b).result()          # the extracted netlists the post benches use
             print(f"== {n}: {st}", flush=True)
-            _ensure_needs(root, blk, st, tables)
-            if st == "sizing":
-                blk.sizing(p)
-            elif st == "pre":
-                blk.pre(p, t, a.mc)
-            elif st == "layout":
-                step_layout(p, blk)
-            elif st == "signoff":
-                so = step_signoff(p)
-                rc |= 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
-            elif st == "faults":
-                blk.faults(p, t)
-            elif st == "pex":
-                step_pex(p, t)
-            elif st == "post":
-                blk.post(p, t)
-            elif st == "pvt":
-                blk.pvt(p, t)
+            with timing.step(n, st):
+                rc |= _run_step(root, blk, p, t, st, tables, a.mc)
+        for f in extraction.values():
+            f.result()
     if "report" in steps:
         print("== report", flush=True)
-        rc |= step_report(root, names, tables)
+        with timing.step("all", "report"):
+            rc |= step_report(root, names, tables)
+        print("step times and tool runs of this run (timing.json):\n" + timing.table(timing.summary(root)))
     return rc
+
+
+def order(names, steps) -> list:
+    """(block, step) in the order the flow runs them: each block's steps in the
+    order given, except that a run with layout and pex starts each block's pex right
+    after its layout (it then runs beside the next steps) and holds every block's
+    post-layout benches until the other blocks' steps before post are done, so the
+    extraction of one block overlaps the benches of the others."""
+    steps = [s for s in steps if s not in ("report", "netlist")]
+    if not ("layout" in steps and "pex" in steps):
+        return [(n, s) for n in names for s in steps]
+    early = [s for s in steps if s not in ("pex", "post")]
+    at = early.index("layout") + 1
+    early = early[:at] + ["pex"] + early[at:]
+    return [(n, s) for n in names for s in early] + [(n, "post") for n in names if "post" in steps]
+
+
+def _pex_beside(root: str, name: str) -> None:
+    """A block's extraction in the background worker (its own timing step)."""
+    from .spec import table as spectable
+    with timing.step(name, "pex"):
+        step_pex(paths(root, name), spectable.load(block=name))
+
+
+def _run_step(root, blk, p, t, st, tables, mc) -> int:
+    """One step of one block; 1 when its sign-off failed."""
+    _ensure_needs(root, blk, st, tables)
+    if st == "sizing":
+        blk.sizing(p)
+    elif st == "pre":
+        blk.pre(p, t, mc)
+    elif st == "layout":
+        step_layout(p, blk)
+    elif st == "signoff":
+        so = step_signoff(p)
+        return 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
+    elif st == "faults":
+        blk.faults(p, t)
+    elif st == "pex":
+        step_pex(p, t)
+    elif st == "post":
+        blk.post(p, t)
+    elif st == "pvt":
+        blk.pvt(p, t)
+    return 0
 
 
 if __name__ == "__main__":

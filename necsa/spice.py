@@ -2,9 +2,10 @@
 `RESULT name value` lines that each deck's .control block echoes."""
 import re
 import subprocess
+import time
 from pathlib import Path
 
-from . import kit
+from . import kit, timing
 
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
 
@@ -39,8 +40,10 @@ def run(deck: str, run_dir: Path, name="deck", timeout=900) -> dict:
     kit.have_tool("ngspice")
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
+    t0 = time.time()
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=kit.tool_env(),
                           capture_output=True, text=True, timeout=timeout)
+    timing.record(name, time.time() - t0)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.out").write_text(log)
     res = {}

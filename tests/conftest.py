@@ -7,6 +7,7 @@ with the pin tables).
 
 flow_run is the channel's paths dict (necsa.blocks.base.paths) plus the run's
 status, log and time; bias_run the bias block's."""
+import json
 import os
 import shutil
 import subprocess
@@ -99,5 +100,10 @@ def pytest_terminal_summary(terminalreporter):
     if _RAN and rep.exists():
         terminalreporter.section(f"necsa figures ({CI_BUILD_REL}/report.md)")
         terminalreporter.write(rep.read_text())
+        tim = CI_BUILD / "timing.json"
+        if tim.exists():
+            from necsa import timing
+            terminalreporter.write("\nstep times and tool runs of the main job (timing.json):\n"
+                                   + timing.table(json.loads(tim.read_text())) + "\n")
         terminalreporter.write(f"\nmain job (make flow BUILD={CI_BUILD_REL}): exit {_RAN[0]['status']}, "
                                f"{_RAN[0]['seconds']} s\n")

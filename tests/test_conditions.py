@@ -79,6 +79,39 @@ def test_every_deck_runs_its_point(ran, table, stage):
     assert n > 0
 
 
+@pytest.mark.parametrize("stage", ["pre", "post"])
+def test_solver_of_every_deck(ran, stage):
+    """KLU on the extracted DUT (post-layout), for every deck but .noise, which ngspice
+    runs only with its default solver; the schematic (pre-layout) decks keep the
+    default (doc/adr/0014)."""
+    seen = set()
+    for name, info in ran[stage].items():
+        for sp in decks(Path(info["run_dir"])):
+            text = sp.read_text()
+            klu = bool(re.search(r"^\.options klu\s*$", text, re.M))
+            noise = bool(re.search(r"^noise ", text, re.M))
+            assert klu == (stage == "post" and not noise), sp
+            seen.add((klu, noise))
+    assert seen == ({(True, False), (False, True)} if stage == "post" else {(False, False), (False, True)})
+
+
+def test_inl_transients_stop_after_the_peak(ran, table, flow_run):
+    """An INL transient stops INL_AFTER_PULSE_S after its pulse, past the latest
+    peak of the run at every point and stage (a shorter run, the same amplitude)."""
+    from necsa.benches.suite import INL_AFTER_PULSE_S
+    raw = json.loads(flow_run["raw"].read_text())
+    for stage in ("pre", "post"):
+        for name, info in ran[stage].items():
+            if table.points[name].role == "leakage":
+                continue
+            tr = raw[stage][f"{name}/tran"]
+            for sp in decks(Path(info["run_dir"]) / "inl"):
+                stop = float(re.search(r"^tran \S+ (\S+)", sp.read_text(), re.M).group(1))
+                t0 = float(re.search(r"PULSE\(0 \S+ (\S+)", sp.read_text()).group(1))
+                assert stop == pytest.approx(t0 + INL_AFTER_PULSE_S)
+                assert stop > tr["t_centroid"] + tr["t_peak"] + 1e-6, (name, stage)
+
+
 def test_inl_charges_span_the_request_range(ran, table):
     lo, hi = table.conditions["inl_range_fC"]
     assert min(INL_CHARGES_FC) == lo and max(INL_CHARGES_FC) == hi

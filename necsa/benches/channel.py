@@ -16,7 +16,7 @@ Conventions (the spec's conditions):
 - the shaper output pulse is negative-going: gain is |V_peak - V_base| / Q;
 - peaking time is measured from the charge centroid (pulse middle) to the peak.
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import spice
@@ -36,11 +36,19 @@ class Conditions:
     t_pulse: float = 40e-9
     t0: float = 1e-6           # pulse start (the run starts from the op point)
     t_stop: float = 7e-6       # peak by ~t0 + 2 us; the rest shows the return to baseline
+    # largest time step: 1/60 of the shortest peaking time at the corners (1.2 us); the
+    # 40 ns pulse's edges are breakpoints, held whatever the step. 10 ns gave the same
+    # gain and peaking to 4e-5 and INL to 0.13 %, in 1.7x the time; 40 ns moved
+    # INL by 2 % (doc/adr/0014)
+    t_max_step: float = 20e-9
     c_load: float = 1e-12      # probe/next-stage load at out
     temp: float = 27.0
     i_leak: float = 0.0        # detector leakage (A) drawn from `in`, the signal's polarity
                                # (electrons into the anode); negative: the opposite polarity
     shot: bool = True          # .noise: the leakage's shot noise 2 q |I| into `in`
+    klu: bool = False          # KLU solver (.options klu): an extracted netlist's op and
+                               # transient in about half the time, the same figures
+                               # (doc/adr/0014); ngspice's .noise refuses it
 
 
 @dataclass(frozen=True)
@@ -89,8 +97,9 @@ def _reference(dut, cond: Conditions) -> str:
 
 
 def _frame(dut_file, cell: str, corner, cond: Conditions, extra: str, mismatch=False) -> str:
+    solver = ".options klu\n" if cond.klu else ""
     return f"""* necsa channel bench ({cell}, corner {corner})
-{spice.lib_lines(corner, mismatch)}
+{solver}{spice.lib_lines(corner, mismatch)}
 .include {channel_file(dut_file).resolve()}
 .temp {cond.temp}
 Vdd vdd 0 {cond.vdd}
@@ -143,7 +152,7 @@ def tran_deck(dut_file, cell, corner="typical", cond=None, charge=None, mismatch
     src = f"Iq in 0 PULSE(0 {i_pk:.6g} {cond.t0} 1n 1n {cond.t_pulse - 1e-9:.6g} 1)"
     mc = f"setseed {seed}\nmc_source\n" if seed is not None else ""
     ctrl = f""".control
-{mc}tran 5n {cond.t_stop} 0 10n
+{mc}tran 5n {cond.t_stop} 0 {cond.t_max_step:g}
 let base = v(out)[0]
 meas tran vbase find v(out) at={cond.t0 - 0.1e-6}
 meas tran vpk min v(out) from={cond.t0} to={cond.t_stop}
@@ -172,11 +181,12 @@ write tran.raw v(out) v(csa) v(in)
 def noise_deck(dut_file, cell, corner="typical", cond=None, f_lo=1.0, f_hi=1e8, pts_dec=20) -> str:
     """Output noise at `out`, integrated over f_lo..f_hi (V rms), plus the input-referred
     current spectrum (inoise) integral: ENC follows with the transient gain."""
-    cond = cond or Conditions()
+    # the default solver: ngspice's .noise does not run with KLU; and no separate .op
+    # before it (the noise analysis solves its own: a second one doubled the run time
+    # of an extracted netlist, whose op takes most of it)
+    cond = replace(cond or Conditions(), klu=False)
     src = "Iq in 0 DC 0 AC 1\n" + shot_noise_lines(cond)
     ctrl = f""".control
-op
-{spice.echo('idd', '-i(Vdd)')}
 noise v(out) Iq dec {pts_dec} {f_lo} {f_hi} 1
 setplot noise2
 {spice.echo('onoise_total', 'onoise_total')}
@@ -300,7 +310,6 @@ def undershoot(t, v, t_peak_abs, base, amp) -> float:
 def run_undershoot(dut_file, cell, run_dir, corner="typical", cond=None, t_stop=40e-6) -> dict:
     """A long step-charge transient (t_stop after the pulse): amp (V), gain, the
     baseline, and the undershoot (% of the amplitude) after the peak."""
-    from dataclasses import replace
     cond = replace(cond or Conditions(), t_stop=t_stop)
     r = run_tran(dut_file, cell, run_dir, corner, cond)
     t, v = waveform(Path(run_dir) / "tran.raw", "v(out)")

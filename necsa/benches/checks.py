@@ -35,6 +35,7 @@ factor of 2, a swapped sign or edge, and a min taken for a max; tests plant each
 """
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 GAIN_TOL = 0.10
@@ -181,6 +182,7 @@ def _point_checks(args) -> tuple:
     rows, notes = [], []
     row = lambda what, v, ref, ok, ratio: rows.append((stage, pt.name, what, v, ref, ok, ratio))
     cond = suite.conditions(table, pt)
+    cond_dut = replace(cond, klu=stage == "post")       # KLU on the extracted DUT (not for .noise)
     d = Path(p["runs"]) / "checks" / stage / pt.name
     pas = analytic.passive_values(channel(name=cell), d / "passives", pt.sections, pt.temp_C)
     # the hand model's op point: the schematic system, as the pre-layout benches ran it
@@ -193,7 +195,7 @@ def _point_checks(args) -> tuple:
         # the rail itself is the independent evidence
         row("gain mV/fC (no pulse, csa railed)", tr["gain"] * 1e-12, tr["v_csa"], True, float("nan"))
     else:
-        ac = analytic.ac_impulse(dut, cell, d / "ac", pt.sections, cond)
+        ac = analytic.ac_impulse(dut, cell, d / "ac", pt.sections, cond_dut)
         row("gain mV/fC vs AC impulse", tr["gain"] * 1e-12, ac["gain"] * 1e-12, *check_gain_ac(tr, ac))
         row("peaking us vs AC impulse", tr["t_peak"] * 1e6, ac["t_peak"] * 1e6, *check_peaking_ac(tr, ac))
         off = [n for n in SIGNAL_DEVICES if op.get(f"{n}.sat", 0.0) < 0]
@@ -219,11 +221,11 @@ def _point_checks(args) -> tuple:
             enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)
             ref = enc_at_leakage(design, pt.leak_A)
             row("ENC e- (sizing, with leakage)", enc, ref, *agree(enc, ref, ENC_TOL))
-        rs = analytic.reset_resistance_sim(dut, cell, d / "reset", pt.sections, cond)
+        rs = analytic.reset_resistance_sim(dut, cell, d / "reset", pt.sections, cond_dut)
         r_hand = analytic.reset_resistance_hand(rs["i_f"], pt.temp_C)
         row("reset R_f Mohm vs n U_T/I", rs["r_f"] * 1e-6, r_hand * 1e-6, *agree(rs["r_f"], r_hand, RESET_TOL))
         if pt.name in {q.name for q in table.pole_zero_points()}:
-            u = b.run_undershoot(dut, cell, d / "undershoot", pt.sections, cond,
+            u = b.run_undershoot(dut, cell, d / "undershoot", pt.sections, cond_dut,
                                  table.pole_zero["t_stop_us"] * 1e-6)
             row("undershoot % (limit)", u["undershoot_pct"], table.pole_zero["undershoot_max_pct"],
                 *check_undershoot(u, table))
@@ -238,7 +240,7 @@ def _point_checks(args) -> tuple:
                                     [n for n, _ in hr["tightest"]], pt.sections, cond)
             for n, (vm, vn) in xs.items():
                 row(f"V_DS of {n} V (headroom)", vm, vn, *agree(vm, vn, VDS_TOL))
-    pw = b.run_power(dut, cell, d / "power", pt.sections, cond)
+    pw = b.run_power(dut, cell, d / "power", pt.sections, cond_dut)
     row("power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw))
     if stage == "pre":
         # the bias share: the system's bias supply current vs the bias block's own DC

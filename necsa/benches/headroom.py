@@ -12,6 +12,7 @@ are listed with their margin and not gated.
     tightest(m, diodes, k=3)                 -> [(device, margin V)] of the gated devices
 """
 import re
+from dataclasses import replace
 from pathlib import Path
 
 from .. import spice
@@ -78,7 +79,7 @@ def run_points(dut_for, cell, table, points, stage, run_root, subckt, i_ref=None
     lim = table.headroom_min_V
 
     def one(pt):
-        cond = conditions(table, pt)
+        cond = replace(conditions(table, pt), klu=stage == "post")     # KLU on an extracted DUT
         if i_ref is not None:
             cond = replace(cond, i_ref=i_ref)
         m = margins(dut_for(pt), cell, Path(run_root) / stage / pt.name / "headroom", pt.sections, cond)

@@ -26,6 +26,11 @@ import numpy as np
 from . import channel as b
 
 INL_CHARGES_FC = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
+# an INL transient needs only the pulse's amplitude: it stops this long after the
+# pulse starts. The latest peak of the short set is 1.92 us after the charge
+# (post-layout, ss wcs/wcs 85 C, 1 nA); 3.5 us leaves 1.5 us past it. The run up to
+# the stop is the step-charge transient's own, so the amplitude is the same.
+INL_AFTER_PULSE_S = 3.5e-6
 ENC_SLOPE_CDET_PF = (0.0, 10.0)
 
 
@@ -72,11 +77,12 @@ class Progress:
 
 
 def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True,
-                 i_ref=None) -> dict:
+                 i_ref=None, klu=False) -> dict:
     """Submit the benches of one point; returns {(point name, bench): future}.
     i_ref: the ideal reference current of a DUT without the bias block (default:
-    the one the channel was sized for)."""
-    cond = conditions(table, point)
+    the one the channel was sized for); klu: KLU for its op and transients (an
+    extracted DUT)."""
+    cond = replace(conditions(table, point), klu=klu)
     if i_ref is not None:
         cond = replace(cond, i_ref=i_ref)
     sec, n, d = point.sections, point.name, Path(run_dir)
@@ -86,8 +92,9 @@ def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=Fals
     if noise and point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)
         fut[(n, "noise_noshot")] = ex.submit(b.run_noise, dut, cell, d / "noise_noshot", sec,
                                              replace(cond, shot=False))
+    c_inl = replace(cond, t_stop=cond.t0 + INL_AFTER_PULSE_S)
     for q in inl_charges:     # one job per charge: they spread over the workers
-        fut[(n, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, cond, q * 1e-15)
+        fut[(n, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, c_inl, q * 1e-15)
     if stretch:
         for cdet in ENC_SLOPE_CDET_PF:
             cc = replace(cond, c_det=cdet * 1e-12)
@@ -123,8 +130,8 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
     transient and .noise only. stretch_at: the point name that also runs the stretch
     benches. rows_for(point) -> rows to record (None: all); noise_for(point) -> False
     skips its .noise benches (default: run them); i_ref: the ideal reference of a
-    DUT without the bias block. Returns (records, raw) with
-    raw {"<point>/<bench>": results}."""
+    DUT without the bias block. The post stage's (extracted) DUT runs with KLU.
+    Returns (records, raw) with raw {"<point>/<bench>": results}."""
     run_root = Path(run_root)
     futs = {}
     with ProcessPoolExecutor(jobs()) as ex:
@@ -132,7 +139,8 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
             charges = () if p.role == "leakage" else inl_charges
             futs.update(submit_point(ex, dut_for(p), cell, table, p, run_root / stage / p.name,
                                      charges, stretch=(p.name == stretch_at),
-                                     noise=noise_for(p) if noise_for else True, i_ref=i_ref))
+                                     noise=noise_for(p) if noise_for else True, i_ref=i_ref,
+                                     klu=stage == "post"))
         prog = Progress(len(futs), label or f"{stage} benches")
         for f in futs.values():
             f.add_done_callback(prog.tick)

@@ -15,7 +15,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from necsa import kit
+from necsa import kit, timing
 
 
 class DrcError(RuntimeError):
@@ -86,6 +86,7 @@ def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=Tru
     p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout,
                        cwd=str(run_dir))
     dt = time.time() - t0
+    timing.record("kit DRC", dt)
     (run_dir / "drc_stdout.txt").write_text(p.stdout + "\n" + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

@@ -68,7 +68,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from necsa import kit
+from necsa import kit, timing
 
 
 class LvsError(RuntimeError):
@@ -809,6 +809,7 @@ def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> L
         cmd.append(f"--topcell={topcell}")
     p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout, cwd=str(run_dir))
     dt = time.time() - t0
+    timing.record("kit LVS", dt)
     (run_dir / "lvs_stdout.txt").write_text(p.stdout + "\n" + p.stderr)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:

@@ -57,7 +57,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from necsa import ROOT
+from necsa import ROOT, timing
 from necsa.kit import KIT_NAME, NoKit, have_tool, kit_dir, tool_env
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -216,10 +216,17 @@ def kpex_exe() -> str:
 REDUCE_TAU = "1n"
 
 
+# kpex's options for run time (doc/adr/0014): --log-level warning leaves out the
+# log's table of every parasitic (25k lines on the bias block, 2 MB): 121 s instead
+# of 148 s, the same netlist to the byte; --threads: 2.5D extraction ran as long on
+# 2 threads as on 1 (143 s, 142 s), so one thread.
+KPEX_RUN_OPTIONS = ("--threads", "1", "--log-level", "warning")
+
+
 def kpex_command(gds: Path, cell: str, schematic_cdl: Path, out_dir: Path, reduce: bool = True) -> list:
     cmd = [kpex_exe(), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "RC",
            "--blackbox", "true", "--gds", str(gds), "--schematic", str(schematic_cdl),
-           "--cell", cell, "--out-dir", str(out_dir), "--threads", "1"]
+           "--cell", cell, "--out-dir", str(out_dir), *KPEX_RUN_OPTIONS]
     return cmd + (["--reduce", "ticer", "--reduce-tau", REDUCE_TAU] if reduce else [])
 
 
@@ -242,6 +249,7 @@ def run_kpex(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, reduce: b
     with open(log, "w") as fh:
         proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=env, cwd=run_dir)
     seconds = time.monotonic() - t0
+    timing.record("kpex", seconds)
     text = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise RuntimeError(f"kpex failed (exit {proc.returncode}), log {log}:\n" + text[-3000:])

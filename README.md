@@ -244,6 +244,19 @@ Stretch rows are printed and gate nothing.
 Parallel ngspice runs: set `NECSA_JOBS` (CI uses 2). Each run has its own folder
 and one thread.
 
+## Run time
+The main job logs every tool run (each ngspice deck by its bench name, the kit's DRC
+and LVS, kpex) under its block and step (`necsa/timing.py`) and folds the log into
+`build/timing.json`: per step its wall time, its runs per bench and their summed
+time. The report ends with that table and CI prints it after the report.
+`tests/test_timing.py` holds the count of simulator runs per step and bench to what
+the spec's points, benches and Monte Carlo ask (no run is dropped to save time) and
+every figure CI reports, pre- and post-layout, point by point, to a reference made
+before the run-time levers (`tests/fixtures/figures_reference.json`). The levers and
+what each saved are in `doc/adr/0014-run-time-levers.md`: KLU on the extracted
+netlists (not for `.noise`), no second operating point before `.noise`, INL
+transients stopped after the peak, and kpex without its parasitics table in the log.
+
 ## Packages
 - Python 3.11 venv: numpy, scipy, pytest, spicelib (reads ngspice's .raw files),
   klayout.
