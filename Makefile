@@ -44,9 +44,10 @@ post: $(STAMP)
 report: $(STAMP)
 	$(PY) -m necsa.flow report --block $(BLOCK) --build $(BUILD)
 
-# the tests run the main job once (build/ci) and hold it to the spec
+# the tests run the main job once (build/ci, as `make flow` does) and hold it to the
+# spec; the tests that do not read its outputs run beside it (scripts/test.sh)
 test: $(STAMP)
-	$(PY) -m pytest -q -ra tests
+	PY=$(PY) bash scripts/test.sh
 
 # the channel's full PVT grid (225 points, on the system bench with the bias block)
 # pre-layout -> doc/reports/pvt.{md,json} (commit them)

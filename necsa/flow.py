@@ -33,7 +33,7 @@ report adds its time so far): evidence older than the run's start builds no item
 """
 import argparse
 import contextlib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import io
 import json
 import sys
@@ -128,9 +128,12 @@ def _signoff_md(p, table) -> list:
                   f"{lay['rows']} rows")
     s = load(pex_netlist(p).with_name(f"{p['cell']}_pex.summary.json"))
     if s:
+        dec = s.get("decoupled_c", {})
         md += [f"- extraction: {s.get('n_parasitic_r')} parasitic R, {s.get('n_parasitic_c')} parasitic C "
-               f"(klayout-pex 2.5D RC, cmim kept as a device, TICER below 1 ns); re-simulated at the "
-               f"short set, each point with its wire-RC corner (the `rc` column)",
+               f"(klayout-pex 2.5D RC, cmim kept as a device, TICER below 1 ns; {dec.get('count', 0)} couplings "
+               f"under {dec.get('below_aF', 0):g} aF, {dec.get('fF', 0):.1f} of {dec.get('of_fF', 0):.0f} fF, to "
+               f"ground at both ends); re-simulated at the short set, each point with its wire-RC corner "
+               f"(the `rc` column)",
                f"- command: {s.get('kpex', {}).get('cmd', '')}"]
         for name, f in table.extraction["rc_corners"].items():
             pairs = [k for k, v in table.extraction["rc_pairs"].items() if v == name]
@@ -154,8 +157,13 @@ def step_report(root, names, tables):
     if run:
         run["seconds"] = round(time.time() - run["started"])
         (root / "run.json").write_text(json.dumps(run, indent=1))
-    # the independent checks first: their verdicts (checks.json) are evidence of the items
-    done = {n: (BLOCKS[n].sections(ps[n], tables[n]), BLOCKS[n].checks(ps[n], tables[n])) for n in names}
+    # the independent checks first: their verdicts (checks.json) are evidence of the items.
+    # The blocks' checks run side by side: the bias block's are serial hand-model runs,
+    # which would otherwise leave a core idle after the channel's parallel ones
+    with ThreadPoolExecutor(len(names)) as tp:
+        futs = {n: tp.submit(lambda n: (BLOCKS[n].sections(ps[n], tables[n]), BLOCKS[n].checks(ps[n], tables[n])), n)
+                for n in names}
+        done = {n: futs[n].result() for n in names}
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
         rc = check.main([str(clean), "--build", str(root)]

@@ -33,9 +33,10 @@ def lib_lines(corner="typical", mismatch=False) -> str:
     ])
 
 
-def run(deck: str, run_dir: Path, name="deck", timeout=900) -> dict:
+def run(deck: str, run_dir: Path, name="deck", timeout=900, bench=None, analyses=1) -> dict:
     """Write deck into run_dir (with the kit's .spiceinit), run ngspice -b there,
-    return {name: float} from RESULT lines. Raises SpiceError on a failed run."""
+    return {name: float} from RESULT lines. Raises SpiceError on a failed run.
+    The run is logged (necsa.timing) as `analyses` runs of `bench` (default: name)."""
     run_dir = kit.prepare_spice_dir(run_dir)
     kit.have_tool("ngspice")
     path = run_dir / f"{name}.sp"
@@ -43,7 +44,7 @@ def run(deck: str, run_dir: Path, name="deck", timeout=900) -> dict:
     t0 = time.time()
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=kit.tool_env(),
                           capture_output=True, text=True, timeout=timeout)
-    timing.record(name, time.time() - t0)
+    timing.record(bench or name, time.time() - t0, analyses)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.out").write_text(log)
     res = {}

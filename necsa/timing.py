@@ -4,8 +4,9 @@ printed by the report (and so by CI).
 
 1. The flow names the step it is in (`step(block, name)` sets NECSA_TIMING_STEP for
    every process it starts, and NECSA_TIMING for the file runs are logged to).
-2. Every tool run logs one line where it happens (`record(bench, seconds)`):
-   necsa.spice.run for each ngspice deck (bench = the deck's name: tran, noise, ...),
+2. Every tool run logs one line where it happens (`record(bench, seconds, runs)`):
+   necsa.spice.run for each ngspice deck (bench = the deck's name: tran, noise, ...;
+   a deck of several analyses, the INL charges' transients, counts each of them),
    and the sign-off wrappers for DRC, LVS and extraction. Lines are appended by
    whatever process ran the tool (the benches run in process pools), one short
    write each.

@@ -31,8 +31,14 @@ if [ -z "$py" ]; then
     exit 1
 fi
 
-"$py" -m venv "$venv"
-"$venv/bin/python" -m pip install --quiet --upgrade pip
-"$venv/bin/python" -m pip install --quiet "$spec"
+# with the project venv's uv (scripts/setup.sh) when it is there: seconds instead of a minute
+uv="$here/.venv/bin/uv"
+if [ -x "$uv" ]; then
+    "$uv" venv --quiet --python "$py" "$venv"
+    "$uv" pip install --quiet --python "$venv/bin/python" "$spec"
+else
+    "$py" -m venv "$venv"
+    "$venv/bin/python" -m pip install --quiet "$spec"
+fi
 "$venv/bin/kpex" --help >/dev/null
-echo "install_pex: kpex installed in $venv ($("$venv/bin/pip" show klayout-pex | grep -i '^version'))"
+echo "install_pex: kpex installed in $venv ($("$venv/bin/python" -c 'import importlib.metadata as m; print("Version:", m.version("klayout-pex"))'))"

@@ -22,6 +22,7 @@ done
 : "${PDK_ROOT:=/opt/pdk}"
 [ -d "$PDK_ROOT/ihp-sg13g2/libs.tech" ] || { echo "nokit: no ihp-sg13g2 under PDK_ROOT=$PDK_ROOT" >&2; exit 1; }
 
+UV_VERSION=0.13.15
 py="${PYTHON:-}"
 if [ -z "$py" ]; then
     for cand in python3.11 "$(command -v pyenv >/dev/null 2>&1 && pyenv root)/versions/3.11"*/bin/python python3; do
@@ -31,6 +32,8 @@ fi
 if [ ! -x .venv/bin/python ]; then
     "$py" -m venv .venv
 fi
-.venv/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# uv installs the packages: about 5 s for both venvs where pip took 70 s (doc/adr/0014)
+.venv/bin/python -m pip install --quiet --disable-pip-version-check "uv==$UV_VERSION"
+.venv/bin/uv pip install --quiet --python .venv/bin/python -r requirements.txt
 bash scripts/install_pex.sh "$here/.venv-pex"
 echo "setup: done ($(.venv/bin/python --version))"

@@ -20,10 +20,24 @@ from necsa import ROOT, kit
 CI_BUILD_REL = os.environ.get("NECSA_CI_BUILD", "build/ci")    # relative to the repo, as a user types it
 CI_BUILD = ROOT / CI_BUILD_REL
 CI_LOG = ROOT / "build" / "ci.log"
+# set by scripts/test.sh: the file with the exit status and seconds of the main job it
+# ran (into CI_BUILD, its output in CI_LOG) before the tests that read its outputs
+MAIN_JOB_RAN = "NECSA_MAIN_JOB_RAN"
+MAIN_JOB_FIXTURES = {"flow_run", "bias_run"}
+
+
+def pytest_collection_modifyitems(items):
+    """Mark every test that reads the main job's outputs `mainjob` (it asks for
+    flow_run or bias_run, directly or through another fixture): scripts/test.sh runs
+    the others beside the main job, these after it."""
+    for item in items:
+        if MAIN_JOB_FIXTURES & set(getattr(item, "fixturenames", ())):
+            item.add_marker(pytest.mark.mainjob)
 
 
 def pytest_configure(config):
     os.environ["PDK"] = kit.KIT_NAME      # the machine presets sky130A
+    config.addinivalue_line("markers", "mainjob: reads the outputs of the main job (make flow BUILD=build/ci)")
 
 
 @pytest.fixture(scope="session")
@@ -58,12 +72,19 @@ def flow_run(pytestconfig):
     channel's paths dict plus the job's exit status ("status") and log ("log")."""
     from necsa.blocks.base import paths
     kit.kit_dir()                                   # NoKit ("nokit") fails the tests
-    if CI_BUILD.exists():
-        shutil.rmtree(CI_BUILD)
-    t0 = time.time()
-    rc = _stream(["make", "flow", f"BUILD={CI_BUILD_REL}"], CI_LOG, pytestconfig)
+    ran = os.environ.get(MAIN_JOB_RAN)
+    if ran:
+        # `make test` (scripts/test.sh) ran the same command beside the tests that do
+        # not read its outputs: its exit status and time are in this file
+        rc, seconds = (int(x) for x in (ROOT / ran).read_text().split())
+    else:
+        if CI_BUILD.exists():
+            shutil.rmtree(CI_BUILD)
+        t0 = time.time()
+        rc = _stream(["make", "flow", f"BUILD={CI_BUILD_REL}"], CI_LOG, pytestconfig)
+        seconds = round(time.time() - t0)
     p = paths(CI_BUILD, "channel")
-    p["status"], p["log"], p["seconds"] = rc, CI_LOG, round(time.time() - t0)
+    p["status"], p["log"], p["seconds"] = rc, CI_LOG, seconds
     _RAN.append(p)
     return p
 

@@ -28,7 +28,10 @@ def deck_facts(sp: Path, text: str = None) -> dict:
             "vdd": float(re.search(r"^Vdd\s+vdd\s+0\s+(?:DC\s+)?(\S+)", text, re.M).group(1)),
             "leak_nA": float(leak.group(1)) * 1e9 if leak else 0.0,
             "dut": re.search(r"^\.include\s+(\S+)\s*$", text, re.M).group(1),
-            "includes": re.findall(r"^\.include\s+(\S+)\s*$", text, re.M),
+            # the netlists; a point's solved op comes in as an op.nodeset file
+            "includes": [x for x in re.findall(r"^\.include\s+(\S+)\s*$", text, re.M)
+                         if not x.endswith(".nodeset")],
+            "nodeset": next(iter(re.findall(r"^\.include\s+(\S+\.nodeset)\s*$", text, re.M)), None),
             "vddb": (lambda m: float(m.group(1)) if m else None)(
                 re.search(r"^Vddb\s+vddb\s+0\s+(?:DC\s+)?(\S+)", text, re.M)),
             "seed": (lambda m: int(m.group(1)) if m else None)(re.search(r"^setseed\s+(\d+)", text, re.M))}
@@ -95,6 +98,35 @@ def test_solver_of_every_deck(ran, stage):
     assert seen == ({(True, False), (False, True)} if stage == "post" else {(False, False), (False, True)})
 
 
+@pytest.mark.parametrize("stage", ["pre", "post"])
+def test_benches_start_from_the_points_op(ran, stage):
+    """A point with several benches solves its op once (op/op.sp: the frame of its
+    benches) and every other deck of the point includes it as .nodeset: their ops
+    then converge without the gmin or source stepping the op run needed. A point
+    with one bench solves its own (doc/adr/0014)."""
+    shared = 0
+    for name, info in ran[stage].items():
+        d = Path(info["run_dir"])
+        benches = [sp for sp in decks(d) if sp.parent.name != "op"]
+        op, ns = d / "op" / "op.sp", d / "op" / "op.nodeset"
+        if len(benches) == 1:
+            assert not op.exists() and deck_facts(benches[0])["nodeset"] is None, name
+            continue
+        shared += 1
+        assert ns.exists() and ns.read_text().count("\n.nodeset v(") > 20, name
+        f_op = deck_facts(op)
+        assert f_op["nodeset"] is None
+        assert "stepping" in op.with_suffix(".out").read_text(), name      # the op from scratch
+        for sp in benches:
+            f = deck_facts(sp)
+            assert Path(f["nodeset"]) == ns.resolve(), sp
+            for k in ("libs", "temp", "vdd", "leak_nA", "includes", "vddb"):
+                assert f[k] == f_op[k], (sp, k)
+            out = sp.with_suffix(".out").read_text()
+            assert "gmin stepping" not in out and "source stepping" not in out, sp
+    assert shared >= 9
+
+
 def test_inl_transients_stop_after_the_peak(ran, table, flow_run):
     """An INL transient stops INL_AFTER_PULSE_S after its pulse, past the latest
     peak of the run at every point and stage (a shorter run, the same amplitude)."""
@@ -105,9 +137,12 @@ def test_inl_transients_stop_after_the_peak(ran, table, flow_run):
             if table.points[name].role == "leakage":
                 continue
             tr = raw[stage][f"{name}/tran"]
-            for sp in decks(Path(info["run_dir"]) / "inl"):
-                stop = float(re.search(r"^tran \S+ (\S+)", sp.read_text(), re.M).group(1))
-                t0 = float(re.search(r"PULSE\(0 \S+ (\S+)", sp.read_text()).group(1))
+            (sp,) = decks(Path(info["run_dir"]) / "inl")        # every charge in one run
+            text = sp.read_text()
+            stops = [float(x) for x in re.findall(r"^tran \S+ (\S+)", text, re.M)]
+            starts = [float(x) for x in re.findall(r"(?:PULSE\(|@iq\[pulse\] = \[ )0 \S+ (\S+)", text)]
+            assert len(stops) == len(starts) == len(INL_CHARGES_FC), sp
+            for stop, t0 in zip(stops, starts):
                 assert stop == pytest.approx(t0 + INL_AFTER_PULSE_S)
                 assert stop > tr["t_centroid"] + tr["t_peak"] + 1e-6, (name, stage)
 
@@ -120,8 +155,9 @@ def test_inl_charges_span_the_request_range(ran, table):
     for name, info in ran["pre"].items():
         if table.points[name].role == "leakage":
             continue
-        qs = sorted(float(d.name[1:]) for d in (Path(info["run_dir"]) / "inl").iterdir())
-        assert qs == sorted(INL_CHARGES_FC), name
+        (sp,) = decks(Path(info["run_dir"]) / "inl")
+        got = [float(v) * 1e15 for v in re.findall(r"^RESULT q\.\d+ (\S+)", sp.with_suffix(".out").read_text(), re.M)]
+        assert got == pytest.approx(list(INL_CHARGES_FC), rel=1e-6), name
 
 
 def test_monte_carlo_decks(ran, table, flow_run):
@@ -201,10 +237,16 @@ def test_bias_decks_run_their_points(bias_run, bias_table, stage):
     assert list(ran["dc"]) == [p.name for p in want_dc]
     for name, info in ran["dc"].items():
         pt = bias_table.points[name]
-        (sp,) = decks(Path(info["run_dir"]))
+        (sp,) = decks(Path(info["run_dir"]))            # the corner's deck
         f = _bias_deck(sp)
-        assert f["libs"] == pt.sections and f["temp"] == pt.temp_C, sp
-        assert f["vdd"] == pytest.approx(pt.vdd_V, abs=1e-12), sp
+        assert f["libs"] == pt.sections, sp
+        # its index'th set of analyses sets the point's temperature and supply first,
+        # and its results are the ones with that index
+        k = info["index"]
+        sets = re.findall(r"^option temp=(\S+)\nalter vdd dc = (\S+)$", sp.read_text(), re.M)
+        assert (float(sets[k][0]), float(sets[k][1])) == (pt.temp_C, pytest.approx(pt.vdd_V, abs=1e-12)), sp
+        blocks = re.split(r"^option temp=", sp.read_text(), flags=re.M)[1:]
+        assert all(f'echo "RESULT {k}.' in ln for ln in blocks[k].splitlines() if 'echo "RESULT' in ln), sp
         name_dut = Path(f["dut"]).name
         assert name_dut == ("necsa_bias.spice" if stage == "pre"
                             else f"necsa_bias_pex_{bias_table.rc_corner(pt)}.spice"), sp
@@ -213,6 +255,10 @@ def test_bias_decks_run_their_points(bias_run, bias_table, stage):
         info = ran["startup"][pt.name]
         tran = _bias_deck(Path(info["run_dir"]) / "tran" / "tran.sp")
         assert tran["libs"] == pt.sections and tran["temp"] == pt.temp_C
+        # the band's centre: the DC op the runs at this corner and temperature share
+        op = _bias_deck(Path(info["run_dir"]).parent.parent / "startup_op" / pt.name.rsplit(".", 1)[0] / "op.sp")
+        assert (op["libs"], op["temp"], op["dut"]) == (pt.sections, pt.temp_C, tran["dut"]), pt.name
+        assert op["vdd"] == pytest.approx(bias_table.conditions["vdd_V"], abs=1e-12)
         assert tran["vdd"] == pytest.approx(bias_table.conditions["vdd_V"], abs=1e-12)
         if pt.mode == "ramp":
             assert tran["ramp"] == pytest.approx(pt.ramp_s, rel=1e-6), pt.name

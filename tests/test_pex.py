@@ -147,3 +147,58 @@ def test_post_layout_sim(extracted):
           f" C(OUT) parasitic {s['c_total_fF']['OUT']:.2f} fF")
     # extra C on OUT (a few fF on ~150 fF of cmim) lowers the pole a little, never raises it
     assert 0.85 * fs < fp <= fs * 1.005
+
+
+def test_kpex_with_its_summary_once_writes_the_same_netlists(extracted):
+    """The flow runs kpex through necsa/signoff/kpex_once.py (the extraction summary
+    computed once instead of three times); kpex run as itself on the same layout
+    writes the same extracted and reduced netlists, line for line but the date."""
+    work, spice, summary = extracted
+    assert summary["kpex"]["cmd"].split()[1].endswith("kpex_once.py")
+    ours = Path(summary["kpex"]["netlist"])
+    gds = work / f"{CELL}.gds"
+    cmd = pex.kpex_command(gds, CELL, CDL, work / "plain")
+    cmd = [pex.kpex_exe()] + cmd[cmd.index("extract"):]
+    p = subprocess.run(cmd, env=tool_env(), capture_output=True, text=True, timeout=600, cwd=work)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    undated = lambda f: [ln for ln in f.read_text().splitlines() if "Date:" not in ln]
+    for name in (ours.name, ours.name.replace("_reduced", "")):
+        (plain,) = (work / "plain").glob(f"**/{name}")
+        assert undated(plain) == undated(ours.with_name(name)), name
+        assert len(undated(plain)) > 20
+
+
+def test_small_couplings_go_to_ground_keeping_each_nodes_capacitance(extracted):
+    """pex.DECOUPLE_BELOW_F: a coupling capacitance under it between two non-ground nets
+    goes to ground at both of its nodes; every node keeps its total capacitance, and
+    no coupling at or above it, nor any capacitance to ground, is touched."""
+    work, spice, summary = extracted
+    kp = Path(summary["kpex"]["netlist"])
+    kept = pex.rewrite(kp, CELL, CDL, work / "kept.spice", net_map=summary["net_map"], decouple_below=0.0)
+    assert kept["decoupled_c"]["count"] == 0
+
+    def caps(path):
+        _, _, elems = pex.parse_subckt(path.read_text(), CELL)
+        return [(a, b, pex.spice_num(v)) for n, a, b, v in elems if n[0] in "Cc"]
+
+    def per_node(cs):
+        tot = {}
+        for a, b, v in cs:
+            tot[a] = tot.get(a, 0.0) + v
+            tot[b] = tot.get(b, 0.0) + v
+        return tot
+
+    full = caps(work / "kept.spice")
+    small = [c for c in full if c[2] < pex.DECOUPLE_BELOW_F]
+    assert small, "the toy has no coupling under the threshold: the test would test nothing"
+    for below in (pex.DECOUPLE_BELOW_F, 1.0):          # the flow's, and every coupling
+        s = pex.rewrite(kp, CELL, CDL, work / f"dec{below:g}.spice", net_map=summary["net_map"],
+                        decouple_below=below)
+        dec = caps(work / f"dec{below:g}.spice")
+        got, want = per_node(dec), per_node(full)
+        for n in set(want) - {"VSS"}:
+            assert got.get(n, 0.0) == pytest.approx(want[n], rel=1e-6, abs=1e-24), n
+        assert s["decoupled_c"]["count"] > 0
+        assert all(c in dec for c in full if c[2] >= below)     # the rest untouched
+        couplings = [c for c in dec if "VSS" not in (c[0].split(".")[0], c[1].split(".")[0])]
+        assert all(c[2] >= below for c in couplings if c[0].split(".")[0] != c[1].split(".")[0])

@@ -256,7 +256,7 @@ class _Window:
             recs += [{"row": k, "corner": pt.name, "stage": stage, "value": v} for k, v in vals.items()]
         return recs, {}
 
-    def headroom_points(self, dut_for, cell, table, points, stage, run_root, subckt, i_ref=None):
+    def headroom_points(self, dut_for, cell, table, points, stage, run_root, subckt, i_ref=None, op_root=None):
         tag = Path(run_root).parent.name
         out = {}
         for pt in points:

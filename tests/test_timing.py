@@ -217,3 +217,28 @@ def test_extraction_runs_beside_the_next_steps():
     assert at[("bias", "post")] < at[("channel", "post")]
     # without layout in the same run, pex runs where it is given
     assert order(["channel"], ["pex", "post"]) == [("channel", "pex"), ("channel", "post")]
+
+
+# ------------------------------------------------------------------ the levers, one by one
+AC_400 = REPO / "tests" / "fixtures" / "ac_zin_post_ss_wcs_85C_400dec.txt"
+
+
+def test_ac_impulse_from_20_points_a_decade_is_the_400_point_one():
+    """The AC impulse check solves 20 points a decade and splines Re Z onto the
+    transform's 400 a decade: against ngspice's own 400 (the fixture, an extracted
+    channel at a stacked corner), gain within 10 ppm and the same peak time; the
+    plain transform of the same 20 points, without the spline, is far off (the test
+    would see a lever that dropped the spline)."""
+    import numpy as np
+    from necsa.benches import analytic
+    f, re_z = np.loadtxt(AC_400, unpack=True)
+    assert len(f) == 3080 and f[0] == 1.0 and f[-1] == pytest.approx(5e7)
+    full = analytic.impulse_from_ac(f, re_z)
+    step = analytic.AC_GRID_DEC // analytic.AC_PTS_DEC
+    idx = np.r_[np.arange(0, len(f), step), len(f) - 1] if (len(f) - 1) % step else np.arange(0, len(f), step)
+    coarse = analytic.impulse_from_ac(f[idx], re_z[idx])
+    assert full["gain"] > 1e12                     # V/C: ~20 mV/fC
+    assert coarse["gain"] == pytest.approx(full["gain"], rel=1e-5)
+    assert coarse["t_peak"] == full["t_peak"]
+    unsplined = analytic.impulse_from_ac(f[idx], re_z[idx], grid_dec=analytic.AC_PTS_DEC)
+    assert abs(unsplined["gain"] / full["gain"] - 1) > 0.01

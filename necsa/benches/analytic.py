@@ -194,14 +194,25 @@ def enc_parallel(i_density: float, tau1: float, tau2: float, tau3: float = 0.0) 
     return float(np.sqrt(i_density / 2 * np.trapezoid(y * y, t) / y.max() ** 2))
 
 
-def ac_impulse(dut_file, cell, run_dir, corner="typical", cond=None, f_lo=1.0, f_hi=5e7, pts_dec=400,
-               t_max=8e-6, dt=2e-9) -> dict:
+# the AC impulse check: ngspice solves 20 points a decade; the cosine transform runs
+# on 400 a decade, Re Z carried there by a spline. Against 400 points solved by
+# ngspice, gain and peak time agree to 2 ppm and 0 ns at every point CI ran,
+# pre- and post-layout, in a twentieth of the AC time (doc/adr/0014).
+AC_PTS_DEC = 20
+AC_GRID_DEC = 400
+
+
+def ac_impulse(dut_file, cell, run_dir, corner="typical", cond=None, f_lo=1.0, f_hi=5e7, pts_dec=AC_PTS_DEC,
+               grid_dec=AC_GRID_DEC, t_max=8e-6, dt=2e-9) -> dict:
     """The channel's response to a charge impulse, from its small-signal AC transfer
     Z(f) = V(out)/I(in) at the op point (ngspice .ac), turned into time here:
     h(t) = (2/pi) int_0^inf Re Z(w) cos(w t) dw = 4 int_0^inf Re Z(f) cos(2 pi f t) df
     (a causal real response). An
     independent simulation of the transient's gain (V/C: -min h, the pulse being
-    negative-going) and peaking time (time of that minimum, from the impulse)."""
+    negative-going) and peaking time (time of that minimum, from the impulse).
+    ngspice solves Z at pts_dec points a decade; Re Z, a smooth rational function,
+    is carried onto the transform's grid (grid_dec a decade) by a cubic spline in
+    log f (doc/adr/0014)."""
     import numpy as np
     from .channel import _frame, Conditions
     cond = cond or Conditions()
@@ -214,7 +225,21 @@ wrdata zin.txt v(out)
 """
     spice.run(_frame(dut_file, cell, corner, cond, "Iq in 0 DC 0 AC 1") + ctrl, Path(run_dir), "ac")
     d = np.loadtxt(Path(run_dir) / "zin.txt")
-    f, re_z = d[:, 0], d[:, 1]          # wrdata of a complex vector: f, re, f, im
+    r = impulse_from_ac(d[:, 0], d[:, 1], grid_dec, t_max, dt)     # wrdata: f, re, f, im
+    r["ac_points"] = len(d)
+    return r
+
+
+def impulse_from_ac(f_ac, re_ac, grid_dec=AC_GRID_DEC, t_max=8e-6, dt=2e-9) -> dict:
+    """Impulse response h(t) = 4 int Re Z(f) cos(2 pi f t) df from Re Z at the
+    frequencies f_ac (log-spaced, as ngspice's `ac dec`), on a grid of grid_dec
+    points a decade over the same span: gain -min h, its time, and max h."""
+    import numpy as np
+    from scipy.interpolate import CubicSpline
+    f_ac, re_ac = np.asarray(f_ac, float), np.asarray(re_ac, float)
+    n = int(round(grid_dec * np.log10(f_ac[-1] / f_ac[0]))) + 1
+    f = np.logspace(np.log10(f_ac[0]), np.log10(f_ac[-1]), n)
+    re_z = CubicSpline(np.log(f_ac), re_ac)(np.log(f))
     t = np.arange(0.0, t_max, dt)
     h = np.array([4 * np.trapezoid(re_z * np.cos(2 * np.pi * f * tk), f) for tk in t])
     k = int(np.argmin(h))

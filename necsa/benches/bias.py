@@ -165,6 +165,37 @@ def run_dc(dut_file, cell, run_dir, corner="typical", temp=27.0, vdd=1.2, mismat
     gm_id_mn1, gm_id_mt0 (1/V; NaN when the netlist names them otherwise).
     sweeps=False: the op only (Monte Carlo)."""
     r = spice.run(dc_deck(dut_file, cell, corner, temp, vdd, mismatch, seed, sweeps), Path(run_dir), "dc")
+    return _dc_out(r, temp, vdd, sweeps, seed)
+
+
+def dc_group_deck(dut_file, cell, corner, points) -> str:
+    """dc_deck's analyses at several (temp, vdd) points of one corner in one ngspice
+    run: before each point's analyses the temperature is set (`option temp`) and
+    VDD altered; each point's RESULT names start with its index and a dot."""
+    t0, v0 = points[0]
+    deck = dc_deck(dut_file, cell, corner, t0, v0)
+    head, body = deck.split(".control\n", 1)
+    body = body.rsplit(".endc", 1)[0]
+    ctrl = ".control\n"
+    for k, (temp, vdd) in enumerate(points):
+        ctrl += f"option temp={temp:g}\nalter vdd dc = {vdd:g}\n"
+        ctrl += body.replace('echo "RESULT ', f'echo "RESULT {k}.')
+    return head + ctrl + ".endc\n.end\n"
+
+
+def run_dc_group(dut_file, cell, run_dir, corner, points) -> list:
+    """run_dc's figures at each (temp, vdd) of `points` (one corner), in one ngspice
+    run (dc_group_deck; logged as one dc run per point): the corner's models are
+    read once instead of once per point."""
+    r = spice.run(dc_group_deck(dut_file, cell, corner, points), Path(run_dir), "dc", analyses=len(points))
+    out = []
+    for k, (temp, vdd) in enumerate(points):
+        rk = {name[len(f"{k}."):]: v for name, v in r.items() if name.startswith(f"{k}.")}
+        out.append(_dc_out(rk, temp, vdd, True, None))
+    return out
+
+
+def _dc_out(r: dict, temp, vdd, sweeps, seed) -> dict:
     out = {k: r[k] for k in ("idd", "v_vn", "v_vp", "v_sx", "i_ms1", "i_ms3", "gm_id_mn1", "gm_id_mt0")}
     out["power"] = r["idd"] * vdd
     out["i_op"] = {t: r[f"i_{t}"] for t in TAPS}
@@ -315,8 +346,14 @@ def settle_time(t, i, i_dc, band=BAND) -> float:
     return float(t[j] + (edge - i[j]) * (t[j + 1] - t[j]) / (i[j + 1] - i[j]))
 
 
+def startup_op(dut_file, cell, run_dir, corner="typical", temp=27.0, vdd=1.2) -> dict:
+    """The loaded taps' DC values (i_<tap>, A) and MS1's residual (i_ms1) at VDD =
+    vdd: the centre of every start-up run's band at this corner and temperature."""
+    return spice.run(startup_op_deck(dut_file, cell, corner, temp, vdd), Path(run_dir), "op")
+
+
 def run_startup(dut_file, cell, run_dir, corner="typical", temp=27.0, mode="ramp", ramp=None, vdd=1.2,
-                internal=INTERNAL) -> dict:
+                internal=INTERNAL, op=None) -> dict:
     """Start-up of the loaded bias block (see the module docstring). Returns
     i_dc {t0..t3} (A, the op), t_settle (s, from the waveform, python), settle_ratio
     (ramps: max(0, t_settle - ramp)/ramp, gate <= 5; NaN for the zero modes),
@@ -324,9 +361,11 @@ def run_startup(dut_file, cell, run_dir, corner="typical", temp=27.0, mode="ramp
     edges; 0 when no tap crosses an edge), t_settle_meas_tap {t0..}, i_end {t0..}
     (A, the last sample), i_ms1_end, i_ms3_end (A; 0 without the device),
     i_ms1_dc (A, the op's residual), t_stop (s), step (s, the max time step), settled
-    (1.0 if every tap ended inside its band, else 0.0)."""
+    (1.0 if every tap ended inside its band, else 0.0). op: startup_op's result at the
+    same DUT, corner, temperature and supply, shared by the runs there (else solved
+    here)."""
     run_dir = Path(run_dir)
-    op = spice.run(startup_op_deck(dut_file, cell, corner, temp, vdd), run_dir / "op", "op")
+    op = op or startup_op(dut_file, cell, run_dir / "op", corner, temp, vdd)
     i_dc = {t: op[f"i_{t}"] for t in TAPS}
     r = spice.run(startup_deck(dut_file, cell, corner, temp, mode, i_dc, ramp, vdd, internal),
                   run_dir / "tran", "tran")

@@ -49,6 +49,8 @@ class Conditions:
     klu: bool = False          # KLU solver (.options klu): an extracted netlist's op and
                                # transient in about half the time, the same figures
                                # (doc/adr/0014); ngspice's .noise refuses it
+    nodeset: str = ""          # a .nodeset file of this point's op (run_op): every deck of
+                               # the point starts its op from the solved one (doc/adr/0014)
 
 
 @dataclass(frozen=True)
@@ -107,8 +109,53 @@ Vss vss 0 0
 {_reference(dut_file, cond)}Cdet in 0 {cond.c_det}
 Cl out 0 {cond.c_load}
 {_leak(cond)}X1 {PIN_ORDER} {cell}
+{f".include {Path(cond.nodeset).resolve()}" if cond.nodeset else ""}
 {extra}
 """
+
+
+def op_deck(dut_file, cell, corner="typical", cond=None) -> str:
+    """The operating point of a bench frame, every node written to op.raw (binary)."""
+    cond = replace(cond or Conditions(), nodeset="")
+    ctrl = f""".control
+op
+write op.raw all
+{spice.echo('power', power_expr(dut_file, cond.vdd))}
+.endc
+.end
+"""
+    return _frame(dut_file, cell, corner, cond, "") + ctrl
+
+
+def nodeset_lines(raw_file) -> str:
+    """.nodeset lines of every circuit node of an op.raw (read by spicelib), to full
+    precision; the models' internal nodes (named with '#') are left to the solver."""
+    from spicelib import RawRead
+    raw = RawRead(str(raw_file), verbose=False)
+    out = []
+    for name in raw.get_trace_names():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        v = raw.get_trace(name).get_wave()[0]
+        out.append(f".nodeset v({name[2:-1]})={float(getattr(v, 'real', v)):.15g}")
+    return "\n".join(out) + "\n"
+
+
+def run_op(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:
+    """Solve a point's operating point once, the way its benches' own ops solve it
+    (the same frame, solver and gmin stepping), and write it as `op.nodeset` beside:
+    every bench of the point includes it (Conditions.nodeset), so its op starts at
+    the solution and converges in a few iterations instead of a gmin stepping that
+    takes half of an extracted transient (doc/adr/0014). Returns the op's results
+    and "nodeset" (the file)."""
+    run_dir = Path(run_dir)
+    r = spice.run(op_deck(dut_file, cell, corner, cond), run_dir, "op")
+    ns = run_dir / "op.nodeset"
+    ns.write_text(f"* the op of {run_dir.parent.name} (necsa.benches.channel.run_op)\n"
+                  + nodeset_lines(run_dir / "op.raw"))
+    (run_dir / "op.raw").unlink()
+    r["nodeset"] = str(ns)
+    return r
 
 
 def power_expr(dut, vdd: float, i_vdd="i(Vdd)", i_vddb="i(Vddb)") -> str:
@@ -143,16 +190,40 @@ def shot_noise_lines(cond: Conditions) -> str:
     return f"Rshot nshot 0 1\nGshot in 0 nshot 0 {g:.6g}\n"
 
 
+def _pulse(cond, i_pk) -> str:
+    """The charge pulse's PULSE parameters: i_pk for t_pulse from t0, 1 ns edges."""
+    return f"0 {i_pk:.6g} {cond.t0} 1n 1n {cond.t_pulse - 1e-9:.6g} 1"
+
+
 def tran_deck(dut_file, cell, corner="typical", cond=None, charge=None, mismatch=False, seed=None) -> str:
     """Step-charge transient; charge (C) scales the pulse current at fixed width."""
     cond = cond or Conditions()
     i_pk = cond.i_pulse if charge is None else charge / cond.t_pulse
-    q = i_pk * cond.t_pulse
-    tc = cond.t0 + cond.t_pulse / 2
-    src = f"Iq in 0 PULSE(0 {i_pk:.6g} {cond.t0} 1n 1n {cond.t_pulse - 1e-9:.6g} 1)"
     mc = f"setseed {seed}\nmc_source\n" if seed is not None else ""
-    ctrl = f""".control
-{mc}tran 5n {cond.t_stop} 0 {cond.t_max_step:g}
+    ctrl = f".control\n{mc}" + _tran_control(dut_file, cond, i_pk * cond.t_pulse) + ".endc\n.end\n"
+    return _frame(dut_file, cell, corner, cond, f"Iq in 0 PULSE({_pulse(cond, i_pk)})", mismatch) + ctrl
+
+
+def inl_deck(dut_file, cell, corner="typical", cond=None, charges=()) -> str:
+    """One transient per charge (C) in one ngspice run: the pulse source is altered
+    between them, so the deck is read and its op solved once for them all; each
+    writes inl_<k>.raw and its RESULT names end in .<k>."""
+    cond = cond or Conditions()
+    ctrl = ".control\n"
+    for k, q in enumerate(charges):
+        if k:
+            ctrl += f"alter @iq[pulse] = [ {_pulse(cond, q / cond.t_pulse)} ]\n"
+        ctrl += _tran_control(dut_file, cond, q, f".{k}", f"inl_{k}.raw")
+    src = f"Iq in 0 PULSE({_pulse(cond, charges[0] / cond.t_pulse)})"
+    return _frame(dut_file, cell, corner, cond, src) + ctrl + ".endc\n.end\n"
+
+
+def _tran_control(dut_file, cond, q, tag="", raw="tran.raw") -> str:
+    """The control lines of one step-charge transient of charge q: the run, its
+    measures (RESULT names ending in tag) and its waveforms (into raw)."""
+    tc = cond.t0 + cond.t_pulse / 2
+    echo = lambda name, expr: spice.echo(name + tag, expr)
+    return f"""tran 5n {cond.t_stop} 0 {cond.t_max_step:g}
 let base = v(out)[0]
 meas tran vbase find v(out) at={cond.t0 - 0.1e-6}
 meas tran vpk min v(out) from={cond.t0} to={cond.t_stop}
@@ -161,21 +232,18 @@ meas tran cpk max v(csa) from={cond.t0} to={cond.t0 + 1e-6}
 meas tran inbase find v(in) at={cond.t0 - 0.1e-6}
 meas tran iddq find i(Vdd) at={cond.t0 - 0.1e-6}
 {"meas tran iddb find i(Vddb) at=" + format(cond.t0 - 0.1e-6, "g") if isinstance(dut_file, System) else "let iddb = 0"}
-{spice.echo('q', f'{q:.6g}')}
-{spice.echo('t_centroid', f'{tc:.6g}')}
-{spice.echo('v_base', 'vbase')}
-{spice.echo('amp_meas', 'vbase-vpk')}
-{spice.echo('csa_amp', 'cpk-cbase')}
-{spice.echo('v_in', 'inbase')}
-{spice.echo('v_csa', 'cbase')}
-{spice.echo('power', power_expr(dut_file, cond.vdd, 'iddq', 'iddb'))}
-{spice.echo('idd_channel', '-iddq')}
-{spice.echo('idd_bias', '-iddb')}
-write tran.raw v(out) v(csa) v(in)
-.endc
-.end
+{echo('q', f'{q:.6g}')}
+{echo('t_centroid', f'{tc:.6g}')}
+{echo('v_base', 'vbase')}
+{echo('amp_meas', 'vbase-vpk')}
+{echo('csa_amp', 'cpk-cbase')}
+{echo('v_in', 'inbase')}
+{echo('v_csa', 'cbase')}
+{echo('power', power_expr(dut_file, cond.vdd, 'iddq', 'iddb'))}
+{echo('idd_channel', '-iddq')}
+{echo('idd_bias', '-iddb')}
+write {raw} v(out) v(csa) v(in)
 """
-    return _frame(dut_file, cell, corner, cond, src, mismatch) + ctrl
 
 
 def noise_deck(dut_file, cell, corner="typical", cond=None, f_lo=1.0, f_hi=1e8, pts_dec=20) -> str:
@@ -245,11 +313,28 @@ def run_tran(dut_file, cell, run_dir, corner="typical", cond=None, charge=None, 
     of the minimum (amp_meas) is kept as a cross-check."""
     run_dir = Path(run_dir)
     r = spice.run(tran_deck(dut_file, cell, corner, cond, charge, **kw), run_dir, "tran")
-    t, v = waveform(run_dir / "tran.raw", "v(out)")
+    return _figures(r, run_dir / "tran.raw")
+
+
+def _figures(r: dict, raw_file) -> dict:
+    t, v = waveform(raw_file, "v(out)")
     amp, tp = pulse_shape(t, v, r["t_centroid"], r["v_base"])
     # below AMP_MIN the "peak" is a ripple of a railed channel: its time means nothing
     r.update(amp=amp, t_peak=tp - r["t_centroid"], gain=amp / r["q"], pulse=bool(amp >= AMP_MIN))
     return r
+
+
+def run_inl(dut_file, cell, run_dir, corner="typical", cond=None, charges=()) -> list:
+    """run_tran's figures at each charge (C), the transients in one ngspice run
+    (inl_deck; logged as one transient per charge)."""
+    run_dir = Path(run_dir)
+    r = spice.run(inl_deck(dut_file, cell, corner, cond, charges), run_dir, "inl", bench="tran",
+                  analyses=len(charges))
+    out = []
+    for k in range(len(charges)):
+        rk = {name[:-len(f".{k}")]: v for name, v in r.items() if name.endswith(f".{k}")}
+        out.append(_figures(rk, run_dir / f"inl_{k}.raw"))
+    return out
 
 
 def run_noise(dut_file, cell, run_dir, corner="typical", cond=None) -> dict:

@@ -182,11 +182,13 @@ def _point_checks(args) -> tuple:
     rows, notes = [], []
     row = lambda what, v, ref, ok, ratio: rows.append((stage, pt.name, what, v, ref, ok, ratio))
     cond = suite.conditions(table, pt)
-    cond_dut = replace(cond, klu=stage == "post")       # KLU on the extracted DUT (not for .noise)
+    cond_dut = replace(cond, klu=stage == "post",       # KLU on the extracted DUT (not for .noise)
+                       nodeset=suite.nodeset_of(p["runs"], stage, pt.name))    # the benches' op
     d = Path(p["runs"]) / "checks" / stage / pt.name
     pas = analytic.passive_values(channel(name=cell), d / "passives", pt.sections, pt.temp_C)
     # the hand model's op point: the schematic system, as the pre-layout benches ran it
-    op = analytic.op_params(dut_of(p, "pre"), cell, d / "op", pt.sections, cond=cond)
+    cond_pre = replace(cond, nodeset=suite.nodeset_of(p["runs"], "pre", pt.name))
+    op = analytic.op_params(dut_of(p, "pre"), cell, d / "op", pt.sections, cond=cond_pre)
     hand = analytic.hand_gain(op, pas, table.conditions["c_det_pF"] * 1e-12, design["c_in"])
     tr, nz = r[f"{pt.name}/tran"], r.get(f"{pt.name}/noise")
     dut = dut_of(p, stage, pt)
@@ -237,7 +239,7 @@ def _point_checks(args) -> tuple:
             if Path(p["headroom"]).exists() else None
         if hr:
             xs = headroom.vds_cross(dut, cell, d / "vds", channel(name=cell),
-                                    [n for n, _ in hr["tightest"]], pt.sections, cond)
+                                    [n for n, _ in hr["tightest"]], pt.sections, cond_pre)
             for n, (vm, vn) in xs.items():
                 row(f"V_DS of {n} V (headroom)", vm, vn, *agree(vm, vn, VDS_TOL))
     pw = b.run_power(dut, cell, d / "power", pt.sections, cond_dut)

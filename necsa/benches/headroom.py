@@ -68,20 +68,20 @@ def judge(m: dict, diode_names: set, min_v: float) -> tuple:
     return not bad, sorted(bad, key=lambda x: x[1])
 
 
-def run_points(dut_for, cell, table, points, stage, run_root, subckt, i_ref=None) -> dict:
+def run_points(dut_for, cell, table, points, stage, run_root, subckt, i_ref=None, op_root=None) -> dict:
     """Margins at each point (in parallel): {point: {"margins": {..}, "tightest": [..],
     "ok": bool, "failures": [..]}}. i_ref: the ideal reference of a DUT without the
-    bias block."""
+    bias block; op_root: the run root where the point's benches solved its op (its
+    op.nodeset, necsa.benches.suite.run_points), default run_root."""
     from concurrent.futures import ThreadPoolExecutor
     from dataclasses import replace
-    from .suite import conditions, jobs
+    from .suite import jobs, nodeset_of, point_conditions
     dio = diodes(subckt)
     lim = table.headroom_min_V
 
     def one(pt):
-        cond = replace(conditions(table, pt), klu=stage == "post")     # KLU on an extracted DUT
-        if i_ref is not None:
-            cond = replace(cond, i_ref=i_ref)
+        cond = point_conditions(table, pt, klu=stage == "post", i_ref=i_ref)    # KLU on an extracted DUT
+        cond = replace(cond, nodeset=nodeset_of(op_root or run_root, stage, pt.name))
         m = margins(dut_for(pt), cell, Path(run_root) / stage / pt.name / "headroom", pt.sections, cond)
         ok, bad = judge(m, dio, lim)
         return pt.name, {"margins": m, "tightest": tightest(m, dio), "ok": ok, "failures": bad,

@@ -17,7 +17,7 @@ values in the units of spec/channel.toml.
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import replace
 from pathlib import Path
 
@@ -76,32 +76,52 @@ class Progress:
                   file=sys.stderr, flush=True)
 
 
-def submit_point(ex, dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True,
-                 i_ref=None, klu=False) -> dict:
-    """Submit the benches of one point; returns {(point name, bench): future}.
+def point_jobs(dut, cell, table, point, run_dir, inl_charges, stretch=False, noise=True,
+               i_ref=None, klu=False, nodeset="") -> dict:
+    """The benches of one point: {(point name, bench): (function, args)}.
     i_ref: the ideal reference current of a DUT without the bias block (default:
     the one the channel was sized for); klu: KLU for its op and transients (an
-    extracted DUT)."""
-    cond = replace(conditions(table, point), klu=klu)
-    if i_ref is not None:
-        cond = replace(cond, i_ref=i_ref)
+    extracted DUT); nodeset: the point's solved op (channel.run_op)."""
+    cond = replace(point_conditions(table, point, klu, i_ref), nodeset=nodeset)
     sec, n, d = point.sections, point.name, Path(run_dir)
-    fut = {(n, "tran"): ex.submit(b.run_tran, dut, cell, d / "tran", sec, cond)}
+    jobs_ = {}
+    if inl_charges:
+        # the INL charges' transients in one ngspice run (read and op'd once), the
+        # longest job first so that no worker waits on it at the end
+        c_inl = replace(cond, t_stop=cond.t0 + INL_AFTER_PULSE_S)
+        jobs_[(n, "inl_runs")] = (b.run_inl, (dut, cell, d / "inl", sec, c_inl,
+                                              tuple(q * 1e-15 for q in inl_charges)))
+    jobs_[(n, "tran")] = (b.run_tran, (dut, cell, d / "tran", sec, cond))
     if noise:
-        fut[(n, "noise")] = ex.submit(b.run_noise, dut, cell, d / "noise", sec, cond)
+        jobs_[(n, "noise")] = (b.run_noise, (dut, cell, d / "noise", sec, cond))
     if noise and point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)
-        fut[(n, "noise_noshot")] = ex.submit(b.run_noise, dut, cell, d / "noise_noshot", sec,
-                                             replace(cond, shot=False))
-    c_inl = replace(cond, t_stop=cond.t0 + INL_AFTER_PULSE_S)
-    for q in inl_charges:     # one job per charge: they spread over the workers
-        fut[(n, f"inl_q{q:g}")] = ex.submit(b.run_tran, dut, cell, d / "inl" / f"q{q:g}", sec, c_inl, q * 1e-15)
+        jobs_[(n, "noise_noshot")] = (b.run_noise, (dut, cell, d / "noise_noshot", sec, replace(cond, shot=False)))
     if stretch:
         for cdet in ENC_SLOPE_CDET_PF:
             cc = replace(cond, c_det=cdet * 1e-12)
-            fut[(n, f"tran_c{cdet:g}")] = ex.submit(b.run_tran, dut, cell, d / f"tran_c{cdet:g}", sec, cc)
-            fut[(n, f"noise_c{cdet:g}")] = ex.submit(b.run_noise, dut, cell, d / f"noise_c{cdet:g}", sec, cc)
-        fut[(n, "psrr")] = ex.submit(b.run_psrr, dut, cell, d / "psrr", sec, cond)
-    return fut
+            jobs_[(n, f"tran_c{cdet:g}")] = (b.run_tran, (dut, cell, d / f"tran_c{cdet:g}", sec, cc))
+            jobs_[(n, f"noise_c{cdet:g}")] = (b.run_noise, (dut, cell, d / f"noise_c{cdet:g}", sec, cc))
+        jobs_[(n, "psrr")] = (b.run_psrr, (dut, cell, d / "psrr", sec, cond))
+    return jobs_
+
+
+def point_conditions(table, point, klu=False, i_ref=None) -> b.Conditions:
+    """A point's bench conditions (its op and every bench but the ones that change
+    C_det or the shot noise share them)."""
+    cond = replace(conditions(table, point), klu=klu)
+    return cond if i_ref is None else replace(cond, i_ref=i_ref)
+
+
+def op_dir(run_root, stage, point_name) -> Path:
+    """Where run_points solves a point's op (its op.nodeset)."""
+    return Path(run_root) / stage / point_name / "op"
+
+
+def nodeset_of(run_root, stage, point_name) -> str:
+    """The op.nodeset run_points wrote for a point of a stage, or "" (then a bench
+    solves its op from scratch)."""
+    f = op_dir(run_root, stage, point_name) / "op.nodeset"
+    return str(f) if f.exists() else ""
 
 
 def point_records(raw, point, stage, rows=None) -> list:
@@ -133,18 +153,41 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
     DUT without the bias block. The post stage's (extracted) DUT runs with KLU.
     Returns (records, raw) with raw {"<point>/<bench>": results}."""
     run_root = Path(run_root)
+    klu = stage == "post"
+    by_name = {p.name: p for p in points}
+
+    def benches(p, nodeset=""):
+        return point_jobs(dut_for(p), cell, table, p, run_root / stage / p.name,
+                          () if p.role == "leakage" else inl_charges, stretch=(p.name == stretch_at),
+                          noise=noise_for(p) if noise_for else True, i_ref=i_ref, klu=klu, nodeset=nodeset)
+
+    # a point with several benches solves its op once first, and its benches start
+    # from it as soon as it is solved; a lone bench solves its own
+    shared = [p for p in points if len(benches(p)) > 1]
+    prog = Progress(len(shared) + sum(len(benches(p)) for p in points), label or f"{stage} benches")
     futs = {}
+
+    def submit(p, nodeset=""):
+        for key, (fn, args) in benches(p, nodeset).items():
+            futs[key] = ex.submit(fn, *args)
+            futs[key].add_done_callback(prog.tick)
+
     with ProcessPoolExecutor(jobs()) as ex:
+        ops = {ex.submit(b.run_op, dut_for(p), cell, op_dir(run_root, stage, p.name), p.sections,
+                         point_conditions(table, p, klu, i_ref)): p.name for p in shared}
         for p in points:
-            charges = () if p.role == "leakage" else inl_charges
-            futs.update(submit_point(ex, dut_for(p), cell, table, p, run_root / stage / p.name,
-                                     charges, stretch=(p.name == stretch_at),
-                                     noise=noise_for(p) if noise_for else True, i_ref=i_ref,
-                                     klu=stage == "post"))
-        prog = Progress(len(futs), label or f"{stage} benches")
-        for f in futs.values():
-            f.add_done_callback(prog.tick)
-        raw = {k: f.result() for k, f in futs.items()}
+            if p not in shared:
+                submit(p)
+        for f in as_completed(ops):
+            prog.tick()
+            submit(by_name[ops[f]], f.result()["nodeset"])
+        raw = {}
+        for p in points:
+            for k in benches(p):
+                if k[1] == "inl_runs":      # one run of every charge: one entry per charge
+                    raw.update({(p.name, f"inl_q{q:g}"): r for q, r in zip(inl_charges, futs[k].result())})
+                else:
+                    raw[k] = futs[k].result()
     for p in points:
         if p.role != "leakage":
             raw[(p.name, "inl")] = _inl(raw, p.name, inl_charges)

@@ -43,7 +43,7 @@ def run(dut, cell, table, edges_A, run_root, subckt, points=None) -> dict:
                                    inl_charges=table.pvt["sweep_inl_fC"], i_ref=e,
                                    label=f"window {tag} ({len(pts)} points)")
         hr = headroom.run_points(lambda pt: dut, cell, table, pts, "pre", Path(run_root) / tag / "hr", subckt,
-                                 i_ref=e)
+                                 i_ref=e, op_root=Path(run_root) / tag)
         per = {}
         for pt in pts:
             vals = {r["row"]: r["value"] for r in recs if r["corner"] == pt.name}

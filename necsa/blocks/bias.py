@@ -13,7 +13,7 @@ Its benches (necsa.benches.bias):
 - a fixed-seed Monte Carlo at typical: the four taps of each run (the tap-spread row).
 """
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .base import Block, load, merge_records, pex_netlist, save
@@ -48,16 +48,28 @@ def startup_record(r: dict, pt, stage: str) -> dict:
     return {"row": "startup_zero", "corner": pt.name, "stage": stage, "value": r["t_settle"] * 1e6}
 
 
+def dc_groups(p, stage, points) -> dict:
+    """DC points by corner sections and netlist: {group name: [points]}, in order.
+    The group is named by its corner (the point names up to the temperature)."""
+    out = {}
+    for pt in points:
+        key = ".".join(pt.name.split(".")[:2])          # "<mos>.<res>-<cap>" of the point name
+        out.setdefault((key, str(dut_file(p, stage, pt))), []).append(pt)
+    return {k[0]: v for k, v in out.items()}
+
+
 def _jobs():
     from ..benches.suite import jobs
     return jobs()
 
 
-def _progress(futs, label):
+def _progress(futs, label, total=None):
+    """Progress lines over futs (total: the runs still to be submitted counted in)."""
     from ..benches.suite import Progress
-    prog = Progress(len(futs), label)
+    prog = Progress(total or len(futs), label)
     for f in futs:
         f.add_done_callback(prog.tick)
+    return prog
 
 
 class Bias(Block):
@@ -77,18 +89,39 @@ class Bias(Block):
         runs = p["runs"] / stage
         with ProcessPoolExecutor(_jobs()) as ex:
             futs = {}
-            for pt in dc_points:
-                futs[("dc", pt.name)] = ex.submit(bb.run_dc, dut_file(p, stage, pt), p["cell"], runs / "dc" / pt.name,
-                                                  pt.sections, pt.temp_C, pt.vdd_V)
-            for pt in drift_points:
-                futs[("drift", pt.name)] = ex.submit(bb.run_dc, dut_file(p, stage, pt), p["cell"],
-                                                     runs / "drift" / pt.name, pt.sections, pt.temp_C, pt.vdd_V)
+            # the DC points of one corner (and netlist) in one ngspice run: the models
+            # are read once for its temperatures and supplies
+            for kind, pts_ in (("dc", dc_points), ("drift", drift_points)):
+                for g, pts in dc_groups(p, stage, pts_).items():
+                    futs[(kind, g)] = ex.submit(bb.run_dc_group, dut_file(p, stage, pts[0]), p["cell"],
+                                                runs / kind / g, pts[0].sections,
+                                                [(pt.temp_C, pt.vdd_V) for pt in pts])
+            # the start-up runs at one corner and temperature share their DC op (the
+            # centre of the settling band): solved once, then the runs start
+            groups = {}
             for pt in su_points:
-                futs[("su", pt.name)] = ex.submit(bb.run_startup, dut_file(p, stage, pt), p["cell"],
-                                                  runs / "startup" / pt.name, pt.sections, pt.temp_C, pt.mode,
-                                                  pt.ramp_s, v)
-            _progress(futs.values(), f"bias {stage} benches")
-            raw = {f"{k[1]}/{k[0]}": f.result() for k, f in futs.items()}
+                groups.setdefault((str(dut_file(p, stage, pt)), str(pt.sections), pt.temp_C), []).append(pt)
+            ops = {}
+            for pts in groups.values():
+                pt = pts[0]
+                ops[ex.submit(bb.startup_op, dut_file(p, stage, pt), p["cell"],
+                              runs / "startup_op" / pt.name.rsplit(".", 1)[0], pt.sections, pt.temp_C, v)] = pts
+            prog = _progress(list(futs.values()), f"bias {stage} benches",
+                             total=len(futs) + len(ops) + len(su_points))
+            for f in as_completed(ops):
+                prog.tick()
+                for pt in ops[f]:
+                    futs[("su", pt.name)] = ex.submit(bb.run_startup, dut_file(p, stage, pt), p["cell"],
+                                                      runs / "startup" / pt.name, pt.sections, pt.temp_C, pt.mode,
+                                                      pt.ramp_s, v, op=f.result())
+                    futs[("su", pt.name)].add_done_callback(prog.tick)
+            raw = {}
+            for (kind, g), f in futs.items():
+                if kind in ("dc", "drift"):
+                    pts_ = dc_points if kind == "dc" else drift_points
+                    raw.update({f"{pt.name}/{kind}": r for pt, r in zip(dc_groups(p, stage, pts_)[g], f.result())})
+                else:
+                    raw[f"{g}/{kind}"] = f.result()
         recs = []
         for pt in dc_points:
             recs += dc_records(raw[f"{pt.name}/dc"], pt.name, stage)
@@ -102,11 +135,14 @@ class Bias(Block):
         return recs, raw
 
     def _ran(self, p, table, stage, dc_points, su_points):
+        # a DC point ran in its corner's deck (run_dir), as its index'th set of analyses
+        where = {pt.name: (g, k) for g, pts in dc_groups(p, stage, dc_points).items() for k, pt in enumerate(pts)}
         save(p["ran"], stage, {
             "dc": {pt.name: {"sections": pt.sections, "temp_C": pt.temp_C, "vdd_V": pt.vdd_V,
                              "dut": str(dut_file(p, stage, pt)),
                              "rc": table.rc_corner(pt) if stage == "post" else None,
-                             "run_dir": str(p["runs"] / stage / "dc" / pt.name)} for pt in dc_points},
+                             "run_dir": str(p["runs"] / stage / "dc" / where[pt.name][0]),
+                             "index": where[pt.name][1]} for pt in dc_points},
             "startup": {pt.name: {"sections": pt.sections, "temp_C": pt.temp_C, "mode": pt.mode,
                                   "ramp_s": pt.ramp_s, "dut": str(dut_file(p, stage, pt)),
                                   "run_dir": str(p["runs"] / stage / "startup" / pt.name)} for pt in su_points}})

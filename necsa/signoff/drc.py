@@ -65,6 +65,13 @@ def categories(path) -> list:
     return [] if cats is None else [(c.findtext("name") or "").strip().strip("'\"") for c in cats.iter("category")]
 
 
+# KLayout's flat mode for the kit deck: a block is one level of PCell instances, so
+# the hierarchy saves nothing and deep mode's bookkeeping costs: the channel's DRC
+# ran 18 s flat against 34 s deep, the same 893 rules and the same items (0 clean;
+# the planted spacing fault caught either way) (doc/adr/0014)
+DRC_RUN_MODE = "flat"
+
+
 def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=True) -> DrcResult:
     """Kit DRC of one block; antenna: add the kit's antenna rules (`--antenna`, not
     run by default by run_drc.py). Block sign-off runs with them."""
@@ -76,7 +83,7 @@ def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=Tru
     for old in run_dir.glob("*.lyrdb"):
         old.unlink()
     cmd = [kit.kit_python(), str(kit.drc_script()), f"--path={gds}", f"--run_dir={run_dir}",
-           "--no_density", "--mp=1"]
+           "--no_density", "--mp=1", f"--run_mode={DRC_RUN_MODE}"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
     if antenna:

@@ -9,7 +9,9 @@ runs kpex's 2.5D engine in RC mode on `cell` of `gds`, then rewrites its SPICE n
 * kit devices as kit subcircuit instances with SPICE-number geometry in metres
   (`X.. d g s b sg13_lv_nmos w= l= ng= m=`, `X.. p n b rppd w= l= b= m=`,
   `X.. t b cap_cmim w= l= m=`), named `X<schematic name>`;
-* the parasitics as ideal elements named `Rpar_<k>` / `Cpar_<k>`.
+* the parasitics as ideal elements named `Rpar_<k>` / `Cpar_<k>`; a coupling under
+  DECOUPLE_BELOW_F between two nets neither of which is ground goes to ground at
+  both of its nodes (`Cpar_dec<k>`, one per node).
 
 Beside it, `<cell>_pex.summary.json` (read it with `load_summary`) holds the parasitic
 counts, the total parasitic C per net (to all other nets and to ground), the device map
@@ -223,8 +225,16 @@ REDUCE_TAU = "1n"
 KPEX_RUN_OPTIONS = ("--threads", "1", "--log-level", "warning")
 
 
+def kpex_launcher(exe: str) -> list:
+    """kpex through necsa/signoff/kpex_once.py (its extraction summary computed once,
+    the same netlists) in kpex's own venv, where the kpex script lies beside its
+    Python; else the kpex command itself."""
+    py = Path(exe).parent / "python"
+    return [str(py), str(Path(__file__).with_name("kpex_once.py"))] if py.exists() else [exe]
+
+
 def kpex_command(gds: Path, cell: str, schematic_cdl: Path, out_dir: Path, reduce: bool = True) -> list:
-    cmd = [kpex_exe(), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "RC",
+    cmd = [*kpex_launcher(kpex_exe()), "extract", "--pdk", KIT_NAME, "--2.5D", "--mode", "RC",
            "--blackbox", "true", "--gds", str(gds), "--schematic", str(schematic_cdl),
            "--cell", cell, "--out-dir", str(out_dir), *KPEX_RUN_OPTIONS]
     return cmd + (["--reduce", "ticer", "--reduce-tau", REDUCE_TAU] if reduce else [])
@@ -490,9 +500,11 @@ def _claim(by_sig: dict, sig, used: set):
 
 def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
             net_map: dict | None = None, tie: dict | None = None, ground: str | None = None,
-            header: str = "", bent_l: dict | None = None) -> dict:
+            header: str = "", bent_l: dict | None = None, decouple_below: float = 0.0) -> dict:
     """Rewrite a kpex SPICE netlist for simulation (see the module doc); write out_spice
-    and return the summary dict."""
+    and return the summary dict. decouple_below (F): a coupling capacitance between two
+    nets neither of which is ground, smaller than this, goes to ground at both of its
+    nodes (the summary's decoupled_c counts them)."""
     s_pins, s_devs_raw, _ = parse_subckt(Path(schematic_cdl).read_text(), cell)
     k_pins, k_devs, k_elems = parse_subckt(Path(kpex_netlist).read_text(), cell)
     net_map = dict(net_map or {})
@@ -627,8 +639,11 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         lines.append(f"{inst} {node_txt} {d['model']} {ptxt}")
 
     # ---- parasitics
+    if ground is None:
+        ground = next((p for p in s_pins if p.lower() in ("vss", "gnd", "avss", "dvss")), None)
     par, n_r, n_c, r_clamped = [], 0, 0, 0
     cap_pairs = defaultdict(float)
+    to_ground, n_dec, c_dec = defaultdict(float), 0, 0.0
     for name, a, b, val in k_elems:
         v = spice_num(val)
         na, nb = nodes.name(a), nodes.name(b)
@@ -641,15 +656,23 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         else:
             if v <= 0:
                 continue
-            par.append(f"Cpar_{tag} {na} {nb} {val}")
-            n_c += 1
             A, B = nodes.net_of(a), nodes.net_of(b)
             if A != B:
                 cap_pairs[tuple(sorted((A, B)))] += v
+            if ground is not None and v < decouple_below and A != B and ground not in (A, B):
+                # a coupling capacitance under decouple_below: to ground at both ends
+                to_ground[na] += v
+                to_ground[nb] += v
+                n_dec, c_dec = n_dec + 1, c_dec + v
+                continue
+            par.append(f"Cpar_{tag} {na} {nb} {val}")
+            n_c += 1
+    g_node = next((p for p in s_pins if ground is not None and p.lower() == ground.lower()), ground)
+    for k, (n, v) in enumerate(sorted(to_ground.items())):
+        par.append(f"Cpar_dec{k} {n} {g_node} {v:.6g}")
+        n_c += 1
 
     # ---- summary
-    if ground is None:
-        ground = next((p for p in s_pins if p.lower() in ("vss", "gnd", "avss", "dvss")), None)
     c_total, c_gnd = defaultdict(float), defaultdict(float)
     for (A, B), v in cap_pairs.items():
         c_total[A] += v
@@ -667,6 +690,8 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         "n_parasitic_r": n_r,
         "n_parasitic_c": n_c,
         "r_clamped": r_clamped,
+        "decoupled_c": {"below_aF": decouple_below * 1e18, "count": n_dec, "fF": round(c_dec * 1e15, 6),
+                        "of_fF": round(sum(cap_pairs.values()) * 1e15, 6), "ground_caps": len(to_ground)},
         "ground": ground,
         "c_total_fF": {n: round(c_total[n] * 1e15, 6) for n in nets},
         "c_to_ground_fF": {n: round(c_gnd[n] * 1e15, 6) for n in nets if n != ground},
@@ -724,8 +749,16 @@ def bent_rppd_probe(schematic_cdl: Path, run_dir: Path) -> dict:
     return {n: got[k] for n, k in names.items()}
 
 
+# Coupling capacitances under 10 aF between two nets, neither of them ground, go to
+# ground at both of their nodes. 10 aF is 1e-4 of the smallest designed capacitance
+# whose ratio sets a figure (C_f, 150 fF): on the channel they are 6,233 of 13,479
+# capacitances and 14 of 1,280 fF; the matrix loses a quarter of its non-zeros and a
+# post-layout transient a quarter of its time, its gain moves by 2e-4 (doc/adr/0014)
+DECOUPLE_BELOW_F = 10e-18
+
+
 def extract(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, tie: dict | None = None,
-            ground: str | None = None, reduce: bool = True) -> Path:
+            ground: str | None = None, reduce: bool = True, decouple_below: float = DECOUPLE_BELOW_F) -> Path:
     """Extract R and C of `cell` in `gds` with kpex (2.5D, RC, MIM blackboxed) and return
     `<run_dir>/<cell>_pex.spice`: `.SUBCKT <cell>` in the schematic CDL's pin order, kit
     devices as kit subcircuit instances, parasitics as Rpar_*/Cpar_*. The summary is
@@ -733,7 +766,8 @@ def extract(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, tie: dict 
 
     tie: {layout net: schematic net} for layout-only nets, e.g. {'sub!': 'VSS'} when no
     tap ties the substrate. ground: net counted as ground in the summary (default: the
-    VSS/GND pin). Raises NoKit when the kit, klayout or kpex is missing.
+    VSS/GND pin). decouple_below: see DECOUPLE_BELOW_F (0: every coupling kept).
+    Raises NoKit when the kit, klayout or kpex is missing.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -743,7 +777,7 @@ def extract(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, tie: dict 
     cmd_txt = " ".join(r["cmd"])
     summary = rewrite(r["netlist"], cell, Path(schematic_cdl), out, net_map=net_map, tie=tie,
                       ground=ground, header=f"kpex: {cmd_txt}",
-                      bent_l=bent_rppd_probe(Path(schematic_cdl), run_dir))
+                      bent_l=bent_rppd_probe(Path(schematic_cdl), run_dir), decouple_below=decouple_below)
     summary["kpex"] = {"cmd": cmd_txt, "seconds": r["seconds"], "netlist": str(r["netlist"]),
                        "log": str(r["log"]), "lvs_match": r["lvs_match"], "version": _kpex_version()}
     summary_path(out).write_text(json.dumps(summary, indent=1, sort_keys=True))

@@ -232,9 +232,12 @@ Stretch rows are printed and gate nothing.
 ## Make targets
 - `make flow`: the main job (`BUILD=dir` picks the build folder, default `build`).
 - `BLOCK=bias` or `BLOCK=channel` on any target: that block only (default `all`).
-- `make test`: pytest. The test session runs `make flow BUILD=build/ci` once,
-  streams its output, holds its outputs to the gates, and prints
-  `build/ci/report.md` at the end.
+- `make test` (`scripts/test.sh`): runs `make flow BUILD=build/ci` once, its output
+  streamed and kept in `build/ci.log`, and beside it the tests that do not read its
+  outputs (pytest `-m "not mainjob"`, their output in `build/tests-beside.log`,
+  printed after); then the tests of its outputs (`-m mainjob`: every test that asks
+  for the `flow_run` or `bias_run` fixture), which print `build/ci/report.md` and
+  the step table at the end. `pytest tests` alone runs the main job itself.
 - `make signoff`: layout, DRC, LVS and extraction.
 - `make pvt`: the full PVT sweep into `doc/reports/` (commit the result; re-pick
   `[pvt.short]` from it).
@@ -255,11 +258,18 @@ every figure CI reports, pre- and post-layout, point by point, to a reference ma
 before the run-time levers (`tests/fixtures/figures_reference.json`). The levers and
 what each saved are in `doc/adr/0014-run-time-levers.md`: KLU on the extracted
 netlists (not for `.noise`), no second operating point before `.noise`, INL
-transients stopped after the peak, and kpex without its parasitics table in the log.
+transients stopped after the peak, kpex without its parasitics table in the log and
+with its extraction summary computed once, each point's operating point solved once
+and given to its benches as `.nodeset`, a point's INL transients in one ngspice run,
+the AC impulse check on 20 points a decade, coupling capacitances under 10 aF to
+ground, the kit DRC in KLayout's flat mode, the bias block's start-up runs sharing
+their DC op and its DC points of a corner in one run, and the tests that need no
+main job run beside it. CI: 866 s on 2 cores.
 
 ## Packages
 - Python 3.11 venv: numpy, scipy, pytest, spicelib (reads ngspice's .raw files),
-  klayout.
+  klayout; uv installs them and klayout-pex (pip's own install of the same took a
+  minute longer).
 - klayout-pex in its own Python 3.12 venv (`scripts/install_pex.sh`).
 - Every package the request names is served by the registries, so no substitute is
   used.
