@@ -63,10 +63,16 @@ def step_layout(p, block, fault=None):
     return rep
 
 
-def step_signoff(p):
+def step_signoff(p, block=None):
     from .signoff.drc import run_drc
     from .signoff.lvs import run_lvs
+    from .signoff import matching
     t = time.time()
+    if block is not None:
+        # the layout check of the matched groups: what extraction and LVS cannot see
+        mres = matching.check(p["gds"], block.match_groups())
+        matching.write(mres, p["dir"] / "matching.json")
+        print(f"layout check of the matched groups ({p['block']}):\n" + matching.table(mres))
     drc = run_drc(p["gds"], p["dir"] / "drc", antenna=True)
     lvs = run_lvs(p["gds"], p["cdl"], p["dir"] / "lvs")
     paired = [d for d in lvs.devices if d.get("schematic") and d.get("layout")]
@@ -121,6 +127,11 @@ def _signoff_md(p, table) -> list:
         if so.get("lvs_mapped"):
             md += ["  schematic view for the kit's bent-rppd quirks (necsa/signoff/lvs.py):"]
             md += [f"  - {m}" for m in so["lvs_mapped"]] + [""]
+    mres = load(p["dir"] / "matching.json")
+    if mres:
+        from .signoff import matching
+        md += ["", "  Layout check of the matched groups (necsa.signoff.matching; doc/adr/0015):", "", "```",
+               matching.table(mres), "```", ""]
     lay = load(p["dir"] / f"{p['cell']}.layout.json")
     if lay:
         md.append(f"- layout: {lay['size_um'][0]:.1f} x {lay['size_um'][1]:.1f} um "
@@ -286,7 +297,7 @@ def _run_step(root, blk, p, t, st, tables, mc) -> int:
     elif st == "layout":
         step_layout(p, blk)
     elif st == "signoff":
-        so = step_signoff(p)
+        so = step_signoff(p, blk)
         return 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
     elif st == "faults":
         blk.faults(p, t)

@@ -67,6 +67,11 @@ class Block:
     sizing_module = ""            # its hand analysis: size(out_dir) and report(design)
     checks_module = ""            # its independent checks: report(p, table) -> (text, ok)
 
+    def match_groups(self) -> list:
+        """The block's matched groups (necsa.netlist.model.MatchGroup): what the layout
+        check (necsa.signoff.matching) holds its layout to."""
+        return []
+
     def netlist(self):
         raise NotImplementedError
 

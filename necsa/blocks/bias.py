@@ -78,6 +78,10 @@ class Bias(Block):
     checks_module = "necsa.benches.bias_checks"
     sizing_module = "necsa.sizing.bias"
 
+    def match_groups(self):
+        from ..netlist.bias import match_groups
+        return match_groups()
+
     def netlist(self):
         return bias(name="necsa_bias")
 

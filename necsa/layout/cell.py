@@ -20,6 +20,8 @@ Build strategy
                other pin; PCell ptap1/ntap1 are not used (they extract as devices).
   4. pins    -- each Subckt pin: text on Metal3 30/25 at the centre of the net's
                first track plus a 30/2 pin box equal to that track.
+  5. labels  -- each MOS unit's name ("<device>#<copy>") on TEXT 63/0 at its centre,
+               for the layout check of the matched groups (necsa.signoff.matching).
 The top cell is named exactly as the Subckt.
 
 Faults (for sign-off tests), one string:
@@ -99,6 +101,12 @@ def parse_fault(fault):
     raise ValueError(f"unknown fault {fault!r}")
 
 
+def unit_label(u) -> str:
+    """"<device>#<copy>": the k-th of a device's m units (0 for m = 1)."""
+    k = u.name[len(u.dev.name) + 1:] if u.name != u.dev.name else "0"
+    return f"{u.dev.name}#{k}"
+
+
 def make_rows(units, aspect=1.5):
     total = sum((u.width + DEV_GAP) * (u.height + 3000) for u in units)
     maxw = max(max(u.width for u in units), int(math.sqrt(total) * aspect))
@@ -176,6 +184,11 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         s = u.abs_shapes()
         for l, b in s.boxes:
             top.shapes(li(l)).insert(pya.Box(*b))
+        if u.dev.kind in ("nmos", "pmos"):
+            # the unit's name on the TEXT layer at its device's centre: the layout check
+            # (necsa.signoff.matching) reads which device each drawn unit is and where
+            c = u.cell.bbox().center()
+            top.shapes(li("text")).insert(pya.Text(unit_label(u), pya.Trans(u.ox + c.x, u.oy + c.y)))
     for l, b in rt.shapes.boxes:
         top.shapes(li(l)).insert(pya.Box(*b))
     for ld, b in rt.shapes.raw:

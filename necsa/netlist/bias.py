@@ -17,7 +17,7 @@ Pins, in order: vdd vss t0 t1 t2 t3.
 """
 from dataclasses import dataclass, asdict
 
-from .model import Device, Subckt
+from .model import Device, MatchGroup, Subckt
 
 PINS = ["vdd", "vss", "t0", "t1", "t2", "t3"]
 TAPS = ["t0", "t1", "t2", "t3"]
@@ -68,3 +68,15 @@ def bias(p: BiasParams = None, name="necsa_bias") -> Subckt:
         s.add(Device("MS2", "nmos", ("sx", "vn", "vss", "vss"), p.ws2, p.ls2, 1, role="start-up sense"))
         s.add(Device("MS3", "nmos", ("vp", "sx", "vn", "vss"), p.ws3, p.ls3, 1, role="start-up injector"))
     return s
+
+
+def match_groups() -> list:
+    """The bias block's matched groups (necsa.netlist.model.MatchGroup)."""
+    return [
+        MatchGroup("nmos_pair", "nmos", ("MN1", "MN2"),
+                   "2-D common centroid of 1 + 8 units, MN1's unit at the centre",
+                   "the 1:8 ratio K sets the core current U_T ln K / R_B"),
+        MatchGroup("pmos_mirror", "pmos", ("MPA", "MPB", "MT0", "MT1", "MT2", "MT3"),
+                   "interleaved, every tap's centroid on the mirror's",
+                   "each tap copies the core current 1:1"),
+    ]

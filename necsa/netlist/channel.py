@@ -32,7 +32,7 @@ diode MB12 (vbr); the long narrow MB9 on vbr gives I_r into the NMOS diode MB13
 """
 from dataclasses import dataclass, asdict
 
-from .model import Device, Subckt
+from .model import Device, MatchGroup, Subckt
 
 PINS = ["vdd", "vss", "ibias", "in", "csa", "out"]
 
@@ -184,3 +184,18 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
     s.add(Device("CF2", "cmim", ("sin", "out"), p.cf2_side, p.cf2_side, role="shaper feedback C"))
     s.add(Device("RF2", "rppd", ("out", "sin", "vss"), p.rf2_w, p.rf2_l, b=p.rf2_b, role="shaper feedback R"))
     return s
+
+
+def match_groups() -> list:
+    """The channel's matched groups (necsa.netlist.model.MatchGroup)."""
+    return [
+        MatchGroup("input", "nmos", ("M1",), "alone, with dummies and a ring of its own",
+                   "the input device's noise: no substrate or well noise into its gate"),
+        MatchGroup("shaper_pair", "nmos", ("M5A", "M5B"), "ABBA (or 2-D)", "the shaper's input pair offset"),
+        MatchGroup("shaper_mirror", "pmos", ("M6A", "M6B"), "ABBA", "the shaper's active load"),
+        MatchGroup("reset", "pmos", ("MF", "MI", "MR2"), "MF inside MI's array, MR2 with them",
+                   "the 1:50 pole-zero and 1:20 replica ratios share a centroid"),
+        MatchGroup("nmos_mirrors", "nmos", ("MB0", "MB1", "M5T", "M8", "MOS"), "interleaved",
+                   "the currents mirrored from ibias"),
+        MatchGroup("pmos_rail", "pmos", ("MB2", "M4"), "interleaved", "the CSA's output-leg current"),
+    ]

@@ -139,3 +139,18 @@ def _from_json(cls, text: str) -> "Subckt":
 
 Subckt.to_json = _to_json
 Subckt.from_json = classmethod(_from_json)
+
+
+@dataclass(frozen=True)
+class MatchGroup:
+    """Devices whose ratio sets a figure, laid out as one matched group: members'
+    units in a common-centroid pattern, a dummy at both ends of every row
+    (`dummies`: their device names), a closed guard ring of the kind's tap around
+    them (nmos: p+ substrate ring; pmos: n+ ring in its n-well).
+    necsa.signoff.matching checks the drawn layout against it."""
+    name: str
+    kind: str               # "nmos" | "pmos"
+    members: tuple          # device names
+    pattern: str            # the placement the group asks for, in words
+    why: str                # the ratio or figure it protects
+    dummies: tuple = ()

@@ -51,6 +51,10 @@ about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
 `make` runs the main job (`python -m necsa.flow all --block all`) into `build/`;
 `make BLOCK=bias` (or `BLOCK=channel`) runs one block, and
 `python -m necsa.flow STEPS --block channel|bias|all` any steps (channel by default).
+Each block names its matched groups (`match_groups()` in its netlist generator);
+the sign-off step's layout check (`necsa/signoff/matching.py`, `doc/adr/0015`) reads
+the GDS for their centroids, dummies and guard rings into `build/<block>/matching.json`.
+Today's layouts fail it: the matched placement is still to come.
 The channel's benches need the bias block's netlists: a channel-only run writes
 them, and extracts the bias block first when its post-layout netlists are missing.
 The tests run the very same command as `make`, `make flow BUILD=build/ci`, and hold
