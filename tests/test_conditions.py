@@ -128,15 +128,22 @@ def test_benches_start_from_the_points_op(ran, stage):
 
 
 def test_inl_transients_stop_after_the_peak(ran, table, flow_run):
-    """An INL transient stops INL_AFTER_PULSE_S after its pulse, past the latest
-    peak of the run at every point and stage (a shorter run, the same amplitude)."""
+    """An INL transient, and a point's step-charge transient, stops INL_AFTER_PULSE_S
+    after its pulse, past the latest peak of the run at every point and stage (a
+    shorter run, the same amplitude)."""
     from necsa.benches.suite import INL_AFTER_PULSE_S
     raw = json.loads(flow_run["raw"].read_text())
     for stage in ("pre", "post"):
         for name, info in ran[stage].items():
+            tr = raw[stage][f"{name}/tran"]
+            # the step-charge transient (leakage points too) stops as long after its pulse
+            step = (Path(info["run_dir"]) / "tran" / "tran.sp").read_text()
+            stop = float(re.search(r"^tran \S+ (\S+)", step, re.M).group(1))
+            t0 = float(re.search(r"PULSE\(0 \S+ (\S+)", step).group(1))
+            assert stop == pytest.approx(t0 + INL_AFTER_PULSE_S)
+            assert not tr["pulse"] or stop > tr["t_centroid"] + tr["t_peak"] + 1e-6, (name, stage)
             if table.points[name].role == "leakage":
                 continue
-            tr = raw[stage][f"{name}/tran"]
             (sp,) = decks(Path(info["run_dir"]) / "inl")        # every charge in one run
             text = sp.read_text()
             stops = [float(x) for x in re.findall(r"^tran \S+ (\S+)", text, re.M)]

@@ -26,8 +26,9 @@ import numpy as np
 from . import channel as b
 
 INL_CHARGES_FC = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
-# an INL transient needs only the pulse's amplitude: it stops this long after the
-# pulse starts. The latest peak of the short set is 1.92 us after the charge
+# an INL transient needs only the pulse's amplitude, and a point's step-charge
+# transient only its amplitude, peak time and the levels before it: both stop this
+# long after the pulse starts. The latest peak of the short set is 1.92 us after the charge
 # (post-layout, ss wcs/wcs 85 C, 1 nA); 3.5 us leaves 1.5 us past it. The run up to
 # the stop is the step-charge transient's own, so the amplitude is the same.
 INL_AFTER_PULSE_S = 3.5e-6
@@ -91,7 +92,9 @@ def point_jobs(dut, cell, table, point, run_dir, inl_charges, stretch=False, noi
         c_inl = replace(cond, t_stop=cond.t0 + INL_AFTER_PULSE_S)
         jobs_[(n, "inl_runs")] = (b.run_inl, (dut, cell, d / "inl", sec, c_inl,
                                               tuple(q * 1e-15 for q in inl_charges)))
-    jobs_[(n, "tran")] = (b.run_tran, (dut, cell, d / "tran", sec, cond))
+    # the step-charge transient stops where the INL ones do: its figures (gain, peaking,
+    # the DC levels before the pulse, power) are all read by then (doc/adr/0014)
+    jobs_[(n, "tran")] = (b.run_tran, (dut, cell, d / "tran", sec, replace(cond, t_stop=cond.t0 + INL_AFTER_PULSE_S)))
     if noise:
         jobs_[(n, "noise")] = (b.run_noise, (dut, cell, d / "noise", sec, cond))
     if noise and point.role == "leakage":   # the same .noise without the leakage's shot noise (its check)

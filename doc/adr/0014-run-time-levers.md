@@ -117,12 +117,21 @@ reference test at every point CI runs):
   temperature (`option temp`) and VDD before their analyses, so the models are read
   once: 272 runs in 31 s instead of 98 s, every figure equal to the last digit.
 
+- **A point's step-charge transient stops where its INL transients do** (3.5 us
+  after the pulse, not 6 us): its figures are all read by then, and the run up to
+  the stop is the same run (the first step and the largest step do not depend on
+  the stop time), so the figures are the same; tests/test_conditions.py holds every
+  stop past its peak.
+
 Result (2 cores, `NECSA_JOBS=2`, fresh clone, `HOME=$(mktemp -d) bash .ci/run`):
 CI 866 s wall (setup 25 s, the main job 830 s with 1248 tests beside it, then 83
 tests of its outputs in 18 s), 1667 CPU-seconds; before the round the same work took
 about 1850 s. Against the reference, 4474 figures, none past its tolerance; the
 largest move is INL at ff wcs/bcs -40 C 1.32 V post-layout, 0.1034 -> 0.1026 %
 (0.41 of its tolerance), then a peaking time (6e-4), ENC (5e-4) and a gain (2e-4).
+The machine's own speed moves this: an hour later the same commit took 984 s
+(1816 CPU-seconds) with nothing else running, when one extracted transient that had
+taken 3.5 s of analysis took 5.8 s. The margin under 900 s is therefore thin.
 
 Measured and not taken:
 - **A 4x larger time step for the bias block's start-up runs** (ramp/25; 50 ns from
