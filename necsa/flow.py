@@ -83,6 +83,7 @@ def step_signoff(p, block=None):
            "lvs_devices": f"{len(paired)} of {len(lvs.devices)} devices paired, parameters compared: {', '.join(keys)}",
            "lvs_params": lvs.param_table(), "lvs_mapped": lvs.mapped, "lvs_pins": lvs.pin_table(),
            "lvs_pin_errors": lvs.pin_errors, "lvs_pin_rows": lvs.pins,
+           "lvs_kit_match": bool(lvs.kit_match), "lvs_top": lvs.top, "lvs_labels": lvs.labels,
            "lvs_bodies": lvs.body_table(), "lvs_body_errors": lvs.body_errors,
            "drc_rules_checked": len(drc.rules), "drc_antenna_rules": sum(r.startswith("Ant.") for r in drc.rules),
            "seconds": round(time.time() - t)}

@@ -223,10 +223,12 @@ def test_tap_pin_label_removed_fails_the_pin_gate():
     assert "t3" not in [t[0] for t in res.labels]
 
 
-def test_clean_bias_layout_passes_the_pin_gate():
-    rep, res = _lvs("clean", None)
-    assert rep["notes"] == [] and res.match and res.kit_match, res.summary()
-    assert [(r[0], r[1].lower(), r[3]) for r in res.pins] == [(n, n, "ok") for n in PINS], res.pin_table()
+def test_clean_bias_layout_passes_the_pin_gate(bias_run):
+    """The main job's sign-off of the clean bias block (its LVS is not run again here)."""
+    so = json.loads(bias_run["signoff"].read_text())
+    lay = json.loads((bias_run["dir"] / "necsa_bias.layout.json").read_text())
+    assert lay["notes"] == [] and so["lvs_match"] and so["lvs_kit_match"], so["lvs_summary"]
+    assert [(r[0], r[1].lower(), r[3]) for r in so["lvs_pin_rows"]] == [(n, n, "ok") for n in PINS], so["lvs_pins"]
 
 
 def test_window_bench_fails_past_what_the_channel_tolerates(table):

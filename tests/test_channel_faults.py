@@ -101,18 +101,19 @@ def _lvs(rep, d):
     return run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
 
 
-def test_clean_channel_passes_pin_gate_with_full_table():
-    rep, d = _build("clean_pins", None)
-    assert rep["notes"] == [], rep["notes"]
-    res = _lvs(rep, d)
-    assert res.match and res.kit_match, res.summary() + "\n" + res.pin_table()
-    assert res.pin_errors == [] and res.top == "necsa_channel"
+def test_clean_channel_passes_pin_gate_with_full_table(flow_run):
+    """The main job's sign-off of the clean channel (its LVS is not run again here)."""
+    so = json.loads(flow_run["signoff"].read_text())
+    lay = json.loads((flow_run["dir"] / "necsa_channel.layout.json").read_text())
+    assert lay["notes"] == [] and not lay["fault"], lay["notes"]
+    assert so["lvs_match"] and so["lvs_kit_match"], so["lvs_summary"] + "\n" + so["lvs_pins"]
+    assert so["lvs_pin_errors"] == [] and so["lvs_top"] == "necsa_channel"
     # six rows in the .SUBCKT order, each layout pin paired with its own name
-    assert [(r[0], r[1].lower(), r[2].lower(), r[3]) for r in res.pins] == [(n, n, n, "ok") for n in PINS], \
-        res.pin_table()
+    assert [(r[0], r[1].lower(), r[2].lower(), r[3]) for r in so["lvs_pin_rows"]] == [(n, n, n, "ok") for n in PINS], \
+        so["lvs_pins"]
     # one label per pin, each on Metal3 (30/25) and on the metal
-    assert sorted((t[0], t[1], t[4]) for t in res.labels) == sorted((n, "30/25", "ok") for n in PINS)
-    table = res.pin_table()
+    assert sorted((t[0], t[1], t[4]) for t in so["lvs_labels"]) == sorted((n, "30/25", "ok") for n in PINS)
+    table = so["lvs_pins"]
     assert "pin gate passed" in table and all(f"\n{n} " in table for n in PINS), table
 
 
