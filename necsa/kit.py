@@ -5,6 +5,8 @@ says `nokit`, never a skip.
 """
 import os
 import shutil
+import tempfile
+import threading
 from pathlib import Path
 
 KIT_NAME = "ihp-sg13g2"
@@ -54,10 +56,28 @@ def lvs_script() -> Path:
     return need(klayout_dir() / "tech" / "lvs" / "run_lvs.py")
 
 
+_TMPDIRS = {}
+
+
+def private_tmp() -> str:
+    """A temp folder of this process and thread. The kit's PCell library writes, imports
+    and deletes fixed-name files (`<cell>_code_pre.py`) in the temp folder whenever
+    klayout starts, so two klayout runs started at once from one temp folder can delete
+    each other's file (seen: FileNotFoundError in sg13g2_pycell_lib, no PCells)."""
+    key = (os.getpid(), threading.get_ident())
+    d = _TMPDIRS.get(key)
+    if d is None or not os.path.isdir(d):
+        d = tempfile.mkdtemp(prefix=f"necsa-{os.getpid()}-")
+        _TMPDIRS[key] = d
+    return d
+
+
 def tool_env() -> dict:
     """Environment for ngspice/klayout runs: the machine presets PDK=sky130A,
-    which breaks the kit's .spiceinit OSDI paths, so force the kit here."""
+    which breaks the kit's .spiceinit OSDI paths, so force the kit here; each process
+    and thread gets its own temp folder (private_tmp)."""
     env = dict(os.environ)
+    env["TMPDIR"] = private_tmp()
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = KIT_NAME
     env["KLAYOUT_PATH"] = str(klayout_dir())

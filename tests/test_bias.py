@@ -206,13 +206,17 @@ def _lvs(tag, fault):
 
 
 def test_tap_mirror_missized_in_layout_fails_lvs_on_w():
-    w_bad = BiasParams().wp * 7 / 8                          # one 4 um finger short of 32 um
+    mt2 = bias().device("MT2")                               # drawn as m units of w each
+    assert mt2.w * mt2.m == BiasParams().wp
+    w_bad = mt2.w * 7 / 8                                    # 28 um for 32: one 4 um finger's worth short
     rep, res = _lvs("mt2_w", f"size:MT2:w={w_bad:g}")
     assert any(n.startswith("fault size: MT2") for n in rep["notes"]), rep["notes"]
     assert not res.match
     bad = [x for x in res.devices if x.get("differs")]
     assert [(x["schematic"], x["differs"]) for x in bad] == [("MT2", ["W"])], res.summary()
-    assert any(f"W layout {w_bad:.1f} vs schematic {BiasParams().wp:.1f}" in m for m in res.mismatches), res.summary()
+    # the deck combines MT2's units: the totals are compared
+    assert any(f"W layout {w_bad * mt2.m:.1f} vs schematic {BiasParams().wp:.1f}" in m for m in res.mismatches), \
+        res.summary()
 
 
 def test_tap_pin_label_removed_fails_the_pin_gate():

@@ -62,19 +62,19 @@ def test_input_device_missized_fails_lvs_on_w(planted):
     assert f["fault"] == f"size:M1:w={w_bad:g}" and f["caught"]
     # only the input device differs, only in W, and by the planted amount
     assert f["differs"] == [["M1", ["W"]]], f
-    assert any(f"W layout {w_bad:.1f} vs schematic {s.device('M1').w:.1f}" in m for m in f["mismatches"]), f
+    # M1's units are combined by the deck: the totals are compared (80 um for 100)
+    m = s.device("M1").m
+    assert any(f"W layout {w_bad * m:.1f} vs schematic {s.device('M1').w * m:.1f}" in x for x in f["mismatches"]), f
 
 
 def test_pole_zero_copy_wrong_n_fails_lvs():
     s = channel()
     mi = s.device("MI")
-    # MI is n_pz fingers of MF, drawn as m copies of ng fingers
-    assert mi.ng * mi.m == ChannelParams().n_pz
-    ng_bad = mi.ng - 1                      # 9 fingers per copy: N = 45
-    w_bad = mi.w * ng_bad / mi.ng           # same finger width, 4.5 um per copy
-    rep, d = _build("mi_n", f"size:MI:w={w_bad:g},ng={ng_bad}")
-    assert any(n.startswith("fault size: MI drawn with w=") and n.endswith(f", ng={ng_bad}")
-               for n in rep["notes"]), rep["notes"]
+    # MI is n_pz fingers of MF, drawn as n_pz one-finger units of MF's size
+    assert mi.ng == 1 and mi.m == ChannelParams().n_pz
+    w_bad = mi.w * 0.9                      # every unit 10 % narrower: 45 of MF's fingers, not 50
+    rep, d = _build("mi_n", f"size:MI:w={w_bad:g}")
+    assert f"fault size: MI drawn with w={w_bad:g}u" in rep["notes"], rep["notes"]
     res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
     assert not res.match
     # only the pole-zero copy differs, only in W

@@ -41,5 +41,5 @@ def test_cz_quarter_fails_peaking(planted, table):
 
 
 def test_every_planted_fault_of_the_channel_ran(planted):
-    assert set(planted) == set(faults.DESIGN) | set(faults.LAYOUT)
+    assert set(planted) == set(faults.DESIGN) | set(faults.LAYOUT) | set(faults.MATCHING["channel"])
     assert all(f["clean_passes"] and f["caught"] for f in planted.values()), planted

@@ -88,3 +88,22 @@ def test_missing_kit_raises_nokit(monkeypatch, tmp_path):
         layout(mirror_amp(), _dir("nokit") / "x.gds")
     with pytest.raises(kit.NoKit, match="nokit"):
         run_drc(__file__, _dir("nokit") / "drc")
+
+
+def test_each_thread_and_process_starts_klayout_from_its_own_temp_folder():
+    """The kit's PCell library writes and deletes fixed-name files in the temp folder at
+    every klayout start: runs started at once from different threads or processes get
+    different temp folders, one thread the same one each time."""
+    import subprocess
+    import sys
+    import threading
+    from necsa import kit
+    mine = kit.tool_env()["TMPDIR"]
+    assert kit.tool_env()["TMPDIR"] == mine and Path(mine).is_dir()
+    other = []
+    t = threading.Thread(target=lambda: other.append(kit.tool_env()["TMPDIR"]))
+    t.start()
+    t.join()
+    child = subprocess.run([sys.executable, "-c", "from necsa import kit; print(kit.tool_env()['TMPDIR'])"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+    assert len({mine, other[0], child}) == 3, (mine, other, child)

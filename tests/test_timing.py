@@ -7,9 +7,10 @@ moving figures.
   least what the spec's points, benches and Monte Carlo runs require, computed here
   from the spec tables.
 - Same figures: every figure CI reports, pre- and post-layout, point by point,
-  against a committed reference made before the run-time levers
-  (tests/fixtures/figures_reference.json; its "made" line says how), within a
-  tolerance per row tight enough to catch a real change.
+  against a committed reference (tests/fixtures/figures_reference.json; its "made"
+  line says from which commit and why: first before the run-time levers, made again
+  only when a design change moves figures, the matched placement of ADR 0015),
+  within a tolerance per row tight enough to catch a real change.
 """
 import json
 import math
@@ -189,15 +190,16 @@ def test_a_moved_figure_is_caught(row, k):
 
 
 if __name__ == "__main__":
-    # python tests/test_timing.py build/ci/figures.clean.json COMMIT: write the reference
+    # python tests/test_timing.py build/ci/figures.clean.json COMMIT [WHEN]: write the reference
     import sys
     src, commit = Path(sys.argv[1]), sys.argv[2]
+    when = sys.argv[3] if len(sys.argv) > 3 else "before the run-time levers"
     recs = json.loads(src.read_text())["records"]
     REFERENCE.parent.mkdir(parents=True, exist_ok=True)
     REFERENCE.write_text(json.dumps({
         "made": f"build/ci/figures.clean.json of HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run "
-                f"(NECSA_JOBS={os.environ.get('NECSA_JOBS', '?')}) in a fresh clone of commit {commit}, before the "
-                f"run-time levers; written by python tests/test_timing.py FIGURES {commit}",
+                f"(NECSA_JOBS={os.environ.get('NECSA_JOBS', '?')}) in a fresh clone of commit {commit}, {when}; "
+                f"written by python tests/test_timing.py FIGURES {commit}",
         "records": recs}, separators=(",", ":")).replace('},{', '},\n{'))
     print(f"{REFERENCE}: {len(recs)} records")
 

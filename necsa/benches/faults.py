@@ -23,6 +23,10 @@ CI paragraph's key device mis-sized and net shorted):
   short_in_csa      nets in and csa shorted              -> LVS
   m1_missized       the input device M1 at 0.8 W         -> LVS on M1's W alone
   spacing           a Metal3 spacing cut below its rule  -> DRC (M3.*)
+and, in every block with matched groups (Acceptance, item 4: extraction sees
+neither), through the layout check (necsa.signoff.matching):
+  permuted_centroid  a member's unit swapped with another member's -> centroid term
+  removed_guard_ring a group drawn without its ring                -> guard-ring term
 """
 import json
 import math
@@ -35,6 +39,11 @@ DESIGN = {"cf_doubled": ("gain", lambda p: replace(p, cf_side=p.cf_side * math.s
 LAYOUT = {"open_feedback": ("LVS", "open:csa"), "short_in_csa": ("LVS", "short:in,csa"),
           "m1_missized": ("LVS", "size:M1:w={w}"), "spacing": ("DRC", "spacing")}
 M1_W_FACTOR = 0.8
+# the layout check's planted faults per block: (generator fault, the verdict's term it must fail)
+MATCHING = {"bias": {"permuted_centroid": ("permute:nmos_pair", "centroid_ok"),
+                     "removed_guard_ring": ("noring:pmos_mirror", "guard_ring_ok")},
+            "channel": {"permuted_centroid": ("permute:reset", "centroid_ok"),
+                        "removed_guard_ring": ("noring:input", "guard_ring_ok")}}
 
 
 def _tran(params, run_dir: Path) -> dict:
@@ -75,6 +84,38 @@ def _layout_fault(args) -> dict:
     return out
 
 
+def matching_fault(subckt, fault: str, term: str, run_dir, shield=()) -> dict:
+    """Draw one layout-check fault with the block's generator and run the check on it:
+    which groups fail the term, and what the check measured there."""
+    from ..layout.generate import layout
+    from ..signoff import matching
+    rep = layout(subckt, Path(run_dir) / f"{subckt.name}.gds", fault=fault, shield=shield or None)
+    res = matching.check(rep["gds"], subckt.groups)
+    failed = [g["group"] for g in res["groups"] if not g[term]]
+    said = []
+    for g in res["groups"]:
+        if g["group"] in failed:
+            said.append(f"{g['group']}: centroid off {g['centroid']['offset_um']:.3f} um" if term == "centroid_ok"
+                        else f"{g['group']}: ring {g['ring']}")
+    return {"fault": fault, "notes": rep["notes"], "passes": bool(res[term]), "term": term,
+            "failed_groups": failed, "detail": "; ".join(said), "check_ok": bool(res["ok"])}
+
+
+def run_matching(p: dict, block: str, subckt, shield=()) -> dict:
+    """The layout check's planted faults of one block. Its clean case is this run's
+    check of the block's own layout (matching.json, written by the sign-off step)."""
+    from ..blocks.base import load
+    clean = load(Path(p["dir"]) / "matching.json")
+    if not clean:
+        raise RuntimeError(f"the layout check's faults need this run's check of the clean layout ({p['dir']})")
+    out = {}
+    for name, (fault, term) in MATCHING[block].items():
+        f = matching_fault(subckt, fault, term, Path(p["runs"]) / "faults" / name, shield)
+        out[name] = {"gate": f"layout check {term[:-3]}", "clean_passes": bool(clean[term] and clean["ok"]),
+                     "caught": not f.pop("passes"), **f}
+    return out
+
+
 def _layout_faults(plan) -> dict:
     # one after the other: the LVS runs share the rppd probe cache
     return {a[0]: _layout_fault(a) for a in plan}
@@ -111,6 +152,8 @@ def run_channel(p: dict, table, jobs: int = 1) -> dict:
     for n, (gate, _) in LAYOUT.items():
         f = dict(lay[n])
         out[n] = {"gate": gate, "clean_passes": clean_gate[gate], "caught": not f.pop("passes"), **f}
+    from ..netlist.channel import channel
+    out.update(run_matching(p, "channel", channel(), SHIELD))
     (Path(p["dir"]) / "faults.json").write_text(json.dumps(out, indent=1, default=float))
     return out
 

@@ -69,8 +69,8 @@ class Block:
 
     def match_groups(self) -> list:
         """The block's matched groups (necsa.netlist.model.MatchGroup): what the layout
-        check (necsa.signoff.matching) holds its layout to."""
-        return []
+        check (necsa.signoff.matching) holds its layout to: those its netlist places."""
+        return list(self.netlist().groups)
 
     def netlist(self):
         raise NotImplementedError
@@ -89,8 +89,14 @@ class Block:
         raise NotImplementedError
 
     def faults(self, p: dict, table) -> None:
-        """The block's planted faults, each through its gate (none by default)."""
-        print(f"{self.name}: no planted faults run by the main job")
+        """The block's planted faults, each through its gate: by default the layout
+        check's own (a permuted centroid, a removed guard ring) -> faults.json."""
+        import time
+        from ..benches import faults
+        t = time.time()
+        res = faults.run_matching(p, self.name, self.netlist(), self.shield)
+        (Path(p["dir"]) / "faults.json").write_text(json.dumps(res, indent=1, default=float))
+        print("\n".join(faults.report_lines(res)) + f"\nplanted faults: {time.time() - t:.0f} s")
 
     def checks(self, p: dict, table) -> tuple:
         import importlib

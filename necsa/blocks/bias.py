@@ -78,10 +78,6 @@ class Bias(Block):
     checks_module = "necsa.benches.bias_checks"
     sizing_module = "necsa.sizing.bias"
 
-    def match_groups(self):
-        from ..netlist.bias import match_groups
-        return match_groups()
-
     def netlist(self):
         return bias(name="necsa_bias")
 
@@ -204,6 +200,12 @@ class Bias(Block):
                    "\n".join(tap_table(raw, table) + [""] + startup_table(raw, table) + [""]
                              + drift_table(raw, table) + [""] + [short_set_text(raw["pre"]["short_check"])]),
                    "```", ""]
+        fl = load(p["dir"] / "faults.json")
+        if fl:
+            from ..benches import faults
+            ok &= all(f["clean_passes"] and f["caught"] for f in fl.values())
+            md += ["### Planted faults (each through its gate, beside the clean case)", "",
+                   "```", "\n".join(faults.report_lines(fl)), "```", ""]
         return md, ok
 
 

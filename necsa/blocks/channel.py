@@ -74,10 +74,6 @@ class Channel(Block):
     checks_module = "necsa.benches.checks"
     sizing_module = "necsa.sizing.hand"
 
-    def match_groups(self):
-        from ..netlist.channel import match_groups
-        return match_groups()
-
     def netlist(self):
         return channel(name="necsa_channel")
 

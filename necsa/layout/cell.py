@@ -45,7 +45,8 @@ import math
 
 import pya
 
-from . import devices
+from . import devices, matched
+from .devices import unit_label
 from .geom import GeomError
 from .router import route
 from .tech import LAYERS, DEV_GAP, POWER_NETS, COL_WIDE, WIRE
@@ -80,6 +81,12 @@ def parse_fault(fault):
             if not net or "," in net:
                 raise ValueError(f"{kind} fault needs one pin: {fault!r}")
             return (kind, net)
+    for kind in ("permute", "noring"):
+        if f.startswith(kind + ":"):
+            grp = f[len(kind) + 1:].strip()
+            if not grp or "," in grp:
+                raise ValueError(f"{kind} fault needs one matched group: {fault!r}")
+            return (kind, grp)
     if f.startswith("size:"):
         _, dev, kv = f.split(":", 2)
         vals = {}
@@ -101,12 +108,6 @@ def parse_fault(fault):
     raise ValueError(f"unknown fault {fault!r}")
 
 
-def unit_label(u) -> str:
-    """"<device>#<copy>": the k-th of a device's m units (0 for m = 1)."""
-    k = u.name[len(u.dev.name) + 1:] if u.name != u.dev.name else "0"
-    return f"{u.dev.name}#{k}"
-
-
 def make_rows(units, aspect=1.5):
     total = sum((u.width + DEV_GAP) * (u.height + 3000) for u in units)
     maxw = max(max(u.width for u in units), int(math.sqrt(total) * aspect))
@@ -125,6 +126,41 @@ def make_rows(units, aspect=1.5):
         if cur:
             rows.append(cur)
     return rows
+
+
+def place_floorplan(ly, floorplan, groups, devs, width_of, fault=None, shield=()):
+    """Rows from the block's floorplan (bottom row first; an item is a device, all its
+    units in order, or "@<group>", that matched group's macro). Every device is placed
+    exactly once. Returns (rows, free units, group macros)."""
+    by_name = {d.name: d for d in devs}
+    placed = {}
+    rows, units, macros = [], [], []
+    for row in floorplan:
+        items = []
+        for it in row:
+            if it.startswith("@"):
+                g = groups.get(it[1:])
+                if g is None:
+                    raise GeomError(f"floorplan: no matched group {it[1:]!r}")
+                m = matched.build_group(ly, g, by_name, width_of, fault, shield)
+                for n in {n for r in g["rows"] for n in r}:
+                    placed[n] = placed.get(n, 0) + 1
+                macros.append(m)
+                items.append(m)
+            else:
+                if it not in by_name:
+                    raise GeomError(f"floorplan: no device {it!r}")
+                placed[it] = placed.get(it, 0) + 1
+                us = devices.make_units(ly, by_name[it], width_of)
+                units += us
+                items += us
+        if items:
+            rows.append(items)
+    missing = sorted(n for n in by_name if n not in placed)
+    twice = sorted(n for n, k in placed.items() if k > 1)
+    if missing or twice:
+        raise GeomError(f"floorplan: devices not placed {missing}, placed twice {twice}")
+    return rows, units, macros
 
 
 def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
@@ -153,7 +189,7 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         raise GeomError(f"nmos bulks / rppd bodies on several nets {subs}: one p-substrate, no isolation drawn")
 
     notes = []
-    units = []
+    devs = []
     for d in sub.devices:
         if fl and fl[0] == "size" and fl[1] == d.name:
             import copy
@@ -166,12 +202,23 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
                 setattr(d, k, v if k in ("w", "l") else int(v))
             notes.append(f"fault size: {d.name} drawn with "
                          + ", ".join(f"{k}={v}u" if k in ("w", "l") else f"{k}={int(v)}" for k, v in fl[2].items()))
-        units += devices.make_units(ly, d, width_of)
-    if fl and fl[0] == "size" and not any(u.dev.name == fl[1] for u in units):
+        devs.append(d)
+    if fl and fl[0] == "size" and not any(d.name == fl[1] for d in devs):
         raise GeomError(f"size fault: no device {fl[1]}")
+    groups = {g["name"]: g for g in spec.get("groups", [])}
+    if fl and fl[0] in ("permute", "noring"):
+        if fl[1] not in groups:
+            raise GeomError(f"{fl[0]} fault: no matched group {fl[1]!r} (groups {sorted(groups)})")
+        notes.append(f"fault {fl[0]}: group {fl[1]}")
+    floorplan = spec.get("floorplan") or []
+    if floorplan:
+        rows, units, macros = place_floorplan(ly, floorplan, groups, devs, width_of, fl, shield or ())
+    else:
+        units = [u for d in devs for u in devices.make_units(ly, d, width_of)]
+        rows, macros = make_rows(units), []
 
-    rows = make_rows(units)
-    rt = route(rows, is_wide, list(sub.pins), fl if fl and fl[0] != "size" else None, shield=shield or ())
+    router_fault = fl if fl and fl[0] not in ("size", "permute", "noring") else None
+    rt = route(rows, is_wide, list(sub.pins), router_fault, shield=shield or (), pin_top=tuple(sub.pin_top))
     notes += rt.notes
 
     # emit
@@ -179,7 +226,7 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         ld = LAYERS[key_or_ld] if isinstance(key_or_ld, str) else key_or_ld
         return ly.layer(ld[0], ld[1])
 
-    for u in units:
+    for u in units + macros:
         top.insert(pya.CellInstArray(u.cell.cell_index(), pya.Trans(u.ox, u.oy)))
         s = u.abs_shapes()
         for l, b in s.boxes:
@@ -204,6 +251,9 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         "fault": fault or "",
         "size_um": [round(bb.width() * ly.dbu, 3), round(bb.height() * ly.dbu, 3)],
         "units": {u.name: [round(u.ox * ly.dbu, 3), round(u.oy * ly.dbu, 3)] for u in units},
+        "groups": {m.name: {"at_um": [round(m.abs_bbox()[0] * ly.dbu, 3), round(m.abs_bbox()[1] * ly.dbu, 3)],
+                            "size_um": [round(m.width * ly.dbu, 3), round(m.height * ly.dbu, 3)],
+                            "rows": m.placement} for m in macros},
         "rows": len(rows),
         "tracks": len(rt.tracks),
         "spines": sorted(rt.spines),

@@ -111,8 +111,9 @@ def _area(b):
 
 
 # ------------------------------------------------------------------ MOS
-def mos_unit(ly, dev, uname, width_of):
-    """width_of(net) -> Metal2 column width for that net."""
+def mos_unit(ly, dev, uname, width_of, widths=None):
+    """width_of(net) -> Metal2 column width for that net; widths ({"d", "g", "s", "b"}
+    -> nm) overrides it per terminal, so the units of a matched group share one outline."""
     kind = dev.kind
     d_net, g_net, s_net, b_net = dev.nodes
     c = pcell(ly, kind, {"w": um_str(um_to_nm(dev.w)), "l": um_str(um_to_nm(dev.l)), "ng": int(dev.ng), "m": 1})
@@ -143,7 +144,10 @@ def mos_unit(ly, dev, uname, width_of):
     gy_bot = min(g[1] for g in gates)
     g_x1 = max(g[2] for g in gates)
 
-    wg, wd, ws, wb = width_of(g_net), width_of(d_net), width_of(s_net), width_of(b_net)
+    if widths:
+        wg, wd, ws, wb = widths["g"], widths["d"], widths["s"], widths["b"]
+    else:
+        wg, wd, ws, wb = width_of(g_net), width_of(d_net), width_of(s_net), width_of(b_net)
     hs = 600 if ws > WIRE else 300          # source bar height
     hd = 600 if wd > WIRE else 300          # drain bar height
     sh = Shapes()
@@ -301,6 +305,12 @@ def cmim_unit(ly, dev, uname, width_of):
     sh.rect("m2", cx - wt // 2, isl[1], cx + wt // 2, top)
     pins = [Pin("b", b_net, pbx, top, wb), Pin("t", t_net, cx, top, wt)]
     return Unit(uname, dev, c, sh, pins)
+
+
+def unit_label(u) -> str:
+    """"<device>#<copy>": the k-th of a device's m units (0 for m = 1)."""
+    k = u.name[len(u.dev.name) + 1:] if u.name != u.dev.name else "0"
+    return f"{u.dev.name}#{k}"
 
 
 BUILDERS = {"nmos": mos_unit, "pmos": mos_unit, "rppd": rppd_unit, "cmim": cmim_unit}

@@ -20,8 +20,8 @@ from .geom import Shapes, overlap, GeomError
 from .tech import (WIRE, WIRE_WIDE, SPINE, SPINE_WIDE, TRACK_SPACE, SPINE_SPACE, DEV_GAP,
                    CH_MARGIN, LAYERS, PIN_DT, LABEL_DT, snap)
 
-ROW_GAP = 600        # last channel margin -> next row's unit boxes
-SPINE_TO_ROWS = 1500
+ROW_GAP = 400        # last channel margin -> next row's unit boxes (a stub ends on its track)
+SPINE_TO_ROWS = 1000
 
 
 class Track:
@@ -55,7 +55,7 @@ def _quiet_order(nets, is_wide, shield):
     return wide + rest
 
 
-def route(rows, is_wide, label_nets, fault=None, shield=()):
+def route(rows, is_wide, label_nets, fault=None, shield=(), pin_top=()):
     """Place rows (lists of devices.Unit, bottom row first), route all nets.
 
     rows      : list of lists of Unit (their x order is kept)
@@ -67,6 +67,7 @@ def route(rows, is_wide, label_nets, fault=None, shield=()):
                 ("short", a, b)       -- Metal4 bar + Via3 joining tracks of a and b
                 ("pinswap", a, b), ("pindel", net), ("pinoff", net)
                                       -- pin label faults (_plant_labels)
+    pin_top   : pins labelled on their top-most track (the others on their lowest)
     shield    : sensitive nets (the CSA input): in every channel they use, both
                 supply nets get a track (joined to their spines) on either side,
                 and their spine sits between the supply spines, so the net's long
@@ -184,7 +185,7 @@ def route(rows, is_wide, label_nets, fault=None, shield=()):
         _plant_short(out, fault[1], fault[2], x_rows)
 
     # labels on the first track of each pin net
-    _plant_labels(out, rows, label_nets, fault)
+    _plant_labels(out, rows, label_nets, fault, pin_top)
     return out
 
 
@@ -192,9 +193,9 @@ PIN_FAULTS = ("pinswap", "pindel", "pinoff")
 PINOFF_GAP = 3000    # pinoff: the moved text sits this far left of the cell's bounding box
 
 
-def _plant_labels(out, rows, label_nets, fault):
-    """Pin labels: text on Metal3 30/25 at the centre of the net's first track plus
-    a 30/2 pin box equal to that track.  Pin faults (for the LVS pin gate):
+def _plant_labels(out, rows, label_nets, fault, pin_top=()):
+    """Pin labels: text on Metal3 30/25 at the centre of the net's first (lowest) track,
+    or its top-most for a pin of pin_top, plus a 30/2 pin box equal to that track.  Pin faults (for the LVS pin gate):
       ("pinswap", a, b) -- the texts of a and b swapped (each at the other's spot;
                            the pin boxes stay on their tracks)
       ("pindel", net)   -- neither text nor pin box for net
@@ -210,7 +211,7 @@ def _plant_labels(out, rows, label_nets, fault):
         if not ts:
             out.notes.append(f"pin {n} has no device terminal: no label")
             continue
-        first[n] = ts[0]
+        first[n] = max(ts, key=lambda t: t.y0) if n in pin_top else min(ts, key=lambda t: t.y0)
     kind = fault[0] if fault and fault[0] in PIN_FAULTS else None
     if kind:
         for n in fault[1:]:

@@ -116,11 +116,11 @@ WIRE = 300          # default M2 column / stub and M3 trunk width (>= via 190 + 
 WIRE_WIDE = 1000    # trunk width for wide nets
 COL_WIDE = 600      # device column width for wide nets
 SPINE = 400         # M4 spine width
-SPINE_WIDE = 2000
+SPINE_WIDE = 1000    # supplies: under a mA over < 300 um of Metal4, a few mV
 TRACK_SPACE = 300   # M3 track-to-track space (>= Mn_e 240)
 SPINE_SPACE = 400   # M4 spine-to-spine space (>= Mn_e 240; Mn_f never reached, spines < 10 um)
 DEV_GAP = 2000      # between device boxes in a row (>= NW_b1 1.8, TM1_b 1.64)
-CH_MARGIN = 500     # row top -> first track, last track -> next row
+CH_MARGIN = 300     # row top -> first track, last track -> next row (tracks are the only Metal3 there)
 POWER_NETS = ("vdd", "vss", "gnd", "avdd", "avss", "dvdd", "dvss", "vcc", "vee")
 
 

@@ -71,6 +71,9 @@ class Subckt:
     pins: list
     devices: list = field(default_factory=list)
     doc: str = ""
+    groups: list = field(default_factory=list)       # MatchGroup: the matched groups and their placement
+    floorplan: list = field(default_factory=list)    # rows, bottom first: device names or "@<group>"
+    pin_top: list = field(default_factory=list)      # pins labelled on their top-most track (others: lowest)
 
     def add(self, *devs):
         for d in devs:
@@ -113,9 +116,15 @@ def _device_dict(d: Device) -> dict:
             "ng": d.ng, "b": d.b, "m": d.m, "role": d.role}
 
 
+def _group_dict(g) -> dict:
+    return {"name": g.name, "kind": g.kind, "members": list(g.members), "dummies": list(g.dummies),
+            "ring": g.ring, "rows": [list(r) for r in g.rows], "pattern": g.pattern, "why": g.why}
+
+
 def subckt_to_dict(s: Subckt) -> dict:
     return {"name": s.name, "pins": list(s.pins), "doc": s.doc,
-            "devices": [_device_dict(d) for d in s.devices]}
+            "devices": [_device_dict(d) for d in s.devices],
+            "groups": [_group_dict(g) for g in s.groups], "floorplan": [list(r) for r in s.floorplan], "pin_top": list(s.pin_top)}
 
 
 def subckt_from_dict(data: dict) -> Subckt:
@@ -124,6 +133,11 @@ def subckt_from_dict(data: dict) -> Subckt:
         s.add(Device(name=d["name"], kind=d["kind"], nodes=tuple(d["nodes"]), w=float(d["w"]),
                      l=float(d["l"]), ng=int(d.get("ng", 1)), b=int(d.get("b", 0)),
                      m=int(d.get("m", 1)), role=d.get("role", "")))
+    s.groups = [MatchGroup(g["name"], g["kind"], tuple(g["members"]), g.get("pattern", ""), g.get("why", ""),
+                           tuple(g.get("dummies", ())), tuple(tuple(r) for r in g.get("rows", ())),
+                           g.get("ring", "")) for g in data.get("groups", [])]
+    s.floorplan = [list(r) for r in data.get("floorplan", [])]
+    s.pin_top = list(data.get("pin_top", []))
     return s
 
 
@@ -154,3 +168,13 @@ class MatchGroup:
     pattern: str            # the placement the group asks for, in words
     why: str                # the ratio or figure it protects
     dummies: tuple = ()
+    rows: tuple = ()        # the placement: rows of device names per unit slot, bottom row first
+    ring: str = ""          # the guard ring's net (nmos: vss, pmos: vdd)
+
+    def slots(self) -> dict:
+        """{device: number of unit slots in the placement}."""
+        out = {}
+        for r in self.rows:
+            for n in r:
+                out[n] = out.get(n, 0) + 1
+        return out

@@ -321,7 +321,9 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     r_bl = (vdd - v_cn) / I_BST
     a_bst = bst.gm / (bst.gds + 1 / r_bl)
     ol_p = characterize("pmos", geo.wpb * geo.n_out, geo.lpb, geo.n_out, I_OUT, out_dir / "out_pmos", v_ds=vdd - V_CSA)
-    ol_n = characterize("nmos", geo.wn_u, geo.ln_u, 1, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
+    # the NMOS mirror as drawn: m_mirror parallel units of wn_u / (m_mirror ln_u)
+    mu = geo.m_mirror
+    ol_n = characterize("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
     # the PMOS alternative at the grid's middle geometry and lowest current: its
     # white-noise excess factor stands for MF's while the candidates are ranked
     # (redone at the chosen geometry below)

@@ -51,10 +51,16 @@ about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
 `make` runs the main job (`python -m necsa.flow all --block all`) into `build/`;
 `make BLOCK=bias` (or `BLOCK=channel`) runs one block, and
 `python -m necsa.flow STEPS --block channel|bias|all` any steps (channel by default).
-Each block names its matched groups (`match_groups()` in its netlist generator);
-the sign-off step's layout check (`necsa/signoff/matching.py`, `doc/adr/0015`) reads
-the GDS for their centroids, dummies and guard rings into `build/<block>/matching.json`.
-Today's layouts fail it: the matched placement is still to come.
+Each block names its matched groups (`match_groups()` in its netlist generator) with
+their placement: rows of unit devices of one size in common-centroid order, a dummy
+(a unit with its gate tied off, a device of the netlist) at both ends of every row.
+The generator draws each group as one macro with a closed guard ring
+(`necsa/layout/matched.py`: p+ to vss around NMOS, n+ in NWell to vdd around PMOS)
+and places the blocks' rows from their floorplan (`Subckt.floorplan`): the channel
+from `in` on its bottom edge to `out` on its top edge. The sign-off step's layout
+check (`necsa/signoff/matching.py`, `doc/adr/0015`) reads the GDS for every group's
+centroids, dummies and ring into `build/<block>/matching.json`, and the faults step
+plants a permuted centroid and a removed ring in each block, which it must reject.
 The channel's benches need the bias block's netlists: a channel-only run writes
 them, and extracts the bias block first when its post-layout netlists are missing.
 The tests run the very same command as `make`, `make flow BUILD=build/ci`, and hold
@@ -268,7 +274,8 @@ and given to its benches as `.nodeset`, a point's INL transients in one ngspice 
 the AC impulse check on 20 points a decade, coupling capacitances under 10 aF to
 ground, the kit DRC in KLayout's flat mode, the bias block's start-up runs sharing
 their DC op and its DC points of a corner in one run, and the tests that need no
-main job run beside it. CI: 866 s on 2 cores.
+main job run beside it. CI, pinned to 2 cores: 601 s on this machine before the
+matched placement (866 to 1005 s on the same work on a slower day of the same machine).
 
 ## Packages
 - Python 3.11 venv: numpy, scipy, pytest, spicelib (reads ngspice's .raw files),
