@@ -199,6 +199,14 @@ def test_startup_deck_text(tmp_path):
         bb.startup_deck(dut, "necsa_bias", SEC, 27.0, "ramp", i_dc)
     with pytest.raises(ValueError):
         bb.startup_deck(dut, "necsa_bias", SEC, 27.0, "sideways", i_dc)
+    # the schematic runs with ngspice's default solver, an extracted netlist with KLU
+    assert "option klu" not in ramp and not bb.extracted(dut)
+    ext = tmp_path / "ext.spice"
+    ext.write_text(bias().spice().replace("XRB rs vss vss rppd w=1u l=36u b=0 m=1",
+                                          "XRRB rs vss vss rppd w=1u l=36u b=0 m=1 postsim=1"))
+    assert bb.extracted(ext)
+    deck = bb.startup_deck(ext, "necsa_bias", SEC, -40.0, "ramp", i_dc, ramp=1e-4, vdd=1.2)
+    assert "option method=gear\noption klu\n" in deck
 
 
 @pytest.mark.parametrize("tol", [bc.POWER_TOL, bc.SENS_TOL])

@@ -202,3 +202,35 @@ def test_small_couplings_go_to_ground_keeping_each_nodes_capacitance(extracted):
         assert all(c in dec for c in full if c[2] >= below)     # the rest untouched
         couplings = [c for c in dec if "VSS" not in (c[0].split(".")[0], c[1].split(".")[0])]
         assert all(c[2] >= below for c in couplings if c[0].split(".")[0] != c[1].split(".")[0])
+
+
+def _dummy_toy(tmp_path, drain_on_out=False):
+    """tests/cases/pex_dummy_toy.*: an amplifier transistor and a dummy (all four
+    terminals on vss); drain_on_out: the dummy's drain moved to `out`, one terminal
+    off its rail."""
+    kp, cdl = (CASES / "pex_dummy_toy.spice").read_text(), (CASES / "pex_dummy_toy.cdl").read_text()
+    if drain_on_out:
+        kp = kp.replace("X$2 vss.P1.nSD", "X$2 out.P1.nSD")
+        cdl = cdl.replace("MMD vss vss", "MMD out vss")
+    (tmp_path / "t.spice").write_text(kp)
+    (tmp_path / "t.cdl").write_text(cdl)
+    out = tmp_path / "dummy_toy_pex.spice"
+    return pex.rewrite(tmp_path / "t.spice", "dummy_toy", tmp_path / "t.cdl", out), out.read_text()
+
+
+def test_a_dummy_is_paired_and_left_out_of_the_simulation(tmp_path):
+    s, text = _dummy_toy(tmp_path)
+    assert s["inert_left_out"] == ["MMD"] and s["missing_schematic"] == []
+    assert s["devices"]["MMD"]["instances"] == [] and s["devices"]["MMD"]["inert"] == "vss"
+    assert s["devices"]["MMD"]["layout"] == ["X$2"]
+    xs = [l.split()[0] for l in text.splitlines() if l.startswith("X")]
+    assert sorted(xs) == ["XMM1", "XRR1"]
+    # the wires stay: the dummy's sub-nodes keep their R and C
+    assert "Rpar_red_5 vss vss.P1.GatPoly 9.7" in text and "Cpar_red_3 vss.P1.GatPoly vss.P1.nSD 0.4f" in text
+
+
+def test_a_device_with_one_terminal_off_the_rail_is_simulated(tmp_path):
+    s, text = _dummy_toy(tmp_path, drain_on_out=True)
+    assert s["inert_left_out"] == []
+    assert s["devices"]["MMD"]["instances"] == ["XMMD"]
+    assert any(l.startswith("XMMD out.P1.nSD vss.P1.GatPoly vss.P2.nSD vss sg13_lv_nmos") for l in text.splitlines())

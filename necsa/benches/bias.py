@@ -102,12 +102,17 @@ Vss vss 0 0
 """
 
 
+def extracted(dut_file) -> bool:
+    """An extracted netlist (necsa.signoff.pex writes its rppd with postsim=1)."""
+    return bool(re.search(r"^X\S+\s.*\brppd\b.*postsim", Path(dut_file).read_text(), re.M | re.I))
+
+
 def inst(dut_file, name: str) -> str:
     """A device's instance name in a netlist file: X<name> in the generated netlist,
     XM<name> (its first finger, __f0, when the device has fingers) in an extracted one
     (necsa.signoff.pex writes the CDL prefix M and one line per finger)."""
     text = Path(dut_file).read_text()
-    if not re.search(r"^X\S+\s.*\brppd\b.*postsim", text, re.M | re.I):
+    if not extracted(dut_file):
         return f"X{name}"
     m = re.search(rf"^(XM{name}(?:__f0)?)\s", text, re.M | re.I)
     return m.group(1) if m else f"XM{name}"
@@ -310,7 +315,9 @@ def startup_deck(dut_file, cell, corner, temp, mode, i_dc: dict, ramp=None, vdd=
     # Gear integration: with the trapezoidal default a start from a held state leaves an
     # undamped step-to-step ringing of the capacitive currents (seen: +/-0.3 % of
     # the tap current at -40 C, alternating each step for the whole run)
-    body = ["option method=gear",
+    # KLU on an extracted DUT: the matched layout's RC network made SPARSE's factoring
+    # the larger part of a run (doc/adr/0014: 2.7 -> 1.5 s, the same figures)
+    body = ["option method=gear", *(["option klu"] if extracted(dut_file) else []),
             f"save {save}",
             f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
             *meas,

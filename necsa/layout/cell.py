@@ -7,8 +7,12 @@ Runs inside KLayout's own Python (stdlib + pya only), started by
 Build strategy
   1. place   -- every device becomes one unit per multiplier copy (SG13_dev PCell
                + our gate strap, S/D/gate/bulk Metal2 columns ending on the unit's
-               top edge); units are packed into rows by kind (cmim, rppd, nmos,
-               pmos from the bottom up), rows capped at ~1.5 x sqrt(total area).
+               top edge). With a floorplan (Subckt.floorplan: rows, bottom first,
+               of devices and "@<group>") the rows are the floorplan's, and each
+               matched group is one macro (matched.py: common-centroid units,
+               dummies, guard ring, its nets leaving on its top edge); without one,
+               units are packed into rows by kind (cmim, rppd, nmos, pmos from the
+               bottom up), rows capped at ~1.5 x sqrt(total area).
   2. route   -- channel router (router.py): a routing channel above each row with
                one Metal3 track per net, Metal2 stubs + Via2 from the pins, Metal4
                spines (left field) + Via3 joining a net's tracks across channels;
@@ -21,7 +25,8 @@ Build strategy
   4. pins    -- each Subckt pin: text on Metal3 30/25 at the centre of the net's
                first track plus a 30/2 pin box equal to that track.
   5. labels  -- each MOS unit's name ("<device>#<copy>") on TEXT 63/0 at its centre,
-               for the layout check of the matched groups (necsa.signoff.matching).
+               for the layout check of the matched groups (necsa.signoff.matching);
+               a pin of Subckt.pin_top is labelled on its top-most track.
 The top cell is named exactly as the Subckt.
 
 Faults (for sign-off tests), one string:
@@ -39,6 +44,8 @@ Faults (for sign-off tests), one string:
   "pindel:<net>"         the label of pin <net> left out (text and pin box)
   "pinoff:<net>"         the label text of pin <net> moved 3 um left of the cell's
                          bounding box (on no Metal3); its pin box stays
+  "permute:<group>"      two units of different members of a matched group swapped
+  "noring:<group>"       a matched group drawn without its guard ring
 """
 import json
 import math

@@ -9,7 +9,8 @@ Build strategy
                  device names) becomes one unit of that device (devices.mos_unit),
                  all drawn with the same column widths, so every unit of the group
                  has the same outline and the same Activ whatever its nets; a
-                 group whose devices differ in W, L or fingers is refused.
+                 group whose devices differ in W, L or fingers is refused (but
+                 under a planted size fault, which LVS must catch).
   2. array    -- rows spaced symmetrically about the middle row (each channel as
                  deep as its mirror image's), each row centred on the group's axis,
                  units GAP apart;

@@ -30,7 +30,10 @@ op current and gate cap equal to one ng-finger instance), and each finger stays 
 terminal nodes of the RC network (Monte Carlo with the _mismatch sections: the Pelgrom
 terms scale with 1/sqrt(w*l*m) and come out right; the per-instance dW/dL terms are drawn
 per finger and so average down by sqrt(ng)). The extracted as/ad/ps/pd are dropped for matched
-devices (the model computes them for ng from the PCell's S/D geometry). A layout device
+devices (the model computes them for ng from the PCell's S/D geometry). A MOS whose drain,
+gate, source and bulk are one net (a matched group's dummy) carries no current and all its
+capacitance runs from that net to itself: it is paired but left out of the simulation
+netlist (summary `inert_left_out`). A layout device
 that matches no schematic device is kept as extracted (ng=1, its as/ad/ps/pd) and listed
 in the summary under `unmatched_layout`.
 
@@ -549,6 +552,7 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
     lines, unmatched, devmap, mismatch, bent_notes = [], [], {}, [], []
     mos_groups = defaultdict(list)
     used = set()
+    inert = []
     for d in k_devs:
         model, p = d["model"], d["params"]
         nn = [nodes.net_of(n) for n in d["nodes"]]
@@ -618,6 +622,15 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
             used.add(e["name"])
             if abs(acc - target) > 1e-3 * target:
                 mismatch.append(f"{e['name']}: layout W total {su(acc)}, schematic w*m {su(target)}")
+            if len({sig[2], sig[3]} | set(sig[4])) == 1:
+                # a dummy: drain, gate, source and bulk on one net, so no current and every
+                # capacitance of it from that net to itself; LVS paired it, the simulation
+                # leaves it out (a third of the bias block's PSP instances)
+                devmap[e["name"]] = {"model": e["model"], "instances": [], "inert": sig[2],
+                                     "w_total_um": acc * 1e6, "fingers": len(take),
+                                     "layout": [f["name"] for f, _ in take]}
+                inert.append(e["name"])
+                continue
             insts = []
             for k, (f, wf) in enumerate(take):
                 inst = f"X{e['name']}" if len(take) == 1 else f"X{e['name']}__f{k}"
@@ -697,6 +710,7 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         "c_to_ground_fF": {n: round(c_gnd[n] * 1e15, 6) for n in nets if n != ground},
         "c_coupling_fF": {f"{a}|{b}": round(v * 1e15, 6) for (a, b), v in sorted(cap_pairs.items())},
         "devices": devmap,
+        "inert_left_out": inert,
         "missing_schematic": missing_devs,
         "unmatched_layout": [d["name"] for d in unmatched],
         "geometry_mismatch": mismatch,

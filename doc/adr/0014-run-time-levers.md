@@ -29,9 +29,14 @@ default solver it needs dynamic gmin stepping, 8.4 s per op.
   9.1 -> 4.7 s, headroom op 9.4 -> 4.8 s; the op alone 8.2 -> 3.7 s. Gain and
   peaking the same to 1e-6, power and the headroom margins to every printed digit.
   Taken for every post-layout deck of the channel but `.noise`, which ngspice
-  refuses to run with KLU. Not taken on the schematic (1.5 s -> 1.7 s) nor for the
-  bias block's start-up transients (2.8 s either way on a ramp, 3.5 -> 3.1 s from a
-  held state): no gain worth a second solver in its validated Gear start-up.
+  refuses to run with KLU. Not taken on the schematic (1.5 s -> 1.7 s). The bias
+  block's extracted start-up transients first ran as fast either way (2.8 s on a
+  ramp, 3.5 -> 3.1 s from a held state); with the matched layout (ADR 0015: 3697
+  parasitic C for 1969, 100 device fingers for 64) SPARSE's factoring became the
+  larger part of a run and KLU pays: 2.7 -> 1.5 s on a 1 us ramp, 2.7 -> 1.5 s on
+  a 10 ms ramp, 3.5 -> 2.2 s from the held zero state, 3.2 -> 2.1 s from all zero,
+  every measured time and end current the same to the printed digit. Taken for
+  the extracted bias block's start-up runs (`necsa.benches.bias.extracted`).
 - **No second operating point before `.noise`**: the noise deck solved an `op` for
   a supply current nothing read, then `.noise` solved its own. Dropping it halves a
   post-layout `.noise` (two ops of 8.4 s, then a sweep of under 1 s); `onoise_total`
@@ -148,6 +153,18 @@ Measured and not taken:
   +0.85 %; tighter abstol (1e-15) or reltol (1e-4) does not bring the two together.
   The extracted channel's op is loose along the reset's floor-current nodes, which
   carry pA: the nodeset lever keeps the gmin-path op for that reason.
+
+## Third round: the matched layout (ADR 0015)
+The matched placement grew both extracted netlists (bias: 100 device fingers for 64,
+3697 parasitic C for 1969; channel: 290 fingers, 70 of them dummies' fingers) and CI
+from 601 s to 795 s on 2 cores (main job 575 -> 774 s: bias post 64 -> 159 s, channel
+kpex 64 -> 171 s, channel post 165 -> 254 s). Two levers, same figures:
+- **KLU for the extracted bias block's start-up runs** (measured above: 2.7 -> 1.5 s a
+  run); the schematic's runs keep the default solver.
+- **Dummies left out of the extracted netlists** (`necsa.signoff.pex`: a MOS whose
+  four terminals are one net is paired and listed, not simulated): one extracted
+  channel transient 4.32 -> 3.67 s with both blocks' dummies out, charge, centroid,
+  baseline and amplitude the same to every printed digit.
 
 ## Consequences
 - The step table of every run says where the time goes; a new block shows its cost
