@@ -60,10 +60,16 @@ def test_gate_just_past_the_limit(table, delta, ok):
 
 
 def test_bench_reads_every_mos_of_both_netlists(flow_run, table):
-    want = {d.name.upper() for d in channel().devices if d.kind in ("nmos", "pmos")}
+    s = channel()
+    want = {d.name.upper() for d in s.devices if d.kind in ("nmos", "pmos")}
     assert {n for n, _ in headroom.devices_of(flow_run["spice"]).values()} == want
     from necsa.blocks.base import pex_netlist
-    assert {n for n, _ in headroom.devices_of(pex_netlist(flow_run)).values()} == want
+    from necsa.signoff import pex
+    # the extracted netlist leaves out exactly the matched groups' dummies (every
+    # terminal on one net: no current, so no headroom to read)
+    dummies = {d for g in s.groups for d in g.dummies}
+    assert {n[1:] for n in pex.load_summary(pex_netlist(flow_run))["inert_left_out"]} == dummies
+    assert {n for n, _ in headroom.devices_of(pex_netlist(flow_run)).values()} == want - dummies
 
 
 def test_pvt_report_headroom(table):

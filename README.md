@@ -274,8 +274,10 @@ and given to its benches as `.nodeset`, a point's INL transients in one ngspice 
 the AC impulse check on 20 points a decade, coupling capacitances under 10 aF to
 ground, the kit DRC in KLayout's flat mode, the bias block's start-up runs sharing
 their DC op and its DC points of a corner in one run, and the tests that need no
-main job run beside it. CI, pinned to 2 cores: 601 s on this machine before the
-matched placement (866 to 1005 s on the same work on a slower day of the same machine).
+main job run beside it, and, with the matched layout (ADR 0015), KLU on the bias
+block's extracted start-up runs and the dummies left out of the extracted netlists'
+simulation. CI, pinned to 2 cores: 744 s with the matched layout, 601 s before it
+(the same work before it took 866 to 1005 s on a slower day of the same machine).
 
 ## Packages
 - Python 3.11 venv: numpy, scipy, pytest, spicelib (reads ngspice's .raw files),

@@ -88,7 +88,7 @@ over the block, and there is no dummy and no ring anywhere.
   LVS match with the dummies paired. Bias 100.0 x 116.5 um (0.0117 mm2, 31 % of it
   devices; before 104 x 115 um, 17 %); channel 215.8 x 265.2 um (0.0572 mm2, 18 %;
   before 217 x 281 um, 14 %). The planted faults: a permuted centroid (bias
-  nmos_pair 21.4 um off, channel reset 39.9 um off) and a removed ring (bias
+  nmos_pair 21.4 um off, channel reset 40.4 um off) and a removed ring (bias
   pmos_mirror, channel input) each fail their term on their group only.
 - The units change the schematic too (diffusion areas of the split devices, the
   dummies' junctions, the mirrors' 8/4 um units) and the layout's parasitics: the
