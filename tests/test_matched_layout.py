@@ -89,7 +89,7 @@ def test_generator_toy_passes_the_check_drc_and_lvs(tmp_path):
     # the pmos ring sits on vdd, its units' wells on w: the ring's NWell is its own
     assert g["gp"]["ring"]["tap"] == "n+ in NWell" and g["gp"]["ring"]["contacts"] > 0
     assert res["stray_labels"] == []
-    d = run_drc(rep["gds"], tmp_path / "drc")
+    d = run_drc(rep["gds"], tmp_path / "drc", antenna=False)   # the blocks' sign-off runs the antenna rules
     assert d.count == 0 and d.rules, d.summary()
     v = run_lvs(rep["gds"], rep["cdl"], tmp_path / "lvs")
     assert v.match, v.summary()
@@ -112,6 +112,15 @@ def test_each_generator_fault_fails_its_term_on_its_group_only(tmp_path, fault, 
         # the swapped units are a pitch or more apart: far past the 0.1 um tolerance
         g = next(x for x in res["groups"] if x["group"] == group)
         assert g["centroid"]["offset_um"] > 10 * matching.CENTROID_TOL_UM
+
+
+def test_group_faults_name_one_group():
+    from necsa.layout.cell import parse_fault
+    assert parse_fault("permute:reset") == ("permute", "reset")
+    assert parse_fault("noring: input ") == ("noring", "input")
+    for bad in ("permute:", "noring:a,b", "noring: "):
+        with pytest.raises(ValueError, match="needs one matched group"):
+            parse_fault(bad)
 
 
 def test_generator_refuses_what_it_cannot_match(tmp_path):

@@ -82,18 +82,13 @@ def parse_fault(fault):
         if len(parts) != 2 or not all(parts):
             raise ValueError(f"pinswap fault needs two pins: {fault!r}")
         return ("pinswap", parts[0], parts[1])
-    for kind in ("pindel", "pinoff"):
+    # faults on one named thing: a pin label, or a matched group
+    for kind, what in (("pindel", "pin"), ("pinoff", "pin"), ("permute", "matched group"), ("noring", "matched group")):
         if f.startswith(kind + ":"):
-            net = f[len(kind) + 1:].strip()
-            if not net or "," in net:
-                raise ValueError(f"{kind} fault needs one pin: {fault!r}")
-            return (kind, net)
-    for kind in ("permute", "noring"):
-        if f.startswith(kind + ":"):
-            grp = f[len(kind) + 1:].strip()
-            if not grp or "," in grp:
-                raise ValueError(f"{kind} fault needs one matched group: {fault!r}")
-            return (kind, grp)
+            name = f[len(kind) + 1:].strip()
+            if not name or "," in name:
+                raise ValueError(f"{kind} fault needs one {what}: {fault!r}")
+            return (kind, name)
     if f.startswith("size:"):
         _, dev, kv = f.split(":", 2)
         vals = {}
