@@ -53,7 +53,6 @@ import math
 import pya
 
 from . import devices, matched
-from .devices import unit_label
 from .geom import GeomError
 from .router import route
 from .tech import LAYERS, DEV_GAP, POWER_NETS, COL_WIDE, WIRE
@@ -229,15 +228,7 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         return ly.layer(ld[0], ld[1])
 
     for u in units + macros:
-        top.insert(pya.CellInstArray(u.cell.cell_index(), pya.Trans(u.ox, u.oy)))
-        s = u.abs_shapes()
-        for l, b in s.boxes:
-            top.shapes(li(l)).insert(pya.Box(*b))
-        if u.dev.kind in ("nmos", "pmos"):
-            # the unit's name on the TEXT layer at its device's centre: the layout check
-            # (necsa.signoff.matching) reads which device each drawn unit is and where
-            c = u.cell.bbox().center()
-            top.shapes(li("text")).insert(pya.Text(unit_label(u), pya.Trans(u.ox + c.x, u.oy + c.y)))
+        devices.emit(ly, top, u)
     for l, b in rt.shapes.boxes:
         top.shapes(li(l)).insert(pya.Box(*b))
     for ld, b in rt.shapes.raw:

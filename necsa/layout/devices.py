@@ -313,6 +313,19 @@ def unit_label(u) -> str:
     return f"{u.dev.name}#{k}"
 
 
+def emit(ly, cell, u) -> None:
+    """Write a placed unit into cell: its PCell instance, its own shapes, and for a MOS
+    its name "<device>#<copy>" on the TEXT layer at the device's centre (the layout check
+    of the matched groups, necsa.signoff.matching, reads which unit is drawn where)."""
+    li = lambda key: ly.layer(*LAYERS[key])
+    cell.insert(pya.CellInstArray(u.cell.cell_index(), pya.Trans(u.ox, u.oy)))
+    for l, b in u.abs_shapes().boxes:
+        cell.shapes(li(l)).insert(pya.Box(*b))
+    if u.dev.kind in ("nmos", "pmos"):
+        c = u.cell.bbox().center()
+        cell.shapes(li("text")).insert(pya.Text(unit_label(u), pya.Trans(u.ox + c.x, u.oy + c.y)))
+
+
 BUILDERS = {"nmos": mos_unit, "pmos": mos_unit, "rppd": rppd_unit, "cmim": cmim_unit}
 
 

@@ -146,7 +146,7 @@ def build_group(ly, grp, devs, width_of, fault=None, shield=()):
     uh = max(u.height for us in grid for u in us)
     row_w = [sum(u.width for u in us) + (len(us) - 1) * GAP for us in grid]
     # 2. channels: the nets of each row, in one order (wide first), a shielded net between
-    #    two tracks of the ring's net (an AC ground); the pitch holds the deepest channel
+    #    two tracks of the ring's net (an AC ground)
     order = lambda nets: sorted(nets, key=lambda n: (width_of(n) <= WIRE, n))
     tw = lambda n: max(width_of(n), WIRE)
     shield = [n for n in (shield or ()) if n != ring_net]
@@ -235,21 +235,13 @@ def build_group(ly, grp, devs, width_of, fault=None, shield=()):
         sh.rect("nwell", ring_box[0] - e, ring_box[1] - e, ring_box[2] + e, ring_box[3] + e)
 
     # emit into the macro cell
-    def li(key):
-        ld = LAYERS[key]
-        return ly.layer(ld[0], ld[1])
     for us in grid:
         for u in us:
-            cell.insert(pya.CellInstArray(u.cell.cell_index(), pya.Trans(u.ox, u.oy)))
-            for l, b in u.abs_shapes().boxes:
-                cell.shapes(li(l)).insert(pya.Box(*b))
-            c = u.cell.bbox().center()
-            cell.shapes(li("text")).insert(pya.Text(devices.unit_label(u), pya.Trans(u.ox + c.x, u.oy + c.y)))
+            devices.emit(ly, cell, u)
     for l, b in sh.boxes:
-        cell.shapes(li(l)).insert(pya.Box(*b))
+        cell.shapes(ly.layer(*LAYERS[l])).insert(pya.Box(*b))
     pins = [devices.Pin(n, n, (c0 + c1) // 2, top_edge, c1 - c0) for n, _, (c0, c1) in col_boxes]
     mu = devices.Unit(name, GroupDev(name), cell, Shapes(), pins)
     mu.placement = [[u.name for u in us] for us in grid]
-    mu.ring = ring_box
     return mu
 
