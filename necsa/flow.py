@@ -13,8 +13,10 @@ bias block first, since the channel's benches run on its netlists). Per block
 4. layout   klayout.db generator with the kit's PCells and our router -> necsa_<block>.gds
 5. signoff  kit DRC (block level: antenna on, density off) and kit LVS (deep mode)
             with the project's pin gate -> signoff.json
-   faults   the block's planted faults, each through its gate beside its clean case
-            -> faults.json (necsa.benches.faults)
+   faults   the fixed list of planted faults (spec/faults.toml), each damaging a copy
+            of this run's GDS, CDL or SPICE (tests/faults, one file per kind), through
+            its gate beside the clean case -> faults.json; run as its own process
+            (python -m tests.faults): the product has no fault switch
 6. pex      RC extraction (klayout-pex 2.5D, cmim kept as a device), then one netlist
             per wire-RC corner of [extraction.rc_corners] (doc/adr/0008)
 7. post     the block's benches on the extracted netlist (each point with its RC corner)
@@ -33,13 +35,13 @@ report adds its time so far): evidence older than the run's start builds no item
 """
 import argparse
 import contextlib
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 import io
 import json
 import sys
 import time
 
-from . import timing
+from . import pool, timing
 from .blocks import BLOCKS, ORDER
 from .blocks.base import load, paths, pex_netlist
 
@@ -55,10 +57,10 @@ def step_netlist(p, block):
     return s
 
 
-def step_layout(p, block, fault=None):
+def step_layout(p, block):
     from .layout.generate import layout
     t = time.time()
-    rep = layout(block.netlist(), p["gds"], fault=fault, shield=block.shield or None)
+    rep = layout(block.netlist(), p["gds"], shield=block.shield or None)
     print(f"layout: {p['gds']} {rep.get('size_um')} um, {time.time() - t:.0f} s")
     return rep
 
@@ -241,7 +243,7 @@ def main(argv=None):
         for dep in blk.needs:          # the channel's benches run on the bias block's netlists
             step_netlist(paths(root, dep), BLOCKS[dep])
         step_netlist(paths(root, n), blk)
-    with ProcessPoolExecutor(1) as background:
+    with pool.processes(1) as background:
         extraction = {}
         for n, st in order(names, steps):
             blk, p, t = BLOCKS[n], paths(root, n), tables[n]
@@ -301,7 +303,7 @@ def _run_step(root, blk, p, t, st, tables, mc) -> int:
         so = step_signoff(p, blk)
         return 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
     elif st == "faults":
-        blk.faults(p, t)
+        return 0 if blk.faults(p, t) else 1
     elif st == "pex":
         step_pex(p, t)
     elif st == "post":

@@ -33,17 +33,22 @@ def lib_lines(corner="typical", mismatch=False) -> str:
     ])
 
 
-def run(deck: str, run_dir: Path, name="deck", timeout=900, bench=None, analyses=1) -> dict:
+def run(deck: str, run_dir: Path, name="deck", bench=None, analyses=1) -> dict:
     """Write deck into run_dir (with the kit's .spiceinit), run ngspice -b there,
     return {name: float} from RESULT lines. Raises SpiceError on a failed run.
-    The run is logged (necsa.timing) as `analyses` runs of `bench` (default: name)."""
+    The run is logged (necsa.timing) as `analyses` runs of `bench` (default: name).
+    No clock bounds it: ngspice's own iteration limits do (itl1 and itl2 for an
+    operating point or DC sweep, itl4 per time point, and "timestep too small"
+    ends a transient that cannot go on), with every deck's fixed stop time and
+    largest step; a run stopped by them exits with an error, a SpiceError here
+    that names the deck."""
     run_dir = kit.prepare_spice_dir(run_dir)
     kit.have_tool("ngspice")
     path = run_dir / f"{name}.sp"
     path.write_text(deck)
     t0 = time.time()
     proc = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=kit.tool_env(),
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     timing.record(bench or name, time.time() - t0, analyses)
     log = proc.stdout + proc.stderr
     (run_dir / f"{name}.out").write_text(log)

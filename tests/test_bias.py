@@ -1,5 +1,4 @@
-"""The bias block (spec/bias.toml, doc/adr/0012) as the main job built it, and its
-planted faults.
+"""The bias block (spec/bias.toml, doc/adr/0012) as the main job built it.
 
 From the main job (`make flow BUILD=build/ci`): DRC 0 with the antenna rules, LVS
 match with every pin paired by name, the extracted netlist re-simulated at the short
@@ -8,10 +7,10 @@ every run pre and post, the tap spread and the drift printed, the independent ch
 in agreement, the short set holding this run's worst grid points, and no entry of the
 bias block on the unmet list.
 
-Planted faults, each failing at its gate: the start-up device left out of the
-netlist fails the start-up bench; the reference rppd at twice its length fails the
-tap-current row; one tap mirror mis-sized in the layout fails LVS on its W; a tap
-pin label removed fails the LVS pin gate.
+A design variant: the reference rppd at twice its length fails the tap-current row.
+The bias block's planted faults (start-up removed, tap mirror mis-sized, pin labels,
+matched groups, ...) run on copies of its design in the main job and are held by
+tests/test_faults.py.
 """
 import json
 import os
@@ -22,9 +21,7 @@ import pytest
 
 from necsa import BUILD
 from necsa.benches import bias as bb
-from necsa.layout.generate import layout
 from necsa.netlist.bias import PINS, TAPS, BiasParams, bias
-from necsa.signoff.lvs import run_lvs
 from necsa.spec import check
 
 from conftest import block_figures
@@ -166,23 +163,6 @@ def _netlist(params, tag):
     return f, s.name
 
 
-def test_startup_left_out_fails_the_startup_bench(bias_table):
-    """Without MS1..MS3 the core leaves the zero-current state only on leakage: tens
-    to hundreds of us at -40 C, past the 5 us row; with them every run passes."""
-    row = bias_table.rows["startup_zero"]
-    cold = [p for p in bias_table.startup_points(("zero_state",)) if p.temp_C == min(bias_table.startup["temperatures_C"])]
-    verdicts = {}
-    for tag, params in (("with", BiasParams()), ("without", BiasParams(startup=False))):
-        f, cell = _netlist(params, f"startup_{tag}")
-        assert any(d.name == "MS3" for d in bias(params).devices) is (tag == "with")
-        for pt in cold:
-            r = bb.run_startup(f, cell, RUN / f"startup_{tag}" / pt.name, pt.sections, pt.temp_C, "zero_state",
-                               vdd=pt.vdd_V)
-            verdicts[(tag, pt.name)] = (r["t_settle"] * 1e6, check.judge(row, r["t_settle"] * 1e6)[0])
-    assert all(ok for (tag, _), (_, ok) in verdicts.items() if tag == "with"), verdicts
-    assert not all(ok for (tag, _), (_, ok) in verdicts.items() if tag == "without"), verdicts
-
-
 def test_rppd_twice_as_long_fails_the_tap_row(bias_table):
     row = bias_table.rows["tap_current"]
     f, cell = _netlist(replace(BiasParams(), rb_l=2 * BiasParams().rb_l), "rb_x2")
@@ -196,35 +176,6 @@ def test_rppd_twice_as_long_fails_the_tap_row(bias_table):
         # the doubled R_B takes about a half (weak inversion: I ~ 1/R_B)
         ratio = bad["i_op"]["t0"] / good["i_op"]["t0"]
         assert 0.4 < ratio < 0.65, ratio
-
-
-def _lvs(tag, fault):
-    s = bias()
-    d = RUN / tag
-    rep = layout(s, d / f"{s.name}.gds", fault=fault)
-    return rep, run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RUN / "rppd_cache.json")
-
-
-def test_tap_mirror_missized_in_layout_fails_lvs_on_w():
-    mt2 = bias().device("MT2")                               # drawn as m units of w each
-    assert mt2.w * mt2.m == BiasParams().wp
-    w_bad = mt2.w * 7 / 8                                    # 28 um for 32: one 4 um finger's worth short
-    rep, res = _lvs("mt2_w", f"size:MT2:w={w_bad:g}")
-    assert any(n.startswith("fault size: MT2") for n in rep["notes"]), rep["notes"]
-    assert not res.match
-    bad = [x for x in res.devices if x.get("differs")]
-    assert [(x["schematic"], x["differs"]) for x in bad] == [("MT2", ["W"])], res.summary()
-    # the deck combines MT2's units: the totals are compared
-    assert any(f"W layout {w_bad * mt2.m:.1f} vs schematic {BiasParams().wp:.1f}" in m for m in res.mismatches), \
-        res.summary()
-
-
-def test_tap_pin_label_removed_fails_the_pin_gate():
-    rep, res = _lvs("pindel_t3", "pindel:t3")
-    assert any("fault pindel" in n for n in rep["notes"]), rep["notes"]
-    assert not res.match
-    assert res.pin_errors == ["pin T3: no layout pin"], res.pin_table()
-    assert "t3" not in [t[0] for t in res.labels]
 
 
 def test_clean_bias_layout_passes_the_pin_gate(bias_run):

@@ -82,9 +82,10 @@ def test_the_items_not_built_yet_are_in_the_file():
     and peaking trim; the phase-2 tile with each of its parts and its full DRC."""
     secs = {it.key: it.section for it in ITEMS}
     for block in ("channel", "bias"):
-        for k in ("common_centroid", "dummies", "guard_ring", "layout_check", "fault_permuted_centroid",
-                  "fault_removed_guard_ring", "symbol", "lef", "datasheet"):
+        for k in ("common_centroid", "dummies", "guard_ring", "layout_check", "symbol", "lef", "datasheet"):
             assert f"{k}_{block}" in secs
+        for k in ("permuted_centroid", "removed_guard_ring"):
+            assert secs[f"fault_{block}_{k}"] == "Acceptance, item 4"
     for k in ("verilog_a_channel", "stretch_peaking_trim", "tile_eight_channel", "tile_baseline_holder",
               "tile_leakage_compensation", "tile_discriminator", "tile_drc_density_fill"):
         assert k in secs
@@ -108,7 +109,12 @@ def made_run(tmp_path) -> Path:
         {"stage": "pre", "point": typ, "figure": "ENC e- (sizing)", "ok": True},
         {"stage": "pre", "point": typ, "figure": "gain mV/fC vs hand", "ok": True}]}))
     (root / "channel" / "faults.json").write_text(json.dumps({
-        "cf_doubled": {"gate": "spec row gain", "clean_passes": True, "caught": True}}))
+        "cf_doubled": {"gate": "row:gain", "expect": "fail", "clean_passes": True, "caught": True,
+                       "gate_passes": False, "others_pass": {},
+                       "verdicts": {"row:gain": {"passes": False, "said": ["10.6 mV/fC misses"]}}},
+        "single_via": {"gate": "layout:guard_ring", "expect": "pass", "clean_passes": True, "caught": False,
+                       "gate_passes": True, "others_pass": {"lvs": True},
+                       "verdicts": {"layout:guard_ring": {"passes": True, "said": []}}}}))
     return root
 
 
@@ -127,6 +133,7 @@ GOOD = [{"kind": "file", "path": "channel/necsa_channel.spice"},
         {"kind": "check", "block": "channel", "figure": "ENC e- (sizing)", "stage": "pre"},
         {"kind": "check", "block": "channel", "figure": "", "stage": "pre"},
         {"kind": "fault", "block": "channel", "name": "cf_doubled"},
+        {"kind": "fault", "block": "channel", "name": "single_via"},
         {"kind": "agrees"},
         {"kind": "packages", "names": ["numpy", "klayout.db"]},
         {"kind": "tests", "file": "tests/test_deliverables.py", "functions": ["test_no_item_carries_a_built_flag"]},
@@ -187,6 +194,16 @@ BROKEN = [  # (evidence, how the run is broken, what the reason names)
      lambda r: _set_json(r, "channel/faults.json", lambda d: d["cf_doubled"].update(clean_passes=False)),
      "clean case"),
     ({"kind": "fault", "block": "channel", "name": "spacing"}, lambda r: None, "not run"),
+    ({"kind": "fault", "block": "channel", "name": "cf_doubled"},
+     lambda r: _set_json(r, "channel/faults.json", lambda d: d["cf_doubled"].update(gate_passes=None)), "passes its gate"),
+    ({"kind": "fault", "block": "channel", "name": "cf_doubled"},
+     lambda r: _set_json(r, "channel/faults.json", lambda d: d["cf_doubled"].update(error="no net csa")), "no net csa"),
+    ({"kind": "fault", "block": "channel", "name": "single_via"},
+     lambda r: _set_json(r, "channel/faults.json", lambda d: d["single_via"].update(gate_passes=False)),
+     "rejects an edge case"),
+    ({"kind": "fault", "block": "channel", "name": "single_via"},
+     lambda r: _set_json(r, "channel/faults.json", lambda d: d["single_via"]["others_pass"].update(lvs=False)),
+     "other gates reject"),
     # an output older than the run's start is not this run's
     ({"kind": "json", "path": "channel/signoff.json", "key": "drc_items", "equals": 0},
      lambda r: _set_json(r, "run.json", lambda d: d.update(started=time.time() + 60)), "older than this run"),
@@ -237,8 +254,11 @@ BUILT_NOW = ("sizing_code", "netlists", "bench_step_charge", "bench_noise_enc", 
              "bench_psrr", "bench_power", "corner_extremes", "monte_carlo_ci", "monte_carlo_make",
              "bias_reference", "bias_taps", "layout_channel", "layout_bias", "drc_channel", "drc_bias",
              "lvs_channel", "lvs_bias", "post_layout_channel", "post_layout_bias", "enc_vs_sizing", "enc_fit",
-             "gain_vs_analytic", "fault_cf_doubled", "fault_coupling_quarter", "fault_open_feedback",
-             "fault_spacing", "fault_missized_device", "fault_short", "ci_independent_checks", "ci_rows_stay")
+             "gain_vs_analytic", "fault_channel_cf_doubled", "fault_channel_coupling_quarter",
+             "fault_channel_open_feedback", "fault_channel_spacing", "fault_channel_m1_missized",
+             "fault_channel_short_in_csa", "fault_channel_permuted_centroid", "fault_channel_removed_guard_ring",
+             "fault_bias_permuted_centroid", "fault_bias_removed_guard_ring", "ci_independent_checks",
+             "ci_rows_stay")
 
 
 def test_the_ci_run_built_what_exists(ci_status):
@@ -266,8 +286,8 @@ def test_the_ci_report_lists_every_item_not_built(ci_status, flow_run):
     ("lvs_channel", lambda r: _set_json(r, "channel/signoff.json", lambda d: d.update(lvs_match=False))),
     ("enc_fit", lambda r: (r / "channel" / "enc_fit.json").unlink()),
     ("drc_bias", lambda r: _set_json(r, "bias/signoff.json", lambda d: d.update(drc_items=1))),
-    ("fault_open_feedback", lambda r: _set_json(r, "channel/faults.json",
-                                                lambda d: d["open_feedback"].update(caught=False))),
+    ("fault_channel_open_feedback", lambda r: _set_json(r, "channel/faults.json",
+                                                        lambda d: d["open_feedback"].update(caught=False))),
     # the ENC-vs-sizing comparison left out of the run (the other checks still agree)
     ("enc_vs_sizing", lambda r: _set_json(r, "channel/checks.json", lambda d: d.update(rows=[
         x for x in d["rows"] if not x["figure"].startswith("ENC e- (sizing)")]))),
@@ -290,20 +310,20 @@ def test_removed_evidence_puts_a_built_item_back_on_the_list(tmp_path, flow_run,
 
 
 # ------------------------------------------------------------------ release
-def _cli(tmp_path, deliverables, build, released):
+def _cli(tmp_path, deliverables, build, released, extra=()):
     tables = tablemod.load_all()
     recs = [dict(r, block=b) for b, t in tables.items() for r in full_records(t)]
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
     cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--deliverables", str(deliverables),
-           "--build", str(build)]
+           "--build", str(build), *extra]
     for b, t in tables.items():
         text = t.path.read_text()
         if released:
             text = re.sub(r"^released = false$", "released = true", text, flags=re.M)
         (tmp_path / f"{b}.toml").write_text(text)
         cmd += ["--table", str(tmp_path / f"{b}.toml")]
-    return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=300)
+    return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 def test_release_refused_while_the_list_holds_a_row(tmp_path):
@@ -319,5 +339,7 @@ def test_release_refused_while_the_list_holds_a_row(tmp_path):
     assert p.returncode == 1, p.stdout[-1500:] + p.stderr
     assert "release refused" in p.stdout
     # the same release with every item built (one item that holds anywhere) is allowed
-    p = _cli(tmp_path, REPO / "tests" / "cases" / "deliverables_one_built.toml", empty, released=True)
+    # (the planted faults' items left out: an empty build ran none of them)
+    p = _cli(tmp_path, REPO / "tests" / "cases" / "deliverables_one_built.toml", empty, released=True,
+             extra=("--faults", "none"))
     assert p.returncode == 0 and "UNMET (one list): none" in p.stdout, p.stdout[-1500:] + p.stderr

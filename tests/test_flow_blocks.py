@@ -33,8 +33,7 @@ def test_paths_per_block(tmp_path):
 
 
 def _flow(args, cwd=ROOT):
-    return subprocess.run([sys.executable, "-m", "necsa.flow", *args], cwd=cwd, capture_output=True, text=True,
-                          timeout=300)
+    return subprocess.run([sys.executable, "-m", "necsa.flow", *args], cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 @pytest.mark.parametrize("block", ["bias", "channel"])
@@ -65,10 +64,10 @@ def test_unknown_block_or_step_is_refused(tmp_path, args):
 @pytest.mark.parametrize("block", ["all", "bias", "channel"])
 def test_make_passes_the_block(block):
     r = subprocess.run(["make", "-n", "flow", f"BLOCK={block}", "BUILD=build/x", "PY=python"], cwd=ROOT,
-                       capture_output=True, text=True, timeout=60)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert f"python -m necsa.flow all --block {block} --build build/x" in r.stdout, r.stdout + r.stderr
     if block == "all":
-        r = subprocess.run(["make", "-n", "flow", "PY=python"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+        r = subprocess.run(["make", "-n", "flow", "PY=python"], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert "--block all" in r.stdout
 
 

@@ -2,9 +2,9 @@
 
 The test Subckt (tests/cases/mirror_amp.py: fingers, m=2, a PMOS on its own
 bulk net, a bent rppd) must lay out DRC-clean (0 items, density off) and
-LVS-matching, and a bent rppd drawn at the wrong l must still fail LVS through
-the bent-rppd LVS view. The channel's own planted faults (spacing, open, short,
-mis-sized device) are in tests/test_channel_faults.py; its clean sign-off is in
+LVS-matching, and a bent rppd whose schematic l differs from the drawn one must fail LVS through
+the bent-rppd LVS view. The blocks' planted faults (spacing, open, short,
+mis-sized device, ...) are in tests/test_faults.py; its clean sign-off is in
 tests/test_channel.py.
 Scratch output: build/test_layout/<unique run>/<test>/ (never shared).
 A missing kit fails with `nokit` (NoKit), never skips.
@@ -71,12 +71,17 @@ def test_clean_layout_lvs(clean_build):
     assert all(not x["differs"] for x in res.devices)
 
 
-def test_fault_bent_rppd_length_caught_by_lvs():
-    # the bent-rppd length mapping of the LVS view must not blind the compare
+def test_bent_rppd_length_caught_by_lvs():
+    """The bent-rppd length mapping of the LVS view must not blind the compare: the
+    schematic's 1fbr at half its l (a copy of the CDL, tests/faults/netlist_size.py)
+    against the clean layout fails on l alone."""
+    from tests.faults import netlist_size
     s = mirror_amp()
-    d = _dir("fault_rppd")
-    rep = layout(s, d / f"{s.name}.gds", fault="size:1fbr:l=18")
-    res = run_lvs(rep["gds"], rep["cdl"], d / "lvs", rppd_cache=RPPD_CACHE)
+    d = _dir("bent_rppd_l")
+    rep = layout(s, d / f"{s.name}.gds")
+    cdl = d / "fault" / f"{s.name}.cdl"
+    netlist_size.plant(rep["cdl"], cdl, "1fbr", l=0.5)
+    res = run_lvs(rep["gds"], cdl, d / "lvs", rppd_cache=RPPD_CACHE)
     assert not res.match
     bad = [x for x in res.devices if x["differs"]]
     assert [x["schematic"].upper() for x in bad] == ["1FBR"] and bad[0]["differs"] == ["l"], res.summary()

@@ -5,7 +5,7 @@ just inside passes; a pin box must lie inside the metal too), read from a GDS
 with the metal merged over the hierarchy.  Also the rppd probe with a relative
 work folder (it runs the deck with cwd=work).
 The gate on real layouts (the channel, clean and with planted pin faults) is in
-tests/test_channel_faults.py.
+tests/test_faults.py (the fault harness on copies of the main job's layouts).
 Scratch output: build/test_lvs_pins/<unique run>/ (never shared).
 """
 import os

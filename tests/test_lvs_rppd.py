@@ -43,7 +43,7 @@ def toy(stretch_nm=0, cdl=CDL):
         gds = d / f"{CELL}.gds"
         p = subprocess.run([kit.have_tool("klayout"), "-zz", "-r", str(CASES / "rppd_toy_layout.py"),
                             "-rd", f"out={gds}", "-rd", f"stretch_nm={stretch_nm}"],
-                           env=kit.tool_env(), capture_output=True, text=True, timeout=300)
+                           env=kit.tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
         assert p.returncode == 0 and gds.is_file(), p.stdout + p.stderr
         _RESULTS[key] = lvs.run_lvs(gds, cdl, d / "lvs", rppd_cache=CACHE)
     return _RESULTS[key]

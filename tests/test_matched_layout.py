@@ -1,7 +1,8 @@
 """The matched placement (necsa.layout.matched, ADR 0015): the blocks' placements as
 data, the generator on a toy netlist (tests/cases/matched_gen_toy.py) through the
-layout check, DRC and LVS, its refusals, and the main job's matched layouts with
-their planted faults and floorplan."""
+layout check, DRC and LVS, faults planted on copies of the toy's layout (each
+failing its term on its own group alone), the generator's refusals, and the main
+job's matched layouts and floorplan (their planted faults: tests/test_faults.py)."""
 import json
 import math
 import sys
@@ -72,9 +73,9 @@ def test_reset_array_keeps_mf_at_the_centre_for_other_counts():
         channel._reset_rows(49, 20)
 
 
-def _toy_layout(tmp_path, fault=None, **kw):
+def _toy_layout(tmp_path, **kw):
     s = toy(**kw)
-    rep = layout(s, tmp_path / f"{s.name}.gds", fault=fault)
+    rep = layout(s, tmp_path / f"{s.name}.gds")
     return s, rep, matching.check(rep["gds"], s.groups)
 
 
@@ -98,29 +99,30 @@ def test_generator_toy_passes_the_check_drc_and_lvs(tmp_path):
     assert {"DN", "DP"} <= paired, v.devices
 
 
-@pytest.mark.parametrize("fault,group,term", [("permute:gn", "gn", "centroid_ok"), ("permute:gp", "gp", "centroid_ok"),
-                                              ("noring:gn", "gn", "guard_ring_ok"),
-                                              ("noring:gp", "gp", "guard_ring_ok")])
-def test_each_generator_fault_fails_its_term_on_its_group_only(tmp_path, fault, group, term):
-    _, rep, res = _toy_layout(tmp_path, fault)
-    assert f"fault {fault.split(':')[0]}: group {group}" in rep["notes"]
+@pytest.mark.parametrize("kind,group,term", [("wiring_swap", "gn", "centroid_ok"), ("wiring_swap", "gp", "centroid_ok"),
+                                             ("guard_ring", "gn", "guard_ring_ok"),
+                                             ("guard_ring", "gp", "guard_ring_ok"),
+                                             ("dummies_removed", "gn", "dummies_ok")])
+def test_each_fault_on_a_copy_fails_its_term_on_its_group_only(tmp_path, kind, group, term):
+    """A fault of tests/faults on a copy of the toy's layout: two units swapped with
+    their labels (a permuted centroid), the ring removed, a row's dummies removed."""
+    import importlib
+    s, rep, clean = _toy_layout(tmp_path)
+    assert clean["ok"], matching.table(clean)
+    g = next(x for x in s.groups if x.name == group)
+    mod = importlib.import_module(f"tests.faults.{kind}")
+    extra = {"wiring_swap": {"move_labels": True}, "guard_ring": {"how": "remove"}, "dummies_removed": {}}[kind]
+    copy = tmp_path / "fault" / "toy.gds"
+    mod.plant(rep["gds"], str(copy), list(g.members), list(g.dummies), **extra)
+    res = matching.check(copy, s.groups)
     assert not res["ok"] and not res[term]
-    for g in res["groups"]:
+    for x in res["groups"]:
         for t in ("centroid_ok", "dummies_ok", "guard_ring_ok"):
-            assert g[t] == (not (g["group"] == group and t == term)), (g["group"], t, matching.table(res))
+            assert x[t] == (not (x["group"] == group and t == term)), (x["group"], t, matching.table(res))
     if term == "centroid_ok":
         # the swapped units are a pitch or more apart: far past the 0.1 um tolerance
-        g = next(x for x in res["groups"] if x["group"] == group)
-        assert g["centroid"]["offset_um"] > 10 * matching.CENTROID_TOL_UM
-
-
-def test_group_faults_name_one_group():
-    from necsa.layout.cell import parse_fault
-    assert parse_fault("permute:reset") == ("permute", "reset")
-    assert parse_fault("noring: input ") == ("noring", "input")
-    for bad in ("permute:", "noring:a,b", "noring: "):
-        with pytest.raises(ValueError, match="needs one matched group"):
-            parse_fault(bad)
+        x = next(x for x in res["groups"] if x["group"] == group)
+        assert x["centroid"]["offset_um"] > 10 * matching.CENTROID_TOL_UM
 
 
 def test_generator_refuses_what_it_cannot_match(tmp_path):
@@ -130,9 +132,6 @@ def test_generator_refuses_what_it_cannot_match(tmp_path):
     # a device with more units than the placement has slots
     with pytest.raises(LayoutError, match="has m=5 but 4 slots"):
         layout(toy(size_B=(2.0, 0.5, 2, 5)), tmp_path / "b" / "t.gds")
-    # a fault on a group that does not exist
-    with pytest.raises(LayoutError, match="no matched group"):
-        layout(toy(), tmp_path / "c" / "t.gds", fault="noring:nogroup")
     # a device left out of the floorplan
     s = toy()
     s.floorplan = [["@gn"], ["@gp"]]
@@ -160,18 +159,6 @@ def test_main_job_matched_layouts_pass_and_beat_the_old_area(flow_run, bias_run)
         assert (w, h) == pytest.approx(tuple(lay["size_um"]), abs=1e-3)
         assert got["coverage"]["area_um2"] == pytest.approx(w * h, rel=1e-9)
         assert w * h < AREA_BEFORE_UM2[p["block"]], (p["block"], w, h)
-
-
-def test_main_job_layout_check_faults_in_both_blocks(flow_run, bias_run):
-    from necsa.benches.faults import MATCHING
-    for p in (flow_run, bias_run):
-        fl = json.loads((p["dir"] / "faults.json").read_text())
-        for name, (fault, term) in MATCHING[p["block"]].items():
-            f = fl[name]
-            assert f["clean_passes"] and f["caught"], (p["block"], name, f)
-            assert f["fault"] == fault and f["term"] == term
-            # only the faulted group fails, and only on the planted term
-            assert f["failed_groups"] == [fault.split(":")[1]], f
 
 
 def _labels(gds):

@@ -32,7 +32,7 @@ def extracted():
     work.mkdir(parents=True)
     gds = work / f"{CELL}.gds"
     p = subprocess.run([klayout, "-zz", "-r", str(CASES / "pex_toy_layout.py"), "-rd", f"out={gds}"],
-                       env=tool_env(), capture_output=True, text=True, timeout=300)
+                       env=tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0 and gds.is_file(), p.stdout + p.stderr
     spice = pex.extract(gds, CELL, CDL, work / "pex")
     return work, spice, pex.load_summary(spice)
@@ -115,7 +115,7 @@ wrdata ac.txt vm(out)
 .end
 """)
     p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=folder, env=tool_env(),
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = p.stdout + p.stderr
     vals = dict(re.findall(r"RESULT (\w+) (\S+)", out))
     assert p.returncode == 0 and "vout" in vals and (folder / "ac.txt").exists(), out[-3000:]
@@ -159,7 +159,7 @@ def test_kpex_with_its_summary_once_writes_the_same_netlists(extracted):
     gds = work / f"{CELL}.gds"
     cmd = pex.kpex_command(gds, CELL, CDL, work / "plain")
     cmd = [pex.kpex_exe()] + cmd[cmd.index("extract"):]
-    p = subprocess.run(cmd, env=tool_env(), capture_output=True, text=True, timeout=600, cwd=work)
+    p = subprocess.run(cmd, env=tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=work)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     undated = lambda f: [ln for ln in f.read_text().splitlines() if "Date:" not in ln]
     for name in (ours.name, ours.name.replace("_reduced", "")):

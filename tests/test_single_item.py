@@ -443,7 +443,7 @@ class _Startup:
     def __init__(self, i_dc=8.5e-6):
         self.i_dc, self.late = i_dc, {}      # run name -> (tap, t_settle)
 
-    def run(self, deck, run_dir, name="deck", timeout=900):
+    def run(self, deck, run_dir, name="deck"):
         from necsa.benches.bias import TAPS
         if name == "op":
             return {**{f"i_{t}": self.i_dc for t in TAPS}, "i_ms1": 7e-8}
@@ -673,7 +673,7 @@ def test_drc_one_item_of_one_rule_among_clean_rules(monkeypatch, tmp_path, rule)
 
 # =================================================================== the independent checks
 class _Serial:
-    """concurrent.futures' pool, run in this process (the planted benches stay in force)."""
+    """necsa.pool's process pool, run in this process (the planted benches stay in force)."""
 
     def __init__(self, *a, **kw):
         pass
@@ -745,7 +745,7 @@ class _ChannelChecks:
                                                  for q in t.short_set()}}))
 
     def install(self):
-        import concurrent.futures
+        from necsa import pool
         from necsa.benches import analytic, channel as b, checks, headroom
         from necsa.sizing import hand
         mp, me = self.mp, self
@@ -791,7 +791,7 @@ class _ChannelChecks:
             n = next(q.name for q in CHANNEL.leakage_points() if q.leak_A == i_leak and q.name.startswith(me.typ))
             return ENC_PRED * me.ratio("enc", "pre", n) / me.ratio("enc_leak", "pre", n)
 
-        mp.setattr(concurrent.futures, "ProcessPoolExecutor", _Serial)
+        mp.setattr(pool, "processes", _Serial)
         load = tablemod.load            # the post stage's DUT reads the channel's table at each point: read once
         mp.setattr(tablemod, "load", lambda path=None, block=None:
                    TABLES[block] if path is None and block in TABLES else load(path, block))

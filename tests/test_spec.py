@@ -627,13 +627,13 @@ def run_cli(tmp_path, recs, toml_text=None):
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
     cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH),
-           "--deliverables", str(ONE_BUILT)]
+           "--deliverables", str(ONE_BUILT), "--faults", "none"]
     tp = TABLE.path
     if toml_text is not None:
         tp = tmp_path / "channel.toml"
         tp.write_text(toml_text)
     cmd += ["--table", str(tp)]
-    return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+    return subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 def test_cli_exit_status(tmp_path):
@@ -707,8 +707,8 @@ def test_cli_every_block(tmp_path):
     fig = tmp_path / "figures.json"
     fig.write_text(json.dumps({"records": recs}))
     cmd = [sys.executable, "-m", "necsa.spec.check", str(fig), "--request", str(REQUEST_PATH),
-           "--deliverables", str(ONE_BUILT)]
-    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+           "--deliverables", str(ONE_BUILT), "--faults", "none"]
+    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0, p.stderr
     assert "block=bias" in p.stdout and "block=channel" in p.stdout and "UNMET (one list): none" in p.stdout
     # the bias block released with a tap current just under its window
@@ -718,10 +718,10 @@ def test_cli_every_block(tmp_path):
         if r["block"] == "bias" and r["row"] == "tap_current" and (r["corner"], r["stage"]) == (c, s):
             r["value"] = tap.limit[0] * 0.995
     fig.write_text(json.dumps({"records": recs}))
-    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, timeout=120)
+    p = subprocess.run(cmd, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 0 and f"bias: tap_current @ {c}/{s}" in p.stdout
     rel = tmp_path / "bias.toml"
     rel.write_text(re.sub(r"^released = false$", "released = true", TABLES["bias"].path.read_text(), flags=re.M))
     p = subprocess.run(cmd + ["--table", str(rel), "--table", str(TABLE.path)], cwd=REPO, capture_output=True,
-                       text=True, timeout=120)
+                       text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 1 and "FAILS (released)" in p.stdout, p.stdout[-2000:] + p.stderr

@@ -160,14 +160,14 @@ def run_checks(p: dict, table) -> tuple:
     separate .op for power) at every point the benches ran, in parallel, and compare
     with build/raw.json. Returns (rows, notes); a row is
     (stage, point, figure, bench value, independent value, ok, ratio)."""
-    from concurrent.futures import ProcessPoolExecutor
+    from .. import pool
     from .suite import jobs
     raw = json.loads(Path(p["raw"]).read_text())
     design = json.loads((Path(p["sizing"]) / "design.json").read_text())
     plan = [("pre", pt) for pt in table.short_set() + table.leakage_points()]
     plan += [("post", pt) for pt in table.post_points()]
     plan = [(st, pt) for st, pt in plan if f"{pt.name}/tran" in raw.get(st, {})]
-    with ProcessPoolExecutor(jobs()) as ex:
+    with pool.processes(jobs()) as ex:
         done = list(ex.map(_point_checks, [(p, table, st, pt, raw[st], design) for st, pt in plan]))
     return [r for rows, _ in done for r in rows], [n for _, notes in done for n in notes]
 

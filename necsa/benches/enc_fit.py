@@ -13,11 +13,12 @@ platform group", Acceptance, item 1), run by the main job into
    (tests/test_enc_fit.py).
 """
 import json
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
+
+from .. import pool
 
 SCALES = (0.5, 0.75, 1.0, 1.5, 2.0)
 FIT_TOL = 0.05          # the fitted curve within 5 % of every point
@@ -62,7 +63,7 @@ def _point(args) -> tuple:
 
 def run(p: dict, jobs: int = 1) -> dict:
     run_dir = Path(p["runs"]) / "enc_fit"
-    with ProcessPoolExecutor(max(1, jobs)) as ex:
+    with pool.processes(jobs) as ex:
         pts = list(ex.map(_point, [(k, run_dir) for k in SCALES]))
     tp = [t for t, _ in pts]
     enc = [e for _, e in pts]

@@ -17,13 +17,14 @@ values in the units of spec/channel.toml.
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from . import channel as b
+from .. import pool
 
 INL_CHARGES_FC = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
 # an INL transient needs only the pulse's amplitude, and a point's step-charge
@@ -175,7 +176,7 @@ def run_points(dut_for, cell, table, stage, points, run_root, inl_charges=INL_CH
             futs[key] = ex.submit(fn, *args)
             futs[key].add_done_callback(prog.tick)
 
-    with ProcessPoolExecutor(jobs()) as ex:
+    with pool.processes(jobs()) as ex:
         ops = {ex.submit(b.run_op, dut_for(p), cell, op_dir(run_root, stage, p.name), p.sections,
                          point_conditions(table, p, klu, i_ref)): p.name for p in shared}
         for p in points:
@@ -222,7 +223,7 @@ def run_mc(dut_mm, cell, table, run_root, runs=None, seed=None) -> tuple:
     seed = mc["seed"] if seed is None else seed
     sec = mc["sections"]
     cond = conditions(table)
-    with ProcessPoolExecutor(jobs()) as ex:
+    with pool.processes(jobs()) as ex:
         futs = [ex.submit(b.run_tran, dut_mm, cell, Path(run_root) / "mc" / f"run{i:03d}", sec, cond, None, seed=seed + i)
                 for i in range(runs)]
         prog = Progress(runs, "Monte Carlo")

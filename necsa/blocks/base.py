@@ -9,7 +9,8 @@ the spec check and the report) and calls the block for the rest:
 
     sizing(p)              hand analysis -> p["sizing"]/design.json
     pre(p, table, mc)      the benches on the schematic, the Monte Carlo
-    faults(p, table)       the block's planted faults through their gates -> faults.json
+    faults(p, table)       the planted faults of spec/faults.toml on copies of this run's
+                           design, through their gates -> faults.json (tests/faults)
     post(p, table)         the benches on the extracted netlist
     checks(p, table)       independent checks -> (text, ok)
     sections(p, table)     the block's own report sections -> (markdown lines, ok)
@@ -59,6 +60,12 @@ def load(path: Path) -> dict:
     return json.loads(Path(path).read_text()) if Path(path).exists() else {}
 
 
+def faults_ok(res: dict) -> bool:
+    """Every fault of the request in a faults.json is as expected (caught, the clean
+    case passing, the other gates passing)."""
+    return bool(res) and all(f.get("ok") is True for f in res.values() if f.get("request"))
+
+
 class Block:
     """A block of the flow; subclasses fill in what is theirs."""
     name = ""
@@ -88,15 +95,38 @@ class Block:
     def post(self, p: dict, table) -> None:
         raise NotImplementedError
 
-    def faults(self, p: dict, table) -> None:
-        """The block's planted faults, each through its gate: by default the layout
-        check's own (a permuted centroid, a removed guard ring) -> faults.json."""
-        import time
-        from ..benches import faults
-        t = time.time()
-        res = faults.run_matching(p, self.name, self.netlist(), self.shield)
-        (Path(p["dir"]) / "faults.json").write_text(json.dumps(res, indent=1, default=float))
-        print("\n".join(faults.report_lines(res)) + f"\nplanted faults: {time.time() - t:.0f} s")
+    def faults(self, p: dict, table) -> bool:
+        """The fixed list of planted faults (spec/faults.toml) on copies of this run's
+        design, each through its gate beside the clean case -> faults.json and
+        faults.txt. The harness is the repository's (tests/faults), run as a process
+        of its own: the generators, netlists and benches take no fault. True when
+        the harness ran and every fault of the request was caught."""
+        import subprocess
+        import sys
+        from .. import ROOT
+        from ..benches.suite import jobs
+        cmd = [sys.executable, "-m", "tests.faults", "--build", str(p["root"]), "--block", self.name,
+               "--jobs", str(jobs())]
+        (Path(p["dir"]) / "faults.json").unlink(missing_ok=True)
+        r = subprocess.run(cmd, cwd=str(ROOT), stdin=subprocess.DEVNULL)
+        res = load(Path(p["dir"]) / "faults.json")
+        if r.returncode != 0 or not res:
+            print(f"planted faults ({self.name}): the harness failed (exit {r.returncode}, {len(res)} records)")
+            return False
+        return faults_ok(res)
+
+    def faults_section(self, p: dict) -> tuple:
+        """The report's table of the planted faults (faults.txt) and whether every
+        fault of the request was caught (a build without the faults step's record
+        lists each fault's item as not built instead)."""
+        res = load(Path(p["dir"]) / "faults.json")
+        txt = Path(p["dir"]) / "faults.txt"
+        if not res or not txt.exists():
+            # the faults step did not run into this build: its items stand on the unmet list
+            return ["### Planted faults", "", f"no planted-fault record in this build ({Path(p['dir']) / 'faults.json'})",
+                    ""], True
+        return ["### Planted faults (spec/faults.toml, each on a copy through its gate beside the clean case)", "",
+                "```", txt.read_text().rstrip(), "```", ""], faults_ok(res)
 
     def checks(self, p: dict, table) -> tuple:
         import importlib

@@ -13,9 +13,10 @@ Its benches (necsa.benches.bias):
 - a fixed-seed Monte Carlo at typical: the four taps of each run (the tap-spread row).
 """
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import as_completed
 from pathlib import Path
 
+from .. import pool
 from .base import Block, load, merge_records, pex_netlist, save
 from ..netlist.bias import TAPS, bias
 
@@ -87,7 +88,7 @@ class Bias(Block):
         from ..benches import bias as bb
         v = table.conditions["vdd_V"]
         runs = p["runs"] / stage
-        with ProcessPoolExecutor(_jobs()) as ex:
+        with pool.processes(_jobs()) as ex:
             futs = {}
             # the DC points of one corner (and netlist) in one ngspice run: the models
             # are read once for its temperatures and supplies
@@ -169,7 +170,7 @@ class Bias(Block):
         mc = table.montecarlo
         runs = runs or mc["runs"]
         typ = table.typical()
-        with ProcessPoolExecutor(_jobs()) as ex:
+        with pool.processes(_jobs()) as ex:
             futs = [ex.submit(bb.run_mc, p["spice_mm"], p["cell"], p["runs"] / "mc" / f"run{i:03d}", mc["sections"],
                               typ.temp_C, typ.vdd_V, mc["seed"] + i) for i in range(runs)]
             _progress(futs, "bias Monte Carlo")
@@ -200,12 +201,9 @@ class Bias(Block):
                    "\n".join(tap_table(raw, table) + [""] + startup_table(raw, table) + [""]
                              + drift_table(raw, table) + [""] + [short_set_text(raw["pre"]["short_check"])]),
                    "```", ""]
-        fl = load(p["dir"] / "faults.json")
-        if fl:
-            from ..benches import faults
-            ok &= all(f["clean_passes"] and f["caught"] for f in fl.values())
-            md += ["### Planted faults (each through its gate, beside the clean case)", "",
-                   "```", "\n".join(faults.report_lines(fl)), "```", ""]
+        sec, fok = self.faults_section(p)
+        md += sec
+        ok &= fok
         return md, ok
 
 

@@ -105,13 +105,6 @@ class Channel(Block):
         self.headroom(p, table, "post", dut_for)
         print(f"post-layout benches: {len(recs)} figures, {time.time() - t:.0f} s")
 
-    def faults(self, p, table):
-        """The planted faults (necsa.benches.faults) -> faults.json."""
-        from ..benches import faults, suite
-        t = time.time()
-        res = faults.run_channel(p, table, suite.jobs())
-        print("\n".join(faults.report_lines(res)) + f"\nplanted faults: {time.time() - t:.0f} s")
-
     def headroom(self, p, table, stage, dut_for):
         """|V_DS| - |V_DSsat| of every MOS at every PVT point of the short set (no
         leakage: the rule is held at the spec's PVT points), into headroom.json."""
@@ -156,12 +149,9 @@ class Channel(Block):
             ok &= fit["ok"]
             md += ["### ENC over peaking time (R_c and R_f2 scaled together; Acceptance, item 1)", "",
                    "```", "\n".join(enc_fit.report_lines(fit)), "```", ""]
-        fl = load(p["dir"] / "faults.json")
-        if fl:
-            from ..benches import faults
-            ok &= all(f["clean_passes"] and f["caught"] for f in fl.values())
-            md += ["### Planted faults (each through its gate, beside the clean case)", "",
-                   "```", "\n".join(faults.report_lines(fl)), "```", ""]
+        sec, fok = self.faults_section(p)
+        md += sec
+        ok &= fok
         w = load(p["dir"] / "window.json")
         if w:
             ok &= w["ok"]

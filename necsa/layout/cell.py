@@ -29,23 +29,8 @@ Build strategy
                a pin of Subckt.pin_top is labelled on its top-most track.
 The top cell is named exactly as the Subckt.
 
-Faults (for sign-off tests), one string:
-  "spacing"              two Metal3 tracks at 150 nm (< M3.b 210 nm)
-  "open:<net>"           one Via2 (or Via3 to the spine) of <net> left out
-  "short:<a>,<b>"        Metal4 bar + Via3 joining the tracks of nets a and b
-  "size:<dev>:w=<x>[,l=<y>][,ng=<n>]"
-                         device drawn with other W/L (um) than the netlist and,
-                         with ng, another finger count (MOS fingers per copy; w
-                         stays the total W of one copy, so w=4.5,ng=9 on a
-                         w=5, ng=10 device drops one 0.5 um finger from each of
-                         its m copies)
-  "pinswap:<a>,<b>"      the label texts of pins a and b swapped (each text at
-                         the other's spot; the pin boxes stay)
-  "pindel:<net>"         the label of pin <net> left out (text and pin box)
-  "pinoff:<net>"         the label text of pin <net> moved 3 um left of the cell's
-                         bounding box (on no Metal3); its pin box stays
-  "permute:<group>"      two units of different members of a matched group swapped
-  "noring:<group>"       a matched group drawn without its guard ring
+The generator draws the design as its netlist says, always: the planted faults of
+the sign-off gates damage copies of its output (tests/faults, spec/faults.toml).
 """
 import json
 import math
@@ -63,50 +48,6 @@ KIND_ROWS = ["cmim", "rppd", "nmos", "pmos"]   # bottom to top
 def _load_model():
     from necsa.netlist.model import subckt_from_dict
     return subckt_from_dict
-
-
-def parse_fault(fault):
-    if not fault:
-        return None
-    f = fault.strip()
-    if f == "spacing":
-        return ("spacing",)
-    if f.startswith("open:"):
-        return ("open", f[5:])
-    if f.startswith("short:"):
-        a, b = f[6:].split(",")
-        return ("short", a.strip(), b.strip())
-    if f.startswith("pinswap:"):
-        parts = [x.strip() for x in f[8:].split(",")]
-        if len(parts) != 2 or not all(parts):
-            raise ValueError(f"pinswap fault needs two pins: {fault!r}")
-        return ("pinswap", parts[0], parts[1])
-    # faults on one named thing: a pin label, or a matched group
-    for kind, what in (("pindel", "pin"), ("pinoff", "pin"), ("permute", "matched group"), ("noring", "matched group")):
-        if f.startswith(kind + ":"):
-            name = f[len(kind) + 1:].strip()
-            if not name or "," in name:
-                raise ValueError(f"{kind} fault needs one {what}: {fault!r}")
-            return (kind, name)
-    if f.startswith("size:"):
-        _, dev, kv = f.split(":", 2)
-        vals = {}
-        for item in kv.split(","):
-            k, v = item.split("=")
-            k = k.strip()
-            if k == "ng":
-                # a finger count: a whole number >= 1, no unit
-                try:
-                    n = int(v.strip())
-                except ValueError:
-                    raise ValueError(f"size fault: ng must be a whole number of fingers: {fault!r}") from None
-                if n < 1:
-                    raise ValueError(f"size fault: ng must be >= 1: {fault!r}")
-                vals[k] = n
-            else:
-                vals[k] = float(v.strip().rstrip("u"))
-        return ("size", dev, vals)
-    raise ValueError(f"unknown fault {fault!r}")
 
 
 def make_rows(units, aspect=1.5):
@@ -129,7 +70,7 @@ def make_rows(units, aspect=1.5):
     return rows
 
 
-def place_floorplan(ly, floorplan, groups, devs, width_of, fault=None, shield=()):
+def place_floorplan(ly, floorplan, groups, devs, width_of, shield=()):
     """Rows from the block's floorplan (bottom row first; an item is a device, all its
     units in order, or "@<group>", that matched group's macro). Every device is placed
     exactly once. Returns (rows, free units, group macros)."""
@@ -143,7 +84,7 @@ def place_floorplan(ly, floorplan, groups, devs, width_of, fault=None, shield=()
                 g = groups.get(it[1:])
                 if g is None:
                     raise GeomError(f"floorplan: no matched group {it[1:]!r}")
-                m = matched.build_group(ly, g, by_name, width_of, fault, shield)
+                m = matched.build_group(ly, g, by_name, width_of, shield)
                 for n in {n for r in g["rows"] for n in r}:
                     placed[n] = placed.get(n, 0) + 1
                 macros.append(m)
@@ -164,7 +105,7 @@ def place_floorplan(ly, floorplan, groups, devs, width_of, fault=None, shield=()
     return rows, units, macros
 
 
-def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
+def build(spec, gds_path, wide=None, report_path=None, shield=None):
     """Lay out a Subckt (dict, JSON text, or path to a JSON file) into gds_path.
 
     wide: extra net names routed wide (supply names are always wide).
@@ -173,7 +114,6 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
     if isinstance(spec, str):
         spec = json.loads(open(spec).read()) if not spec.lstrip().startswith("{") else json.loads(spec)
     sub = _load_model()(spec)
-    fl = parse_fault(fault)
     wide_set = set(n.lower() for n in POWER_NETS) | set(n.lower() for n in (wide or []))
     is_wide = lambda n: n.lower() in wide_set
     width_of = lambda n: COL_WIDE if is_wide(n) else WIRE
@@ -190,36 +130,16 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
         raise GeomError(f"nmos bulks / rppd bodies on several nets {subs}: one p-substrate, no isolation drawn")
 
     notes = []
-    devs = []
-    for d in sub.devices:
-        if fl and fl[0] == "size" and fl[1] == d.name:
-            import copy
-            d = copy.copy(d)
-            for k, v in fl[2].items():
-                if k not in ("w", "l", "ng", "b", "m"):
-                    raise ValueError(f"size fault: unknown parameter {k}")
-                if k == "ng" and d.kind not in ("nmos", "pmos"):
-                    raise ValueError(f"size fault: ng (MOS fingers) on {d.kind} {d.name}")
-                setattr(d, k, v if k in ("w", "l") else int(v))
-            notes.append(f"fault size: {d.name} drawn with "
-                         + ", ".join(f"{k}={v}u" if k in ("w", "l") else f"{k}={int(v)}" for k, v in fl[2].items()))
-        devs.append(d)
-    if fl and fl[0] == "size" and not any(d.name == fl[1] for d in devs):
-        raise GeomError(f"size fault: no device {fl[1]}")
+    devs = list(sub.devices)
     groups = {g["name"]: g for g in spec.get("groups", [])}
-    if fl and fl[0] in ("permute", "noring"):
-        if fl[1] not in groups:
-            raise GeomError(f"{fl[0]} fault: no matched group {fl[1]!r} (groups {sorted(groups)})")
-        notes.append(f"fault {fl[0]}: group {fl[1]}")
     floorplan = spec.get("floorplan") or []
     if floorplan:
-        rows, units, macros = place_floorplan(ly, floorplan, groups, devs, width_of, fl, shield or ())
+        rows, units, macros = place_floorplan(ly, floorplan, groups, devs, width_of, shield or ())
     else:
         units = [u for d in devs for u in devices.make_units(ly, d, width_of)]
         rows, macros = make_rows(units), []
 
-    router_fault = fl if fl and fl[0] not in ("size", "permute", "noring") else None
-    rt = route(rows, is_wide, list(sub.pins), router_fault, shield=shield or (), pin_top=tuple(sub.pin_top))
+    rt = route(rows, is_wide, list(sub.pins), shield=shield or (), pin_top=tuple(sub.pin_top))
     notes += rt.notes
 
     # emit
@@ -241,7 +161,6 @@ def build(spec, gds_path, fault=None, wide=None, report_path=None, shield=None):
     rep = {
         "cell": sub.name,
         "gds": str(gds_path),
-        "fault": fault or "",
         "size_um": [round(bb.width() * ly.dbu, 3), round(bb.height() * ly.dbu, 3)],
         "units": {u.name: [round(u.ox * ly.dbu, 3), round(u.oy * ly.dbu, 3)] for u in units},
         "groups": {m.name: {"at_um": [round(m.abs_bbox()[0] * ly.dbu, 3), round(m.abs_bbox()[1] * ly.dbu, 3)],

@@ -1,7 +1,7 @@
 """Project-side entry to the layout generator (runs KLayout in batch).
 
     from necsa.layout.generate import layout
-    rep = layout(subckt, "build/x/mirror_amp.gds", fault=None)
+    rep = layout(subckt, "build/x/mirror_amp.gds")
 
 writes <gds>, <stem>.cdl (Subckt.cdl(), the LVS schematic), <stem>.json (the
 netlist handed to KLayout) and <stem>.layout.json (placement report).
@@ -29,12 +29,8 @@ def klayout_exe() -> str:
     return exe
 
 
-def layout(subckt, gds_path, fault=None, wide=None, timeout=600, shield=None) -> dict:
+def layout(subckt, gds_path, wide=None, shield=None) -> dict:
     """Lay out `subckt` (necsa.netlist.model.Subckt) into gds_path.
-    fault: None | "spacing" | "open:<net>" | "short:<a>,<b>"
-           | "size:<dev>:w=<um>[,l=<um>][,ng=<n>]" (ng: MOS fingers per copy; w stays
-             the total W of one copy)
-           | "pinswap:<a>,<b>" | "pindel:<net>" | "pinoff:<net>" (see necsa.layout.cell).
     wide : extra nets to route wide (supplies always are).
     shield: sensitive nets kept between supply tracks and spines.
     Returns the placement report dict plus 'cdl', 'seconds'."""
@@ -51,14 +47,12 @@ def layout(subckt, gds_path, fault=None, wide=None, timeout=600, shield=None) ->
         gds.unlink()
     cmd = [klayout_exe(), "-zz", "-r", str(RUNNER), "-rd", f"spec={spec}", "-rd", f"gds={gds}",
            "-rd", f"report={rep_path}"]
-    if fault:
-        cmd += ["-rd", f"fault={fault}"]
     if wide:
         cmd += ["-rd", "wide=" + ",".join(wide)]
     if shield:
         cmd += ["-rd", "shield=" + ",".join(shield)]
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
     dt = time.time() - t0
     if p.returncode != 0 or not gds.exists():
         raise LayoutError(f"klayout layout run failed (rc {p.returncode}):\n{p.stdout[-3000:]}\n{p.stderr[-3000:]}")
@@ -85,19 +79,18 @@ def _load_subckt(target: str):
 
 def main(argv=None):
     """python -m necsa.layout.generate necsa.netlist.channel:channel build/layout/channel [--drc] [--lvs]
-                                       [--fault F] [--wide net,net]"""
+                                       [--wide net,net]"""
     import argparse
     ap = argparse.ArgumentParser(description="lay out a necsa Subckt on SG13G2 (+ kit DRC/LVS)")
     ap.add_argument("target", help="module:function returning a Subckt (or file.py:function)")
     ap.add_argument("out_dir")
-    ap.add_argument("--fault", default=None)
     ap.add_argument("--wide", default="")
     ap.add_argument("--drc", action="store_true")
     ap.add_argument("--lvs", action="store_true")
     a = ap.parse_args(argv)
     sub = _load_subckt(a.target)
     out = Path(a.out_dir)
-    rep = layout(sub, out / f"{sub.name}.gds", fault=a.fault, wide=[n for n in a.wide.split(",") if n])
+    rep = layout(sub, out / f"{sub.name}.gds", wide=[n for n in a.wide.split(",") if n])
     print(f"layout {rep['gds']}  {rep['size_um'][0]} x {rep['size_um'][1]} um  ({rep['seconds']} s)")
     for n in rep["notes"]:
         print("note:", n)

@@ -9,8 +9,7 @@ Build strategy
                  device names) becomes one unit of that device (devices.mos_unit),
                  all drawn with the same column widths, so every unit of the group
                  has the same outline and the same Activ whatever its nets; a
-                 group whose devices differ in W, L or fingers is refused (but
-                 under a planted size fault, which LVS must catch).
+                 group whose devices differ in W, L or fingers is refused.
   2. array    -- rows spaced symmetrically about the middle row (each channel as
                  deep as its mirror image's), each row centred on the group's axis,
                  units GAP apart;
@@ -30,10 +29,6 @@ Build strategy
                  NWell with the ring; otherwise (wells on other nets) the ring's
                  NWell is an annulus RING_WELL_GAP away from the units.
 
-Faults (the layout check's planted faults, necsa.signoff.matching):
-  "permute:<group>"  the group's first member's first unit swapped with the first
-                     slot of the bottom row that holds another member
-  "noring:<group>"   the ring of <group> left out (and its Via1 to the ring net)
 """
 import pya
 
@@ -92,12 +87,11 @@ def _ring(sh, kind, b, well):
     # well == "shared": the caller draws one NWell over ring and units
 
 
-def build_group(ly, grp, devs, width_of, fault=None, shield=()):
+def build_group(ly, grp, devs, width_of, shield=()):
     """The macro of one matched group -> devices.Unit (its pins on the top edge).
 
     grp  : {"name", "kind", "ring" (net), "rows" (bottom row first, device names per slot)}
     devs : {device name: Device} (members and dummies)
-    fault: a parsed fault tuple or None (("permute", group) / ("noring", group)).
     shield: sensitive nets (the CSA input): in the group's channels between two tracks
            of the ring's net, and their export column between two of its columns."""
     name, kind, ring_net = grp["name"], grp["kind"], grp["ring"]
@@ -109,21 +103,12 @@ def build_group(ly, grp, devs, width_of, fault=None, shield=()):
         if devs[n].kind != kind:
             raise GeomError(f"group {name} ({kind}): {n} is {devs[n].kind}")
     sizes = {(devs[n].w, devs[n].l, devs[n].ng) for n in used}
-    if len(sizes) != 1 and not (fault and fault[0] == "size" and fault[1] in used):
+    if len(sizes) != 1:
         raise GeomError(f"group {name}: units of more than one size {sorted(sizes)}")
     for n in used:
         slots = sum(r.count(n) for r in rows)
         if slots != devs[n].m:
             raise GeomError(f"group {name}: {n} has m={devs[n].m} but {slots} slots")
-    if fault and fault[0] == "permute" and fault[1] == name:
-        first = grp["members"][0]
-        src = next((r, c) for r, row in enumerate(rows) for c, n in enumerate(row) if n == first)
-        dst = next(((r, c) for r, row in enumerate(rows) for c, n in enumerate(row)
-                    if n in grp["members"] and n != first), None)
-        if dst is None:
-            raise GeomError(f"permute fault: group {name} has one member only")
-        (r0, c0), (r1, c1) = src, dst
-        rows[r0][c0], rows[r1][c1] = rows[r1][c1], rows[r0][c0]
     widths = _term_widths([devs[n] for n in used], width_of)
     bulks = {devs[n].nodes[3] for n in used}
     well = "shared" if (kind == "pmos" and bulks == {ring_net}) else ("annulus" if kind == "pmos" else None)
@@ -225,11 +210,10 @@ def build_group(ly, grp, devs, width_of, fault=None, shield=()):
         y0 = min(ys) if ys else ring_box[3] - RING_W
         sh.rect("m2", c0, y0, c1, top_edge)
     # 4. ring, its Via1 to the ring net's column, the shared well
-    if not (fault and fault[0] == "noring" and fault[1] == name):
-        _ring(sh, kind, ring_box, well)
-        for n, _, (c0, c1) in col_boxes:
-            if n == ring_net:
-                sh.cuts("via1", (c0, ring_box[3] - RING_W, c1, ring_box[3]), what=f"{name} ring")
+    _ring(sh, kind, ring_box, well)
+    for n, _, (c0, c1) in col_boxes:
+        if n == ring_net:
+            sh.cuts("via1", (c0, ring_box[3] - RING_W, c1, ring_box[3]), what=f"{name} ring")
     if well == "shared":
         e = WELL_ENC
         sh.rect("nwell", ring_box[0] - e, ring_box[1] - e, ring_box[2] + e, ring_box[3] + e)

@@ -1,7 +1,7 @@
 """KLayout batch entry:
 
   klayout -zz -r necsa/layout/run_layout.py -rd spec=<subckt.json> -rd gds=<out.gds> \
-          [-rd fault=<fault>] [-rd wide=<net,net>] [-rd shield=<net,net>] [-rd report=<report.json>]
+          [-rd wide=<net,net>] [-rd shield=<net,net>] [-rd report=<report.json>]
 
 Needs KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout (SG13_dev PCells).
 Exits 0 on success, 2 on any error (message on stderr).
@@ -20,7 +20,7 @@ try:
     _g = globals()
     _wide = [n for n in _g.get("wide", "").split(",") if n] if _g.get("wide") else []
     _shield = [n for n in _g.get("shield", "").split(",") if n] if _g.get("shield") else []
-    rep = build(_g["spec"], _g["gds"], fault=_g.get("fault") or None, wide=_wide, shield=_shield,
+    rep = build(_g["spec"], _g["gds"], wide=_wide, shield=_shield,
                 report_path=_g.get("report") or None)
     print("layout written:", rep["gds"], "size um", rep["size_um"])
     for n in rep["notes"]:

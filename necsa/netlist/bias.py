@@ -47,7 +47,6 @@ class BiasParams:
     ls2: float = 1.0
     ws3: float = 2.0             # MS3: the start-up injector
     ls3: float = 1.0
-    startup: bool = True         # False: the start-up circuit left out (planted fault)
 
     def as_dict(self):
         return asdict(self)
@@ -77,12 +76,10 @@ def bias(p: BiasParams = None, name="necsa_bias") -> Subckt:
     s.groups = groups
     # floorplan, bottom row first: the NMOS pair beside R_B and the start-up's sense and
     # injector, the PMOS mirror above, the start-up's long pull-up on top
-    s.floorplan = [["@nmos_pair", "RB"] + (["MS2", "MS3"] if p.startup else []), ["@pmos_mirror"]]
-    if p.startup:
-        s.add(Device("MS1", "pmos", ("sx", "vss", "vdd", "vdd"), p.ws1, p.ls1, 1, role="start-up pull-up (residual)"))
-        s.add(Device("MS2", "nmos", ("sx", "vn", "vss", "vss"), p.ws2, p.ls2, 1, role="start-up sense"))
-        s.add(Device("MS3", "nmos", ("vp", "sx", "vn", "vss"), p.ws3, p.ls3, 1, role="start-up injector"))
-        s.floorplan.append(["MS1"])
+    s.floorplan = [["@nmos_pair", "RB", "MS2", "MS3"], ["@pmos_mirror"], ["MS1"]]
+    s.add(Device("MS1", "pmos", ("sx", "vss", "vdd", "vdd"), p.ws1, p.ls1, 1, role="start-up pull-up (residual)"))
+    s.add(Device("MS2", "nmos", ("sx", "vn", "vss", "vss"), p.ws2, p.ls2, 1, role="start-up sense"))
+    s.add(Device("MS3", "nmos", ("vp", "sx", "vn", "vss"), p.ws3, p.ls3, 1, role="start-up injector"))
     return s
 
 

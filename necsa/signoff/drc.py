@@ -72,7 +72,7 @@ def categories(path) -> list:
 DRC_RUN_MODE = "flat"
 
 
-def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=True) -> DrcResult:
+def run_drc(gds, run_dir, topcell=None, extra_args=(), antenna=True) -> DrcResult:
     """Kit DRC of one block; antenna: add the kit's antenna rules (`--antenna`, not
     run by default by run_drc.py). Block sign-off runs with them."""
     gds = Path(gds).resolve()
@@ -90,7 +90,7 @@ def run_drc(gds, run_dir, topcell=None, timeout=1800, extra_args=(), antenna=Tru
         cmd.append("--antenna")
     cmd += list(extra_args)
     t0 = time.time()
-    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout,
+    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL,
                        cwd=str(run_dir))
     dt = time.time() - t0
     timing.record("kit DRC", dt)

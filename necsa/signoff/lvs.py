@@ -236,7 +236,7 @@ print(json.dumps(out))
 
 def read_lvsdb(path, top=None) -> dict:
     p = subprocess.run([kit.kit_python(), "-c", _PARSE, str(path), top or ""], capture_output=True, text=True,
-                       env=kit.tool_env(), timeout=300)
+                       env=kit.tool_env(), stdin=subprocess.DEVNULL)
     if p.returncode != 0:
         raise LvsError(f"cannot read {path}: {p.stderr[-2000:]}")
     return json.loads(p.stdout.strip().splitlines()[-1])
@@ -309,8 +309,7 @@ def rppd_probe(specs: dict, work: Path, extract: bool = True) -> dict:
     if not exe:
         raise kit.NoKit("klayout not on PATH")
     (work / "names.json").unlink(missing_ok=True)
-    p = subprocess.run([exe, "-zz", "-r", str(script)], env=kit.tool_env(), capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run([exe, "-zz", "-r", str(script)], env=kit.tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not (work / "names.json").exists():
         raise LvsError(f"rppd probe layout failed: {p.stdout[-1500:]} {p.stderr[-1500:]}")
     drawn = json.loads((work / "names.json").read_text())
@@ -331,7 +330,7 @@ def rppd_probe(specs: dict, work: Path, extract: bool = True) -> dict:
     run = work / "ext"
     p = subprocess.run([kit.kit_python(), str(kit.lvs_script()), f"--layout={work / 'rppd_probe.gds'}",
                         f"--run_dir={run}", "--run_mode=deep", "--net_only"], env=kit.tool_env(),
-                       capture_output=True, text=True, timeout=600, cwd=str(work))
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL, cwd=str(work))
     cirs = list(run.glob("*_extracted.cir")) if run.exists() else []
     if not cirs:
         raise LvsError(f"rppd probe extraction left no netlist: {(p.stdout + p.stderr)[-1500:]}")
@@ -782,7 +781,7 @@ def _differs(d):
     return bad
 
 
-def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> LvsResult:
+def run_lvs(gds, cdl, run_dir, topcell=None, rppd_cache=None) -> LvsResult:
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     if not gds.exists():
         raise LvsError(f"no layout {gds}")
@@ -807,7 +806,8 @@ def run_lvs(gds, cdl, run_dir, topcell=None, timeout=1800, rppd_cache=None) -> L
            f"--run_dir={run_dir}", "--run_mode=deep"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
-    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=timeout, cwd=str(run_dir))
+    p = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                       cwd=str(run_dir))
     dt = time.time() - t0
     timing.record("kit LVS", dt)
     (run_dir / "lvs_stdout.txt").write_text(p.stdout + "\n" + p.stderr)

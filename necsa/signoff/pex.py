@@ -801,7 +801,7 @@ def extract(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, tie: dict 
 def _kpex_version() -> str:
     try:
         exe = kpex_exe()
-        p = subprocess.run([exe, "--version"], capture_output=True, text=True, timeout=60)
+        p = subprocess.run([exe, "--version"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
         return (p.stdout or p.stderr).strip().splitlines()[-1] if (p.stdout or p.stderr).strip() else ""
     except Exception:  # version is informative only
         return ""

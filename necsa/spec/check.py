@@ -439,6 +439,9 @@ def main(argv=None) -> int:
                          "(default: the folder of the figures file)")
     ap.add_argument("--deliverables", type=Path, default=None,
                     help="the items of the request (default: spec/deliverables.toml)")
+    ap.add_argument("--faults", default=None,
+                    help="the fixed list of planted faults, one item each (default: spec/faults.toml; "
+                         "'none': no fault items)")
     ap.add_argument("--request", type=Path, default=None,
                     help="the request's text (default: [request].path of the tables)")
     a = ap.parse_args(argv)
@@ -458,7 +461,8 @@ def main(argv=None) -> int:
         if diffs:
             raise tablemod.SpecError("table differs from the request:\n  " + "\n  ".join(diffs))
         reps = evaluate_all(read_figures(a.figures), tables)
-        items = deliverables.load(a.deliverables, request_text=bpath.read_text(encoding="utf-8"))
+        faults = None if a.faults == "none" else (Path(a.faults) if a.faults else deliverables.FAULTS)
+        items = deliverables.load(a.deliverables, request_text=bpath.read_text(encoding="utf-8"), faults=faults)
         status = deliverables.evaluate(items, a.build or a.figures.resolve().parent)
     except (tablemod.SpecError, FiguresError, deliverables.DeliverablesError, OSError,
             json.JSONDecodeError) as e:

@@ -30,6 +30,7 @@ from necsa.spec import request as requestmod
 from necsa.spec import table as tablemod
 
 PATH = ROOT / "spec" / "deliverables.toml"
+FAULTS = ROOT / "spec" / "faults.toml"         # the fixed list of planted faults: one item each
 KINDS = ("file", "json", "records", "extremes", "mc", "check", "fault", "adr", "packages", "tool", "tests",
          "tracked", "agrees", "make")
 # kinds read from the run's build folder (the others from the repository)
@@ -62,14 +63,25 @@ class Status:
             (f" (not built: {'; '.join(self.missing)})" if self.missing else "")
 
 
-def load(path: Path | None = None, request_text: str | None = None) -> list[Item]:
+def fault_items(path: Path = FAULTS) -> list[dict]:
+    """One item per planted fault of the fixed list (spec/faults.toml): built when this
+    run's faults.json shows it as expected."""
+    with open(path, "rb") as f:
+        d = tomllib.load(f)
+    return [{"key": f"fault_{x['block']}_{x['name']}", "section": x["section"],
+             "what": f"{x['block']}: planted fault{' (the request own)' if x.get('request') else ''}: {x['what']}",
+             "evidence": [{"kind": "fault", "block": x["block"], "name": x["name"]}]} for x in d.get("fault", [])]
+
+
+def load(path: Path | None = None, request_text: str | None = None, faults: Path | None = FAULTS) -> list[Item]:
     """The items, validated: known evidence kinds, unique keys, every citation a part
-    of the request (when its text is given, or read from the spec's path)."""
+    of the request (when its text is given, or read from the spec's path). The
+    planted faults of `faults` (spec/faults.toml; None: none) are items too."""
     path = Path(path or PATH)
     with open(path, "rb") as f:
         d = tomllib.load(f)
     items, seen = [], set()
-    for raw in d.get("item", []):
+    for raw in d.get("item", []) + (fault_items(faults) if faults else []):
         extra = set(raw) - set(Item.__dataclass_fields__)
         if extra:
             raise DeliverablesError(f"{raw.get('key')}: unknown fields {sorted(extra)}")
@@ -265,17 +277,30 @@ def ev_check(run, ev) -> str | None:
 
 
 def ev_fault(run, ev) -> str | None:
+    """The fault's record in the run's faults.json (tests/faults/harness.py): planted,
+    its clean case passing its gate, every other gate passing the copy, and its gate
+    rejecting the copy (expect "fail") or passing it (expect "pass")."""
     p = run.path(f"{ev['block']}/faults.json")
     why = run.fresh(p)
     if why:
         return why
     f = (_read_json(p) or {}).get(ev["name"])
+    name = f"{ev['block']}: planted fault {ev['name']}"
     if not f:
-        return f"{ev['block']}: planted fault {ev['name']} not run"
+        return f"{name} not run"
+    if f.get("error"):
+        return f"{name}: {f['error']}"
     if f.get("clean_passes") is not True:
-        return f"{ev['block']}: the clean case of {ev['name']} fails its gate ({f.get('gate')})"
-    if f.get("caught") is not True:
-        return f"{ev['block']}: planted fault {ev['name']} passes its gate ({f.get('gate')})"
+        return f"{name}: the clean case fails its gate ({f.get('gate')})"
+    bad = [o for o, v in (f.get("others_pass") or {}).items() if v is not True]
+    if bad:
+        return f"{name}: other gates reject the copy ({', '.join(bad)})"
+    said = "; ".join(((f.get("verdicts") or {}).get(f.get("gate"), {}) or {}).get("said", [])[:2])
+    if f.get("expect") == "pass":
+        return None if f.get("gate_passes") is True else f"{name}: its gate ({f.get('gate')}) rejects an edge " \
+                                                           f"case inside its tolerance: {said}"
+    if f.get("caught") is not True or f.get("gate_passes") is not False:
+        return f"{name} passes its gate ({f.get('gate')}): {said or 'the gate said nothing against it'}"
     return None
 
 
@@ -301,8 +326,8 @@ def ev_packages(run, ev) -> str | None:
 
 def ev_tool(run, ev) -> str | None:
     try:
-        p = subprocess.run(ev["command"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
-    except (OSError, subprocess.TimeoutExpired) as e:
+        p = subprocess.run(ev["command"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError as e:
         return f"{' '.join(ev['command'])}: {e}"
     return None if ev["contains"] in p.stdout + p.stderr else f"{' '.join(ev['command'])} does not say {ev['contains']}"
 
@@ -318,8 +343,7 @@ def ev_tests(run, ev) -> str | None:
 
 def ev_tracked(run, ev) -> str | None:
     try:
-        files = subprocess.run(["git", "ls-files"], cwd=run.repo, capture_output=True, text=True,
-                               timeout=60).stdout.split()
+        files = subprocess.run(["git", "ls-files"], cwd=run.repo, capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout.split()
     except OSError as e:
         return f"git ls-files: {e}"
     hits = [f for f in files if any(fnmatch.fnmatch(f, pat) for pat in ev["patterns"])
@@ -336,7 +360,7 @@ def ev_agrees(run, ev) -> str | None:
 
 def ev_make(run, ev) -> str | None:
     p = subprocess.run(["make", "-n", ev["target"]] + ev.get("args", []), cwd=run.repo, capture_output=True,
-                       text=True, timeout=60)
+                       text=True, stdin=subprocess.DEVNULL)
     return None if p.returncode == 0 and ev["contains"] in p.stdout else \
         f"make -n {ev['target']} prints no {ev['contains']!r}"
 

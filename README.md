@@ -59,8 +59,9 @@ The generator draws each group as one macro with a closed guard ring
 and places the blocks' rows from their floorplan (`Subckt.floorplan`): the channel
 from `in` on its bottom edge to `out` on its top edge. The sign-off step's layout
 check (`necsa/signoff/matching.py`, `doc/adr/0015`) reads the GDS for every group's
-centroids, dummies and ring into `build/<block>/matching.json`, and the faults step
-plants a permuted centroid and a removed ring in each block, which it must reject.
+centroids, dummies and ring into `build/<block>/matching.json`; the faults step
+plants, on copies of the layout, a permuted centroid and a removed ring in each
+block, which it must reject (with the rest of the fixed list of faults below).
 The channel's benches need the bias block's netlists: a channel-only run writes
 them, and extracts the bias block first when its post-layout netlists are missing.
 The tests run the very same command as `make`, `make flow BUILD=build/ci`, and hold
@@ -125,11 +126,27 @@ report is `build/report.md`. The steps, per block:
      most 0.5 %), e.g. inner stripes drawn longer, fails LVS naming the
      resistor; the body table is printed after the pin table and kept in
      `signoff.json`.
-   - **faults** (`necsa/benches/faults.py`): the channel's planted faults, each
-     through its gate beside its clean case (the clean layout's gates are this
-     run's sign-off): C_f doubled -> the gain row, the coupling capacitor C_z cut
-     to a quarter -> the peaking row, the feedback net opened, in and csa
-     shorted, M1 at 0.8 W -> LVS, a Metal3 spacing cut -> DRC; into `faults.json`.
+   - **faults**: the fixed list of planted faults (`spec/faults.toml`, 23 on the
+     channel, 18 on the bias block), each damaging a copy of this run's GDS, CDL
+     or SPICE and going through its gate beside the clean case (the clean
+     layout's gates are this run's sign-off and layout check), into
+     `faults.json` and `faults.txt`. The faults live in `tests/faults/`, one
+     file per kind, each opening with a line that says it is a deliberate test
+     bug; they find their targets by pin label, net name (the wiring read back
+     with klayout.db), unit label or device name, never by coordinates. The
+     product has no fault switch: the flow runs the harness as its own process
+     (`python -m tests.faults --build DIR --block NAME`). The request's faults
+     must be caught, or the report fails: C_f doubled -> the gain row, C_z cut to
+     a quarter -> the peaking row, the feedback net opened, in and csa shorted,
+     M1 mis-sized (in a copy of the CDL) -> LVS, a Metal3 spacing cut -> DRC, and
+     per block a permuted centroid and a removed guard ring -> the layout check.
+     The others (pin labels, the pole-zero copy, the start-up removed, one MOS
+     unit 5 nm off in W or L, an rppd body just past and just inside its
+     tolerance, ring gap, floating ring, ring without contacts, a row's dummies,
+     units swapped with their labels left, two ports swapped in the `.SUBCKT`
+     line) each stand on the unmet list while their gate misses them, with the
+     reason. A fault's other gates must pass the copy (LVS alone for the size
+     and port faults, the layout check alone for the swapped units and rings).
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner.
 7. **post**: the short set of PVT points on the extracted netlist, each point

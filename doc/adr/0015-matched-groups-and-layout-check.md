@@ -62,10 +62,13 @@ over the block, and there is no dummy and no ring anywhere.
    C_z and the resistors, the mirrors, the shaper pair, and the output stage at the
    top edge (`out` labelled on its top-most track, `Subckt.pin_top`). The bias: the
    NMOS pair beside R_B and the start-up sense devices, the PMOS mirror, MS1.
-6. **Planted faults** of the check in both blocks' faults.json (necsa.benches.faults):
-   `permute:<group>` swaps a member's unit with another member's (bias nmos_pair,
-   channel reset), `noring:<group>` leaves one ring out (bias pmos_mirror, channel
-   input); each must fail its own term while the clean layout passes.
+6. **Planted faults** of the check in both blocks' faults.json: first drawn by the
+   generator on a flag, now (the faults-on-copies issue) damage done to copies of
+   the run's GDS by tests/faults (spec/faults.toml): two units swapped in their
+   wiring with their labels moved along (bias nmos_pair, channel reset) or left in
+   place, a ring removed, cut open, left floating or without contacts (bias
+   nmos_pair, channel input), a row's dummies removed; each must fail its own term
+   while the clean layout passes.
 
 7. **The NMOS mirror unit keeps its finger width** (a change forced by the PSP
    models). The first split drew MB0, MB1, M5T and M8 (8/2 um, one finger) as two
