@@ -12,7 +12,9 @@ bias block first, since the channel's benches run on its netlists). Per block
 3. pre      the block's benches on the schematic at CI's points, its Monte Carlo
 4. layout   klayout.db generator with the kit's PCells and our router -> necsa_<block>.gds
 5. signoff  kit DRC (block level: antenna on, density off) and kit LVS (deep mode)
-            with the project's pin gate -> signoff.json
+            with the project's pin gate (names, labels, the spec's port order) ->
+            signoff.json; the layout check of the matched groups, its units found
+            from their wiring through that LVS run -> matching.json
    faults   the fixed list of planted faults (spec/faults.toml), each damaging a copy
             of this run's GDS, CDL or SPICE (tests/faults, one file per kind), through
             its gate beside the clean case -> faults.json; run as its own process
@@ -69,14 +71,17 @@ def step_signoff(p, block=None):
     from .signoff.drc import run_drc
     from .signoff.lvs import run_lvs
     from .signoff import matching
+    from .spec import table as spectable
     t = time.time()
+    drc = run_drc(p["gds"], p["dir"] / "drc", antenna=True)
+    # LVS holds the spec's pin order too (the .SUBCKT line)
+    lvs = run_lvs(p["gds"], p["cdl"], p["dir"] / "lvs", pins=spectable.load(block=p["block"]).pins)
     if block is not None:
-        # the layout check of the matched groups: what extraction and LVS cannot see
-        mres = matching.check(p["gds"], block.match_groups())
+        # the layout check of the matched groups, which extraction and LVS cannot see:
+        # its units found from their wiring through this LVS run's database
+        mres = matching.check(p["gds"], block.match_groups(), lvs.lvsdb, block.netlist().devices)
         matching.write(mres, p["dir"] / "matching.json")
         print(f"layout check of the matched groups ({p['block']}):\n" + matching.table(mres))
-    drc = run_drc(p["gds"], p["dir"] / "drc", antenna=True)
-    lvs = run_lvs(p["gds"], p["cdl"], p["dir"] / "lvs")
     paired = [d for d in lvs.devices if d.get("schematic") and d.get("layout")]
     keys = sorted({k for d in paired for k in d.get("keys", [])})
     res = {"drc_items": drc.count, "drc_by_rule": drc.by_rule,

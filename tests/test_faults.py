@@ -41,13 +41,14 @@ def test_the_list_names_a_file_gate_and_section_for_every_fault():
     req = {(f["block"], f["name"]) for f in faults if f["request"]}
     assert {("channel", "cf_doubled"), ("channel", "coupling_quarter"), ("channel", "open_feedback"),
             ("channel", "spacing"), ("channel", "m1_missized"), ("channel", "short_in_csa"),
-            ("channel", "permuted_centroid"), ("channel", "removed_guard_ring")} <= req
+            ("channel", "permuted_centroid"), ("channel", "removed_guard_ring"), ("channel", "units_swapped"),
+            ("bias", "units_swapped")} <= req
     # per block: the matched-group faults, the size and port faults
     for b in ("bias", "channel"):
         names = {f["name"] for f in faults if f["block"] == b}
-        assert {"units_swapped", "permuted_centroid", "removed_guard_ring", "ring_gap", "ring_floating",
-                "ring_no_contacts", "dummies_removed", "unit_w_step", "unit_l_step", "ports_swapped",
-                "pin_swapped", "pin_deleted", "pin_off_metal", "spacing"} <= names, b
+        assert {"units_swapped", "unit_labels_swapped", "permuted_centroid", "removed_guard_ring", "ring_gap",
+                "ring_floating", "ring_no_contacts", "dummies_removed", "unit_w_step", "unit_l_step", "ports_swapped",
+                "ports_restored", "pin_swapped", "pin_deleted", "pin_off_metal", "spacing"} <= names, b
     assert {"rppd_body_past", "rppd_body_inside", "pz_copy_resized", "ring_single_via"} <= \
         {f["name"] for f in faults if f["block"] == "channel"}
     assert "startup_removed" in {f["name"] for f in faults if f["block"] == "bias"}
@@ -188,6 +189,16 @@ def test_design_faults_move_their_row_the_right_way(planted, table):
     assert f["clean"]["value"] < 5.0 and "MS1" in f["target"] and "MS3" in f["target"]
 
 
+def test_port_order_swapped_fails_and_restored_passes(planted):
+    for b, (x, y) in (("channel", ("in", "csa")), ("bias", ("vdd", "vss"))):
+        f, g = planted[b]["ports_swapped"], planted[b]["ports_restored"]
+        err = f["verdicts"]["lvs"]["pin_errors"]
+        assert f["ok"] and f["verdicts"]["lvs"]["kit_match"], f["why_not"]
+        assert len(err) == 1 and err[0].startswith("port order:") and f"where the spec has {x}" in err[0] \
+            and f"where the spec has {y}" in err[0], err
+        assert g["ok"] and g["gate_passes"] and g["verdicts"]["lvs"]["pin_errors"] == []
+
+
 def test_size_faults_fail_lvs_alone_on_their_device(planted):
     c = planted["channel"]
     assert c["m1_missized"]["verdicts"]["lvs"]["differs"] == [["M1", ["W"]]]
@@ -225,10 +236,23 @@ def test_rppd_body_edges_on_both_sides(planted):
 
 def test_layout_faults_fail_their_group_alone(planted):
     for b, grp in (("channel", "input"), ("bias", "nmos_pair")):
-        for n in ("removed_guard_ring", "ring_gap"):
+        for n in ("removed_guard_ring", "ring_gap", "ring_floating", "ring_no_contacts"):
             v = planted[b][n]["verdicts"]["layout:guard_ring"]
             assert v["failed_groups"] == [grp], (b, n, v)
-            assert all(g["centroid_ok"] and g["dummies_ok"] for g in v["groups"].values()), (b, n)
+            assert all(g["centroid_ok"] and g["dummies_ok"] and g["labels_ok"] for g in v["groups"].values()), (b, n)
+        # the floating ring is on no pin's net, the stripped one has no contact of its own
+        assert planted[b]["ring_floating"]["verdicts"]["layout:guard_ring"]["groups"][grp]["ring_net"] == "floating"
+        assert planted[b]["ring_no_contacts"]["verdicts"]["layout:guard_ring"]["groups"][grp]["ring_contacts"] == 0
+    v = planted["channel"]["ring_single_via"]["verdicts"]["layout:guard_ring"]
+    assert v["passes"] and v["groups"]["input"]["ring_net"] == "vss"
+    for b, grp in (("channel", "shaper_pair"), ("bias", "pmos_mirror")):
+        for n, term in (("units_swapped", "layout:centroid"), ("unit_labels_swapped", "layout:labels")):
+            v = planted[b][n]["verdicts"][term]
+            assert v["failed_groups"] == [grp], (b, n, v)
+            # the two units, named: each labelled as the other device than its wiring
+            assert "; ".join(v["said"]).count("but wired as") == 2, v["said"]
+        v = planted[b]["unit_labels_swapped"]["verdicts"]["layout:labels"]
+        assert v["groups"][grp]["centroid_ok"] and not v["groups"][grp]["labels_ok"]
     for b, grp in (("channel", "reset"), ("bias", "nmos_pair")):
         v = planted[b]["permuted_centroid"]["verdicts"]["layout:centroid"]
         assert v["failed_groups"] == [grp] and planted[b]["permuted_centroid"]["others_pass"] == \

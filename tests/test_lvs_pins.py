@@ -2,8 +2,10 @@
 pin pairs by name (case-insensitive, both sides present), and pin labels on
 their own drawn metal (a point just past the metal edge fails on every side,
 just inside passes; a pin box must lie inside the metal too), read from a GDS
-with the metal merged over the hierarchy.  Also the rppd probe with a relative
-work folder (it runs the deck with cwd=work).
+with the metal merged over the hierarchy; the port order of the schematic's
+.SUBCKT line against the spec's pin list (swapped, restored, missing, renamed), the
+spec's pin lists against the generators' and the extracted netlists' port order.
+Also the rppd probe with a relative work folder (it runs the deck with cwd=work).
 The gate on real layouts (the channel, clean and with planted pin faults) is in
 tests/test_faults.py (the fault harness on copies of the main job's layouts).
 Scratch output: build/test_lvs_pins/<unique run>/ (never shared).
@@ -19,6 +21,64 @@ from necsa.signoff import lvs
 
 RUN = BUILD / "test_lvs_pins" / f"run-{os.getpid()}-{int(time.time() * 1000)}"
 M3 = 30
+
+
+# ------------------------------------------------------------------ port order
+CDL = """* x
+.SUBCKT blk vdd vss ibias in csa
++ out
+M1 a b c d sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ENDS blk
+"""
+SPEC = ["vdd", "vss", "ibias", "in", "csa", "out"]
+
+
+def test_port_order_in_the_spec_order_passes():
+    assert lvs.subckt_ports(CDL, "BLK") == SPEC            # continuation joined, case-insensitive cell
+    assert lvs.port_order_errors(CDL, "blk", SPEC) == []
+    assert lvs.port_order_errors(CDL.upper(), "blk", SPEC) == []
+    assert lvs.port_order_errors(CDL, "blk", None) == []    # no pin list: not checked
+
+
+@pytest.mark.parametrize("a,b", [("in", "csa"), ("vdd", "vss"), ("vdd", "out")])
+def test_two_ports_swapped_fail_naming_both(a, b):
+    i, j = SPEC.index(a), SPEC.index(b)
+    order = list(SPEC)
+    order[i], order[j] = order[j], order[i]
+    cdl = CDL.replace("vdd vss ibias in csa\n+ out", " ".join(order))
+    err = lvs.port_order_errors(cdl, "blk", SPEC)
+    assert len(err) == 1 and err[0].startswith("port order: .SUBCKT blk lists " + " ".join(order)), err
+    assert f"{b} at {i + 1} where the spec has {a}" in err[0] and f"{a} at {j + 1} where the spec has {b}" in err[0]
+    # swapped back: the same order, no error
+    order[i], order[j] = order[j], order[i]
+    assert lvs.port_order_errors(CDL.replace("vdd vss ibias in csa\n+ out", " ".join(order)), "blk", SPEC) == []
+
+
+def test_a_missing_subckt_or_other_ports_fail():
+    assert lvs.port_order_errors(CDL, "other", SPEC) == ["port order: no .SUBCKT other in the schematic"]
+    err = lvs.port_order_errors(CDL.replace("ibias", "iref"), "blk", SPEC)
+    assert len(err) == 1 and "has ports vdd vss iref in csa out" in err[0]
+    assert lvs.port_order_errors(CDL.replace("\n+ out", ""), "blk", SPEC) != []
+
+
+def test_the_spec_pin_lists_are_the_generators():
+    from necsa.blocks import BLOCKS
+    from necsa.spec import table as spectable
+    for b, blk in BLOCKS.items():
+        assert list(blk.netlist().pins) == spectable.load(block=b).pins, b
+
+
+def test_the_extracted_netlists_keep_the_spec_order(flow_run, bias_run):
+    """Every netlist the post-layout benches instantiate by position: the extraction
+    and each of its RC corners, the schematic's .SUBCKT line too."""
+    from necsa.blocks.base import pex_netlist
+    from necsa.spec import table as spectable
+    for p in (flow_run, bias_run):
+        t = spectable.load(block=p["block"])
+        files = [p["spice"], p["cdl"], pex_netlist(p)] + [pex_netlist(p, rc) for rc in t.extraction["rc_corners"]]
+        for f in files:
+            ports = lvs.subckt_ports(f.read_text(), p["cell"])
+            assert [x.lower() for x in ports] == t.pins, (f, ports)
 
 
 # ------------------------------------------------------------------ name pairing

@@ -73,10 +73,18 @@ def test_reset_array_keeps_mf_at_the_centre_for_other_counts():
         channel._reset_rows(49, 20)
 
 
+def _check(s, gds, cdl, run_dir):
+    """The layout check as the sign-off runs it: LVS of the layout first, its units
+    found from their wiring through that LVS database."""
+    from necsa.signoff.lvs import run_lvs
+    lv = run_lvs(gds, cdl, run_dir, pins=list(s.pins))
+    return matching.check(gds, s.groups, lv.lvsdb, s.devices), lv
+
+
 def _toy_layout(tmp_path, **kw):
     s = toy(**kw)
     rep = layout(s, tmp_path / f"{s.name}.gds")
-    return s, rep, matching.check(rep["gds"], s.groups)
+    return s, rep, _check(s, rep["gds"], rep["cdl"], tmp_path / "lvs")[0]
 
 
 def test_generator_toy_passes_the_check_drc_and_lvs(tmp_path):
@@ -104,8 +112,9 @@ def test_generator_toy_passes_the_check_drc_and_lvs(tmp_path):
                                              ("guard_ring", "gp", "guard_ring_ok"),
                                              ("dummies_removed", "gn", "dummies_ok")])
 def test_each_fault_on_a_copy_fails_its_term_on_its_group_only(tmp_path, kind, group, term):
-    """A fault of tests/faults on a copy of the toy's layout: two units swapped with
-    their labels (a permuted centroid), the ring removed, a row's dummies removed."""
+    """A fault of tests/faults on a copy of the toy's layout, the units found from their
+    wiring: two units swapped with their labels (a permuted centroid), the ring
+    removed, a row's dummies removed (which LVS sees too: they are devices)."""
     import importlib
     s, rep, clean = _toy_layout(tmp_path)
     assert clean["ok"], matching.table(clean)
@@ -114,7 +123,8 @@ def test_each_fault_on_a_copy_fails_its_term_on_its_group_only(tmp_path, kind, g
     extra = {"wiring_swap": {"move_labels": True}, "guard_ring": {"how": "remove"}, "dummies_removed": {}}[kind]
     copy = tmp_path / "fault" / "toy.gds"
     mod.plant(rep["gds"], str(copy), list(g.members), list(g.dummies), **extra)
-    res = matching.check(copy, s.groups)
+    res, lv = _check(s, copy, rep["cdl"], tmp_path / "fault" / "lvs")
+    assert lv.match or kind == "dummies_removed", lv.summary()       # LVS sees the same devices and nets
     assert not res["ok"] and not res[term]
     for x in res["groups"]:
         for t in ("centroid_ok", "dummies_ok", "guard_ring_ok"):

@@ -1,7 +1,8 @@
 """Kit LVS (deep mode) of a layout against a CDL from Subckt.cdl().
 
     from necsa.signoff.lvs import run_lvs
-    res = run_lvs("build/x/mirror_amp.gds", "build/x/mirror_amp.cdl", "build/x/lvs")
+    res = run_lvs("build/x/mirror_amp.gds", "build/x/mirror_amp.cdl", "build/x/lvs",
+                  pins=["vdd", "vss", ...])      # the spec's pin list: the port order held
     res.match, res.summary(), res.devices, res.mismatches
     res.pins, res.pin_errors, print(res.pin_table())
     res.bodies, res.body_errors, print(res.body_table())
@@ -10,6 +11,13 @@ The verdict comes from the .lvsdb cross-reference (KLayout's own circuit
 status, read with klayout.db in the kit's Python), never from the script's exit
 code (it exits 0 on a mismatch) nor from its printed summary.
 --ignore_top_ports_mismatch is never used.
+
+Tolerance of the compare.  The kit deck sets none for MOS, rppd or cmim (only for
+inductors, 5 %, and diodes, 1 %), so KLayout's default applies: MOS W and L, rppd
+w, l, b (and ps) and cmim area and perimeter must be equal to a relative 1e-6 of
+each other. One 5 nm grid step in one unit's W (5 fingers of M1: 100.025 against
+100 um, 2.5e-4) or L (4.005 against 4 um) fails, as the planted faults show
+(spec/faults.toml, unit_w_step and unit_l_step).
 
 Pin gate.  The kit deck pairs top-level pins by topology, not by name
 (IHP-Open-PDK #443, #484): two swapped pin labels, or a deleted one, still give a
@@ -23,6 +31,10 @@ GDS top cell / .SUBCKT of the same name):
   c. every pin label of the top cell (text on <metal>/25) inside the drawn
      <metal>/0 of the same metal in the merged top-cell geometry (subcells
      included), and every pin box on <metal>/2 inside that metal too.
+  d. (when the spec's pin list is given, run_lvs(pins=...)) the schematic's
+     .SUBCKT ports of the top circuit in exactly that order: LVS pairs pins by
+     name and cannot see two ports swapped there, but every bench instantiates
+     the block by position, and so do its symbol and LEF.
 The pin table (res.pins, res.pin_table()) has one row per pin pair; every
 failure is a line of res.pin_errors and of res.mismatches.
 
@@ -116,7 +128,7 @@ class LvsResult:
                + ("pin gate passed" if not self.pin_errors else f"pin gate FAILED ({len(self.pin_errors)})"),
                fmt(head), fmt(tuple("-" * w[i] for i in range(4)))]
         out += [fmt(r) for r in rows]
-        out += ["  " + e for e in self.pin_errors if e.startswith(("label ", "pin box ", "top "))]
+        out += ["  " + e for e in self.pin_errors if e.startswith(("label ", "pin box ", "top ", "port order"))]
         return "\n".join(out)
 
     def body_table(self) -> str:
@@ -426,6 +438,41 @@ def lvs_view(cdl_text: str, work: Path, cache: Path = None, probes: dict = None)
 PIN_METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
               126: "TopMetal1", 134: "TopMetal2"}
 DRAWN_DT, PIN_DT, LABEL_DT = 0, 2, 25
+
+
+def subckt_ports(cdl_text: str, top: str) -> list | None:
+    """The ports of .SUBCKT top in their order (None when the netlist has no such line;
+    continuation lines joined)."""
+    lines = []
+    for ln in cdl_text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        t = ln.split()
+        if len(t) >= 2 and t[0].upper() == ".SUBCKT" and t[1].lower() == (top or "").lower():
+            return [x for x in t[2:] if "=" not in x]
+    return None
+
+
+def port_order_errors(cdl_text: str, top: str, pins) -> list:
+    """The pin gate's port-order term: the schematic's .SUBCKT top lists the spec's pins
+    in the spec's order (case-insensitive); each error names the pins out of place."""
+    if pins is None:
+        return []
+    got = subckt_ports(cdl_text, top)
+    if got is None:
+        return [f"port order: no .SUBCKT {top} in the schematic"]
+    want = [p.lower() for p in pins]
+    have = [p.lower() for p in got]
+    if have == want:
+        return []
+    if sorted(have) != sorted(want):
+        return [f"port order: .SUBCKT {top} has ports {' '.join(got)}, the spec's pin list {' '.join(pins)}"]
+    off = [f"{h} at {i + 1} where the spec has {w}" for i, (h, w) in enumerate(zip(have, want)) if h != w]
+    return [f"port order: .SUBCKT {top} lists {' '.join(got)}, the spec's pin list is {' '.join(pins)} "
+            f"({'; '.join(off)})"]
 
 
 def pin_pair_status(layout_pin, schematic_pin) -> str:
@@ -781,8 +828,9 @@ def _differs(d):
     return bad
 
 
-def run_lvs(gds, cdl, run_dir, topcell=None, rppd_cache=None) -> LvsResult:
+def run_lvs(gds, cdl, run_dir, topcell=None, rppd_cache=None, pins=None) -> LvsResult:
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    spec_pins = list(pins) if pins is not None else None      # `pins` names the pin table below
     if not gds.exists():
         raise LvsError(f"no layout {gds}")
     if not cdl.exists():
@@ -841,7 +889,7 @@ def run_lvs(gds, cdl, run_dir, topcell=None, rppd_cache=None) -> LvsResult:
     # pin gate (top circuit only): names paired, nothing unpaired, labels on their metal
     pins, pin_err = pin_gate_rows(x.get("top"))
     labels, label_err = label_check(texts, metal, pin_shapes, dbu)
-    pin_err += label_err
+    pin_err += label_err + port_order_errors(cdl_text, top_name, spec_pins)
     # rppd body check (top circuit): the drawn body against the kit PCell's at the schematic's w, l, b, ps
     bdbu, bodies = read_rppd_bodies(gds, top_name)
     body_rows, body_err = body_check((x.get("top") or {}).get("rppd", []), bodies, bdbu,

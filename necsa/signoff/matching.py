@@ -1,26 +1,44 @@
-"""The layout check of the matched groups: common centroid, dummies, guard rings.
+"""The layout check of the matched groups: units found from their wiring, common
+centroid, dummies, and guard rings that reach their supply.
 
-    check(gds, groups) -> dict          (groups: necsa.netlist.model.MatchGroup)
+    check(gds, groups, lvsdb, devices) -> dict
+        groups : necsa.netlist.model.MatchGroup of the block
+        lvsdb  : the block's LVS database of the same GDS (necsa.signoff.lvs.run_lvs)
+        devices: the schematic's devices (necsa.netlist.model.Device)
 
 Extraction and LVS see neither a permuted centroid order nor a missing guard ring
 (the same devices, the same nets); this check reads the drawn layout with klayout.db.
 
-1. Units: every MOS unit carries its name "<device>#<copy>" on TEXT 63/0 at its
-   centre (necsa.layout.cell). The unit is the Activ polygon under that text, so a
-   text left over a unit that was moved elsewhere names no device area.
-2. Common centroid: each member's centroid is the mean centre of its units' Activ
+1. Units from their wiring. Every MOS unit of the block is an Activ polygon under
+   gate poly (an nmos outside NWell, a pmos inside). Its terminals are read from the
+   GDS: each source/drain piece (Activ minus GatPoly) by the net of a contact on it,
+   its gate by the net of a contact on the gate poly that crosses it. A contact's net
+   is the layout net of the block's LVS database there (LayoutToNetlist.probe_net on
+   the deck's Cont layer), named by LVS's cross-reference with its schematic net.
+   The unit is the schematic device of its kind whose gate net and set of
+   source/drain nets are the unit's; where several are (dummies on one rail), the
+   one whose W per unit and L are within SIZE_TOL of the unit's drawn W and L. A unit
+   that resolves to no device or to several is an error naming the unit.
+2. Labels. The generator writes each unit's name "<device>#<copy>" on TEXT 63/0; the
+   check reads it only to compare: a unit whose label names another device than its
+   wiring, a unit without a label, or a label on no unit is an error naming the unit
+   (the group's labels term).
+3. Common centroid: each member's centroid is the mean centre of its units' Activ
    boxes; the group passes when every member's centroid lies within CENTROID_TOL_UM
    of the group's common centroid (all members' units together).
-3. Dummies: the group's units (members and dummies) fall into rows by their centre
+4. Dummies: the group's units (members and dummies) fall into rows by their centre
    height; in every row the leftmost and the rightmost unit is one of the group's
    dummies. A group without dummy devices fails.
-4. Guard ring: a closed ring of tap diffusion around the group: for an nmos group
-   p+ (Activ and pSD outside NWell), for a pmos group n+ (Activ inside NWell,
-   outside pSD), whose merged polygon has a hole holding every unit of the group;
-   and a closed Metal1 ring over it (a hole holding the group too), with contacts.
+5. Guard ring: a closed ring of tap diffusion around the group's units, of the right
+   implant (an nmos group: p+, Activ and pSD outside NWell; a pmos group: n+, Activ
+   inside NWell, outside pSD); a closed Metal1 ring over it; contacts on the ring's
+   diffusion itself (counted); and its Metal1 joined by metal and vias to the net of
+   its supply pin (the group's ring net), found by connectivity in the GDS
+   (necsa.signoff.wiring: metal only, never through the substrate as LVS sees it).
 
-The verdict of a block: centroid_ok, dummies_ok, guard_ring_ok (every group), ok
-(all three), and per group what was measured.
+The verdict of a block: centroid_ok, dummies_ok, guard_ring_ok, labels_ok (every
+group), ok (all four and no unit outside the groups left unresolved), and per group
+what was measured.
 """
 from __future__ import annotations
 
@@ -28,8 +46,14 @@ import json
 from pathlib import Path
 
 CENTROID_TOL_UM = 0.1       # 20 grid steps: a permuted unit moves a centroid by a unit pitch (microns)
+SIZE_TOL = 0.05             # a unit's drawn W and L against a device's, to tell dummies on one rail apart
 TEXT = (63, 0)
-ACTIV, PSD, NWELL, CONT, M1 = (1, 0), (14, 0), (31, 0), (6, 0), (8, 0)
+ACTIV, GATPOLY, CONT, PSD, NWELL, M1 = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (8, 0)
+TERMS = ("centroid_ok", "dummies_ok", "guard_ring_ok", "labels_ok")
+
+
+class CheckError(RuntimeError):
+    """The check cannot run (no LVS database, no Cont layer in it): it fails, never passes."""
 
 
 def _region(ly, cell, ld):
@@ -38,13 +62,94 @@ def _region(ly, cell, ld):
     return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
 
 
-def read_units(ly, cell) -> dict:
-    """{device: [(label, Activ box in um)]} from the TEXT labels "<device>#<k>" that sit
-    on an Activ polygon; labels on no Activ are listed under None."""
+def _um(b, dbu):
+    return [b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu]
+
+
+# ------------------------------------------------------------------ 1. units from their wiring
+class LvsNets:
+    """The layout nets of a block's LVS database, probed at a point of the deck's Cont
+    layer and named by the cross-reference's schematic net (lower case)."""
+
+    def __init__(self, lvsdb):
+        import klayout.db as kdb
+        if not lvsdb or not Path(lvsdb).is_file():
+            raise CheckError(f"the layout check reads the units' wiring from the block's LVS database: "
+                             f"{lvsdb} is missing")
+        self.db = kdb.LayoutVsSchematic()
+        self.db.read(str(lvsdb))
+        cont = [n for n in self.db.layer_names() if self.db.layer_index(n) is not None
+                and self.db.layer_info(self.db.layer_index(n)).to_s() == f"{CONT[0]}/{CONT[1]}"]
+        if not cont:
+            raise CheckError(f"no Cont layer ({CONT[0]}/{CONT[1]}) in {lvsdb}")
+        self.cont = self.db.layer_by_name(cont[0])
+        self.names = {}
+        for cp in self.db.xref().each_circuit_pair():
+            for np_ in self.db.xref().each_net_pair(cp):
+                if np_.first() is not None and np_.second() is not None:
+                    self.names[np_.first().cluster_id] = np_.second().name.lower()
+
+    def at(self, point):
+        """The schematic name of the net at a point of Cont (None: no net; "?<name>":
+        a layout net the cross-reference paired with no schematic net)."""
+        n = self.db.probe_net(self.cont, point)
+        if n is None:
+            return None
+        return self.names.get(n.cluster_id, "?" + n.expanded_name())
+
+
+def wired_units(ly, cell, nets: LvsNets, devices) -> list:
+    """Every MOS unit of cell: {"box" (um), "kind", "gate", "sd" (sorted nets), "w_um",
+    "l_um", "device" (schematic name or None), "why" (when None)}."""
     import klayout.db as kdb
+    dbu = ly.dbu
     activ = _region(ly, cell, ACTIV).merged()
+    poly = _region(ly, cell, GATPOLY).merged()
+    cont = _region(ly, cell, CONT)
+    nwell = _region(ly, cell, NWELL).merged()
+    gates = activ & poly
+    mos = [d for d in devices if d.kind in ("nmos", "pmos")]
+    out = []
+    for a in activ.each():
+        ra = kdb.Region(a)
+        g = gates & ra
+        if g.is_empty():
+            continue                                   # a tap or a ring: no gate over it
+        kind = "pmos" if not (ra & nwell).is_empty() else "nmos"
+        sd = set()
+        for piece in (ra - poly).each():
+            c = cont & kdb.Region(piece)
+            if not c.is_empty():
+                sd.add(nets.at(next(c.each()).bbox().center()))
+        gc = (cont & poly.interacting(g)) - activ
+        gn = {nets.at(c.bbox().center()) for c in gc.each()}
+        fingers = [p.bbox() for p in g.each()]
+        w_um = sum(f.height() for f in fingers) * dbu
+        l_um = min(f.width() for f in fingers) * dbu
+        u = {"box": _um(a.bbox(), dbu), "kind": kind, "gate": sorted(x or "-" for x in gn),
+             "sd": sorted(x or "-" for x in sd), "w_um": round(w_um, 4), "l_um": round(l_um, 4),
+             "device": None, "why": None}
+        cands = [d for d in mos if d.kind == kind and len(gn) == 1 and d.nodes[1].lower() in gn
+                 and {d.nodes[0].lower(), d.nodes[2].lower()} == sd]
+        if len(cands) > 1:
+            cands = [d for d in cands if abs(d.w - w_um) <= SIZE_TOL * d.w and abs(d.l - l_um) <= SIZE_TOL * d.l]
+        if len(cands) == 1:
+            u["device"] = cands[0].name
+        else:
+            where = f"{kind} unit at ({(u['box'][0] + u['box'][2]) / 2:.3f}, {(u['box'][1] + u['box'][3]) / 2:.3f}) um"
+            u["why"] = (f"{where}: gate {', '.join(u['gate'])}, source/drain {', '.join(u['sd'])}, "
+                        + ("wired as no device of the schematic" if not cands else
+                           f"wired alike as {', '.join(d.name for d in cands)}"))
+        out.append(u)
+    return out
+
+
+# ------------------------------------------------------------------ 2. labels
+def read_labels(ly, cell) -> list:
+    """[(text, (x, y) in dbu)] of every unit label "<device>#<k>" on TEXT 63/0."""
+    import klayout.db as kdb
     li = ly.find_layer(*TEXT)
-    out = {}
+    out = []
     if li is None:
         return out
     it = cell.begin_shapes_rec(li)
@@ -52,19 +157,39 @@ def read_units(ly, cell) -> dict:
         sh = it.shape()
         if sh.is_text() and "#" in sh.text.string:
             t = sh.text.transformed(it.trans())
-            p = kdb.Point(t.x, t.y)
-            hit = [poly for poly in activ.each() if poly.inside(p)]
-            dev = sh.text.string.split("#", 1)[0]
-            if hit:
-                b = hit[0].bbox()
-                out.setdefault(dev, []).append((sh.text.string, [b.left * ly.dbu, b.bottom * ly.dbu,
-                                                                 b.right * ly.dbu, b.top * ly.dbu]))
-            else:
-                out.setdefault(None, []).append((sh.text.string, [t.x * ly.dbu, t.y * ly.dbu]))
+            out.append((sh.text.string, kdb.Point(t.x, t.y)))
         it.next()
     return out
 
 
+def compare_labels(units, labels, dbu) -> list:
+    """Give each unit its label and return the errors: a unit whose label names another
+    device than its wiring, a unit without a label, a label on no unit."""
+    import klayout.db as kdb
+    errors = []
+    used = set()
+    for u in units:
+        b = kdb.Box(*(int(round(v / dbu)) for v in u["box"]))
+        mine = [(t, p) for t, p in labels if b.contains(p)]
+        used.update(t for t, _ in mine)
+        u["label"] = mine[0][0] if len(mine) == 1 else None
+        where = f"unit at ({(u['box'][0] + u['box'][2]) / 2:.3f}, {(u['box'][1] + u['box'][3]) / 2:.3f}) um"
+        if u["device"] is None:
+            continue                                   # already an error (wired_units)
+        if len(mine) != 1:
+            errors.append({"device": u["device"], "label": None,
+                           "why": f"{where}, wired as {u['device']}, has {len(mine)} labels"})
+        elif mine[0][0].split("#", 1)[0] != u["device"]:
+            errors.append({"device": u["device"], "label": mine[0][0],
+                           "why": f"{where}: labelled {mine[0][0]} but wired as {u['device']}"})
+    for t, p in labels:
+        if t not in used:
+            errors.append({"device": None, "label": t,
+                           "why": f"label {t} at ({p.x * dbu:.3f}, {p.y * dbu:.3f}) um on no unit"})
+    return errors
+
+
+# ------------------------------------------------------------------ 3., 4. the pattern
 def _centre(b):
     return ((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)
 
@@ -102,29 +227,41 @@ def rows_and_ends(units, members, dummies, row_tol_um=0.5) -> dict:
     return {"rows": out, "dummies_ok": bool(out) and bool(dummies) and all(r["ends_ok"] for r in out)}
 
 
-def _encloses(region, box, dbu) -> bool:
-    """A polygon of region has a hole that holds box (um)."""
+# ------------------------------------------------------------------ 5. the ring
+def _enclosing(region, box, dbu):
+    """The polygon of region with a hole that holds box (um), or None."""
     import klayout.db as kdb
     b = kdb.Region(kdb.Box(*(int(round(v / dbu)) for v in box)))
     for poly in region.each():
         for h in range(poly.holes()):
             if (b - kdb.Region(kdb.Polygon(list(poly.each_point_hole(h))))).is_empty():
-                return True
-    return False
+                return poly
+    return None
 
 
-def guard_ring(ly, cell, kind, box) -> dict:
-    """Whether a closed tap ring (p+ for nmos, n+ in NWell for pmos) and a closed
-    Metal1 ring with contacts surround box (um)."""
+def guard_ring(ly, cell, kind, box, supply, wiring=None) -> dict:
+    """Whether a closed tap ring of the right implant (p+ for nmos, n+ in NWell for
+    pmos) and a closed Metal1 ring surround box (um), with contacts on the ring's
+    diffusion, its Metal1 on the net of the pin `supply` through metal and vias
+    (wiring: necsa.signoff.wiring.Wiring of the cell; made here when not given)."""
+    import klayout.db as kdb
+    from .wiring import Wiring
     activ, psd, nwell = _region(ly, cell, ACTIV), _region(ly, cell, PSD), _region(ly, cell, NWELL)
     tap = ((activ & psd) - nwell) if kind == "nmos" else ((activ & nwell) - psd)
-    tap = tap.merged()
-    m1 = _region(ly, cell, M1).merged()
-    diff_ok = _encloses(tap, box, ly.dbu)
-    m1_ok = _encloses(m1, box, ly.dbu)
-    conts = (_region(ly, cell, CONT) & tap).count() if diff_ok else 0
-    return {"tap": "p+" if kind == "nmos" else "n+ in NWell", "diffusion_closed": diff_ok,
-            "metal1_closed": m1_ok, "contacts": conts, "ok": bool(diff_ok and m1_ok and conts > 0)}
+    diff = _enclosing(tap.merged(), box, ly.dbu)
+    metal = _enclosing(_region(ly, cell, M1).merged(), box, ly.dbu)
+    conts = (_region(ly, cell, CONT) & kdb.Region(diff)).count() if diff is not None else 0
+    net = None
+    if metal is not None:
+        w = wiring or Wiring(ly, cell)
+        on = w.net_of("m1", kdb.Region(metal))
+        names = sorted({n.name for n in on if n.name})
+        net = ", ".join(names) if names else ("floating" if on else None)
+    reaches = net is not None and supply.lower() in [x.strip().lower() for x in net.split(",")]
+    return {"tap": "p+" if kind == "nmos" else "n+ in NWell", "diffusion_closed": diff is not None,
+            "metal1_closed": metal is not None, "contacts": conts, "net": net, "supply": supply,
+            "reaches_supply": bool(reaches), "ok": bool(diff is not None and metal is not None and conts > 0
+                                                       and reaches)}
 
 
 def coverage(ly, cell) -> dict:
@@ -137,53 +274,95 @@ def coverage(ly, cell) -> dict:
             "device_area_um2": dev.area() * ly.dbu ** 2, "device_fraction": dev.area() / area if area else 0.0}
 
 
-def check(gds, groups, cell_name=None) -> dict:
-    """The layout check of a block's matched groups (see the module doc)."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(cell_name) if cell_name else ly.top_cell()
-    units = read_units(ly, cell)
+# ------------------------------------------------------------------ the verdict
+def verdict(ly, cell, groups, units: dict, label_errors=(), wiring=None) -> dict:
+    """The terms of every group from units {device: [(name, box um)]} (found from the
+    wiring by check(), or given), the label errors and the rings."""
+    from .wiring import Wiring
+    w = wiring or Wiring(ly, cell)
     res = []
     for g in groups:
+        mine = set(g.members) | set(g.dummies)
         c = centroid(units, g.members)
         d = rows_and_ends(units, g.members, g.dummies)
         boxes = [b for dev in list(g.members) + list(g.dummies) for _, b in units.get(dev, [])]
         box = [min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
                max(b[3] for b in boxes)] if boxes else None
-        ring = guard_ring(ly, cell, g.kind, box) if box else {"ok": False, "why": "no unit of the group drawn"}
+        ring = guard_ring(ly, cell, g.kind, box, g.ring, w) if box else \
+            {"ok": False, "net": None, "contacts": 0, "why": "no unit of the group drawn"}
+        lab = [e["why"] for e in label_errors if e["device"] in mine
+               or (e["label"] or "#").split("#", 1)[0] in mine]
         res.append({"group": g.name, "kind": g.kind, "members": list(g.members), "dummies": list(g.dummies),
                     "pattern": g.pattern, "units": {m: len(units.get(m, [])) for m in g.members},
+                    "dummy_units": sum(len(units.get(m, [])) for m in g.dummies),
                     "centroid": c, "centroid_ok": c["offset_um"] is not None and c["offset_um"] <= CENTROID_TOL_UM,
                     "rows": d["rows"], "dummies_ok": d["dummies_ok"], "ring": ring,
-                    "guard_ring_ok": bool(ring["ok"])})
-    out = {"gds": str(gds), "centroid_tol_um": CENTROID_TOL_UM, "groups": res, "coverage": coverage(ly, cell),
-           "stray_labels": [x[0] for x in units.get(None, [])],
-           "centroid_ok": bool(res) and all(r["centroid_ok"] for r in res),
-           "dummies_ok": bool(res) and all(r["dummies_ok"] for r in res),
-           "guard_ring_ok": bool(res) and all(r["guard_ring_ok"] for r in res)}
-    out["ok"] = out["centroid_ok"] and out["dummies_ok"] and out["guard_ring_ok"]
+                    "guard_ring_ok": bool(ring["ok"]), "label_errors": lab, "labels_ok": not lab})
+    out = {"centroid_tol_um": CENTROID_TOL_UM, "groups": res, "coverage": coverage(ly, cell)}
+    for t in TERMS:
+        out[t] = bool(res) and all(r[t] for r in res)
+    return out
+
+
+def check(gds, groups, lvsdb, devices, cell_name=None) -> dict:
+    """The layout check of a block's matched groups (see the module doc)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(cell_name) if cell_name else ly.top_cell()
+    nets = LvsNets(lvsdb)
+    found = wired_units(ly, cell, nets, devices)
+    label_errors = compare_labels(found, read_labels(ly, cell), ly.dbu)
+    units = {}
+    for u in found:
+        if u["device"]:
+            units.setdefault(u["device"], []).append((u.get("label") or "?", u["box"]))
+    out = verdict(ly, cell, groups, units, label_errors)
+    grouped = {n for g in groups for n in list(g.members) + list(g.dummies)}
+    out["unresolved"] = [u["why"] for u in found if u["device"] is None]
+    out["stray_labels"] = [e["why"] for e in label_errors if e["device"] is None]
+    out["other_label_errors"] = [e["why"] for e in label_errors if e["device"] is not None
+                                 and e["device"] not in grouped]
+    out.update(gds=str(gds), lvsdb=str(lvsdb), units_found=len(found),
+               units_resolved=sum(u["device"] is not None for u in found))
+    out["ok"] = all(out[t] for t in TERMS) and not out["unresolved"] and not out["stray_labels"] \
+        and not out["other_label_errors"]
     return out
 
 
 def table(res: dict) -> str:
-    """One line per group: its centroid offset, its rows' ends, its ring."""
-    lines = [f"{'group':14s} {'kind':5s} {'units':>5s} {'centroid off um':>15s}  {'dummies at both ends':22s} ring"]
+    """One line per group: its units found from the wiring, centroid offset, its rows'
+    ends, its ring's net and contacts, its labels; then the block's errors."""
+    lines = [f"{'group':14s} {'kind':5s} {'centroid um':>11s}  {'dummies':7s} {'ring net':9s} {'contacts':>8s} "
+             f"{'ring':5s} {'labels':6s} units from the wiring (D: dummies); rows"]
     for g in res["groups"]:
         off = g["centroid"]["offset_um"]
         off = float("nan") if off is None else off
+        units = " ".join(f"{m}:{n}" for m, n in g["units"].items()) + f" D:{g.get('dummy_units', 0)}"
         rows = ", ".join("".join("D" if d in g["dummies"] else "u" for d in r["order"]) for r in g["rows"])
-        lines.append(f"{g['group']:14s} {g['kind']:5s} {sum(g['units'].values()):5d} "
-                     f"{off:15.3f}{'' if g['centroid_ok'] else ' x'}  "
-                     f"{('yes' if g['dummies_ok'] else 'no') + ' (' + rows + ')':22s} "
-                     f"{'closed' if g['guard_ring_ok'] else 'none'}")
+        ring = g["ring"]
+        lines.append(f"{g['group']:14s} {g['kind']:5s} {off:11.3f}{' ' if g['centroid_ok'] else 'x'} "
+                     f"{'ok' if g['dummies_ok'] else 'FAIL':7s} {str(ring.get('net')):9s} {ring.get('contacts', 0):8d} "
+                     f"{'ok' if g['guard_ring_ok'] else 'FAIL':5s} {'ok' if g['labels_ok'] else 'FAIL':6s} "
+                     f"{units}; {rows}")
+        lines += [f"    {e}" for e in g.get("label_errors", [])]
+        if not g["guard_ring_ok"]:
+            lines.append(f"    ring: closed diffusion {ring.get('diffusion_closed')}, closed Metal1 "
+                         f"{ring.get('metal1_closed')}, on its supply {ring.get('supply')}: "
+                         f"{ring.get('reaches_supply')}" + (f" ({ring['why']})" if ring.get("why") else ""))
+    for k in ("unresolved", "stray_labels", "other_label_errors"):
+        lines += [f"  {k.replace('_', ' ')}: {e}" for e in res.get(k, [])]
     cov = res.get("coverage")
     if cov:
         lines.append(f"area {cov['size_um'][0]:.1f} x {cov['size_um'][1]:.1f} um = {cov['area_um2'] / 1e6:.4f} mm2, "
                      f"{100 * cov['device_fraction']:.1f} % of it devices (Activ, GatPoly, MIM)")
+    if "units_found" in res:
+        lines.append(f"units from their wiring: {res['units_resolved']} of {res['units_found']} MOS units resolved "
+                     f"to a schematic device")
     lines.append(f"layout check: centroid {'ok' if res['centroid_ok'] else 'FAIL'} (tolerance "
                  f"{res['centroid_tol_um']} um), dummies {'ok' if res['dummies_ok'] else 'FAIL'}, guard rings "
-                 f"{'ok' if res['guard_ring_ok'] else 'FAIL'}")
+                 f"{'ok' if res['guard_ring_ok'] else 'FAIL'}, labels {'ok' if res['labels_ok'] else 'FAIL'}: "
+                 f"{'ok' if res['ok'] else 'FAIL'}")
     return "\n".join(lines)
 
 

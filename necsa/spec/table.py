@@ -215,6 +215,12 @@ class Table:
     block: str = "channel"
 
     @property
+    def pins(self) -> list:
+        """The block's pins in their order (the schematic's .SUBCKT line, the extracted
+        netlists and every bench that instantiates the block by position)."""
+        return list(self.raw["pins"])
+
+    @property
     def cell(self) -> str:
         return f"necsa_{self.block}"
 
@@ -472,6 +478,10 @@ def from_dict(d: dict, path: Path = TABLE_PATH) -> Table:
     block = d.get("block", "channel")
     if block not in BLOCKS:
         raise SpecError(f"block {block!r} not in {BLOCKS}")
+    pins = d.get("pins")
+    if not (isinstance(pins, list) and pins and all(isinstance(x, str) and x for x in pins)
+            and len({x.lower() for x in pins}) == len(pins)):
+        raise SpecError("pins: the block's pin list in order, unique names (the .SUBCKT line and LVS hold it)")
     t = Table(path=Path(path), released=d["released"], rows=rows, pvt=d.get("pvt", {}),
               leakage=d.get("leakage", {}), conditions=d.get("conditions", {}), montecarlo=mc,
               extraction=d.get("extraction", {}),

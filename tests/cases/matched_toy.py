@@ -2,7 +2,10 @@
 drawn here with klayout.db, not by the generator: each unit an Activ box labelled
 "<device>#<k>" on TEXT 63/0, a row of units per group with a dummy D at each end,
 a closed tap ring (p+ for the nmos group, n+ in NWell for the pmos group) with
-contacts and a Metal1 ring over it.
+contacts, a Metal1 ring over it and the ring net's pin label on it (Metal1 8/25:
+vss for the nmos group, vdd for the pmos group). The toy has no gate poly: its units
+are given to the check from their labels (tests/test_matching.py), its rings read
+through their wiring.
 
     toy(path, faults=())   faults, each on one group only:
       ("permute", group)          two neighbouring units of different members swapped
@@ -11,14 +14,16 @@ contacts and a Metal1 ring over it.
       ("ring_gap", group)         a gap cut in the ring's diffusion (Metal1 kept)
       ("m1_gap", group)           a gap cut in the Metal1 ring (diffusion kept)
       ("no_dummy", group)         the row's right dummy left out
+      ("float", group)            the ring's pin label left out (its Metal1 on no supply)
+      ("no_contacts", group)      the ring's contacts left out
 """
 import klayout.db as kdb
 
 from necsa.netlist.model import MatchGroup
 
 UNIT_W, UNIT_H, PITCH = 3.0, 2.0, 5.0
-GROUPS = [MatchGroup("gn", "nmos", ("A", "B"), "ABBA", "toy", dummies=("DN",)),
-          MatchGroup("gp", "pmos", ("C", "E"), "ABBA", "toy", dummies=("DP",))]
+GROUPS = [MatchGroup("gn", "nmos", ("A", "B"), "ABBA", "toy", dummies=("DN",), ring="vss"),
+          MatchGroup("gp", "pmos", ("C", "E"), "ABBA", "toy", dummies=("DP",), ring="vdd")]
 ROW = {"gn": ["DN", "A", "B", "B", "A", "DN"], "gp": ["DP", "C", "E", "E", "C", "DP"]}
 Y0 = {"gn": 0.0, "gp": 20.0}
 
@@ -58,9 +63,11 @@ def toy(path, faults=()):
             else ring
         top.shapes(L(1, 0)).insert(diff)
         top.shapes(L(8, 0)).insert(metal)
-        for i in range(4):
+        for i in range(4 if f.get(g.name, ("",))[0] != "no_contacts" else 0):
             cx = x0 + 2 + i * 5
             top.shapes(L(6, 0)).insert(box(cx, y0 - 0.6, cx + 0.16, y0 - 0.44))
+        if f.get(g.name, ("",))[0] != "float":
+            top.shapes(L(8, 25)).insert(kdb.Text(g.ring, kdb.Trans(int((x0 + 3) * 1000), int((y0 - 0.5) * 1000))))
         if g.kind == "nmos":
             top.shapes(L(14, 0)).insert(outer)
         else:

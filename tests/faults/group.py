@@ -15,9 +15,13 @@ TEXT = (63, 0)
 
 
 class Unit:
-    def __init__(self, label, at, inst):
+    def __init__(self, label, at, inst, at_top=None):
         self.label, self.at, self.inst = label, at, inst
+        self.at_top = at_top or at            # the label's point in the top cell
         self.device = label.split("#", 1)[0]
+
+    def where(self) -> str:
+        return f"{self.label} at ({self.at_top.x / 1000:.3f}, {self.at_top.y / 1000:.3f}) um"
 
     @property
     def box(self) -> kdb.Box:
@@ -69,13 +73,16 @@ def find(ly: kdb.Layout, members, dummies=()) -> Group:
             continue
         units = []
         insts = [i for i in cell.each_inst()]
+        top = ly.top_cell()
+        placed = [i for i in top.each_inst() if i.cell_index == cell.cell_index()]
+        to_top = placed[0].cplx_trans if len(placed) == 1 else kdb.ICplxTrans()
         for t, at in labels:
             if t.split("#")[0] not in want:
                 continue
             hit = [i for i in insts if i.bbox().contains(at)]
             if len(hit) != 1:
                 raise gds.FaultError(f"label {t} in {cell.name}: {len(hit)} instances under it")
-            units.append(Unit(t, at, hit[0]))
+            units.append(Unit(t, at, hit[0], to_top * at))
         return Group(ly, cell, units, members, dummies)
     raise gds.FaultError(f"no cell holds units of {sorted(members)}")
 

@@ -36,7 +36,7 @@ HERE = Path(__file__).resolve().parent
 IN_KLAYOUT = ("mos_size", "rppd_body")        # kinds that redraw a kit PCell
 GROUP_KINDS = ("wiring_swap", "guard_ring", "dummies_removed")
 GATES = ("lvs", "drc", "layout")
-TERMS = ("centroid", "dummies", "guard_ring")
+TERMS = ("centroid", "dummies", "guard_ring", "labels")
 
 
 def load_list(path=LIST, block=None) -> list:
@@ -117,9 +117,14 @@ def plant(fault: dict, clean: dict, out_dir: Path, block: str) -> dict:
 
 
 # ------------------------------------------------------------------ gates
-def gate_lvs(files, run_dir, cache) -> dict:
+def _pins(block):
+    from necsa.spec import table as spectable
+    return spectable.load(block=block).pins
+
+
+def gate_lvs(files, run_dir, cache, block) -> dict:
     from necsa.signoff.lvs import run_lvs
-    res = run_lvs(files["gds"], files["cdl"], Path(run_dir), rppd_cache=cache)
+    res = run_lvs(files["gds"], files["cdl"], Path(run_dir), rppd_cache=cache, pins=_pins(block))
     said = res.mismatches[:6] or ["LVS match: kit compare, pin gate and rppd body check all pass"]
     return {"passes": bool(res.match), "kit_match": bool(res.kit_match), "said": said,
             "differs": [[x["schematic"], x["differs"]] for x in res.devices if x.get("differs")],
@@ -134,21 +139,31 @@ def gate_drc(files, run_dir) -> dict:
             "said": [f"{k}: {v}" for k, v in sorted(res.by_rule.items())] or ["DRC: 0 items"]}
 
 
-def gate_layout(files, block, term=None) -> dict:
+def gate_layout(files, block, run_dir, cache, term=None) -> dict:
+    """The layout check on the copy, its units found from their wiring through an LVS
+    run of the copy (its own, in run_dir/lvs)."""
+    from necsa.blocks import BLOCKS
     from necsa.signoff import matching
-    res = matching.check(files["gds"], list(_groups(block).values()))
+    from necsa.signoff.lvs import run_lvs
+    lv = run_lvs(files["gds"], files["cdl"], Path(run_dir) / "lvs", rppd_cache=cache, pins=_pins(block))
+    res = matching.check(files["gds"], list(_groups(block).values()), lv.lvsdb, BLOCKS[block].netlist().devices)
     key = f"{term}_ok" if term else "ok"
-    failed = [g["group"] for g in res["groups"] if not (g[key] if term else (g["centroid_ok"] and g["dummies_ok"]
-                                                                             and g["guard_ring_ok"]))]
+    failed = [g["group"] for g in res["groups"] if not (g[key] if term else all(g[t] for t in matching.TERMS))]
     said = []
     for g in res["groups"]:
         if g["group"] in failed:
-            said.append(f"{g['group']}: centroid off {g['centroid']['offset_um'] or float('nan'):.3f} um, dummies "
-                        f"{'ok' if g['dummies_ok'] else 'FAIL'}, ring {json.dumps(g['ring'])}")
+            r = g["ring"]
+            off = g["centroid"]["offset_um"]
+            said.append(f"{g['group']}: centroid off {float('nan') if off is None else off:.3f} um, dummies "
+                        f"{'ok' if g['dummies_ok'] else 'FAIL'}, ring on {r.get('net')} with {r.get('contacts')} "
+                        f"contacts, closed {r.get('diffusion_closed')}/{r.get('metal1_closed')}, "
+                        f"labels {'ok' if g['labels_ok'] else 'FAIL: ' + '; '.join(g['label_errors'][:2])}")
+    said += [f"block: {e}" for k in ("unresolved", "stray_labels", "other_label_errors") for e in res.get(k, [])][:3]
     said = said or [f"layout check: {term or 'every term'} ok in every group"]
     return {"passes": bool(res[key]), "failed_groups": failed, "said": said,
-            "groups": {g["group"]: {"centroid_ok": g["centroid_ok"], "dummies_ok": g["dummies_ok"],
-                                    "guard_ring_ok": g["guard_ring_ok"]} for g in res["groups"]}}
+            "groups": {g["group"]: {t: g[t] for t in matching.TERMS} | {"ring_net": g["ring"].get("net"),
+                                                                      "ring_contacts": g["ring"].get("contacts")}
+                       for g in res["groups"]}, "table": matching.table(res)}
 
 
 def gate_row(files, block, row, run_dir) -> dict:
@@ -190,13 +205,13 @@ def _gate(task) -> tuple:
     t = time.time()
     try:
         if gate == "lvs":
-            v = gate_lvs(files, run_dir, cache)
+            v = gate_lvs(files, run_dir, cache, block)
         elif gate == "drc":
             v = gate_drc(files, run_dir)
         elif gate == "layout":
-            v = gate_layout(files, block)
+            v = gate_layout(files, block, run_dir, cache)
         elif gate.startswith("layout:"):
-            v = gate_layout(files, block, gate[7:])
+            v = gate_layout(files, block, run_dir, cache, gate[7:])
         elif gate.startswith("row:"):
             v = gate_row(files, block, gate[4:], run_dir)
         else:

@@ -1,9 +1,10 @@
 # DELIBERATE TEST BUG (planted fault): swaps the wiring of two units of different members
 # of one matched group in a copy of a layout, so each device now sits in the other's
-# slot and the common centroid is broken; LVS sees the same devices on the same nets.
+# slot and the common centroid is broken (LVS sees the same devices on the same nets);
+# or, with rewire=False, swaps only the two units' labels, which then lie.
 """Two units of a matched group swapped in their wiring, in a copy of a block's GDS.
 
-    plant(src, dst, members, dummies, move_labels=False) -> {"target", "notes"}
+    plant(src, dst, members, dummies, move_labels=False, rewire=True) -> {"target", "notes"}
 
 The group is found by its units' labels (tests/faults/group.py). Unit A is the first
 member's first unit; unit B the nearest unit in A's row that belongs to another
@@ -15,7 +16,9 @@ label. For every pair on different tracks, A's stub drops its cuts and takes B's
 cut pattern (shifted to A's stub) on B's track, and B's stub likewise on A's: the
 stub is lengthened on Metal2 and the track on Metal3 where one does not reach the
 other. The unit labels stay where they were (move_labels=True exchanges them too:
-the permuted centroid the labels tell the truth about).
+the permuted centroid the labels tell the truth about). rewire=False with
+move_labels=True exchanges the two labels alone: every device stays in its slot and
+two labels name the wrong device.
 """
 from tests.faults import gds, group
 from tests.faults.gds import kdb
@@ -82,7 +85,7 @@ def _rewire(cell, ly, mine, theirs, dx):
                                         max(their_track.right, nb.right + 100), their_track.top))
 
 
-def plant(src, dst, members, dummies, move_labels=False) -> dict:
+def plant(src, dst, members, dummies, move_labels=False, rewire=True) -> dict:
     ly = gds.read(src)
     g = group.find(ly, members, dummies)
     units = sorted((u for u in g.units if u.device == members[0]), key=lambda u: u.label)
@@ -105,11 +108,14 @@ def plant(src, dst, members, dummies, move_labels=False) -> dict:
     for x, y in zip(ta, tb):
         if x[3] == y[3]:
             continue
-        _rewire(g.cell, ly, x, y, a.at.x - b.at.x)
-        _rewire(g.cell, ly, y, x, b.at.x - a.at.x)
+        if rewire:
+            _rewire(g.cell, ly, x, y, a.at.x - b.at.x)
+            _rewire(g.cell, ly, y, x, b.at.x - a.at.x)
         moved += 1
     if not moved:
         raise gds.FaultError(f"wiring_swap: {a.label} and {b.label} are wired alike")
+    if not rewire and not move_labels:
+        raise gds.FaultError("wiring_swap: neither the wiring nor the labels to swap")
     said = "labels left in place"
     if move_labels:
         ix = ly.find_layer(*group.TEXT)
@@ -118,6 +124,6 @@ def plant(src, dst, members, dummies, move_labels=False) -> dict:
                 s.text_string = b.label if s.text_string == a.label else a.label
         said = "labels swapped along"
     gds.write(ly, dst)
-    return {"target": f"{g.cell.name}: {a.label} at ({a.at.x / 1000:.3f}, {a.at.y / 1000:.3f}) um and {b.label} at "
-                      f"({b.at.x / 1000:.3f}, {b.at.y / 1000:.3f}) um swapped in {moved} terminals' wiring, {said}",
+    what = f"swapped in {moved} terminals' wiring, {said}" if rewire else "wired as drawn, their labels swapped"
+    return {"target": f"{g.cell.name}: {a.where()} and {b.where()} {what}",
             "notes": []}

@@ -59,7 +59,14 @@ The generator draws each group as one macro with a closed guard ring
 and places the blocks' rows from their floorplan (`Subckt.floorplan`): the channel
 from `in` on its bottom edge to `out` on its top edge. The sign-off step's layout
 check (`necsa/signoff/matching.py`, `doc/adr/0015`) reads the GDS for every group's
-centroids, dummies and ring into `build/<block>/matching.json`; the faults step
+units, centroids, dummies and ring into `build/<block>/matching.json`. It finds
+which device each MOS unit is from its wiring: the nets its contacts reach in the
+sign-off's LVS database, named by LVS's cross-reference, against the schematic's
+devices; the unit labels the generator writes (TEXT 63/0) are only compared with
+that, and a label that disagrees is an error naming the unit. A ring passes when it
+is closed, of the right implant, has contacts of its own and its Metal1 reaches its
+supply pin's net through metal and vias (`necsa/signoff/wiring.py`, never through
+the substrate); the check prints each ring's net and contact count. The faults step
 plants, on copies of the layout, a permuted centroid and a removed ring in each
 block, which it must reject (with the rest of the fixed list of faults below).
 The channel's benches need the bias block's netlists: a channel-only run writes
@@ -111,8 +118,18 @@ report is `build/report.md`. The steps, per block:
    **pin gate**: the kit pairs top-level pins by topology, not by name
    (IHP-Open-PDK #443, #484), so `necsa/signoff/lvs.py` fails LVS unless every
    schematic pin pairs with a layout pin of its own name, no pin is unpaired or
-   extra, and every pin label sits on the metal of its layer. The pin table is
+   extra, every pin label sits on the metal of its layer, and the schematic's
+   `.SUBCKT` ports stand in the order of the spec's pin list (`pins` of
+   `spec/<block>.toml`: LVS pairs pins by name and cannot see two ports swapped
+   there, but every bench instantiates the blocks by position, and so will the
+   symbol and the LEF; the extracted netlists keep that order). The pin table is
    printed in the report.
+   - **Tolerance of the compare**: the kit deck sets none for MOS, rppd or cmim
+     (only for inductors, 5 %, and diodes, 1 %), so KLayout's default holds: MOS
+     W and L, rppd w, l, b and ps, cmim area and perimeter equal to a relative
+     1e-6. One 5 nm step in one unit's W (100.025 against 100 um of M1) or L
+     (4.005 against 4 um of MB0) fails LVS (the planted faults unit_w_step,
+     unit_l_step). The rppd body check below has its own tolerance.
    - The kit's extractor reports a bent rppd's l differently from its own PCell
      and model (IHP-Open-PDK #468/#746). For such a resistor, the schematic LVS
      view carries the l that the extractor reads on the kit PCell drawn at the
@@ -126,8 +143,8 @@ report is `build/report.md`. The steps, per block:
      most 0.5 %), e.g. inner stripes drawn longer, fails LVS naming the
      resistor; the body table is printed after the pin table and kept in
      `signoff.json`.
-   - **faults**: the fixed list of planted faults (`spec/faults.toml`, 23 on the
-     channel, 18 on the bias block), each damaging a copy of this run's GDS, CDL
+   - **faults**: the fixed list of planted faults (`spec/faults.toml`, 25 on the
+     channel, 20 on the bias block), each damaging a copy of this run's GDS, CDL
      or SPICE and going through its gate beside the clean case (the clean
      layout's gates are this run's sign-off and layout check), into
      `faults.json` and `faults.txt`. The faults live in `tests/faults/`, one
@@ -139,13 +156,14 @@ report is `build/report.md`. The steps, per block:
      must be caught, or the report fails: C_f doubled -> the gain row, C_z cut to
      a quarter -> the peaking row, the feedback net opened, in and csa shorted,
      M1 mis-sized (in a copy of the CDL) -> LVS, a Metal3 spacing cut -> DRC, and
-     per block a permuted centroid and a removed guard ring -> the layout check.
-     The others (pin labels, the pole-zero copy, the start-up removed, one MOS
-     unit 5 nm off in W or L, an rppd body just past and just inside its
-     tolerance, ring gap, floating ring, ring without contacts, a row's dummies,
-     units swapped with their labels left, two ports swapped in the `.SUBCKT`
-     line) each stand on the unmet list while their gate misses them, with the
-     reason. A fault's other gates must pass the copy (LVS alone for the size
+     per block a permuted centroid (two units swapped in their wiring, with their
+     labels moved along or left in place) and a removed guard ring -> the layout
+     check. The others (pin labels, the pole-zero copy, the start-up removed, one
+     MOS unit 5 nm off in W or L, an rppd body just past and just inside its
+     tolerance, ring gap, floating ring, ring with one via left, ring without
+     contacts, a row's dummies, two units' labels swapped, two ports swapped in
+     the `.SUBCKT` line and swapped back) each stand on the unmet list, with the
+     reason, whenever their gate misses them. A fault's other gates must pass the copy (LVS alone for the size
      and port faults, the layout check alone for the swapped units and rings).
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner.

@@ -104,3 +104,32 @@ over the block, and there is no dummy and no ring anywhere.
   24.2 um between the centroids, pmos_mirror 42.9 um; channel shaper_pair 75.6 um,
   reset 63.3 um, nmos_mirrors 79.0 um; no dummies, no rings; bias 104 x 115 um with
   17 % devices, channel 217 x 281 um with 14 %.
+
+## The check reads the wiring (the layout-check-from-wiring issue)
+
+Faults planted on copies of CI's layouts passed this check: two units of a group
+swapped in their wiring with their labels left where the generator wrote them (the
+check learnt a unit's device from that label), a ring cut off from its supply or
+stripped of its contacts (it looked at the ring's shape and counted contacts over the
+whole block), and two ports swapped in the schematic's `.SUBCKT` line (LVS pairs pins
+by name). Now:
+
+1. **Units from their wiring.** Every MOS unit (an Activ polygon under gate poly) gets
+   its gate net and source/drain nets from the contacts on it, each probed in the
+   sign-off's LVS database and named by its cross-reference; the unit is the
+   schematic device of its kind with those nets (dummies on one rail told apart by
+   their drawn W and L within 5 %). The label is compared with that: a unit whose
+   label names another device, a unit without a label, or a label on no unit is an
+   error naming the unit (the labels term). The sign-off step runs LVS before the
+   check; the fault harness runs LVS on each copy it checks.
+2. **Rings that reach their supply.** Closed in diffusion and Metal1, of the right
+   implant, contacts counted on the ring's own diffusion, and its Metal1 on the net
+   of its supply pin by metal and vias (`necsa/signoff/wiring.py`: no substrate, no
+   diffusion conducts). The check prints each ring's net and contact count.
+3. **Port order.** LVS's pin gate fails a schematic whose `.SUBCKT` ports are not in
+   the order of the spec's pin list (`pins` of each spec table), naming the pins.
+
+Each term has faults on both sides in spec/faults.toml: units swapped with labels
+left, labels swapped with the wiring kept, a ring's last Via1 removed and one with a
+single Via1 left (which passes), a ring without contacts, ports swapped and swapped
+back (which passes).
