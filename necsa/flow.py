@@ -161,6 +161,28 @@ def _signoff_md(p, table) -> list:
     return md + [""]
 
 
+def signoff_failures(p) -> list:
+    """What fails a block's sign-off in this build: DRC items, an LVS mismatch, the
+    layout check of the matched groups; a missing or incomplete record fails too."""
+    out = []
+    so = load(p["signoff"])
+    need = ("drc_items", "lvs_match", "drc_rules_checked")
+    if not so or any(k not in so for k in need):
+        out.append(f"no complete sign-off record ({p['signoff']})")
+    else:
+        if so["drc_items"] != 0 or not so["drc_rules_checked"]:
+            out.append(f"DRC: {so['drc_items']} items over {so['drc_rules_checked']} rules")
+        if so["lvs_match"] is not True:
+            out.append("LVS: mismatch")
+    m = load(p["dir"] / "matching.json")
+    if not m or "ok" not in m:
+        out.append(f"no layout check of the matched groups ({p['dir'] / 'matching.json'})")
+    elif m["ok"] is not True:
+        out.append("layout check of the matched groups: " + ", ".join(
+            t for t in ("centroid_ok", "dummies_ok", "guard_ring_ok", "labels_ok") if not m.get(t)) or "FAIL")
+    return out
+
+
 def step_report(root, names, tables):
     """Every block's figures against its table and ONE unmet list (through the same
     CLI the tests use), then per block its own sections, the independent checks and
@@ -198,8 +220,10 @@ def step_report(root, names, tables):
                                              "### Sign-off", ""] + _signoff_md(p, t)
         printed += [f"== block {n}"] + [ln for ln in sec if ln not in ("```", "")] + [ind]
         rc |= (0 if ok else 1) | (0 if ind_ok else 1)
-        so = load(p["signoff"])
-        if so and not (so["drc_items"] == 0 and so["lvs_match"]):
+        bad = signoff_failures(p)
+        if bad:
+            printed += [f"SIGN-OFF FAILS ({n}): {b}" for b in bad]
+            md += [f"- SIGN-OFF FAILS: {b}" for b in bad] + [""]
             rc |= 1
     md += ["## Step times and tool runs (timing.json; the report's own runs so far)", "", "```",
            timing.table(timing.summary(root)), "```", ""]
@@ -305,8 +329,8 @@ def _run_step(root, blk, p, t, st, tables, mc) -> int:
     elif st == "layout":
         step_layout(p, blk)
     elif st == "signoff":
-        so = step_signoff(p, blk)
-        return 0 if (so["drc_items"] == 0 and so["lvs_match"]) else 1
+        step_signoff(p, blk)
+        return 1 if signoff_failures(p) else 0
     elif st == "faults":
         return 0 if blk.faults(p, t) else 1
     elif st == "pex":

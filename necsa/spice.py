@@ -55,9 +55,9 @@ def run(deck: str, run_dir: Path, name="deck", bench=None, analyses=1) -> dict:
     res = {}
     for k, v in _RESULT.findall(log):
         try:
-            res[k] = float(v)
+            res[k] = float(v)       # "nan" stays NaN: a bench's own mark of a vector not there
         except ValueError:
-            res[k] = float("nan")
+            raise SpiceError(f"ngspice printed RESULT {k} {v!r} in {run_dir}/{name}.sp: not a number") from None
     if proc.returncode != 0 or not res:
         tail = "\n".join(log.splitlines()[-30:])
         raise SpiceError(f"ngspice failed in {run_dir}/{name}.sp (rc={proc.returncode}):\n{tail}")

@@ -248,23 +248,23 @@ def ci_status(flow_run):
     return dl.evaluate(ITEMS, flow_run["root"])
 
 
-# built in the CI run: the sizing code, each bench, corners, Monte Carlo, the bias
-# block, both layouts, DRC, LVS, extraction and re-simulation, the planted faults
-BUILT_NOW = ("sizing_code", "netlists", "bench_step_charge", "bench_noise_enc", "bench_inl", "bench_peaking",
-             "bench_psrr", "bench_power", "corner_extremes", "monte_carlo_ci", "monte_carlo_make",
-             "bias_reference", "bias_taps", "layout_channel", "layout_bias", "drc_channel", "drc_bias",
-             "lvs_channel", "lvs_bias", "post_layout_channel", "post_layout_bias", "enc_vs_sizing", "enc_fit",
-             "gain_vs_analytic", "fault_channel_cf_doubled", "fault_channel_coupling_quarter",
-             "fault_channel_open_feedback", "fault_channel_spacing", "fault_channel_m1_missized",
-             "fault_channel_short_in_csa", "fault_channel_permuted_centroid", "fault_channel_removed_guard_ring",
-             "fault_bias_permuted_centroid", "fault_bias_removed_guard_ring", "ci_independent_checks",
-             "ci_rows_stay")
+# the reasons an item of the CI run may stand unbuilt: its evidence is not there yet (a
+# view, the tile, a stretch row's trim not measured). Any other reason is a built
+# item that failed: a gate, a stale file, a disagreeing check, a fault that slipped.
+NOT_YET = (re.compile(r" missing$"), re.compile(r" not measured pre at "))
 
 
 def test_the_ci_run_built_what_exists(ci_status):
-    st = {s.item.key: s for s in ci_status}
-    bad = {k: st[k].missing for k in BUILT_NOW if not st[k].built}
+    """No hand-kept list: every item the CI run did not build lacks evidence the project
+    does not make yet; none fails on evidence that is there; and the items that are
+    the run's own (the sign-off, the planted faults, the checks) are built."""
+    bad = {s.item.key: s.missing for s in ci_status if s.built is False
+           and not all(any(p.search(m) for p in NOT_YET) for m in s.missing)}
     assert not bad, bad
+    st = {s.item.key: s for s in ci_status}
+    for k, s in st.items():
+        if k.startswith(("fault_", "drc_", "lvs_", "layout_", "post_layout_", "ci_independent")):
+            assert s.built, (k, s.missing)
 
 
 def test_the_ci_report_lists_every_item_not_built(ci_status, flow_run):

@@ -399,12 +399,11 @@ def test_headroom_one_device_at_one_point_under_the_margin(monkeypatch, tmp_path
     lines = headroom.report_lines(res[stage], stage, lim)
     bad = [ln for ln in lines[1:] if "FAIL" in ln]
     assert len(bad) == 1 and bad[0].split()[0] == point and bad[0].rstrip().endswith(f"FAIL: {dev}"), lines
-    md, ok = BLOCK.sections(p, CHANNEL)
-    assert not ok and any(ln.split()[:1] == [point] and ln.rstrip().endswith(f"FAIL: {dev}") for ln in
-                          "\n".join(md).splitlines()), md
+    md, ok = BLOCK.headroom_gate(p, CHANNEL)
+    assert not ok and any(ln.split()[:1] == [point] and ln.rstrip().endswith(f"FAIL: {dev}") for ln in md), md
     # at the margin itself the rule holds
     p, res = _headroom_build(monkeypatch, tmp_path / "at", {(stage, point, dev): lim})
-    assert all(x["ok"] for r in res.values() for x in r.values()) and BLOCK.sections(p, CHANNEL)[1]
+    assert all(x["ok"] for r in res.values() for x in r.values()) and BLOCK.headroom_gate(p, CHANNEL)[1]
 
 
 @pytest.mark.parametrize("stage", ["pre", "post"])
@@ -415,7 +414,7 @@ def test_headroom_a_diode_under_the_margin_is_listed_not_gated(monkeypatch, tmp_
     plant = {(stage, point, d): -0.03 for d in diodes}
     p, res = _headroom_build(monkeypatch, tmp_path, plant)
     r = res[stage][point]
-    assert r["ok"] and r["failures"] == [] and BLOCK.sections(p, CHANNEL)[1]
+    assert r["ok"] and r["failures"] == [] and BLOCK.headroom_gate(p, CHANNEL)[1]
     assert r["diodes"] == {d: pytest.approx(-0.03) for d in diodes}
     assert not set(diodes) & {d for d, _ in r["tightest"]}
 
@@ -652,7 +651,7 @@ def test_drc_one_item_of_one_rule_among_clean_rules(monkeypatch, tmp_path, rule)
 
     def fake_run(cmd, **kw):
         _lyrdb(Path(kw["cwd"]) / "necsa_channel_necsa_channel_full.lyrdb", planted)
-        return subprocess.CompletedProcess(cmd, 0, "", "")
+        return subprocess.CompletedProcess(cmd, 1 if planted else 0, "", "")     # the kit's runner: 1 on violations
 
     monkeypatch.setattr(kit, "kit_python", lambda: "python3")
     monkeypatch.setattr(kit, "drc_script", lambda: tmp_path / "run_drc.py")
@@ -933,7 +932,7 @@ class _BiasChecks:
                                      "step": 1e-9}
         # t0 1 % above the other three in each run: a pooled spread of 0.5 %, Pelgrom's (planted) figure
         raw["pre"]["mc"] = [{"i_tap": {x: self.I0 * (1.01 if x == "t0" else 1.0) for x in ("t0", "t1", "t2", "t3")}}
-                            for _ in range(3)]
+                            for _ in range(t.montecarlo["runs"])]      # the table's count: fewer is a missing run
         self.p["raw"].parent.mkdir(parents=True, exist_ok=True)
         self.p["raw"].write_text(json.dumps(raw))
 

@@ -85,8 +85,9 @@ def _sections(corner, mismatch: bool) -> str:
 
 
 def _guard(name: str, expr: str, absent="nan") -> str:
-    """Echo expr as RESULT name, or `absent` when the vector is not there (a netlist
-    that names the node or device otherwise): never a stale value."""
+    """Echo expr as RESULT name, or `absent` (NaN) when the vector is not there (a
+    netlist that names the node or device otherwise): never a stale value, never a 0
+    that a missing device would read as; necsa.spice.run refuses the NaN."""
     return (f"if length({expr}) > 0\n{spice.echo(name, expr)}\nelse\n"
             f"echo \"RESULT {name} {absent}\"\nend")
 
@@ -125,8 +126,8 @@ def _op_reads(dut_file) -> str:
         spice.echo("idd", "-i(Vdd)"),
         *(spice.echo(f"i_{t}", f"i(Vm{k})") for k, t in enumerate(TAPS)),
         _guard("v_vn", "v(x1.vn)"), _guard("v_vp", "v(x1.vp)"), _guard("v_sx", "v(x1.sx)"),
-        _guard("i_ms1", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')})", "0"),
-        _guard("i_ms3", f"abs({mos_vec(inst(dut_file, 'MS3'), NMOS, 'ids')})", "0"),
+        _guard("i_ms1", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')})"),
+        _guard("i_ms3", f"abs({mos_vec(inst(dut_file, 'MS3'), NMOS, 'ids')})"),
         _guard("gm_id_mn1", gm_id(inst(dut_file, "MN1"), NMOS)),
         _guard("gm_id_mt0", gm_id(inst(dut_file, "MT0"), PMOS)),
     ])
@@ -166,7 +167,7 @@ def run_dc(dut_file, cell, run_dir, corner="typical", temp=27.0, vdd=1.2, mismat
     {"t0@1.08V": A, ...} (taps at 0.55 V, VDD 1.08/1.2/1.32 V),
     supply_sens_pct_per_V {"t0": %/V, ...}, i_op {"t0": A} (op at VDD=vdd, taps at
     0.55 V), idd (A, the block's whole supply current incl. the taps), power (W),
-    v_vn, v_vp, v_sx (V), i_ms1 (A, start-up residual; 0 without MS1), i_ms3 (A),
+    v_vn, v_vp, v_sx (V), i_ms1 (A, start-up residual; NaN without MS1), i_ms3 (A),
     gm_id_mn1, gm_id_mt0 (1/V; NaN when the netlist names them otherwise).
     sweeps=False: the op only (Monte Carlo)."""
     r = spice.run(dc_deck(dut_file, cell, corner, temp, vdd, mismatch, seed, sweeps), Path(run_dir), "dc")
@@ -239,7 +240,7 @@ def startup_op_deck(dut_file, cell, corner, temp, vdd) -> str:
     """The DC value of each loaded tap at VDD = vdd (the band's centre)."""
     taps = f"Vddl vddl 0 {vdd}\n" + _loads()
     body = ["op", *(spice.echo(f"i_{t}", f"i(Vm{k})") for k, t in enumerate(TAPS)),
-            _guard("i_ms1", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')})", "0")]
+            _guard("i_ms1", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')})")]
     return _frame(dut_file, cell, corner, temp, vdd, taps) + ".control\n" + "\n".join(body) + "\n.endc\n.end\n"
 
 
@@ -322,8 +323,8 @@ def startup_deck(dut_file, cell, corner, temp, mode, i_dc: dict, ramp=None, vdd=
             f"tran {tstep:.6g} {tstop:.6g} 0 {tmax:.6g}",
             *meas,
             *(spice.echo(f"end_{t}", f"i(Vm{k}){last}") for k, t in enumerate(TAPS)),
-            _guard("i_ms1_end", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')}{last})", "0"),
-            _guard("i_ms3_end", f"abs({mos_vec(inst(dut_file, 'MS3'), NMOS, 'ids')}{last})", "0"),
+            _guard("i_ms1_end", f"abs({mos_vec(inst(dut_file, 'MS1'), PMOS, 'ids')}{last})"),
+            _guard("i_ms3_end", f"abs({mos_vec(inst(dut_file, 'MS3'), NMOS, 'ids')}{last})"),
             spice.echo("t_stop", f"{tstop:.6g}"),
             spice.echo("n_points", "length(time)"),
             # the tap currents and VDD always exist; `write` fails on any vector that
@@ -366,7 +367,7 @@ def run_startup(dut_file, cell, run_dir, corner="typical", temp=27.0, mode="ramp
     (ramps: max(0, t_settle - ramp)/ramp, gate <= 5; NaN for the zero modes),
     t_settle_tap {t0..}, t_settle_meas (s, ngspice's meas, max over taps and band
     edges; 0 when no tap crosses an edge), t_settle_meas_tap {t0..}, i_end {t0..}
-    (A, the last sample), i_ms1_end, i_ms3_end (A; 0 without the device),
+    (A, the last sample), i_ms1_end, i_ms3_end (A; NaN without the device),
     i_ms1_dc (A, the op's residual), t_stop (s), step (s, the max time step), settled
     (1.0 if every tap ended inside its band, else 0.0). op: startup_op's result at the
     same DUT, corner, temperature and supply, shared by the runs there (else solved

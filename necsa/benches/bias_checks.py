@@ -15,6 +15,8 @@
   PELGROM_FACTOR];
 - the start-up settling time from the waveform (python) vs ngspice's own `meas`
   of the band edges: within SETTLE_TOL or one output step.
+Both stages (pre, post), the Monte Carlo runs, every short-set point and every
+start-up run are expected: one that the record lacks is a failing row naming it.
 
 A note on the hand formula: with MN2's body at vss (not at its source), the
 textbook weak-inversion result is I = U_T ln(K) / R_B -- the body effect cancels n
@@ -216,25 +218,43 @@ def run_checks(p: dict, table) -> list:
     params = BiasParams()
     rows = []
     row = lambda st, pt, what, v, ref, ok, ratio: rows.append((st, pt, what, v, ref, ok, ratio))
-    stages = [s for s in ("pre", "post") if s in raw]
+    nan = float("nan")
+    lack = lambda st, pt, what: row(st, pt, f"MISSING {what}", nan, nan, False, nan)
+    for s in ("pre", "post"):
+        if not raw.get(s):
+            lack(s, "-", f"the {s} stage's record ({p['raw']})")
+    stages = [s for s in ("pre", "post") if raw.get(s)]
     # 1. the tap current at typical vs the beta multiplier by hand
     r_b = passive_values(bias(params), d / "rb", typ.sections, typ.temp_C)["RB"]
     hand = hand_tap_current(params, r_b, d / "hand", vdd=typ.vdd_V)
     for st in stages:
-        i = raw[st][f"{typ.name}/dc"]["i_op"]["t0"]
+        dc = raw[st].get(f"{typ.name}/dc")
+        if not dc:
+            lack(st, typ.name, "DC record at the typical point")
+            continue
+        i = dc["i_op"]["t0"]
         row(st, typ.name, "tap current uA vs hand", i * 1e6, hand["i"] * 1e6, *check_tap_current(i, hand["i"]))
     # 2. the drift vs I ~ T / R_B(T) (R_B alone at each temperature), sign and size
     lo, mid, hi = DRIFT_SPAN
     r_of_t = {t: passive_values(bias(params), d / f"rb_{t:g}C", typ.sections, t)["RB"] for t in DRIFT_SPAN}
     h = hand_drift_ppm_per_K(r_of_t)
     for st in stages:
+        gone = [pt.name for pt in table.drift_points() if pt.temp_C in DRIFT_SPAN
+                and f"{pt.name}/drift" not in raw[st]]
+        if gone or not any(pt.temp_C in DRIFT_SPAN for pt in table.drift_points()):
+            lack(st, typ.name, f"drift records {', '.join(gone) or '(no drift point)'}")
+            continue
         i_of_t = {pt.temp_C: raw[st][f"{pt.name}/drift"]["i_op"]["t0"] for pt in table.drift_points()
                   if pt.temp_C in DRIFT_SPAN}
         v = drift_ppm_per_K(i_of_t)
         row(st, typ.name, "drift ppm/K vs T/R_B(T)", v, h, *check_drift(v, h))
     # 3. the Monte Carlo spread of the taps vs Pelgrom for one tap (gm/Id from the
     #    typical op without mismatch)
-    if raw.get("pre", {}).get("mc"):
+    if not raw.get("pre", {}).get("mc"):
+        lack("pre", "mc", "Monte Carlo runs")
+    elif len(raw["pre"]["mc"]) < table.montecarlo["runs"]:
+        lack("pre", "mc", f"Monte Carlo runs: {len(raw['pre']['mc'])} of {table.montecarlo['runs']}")
+    else:
         runs = [[r["i_tap"][t] for t in ("t0", "t1", "t2", "t3")] for r in raw["pre"]["mc"]]
         sim = mc_spread_pct(runs)
         gm_id = raw["pre"][f"{typ.name}/dc"]["gm_id_mt0"]
@@ -245,6 +265,7 @@ def run_checks(p: dict, table) -> list:
         for pt in table.short_set():
             r = raw[st].get(f"{pt.name}/dc")
             if not r:
+                lack(st, pt.name, "DC record")
                 continue
             hp = hand_power(r)
             row(st, pt.name, "power mW vs 6 branches + residual", r["power"] * 1e3, hp * 1e3,
@@ -256,7 +277,9 @@ def run_checks(p: dict, table) -> list:
     for st in stages:
         for pt in table.startup_points():
             r = raw[st].get(f"{pt.name}/su")
-            if r:
+            if not r:
+                lack(st, pt.name, "start-up record")
+            else:
                 ok, diff = check_settle(r["t_settle"], r["t_settle_meas"], r["step"])
                 ratio = r["t_settle"] / r["t_settle_meas"] if r["t_settle_meas"] else float("nan")
                 row(st, pt.name, "settle us vs meas", r["t_settle"] * 1e6, r["t_settle_meas"] * 1e6, ok, ratio)

@@ -32,6 +32,9 @@
 
 Each tolerance passes the design's real modelling gaps (a few %) and fails a
 factor of 2, a swapped sign or edge, and a min taken for a max; tests plant each.
+A point, stage or record a check needs and does not find (a transient, a noise run,
+the headroom record, the bias block's DC record) is a failing row that names it:
+a missing input never shrinks the checks to those that agree.
 """
 import json
 import math
@@ -98,9 +101,10 @@ def check_m1(noise: dict, tran: dict, design: dict) -> tuple:
 def check_undershoot(u: dict, table) -> tuple:
     """(ok, ratio): the long transient's undershoot (%) under [pole_zero]'s limit;
     a pulse that is not there (no amplitude) never passes."""
+    from .channel import AMP_MIN
     lim = table.pole_zero["undershoot_max_pct"]
     v = u.get("undershoot_pct", float("nan"))
-    ok = math.isfinite(v) and u.get("amp", 0) >= 1e-3 and v < lim
+    ok = math.isfinite(v) and u.get("amp", 0) >= AMP_MIN and v < lim
     return ok, v / lim if math.isfinite(v) else float("nan")
 
 
@@ -149,6 +153,7 @@ def check_shot(noise: dict, noshot: dict, tran: dict, hand: dict, i_leak: float)
 
 
 RAIL = 0.05     # V: a CSA output within this of a supply rail has no gain left
+RAIL_GAIN_MAX = 0.5e12     # V/C (0.5 mV/fC): the most a railed CSA may still show as gain
 
 
 def railed(tran: dict, vdd: float) -> bool:
@@ -166,10 +171,13 @@ def run_checks(p: dict, table) -> tuple:
     design = json.loads((Path(p["sizing"]) / "design.json").read_text())
     plan = [("pre", pt) for pt in table.short_set() + table.leakage_points()]
     plan += [("post", pt) for pt in table.post_points()]
+    nan = float("nan")
+    missing = [(st, pt.name, f"MISSING transient record ({st})", nan, nan, False, nan)
+               for st, pt in plan if f"{pt.name}/tran" not in raw.get(st, {})]
     plan = [(st, pt) for st, pt in plan if f"{pt.name}/tran" in raw.get(st, {})]
     with pool.processes(jobs()) as ex:
         done = list(ex.map(_point_checks, [(p, table, st, pt, raw[st], design) for st, pt in plan]))
-    return [r for rows, _ in done for r in rows], [n for _, notes in done for n in notes]
+    return missing + [r for rows, _ in done for r in rows], [n for _, notes in done for n in notes]
 
 
 def _point_checks(args) -> tuple:
@@ -181,6 +189,8 @@ def _point_checks(args) -> tuple:
     cell = p["cell"]
     rows, notes = [], []
     row = lambda what, v, ref, ok, ratio: rows.append((stage, pt.name, what, v, ref, ok, ratio))
+    nan = float("nan")
+    lack = lambda what: row(f"MISSING {what}", nan, nan, False, nan)
     cond = suite.conditions(table, pt)
     cond_dut = replace(cond, klu=stage == "post",       # KLU on the extracted DUT (not for .noise)
                        nodeset=suite.nodeset_of(p["runs"], stage, pt.name))    # the benches' op
@@ -193,9 +203,12 @@ def _point_checks(args) -> tuple:
     tr, nz = r[f"{pt.name}/tran"], r.get(f"{pt.name}/noise")
     dut = dut_of(p, stage, pt)
     if not tr["pulse"] and railed(tr, pt.vdd_V):
-        # no pulse: the CSA sits at a rail, where no small-signal model holds;
-        # the rail itself is the independent evidence
-        row("gain mV/fC (no pulse, csa railed)", tr["gain"] * 1e-12, tr["v_csa"], True, float("nan"))
+        # no pulse: the CSA sits at a rail, where no small-signal model holds; the
+        # rail is the independent evidence: what gain the bench still read must be
+        # nil (ratio: the gain read over RAIL_GAIN_MAX)
+        g = abs(tr["gain"]) if isinstance(tr.get("gain"), (int, float)) and math.isfinite(tr["gain"]) else nan
+        row("gain mV/fC (no pulse, csa railed)", tr["gain"] * 1e-12, tr["v_csa"], g <= RAIL_GAIN_MAX,
+            g / RAIL_GAIN_MAX)
     else:
         ac = analytic.ac_impulse(dut, cell, d / "ac", pt.sections, cond_dut)
         row("gain mV/fC vs AC impulse", tr["gain"] * 1e-12, ac["gain"] * 1e-12, *check_gain_ac(tr, ac))
@@ -207,6 +220,8 @@ def _point_checks(args) -> tuple:
         else:
             notes.append(f"{stage} {pt.name}: hand gain not applied, {', '.join(off)} out of saturation")
     if nz is None:          # a post-layout leakage point: its transient only
+        if not (stage == "post" and pt.role == "leakage"):
+            lack(f"noise record ({stage})")
         return rows, notes
     run_dir = Path(p["runs"]) / stage / pt.name
     row("noise uV rms", nz["onoise_total"] * 1e6, enc_from_spectrum(run_dir / "noise") * 1e6,
@@ -242,6 +257,8 @@ def _point_checks(args) -> tuple:
                                     [n for n, _ in hr["tightest"]], pt.sections, cond_pre)
             for n, (vm, vn) in xs.items():
                 row(f"V_DS of {n} V (headroom)", vm, vn, *agree(vm, vn, VDS_TOL))
+        elif pt.role != "leakage":
+            lack(f"headroom record ({p['headroom']})")
     pw = b.run_power(dut, cell, d / "power", pt.sections, cond_dut)
     row("power mW", tr["power"] * 1e3, pw["power"] * 1e3, *check_power(tr, pw))
     if stage == "pre":
@@ -252,6 +269,8 @@ def _point_checks(args) -> tuple:
         if bdc:
             row("bias block supply uA (system vs own)", tr["idd_bias"] * 1e6, bdc["idd"] * 1e6,
                 *agree(tr["idd_bias"], bdc["idd"], BIAS_SHARE_TOL))
+        else:
+            lack(f"bias block DC record at {pt.name}")
     typ = pt.name == table.typical().name
     if typ:
         enc = nz["onoise_total"] / (tr["gain"] * b.Q_E)

@@ -19,7 +19,9 @@ from . import headroom, suite
 
 
 def _judge(table, point, vals: dict) -> list:
-    """(row, value, verdict) per binding row: "ok", "explained" (doc/adr) or "FAIL"."""
+    """(row, value, verdict) per binding row: "ok", "explained" (a measured miss that
+    doc/adr explains) or "FAIL"; a value never measured (None, NaN) is a FAIL whatever
+    an ADR says: an explanation covers a figure, not a missing one."""
     out = []
     for row in table.binding():
         if not row.gated:
@@ -29,7 +31,8 @@ def _judge(table, point, vals: dict) -> list:
             src = vals.get(row.derived_from)
             v = check.FORMULAS[row.formula](src, row) if check._finite(src) and src > 0 else None
         ok, _ = check.judge(row, v)
-        out.append((row.key, v, "ok" if ok else ("explained" if row.explanation(point) else "FAIL")))
+        measured = check._finite(v) or (isinstance(v, (list, tuple)) and all(check._finite(x) for x in v))
+        out.append((row.key, v, "ok" if ok else ("explained" if measured and row.explanation(point) else "FAIL")))
     return out
 
 

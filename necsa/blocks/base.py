@@ -117,14 +117,13 @@ class Block:
 
     def faults_section(self, p: dict) -> tuple:
         """The report's table of the planted faults (faults.txt) and whether every
-        fault of the request was caught (a build without the faults step's record
-        lists each fault's item as not built instead)."""
+        fault of the request was caught; a build without the faults step's record
+        fails (and lists each fault's item as not built)."""
         res = load(Path(p["dir"]) / "faults.json")
         txt = Path(p["dir"]) / "faults.txt"
         if not res or not txt.exists():
-            # the faults step did not run into this build: its items stand on the unmet list
-            return ["### Planted faults", "", f"no planted-fault record in this build ({Path(p['dir']) / 'faults.json'})",
-                    ""], True
+            return ["### Planted faults", "", f"MISSING: no planted-fault record in this build "
+                    f"({Path(p['dir']) / 'faults.json'}): the gate cannot pass", ""], False
         return ["### Planted faults (spec/faults.toml, each on a copy through its gate beside the clean case)", "",
                 "```", txt.read_text().rstrip(), "```", ""], faults_ok(res)
 

@@ -195,8 +195,11 @@ class Bias(Block):
     def sections(self, p, table):
         raw = load(p["raw"])
         md, ok = [], True
-        if raw.get("pre"):
-            ok &= raw["pre"]["short_check"]["ok"]
+        if not raw.get("pre") or "short_check" not in raw["pre"]:
+            md += [f"MISSING: the pre-layout benches' record or its short-set check ({p['raw']})", ""]
+            ok = False
+        else:
+            ok &= raw["pre"]["short_check"]["ok"] is True
             md += ["### Tap currents, start-up and drift", "", "```",
                    "\n".join(tap_table(raw, table) + [""] + startup_table(raw, table) + [""]
                              + drift_table(raw, table) + [""] + [short_set_text(raw["pre"]["short_check"])]),
@@ -229,14 +232,19 @@ def short_set_check(recs: list, table) -> dict:
             worst[row.key][side] = {"point": name, "value": vals[name][row.key]}
     short = {q.name for q in table.short_set()}
     missing = sorted({w["point"] for sides in worst.values() for w in sides.values()} - short)
-    return {"worst": worst, "missing": missing, "ok": not missing}
+    # a grid point a binding grid row was not measured at: the worst cannot be known
+    unmeasured = sorted(f"{row.key}@{n}" for row in rows for n in grid if (row.key, n) not in cases)
+    return {"worst": worst, "missing": missing, "unmeasured": unmeasured, "ok": not missing and not unmeasured}
 
 
 def short_set_text(sc: dict) -> str:
     lines = ["worst grid points this run (each binding grid row, each side) and [pvt.short] of spec/bias.toml:"]
     for row, sides in sc["worst"].items():
         lines += [f"  {row} {side}: {w['point']} ({w['value']:.4g})" for side, w in sides.items()]
-    lines.append("short set holds them all" if sc["ok"] else f"short set MISSES {', '.join(sc['missing'])}")
+    if sc.get("unmeasured"):
+        lines.append(f"NOT MEASURED at {len(sc['unmeasured'])} grid entries (first {sc['unmeasured'][0]}): "
+                     f"the worst points cannot be known")
+    lines.append("short set holds them all" if sc["ok"] else f"short set MISSES {', '.join(sc['missing']) or '-'}")
     return "\n".join(lines)
 
 

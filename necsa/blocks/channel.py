@@ -128,35 +128,57 @@ class Channel(Block):
         print("\n".join(window.report_lines(res)))
         return res
 
+    def headroom_gate(self, p, table) -> tuple:
+        """The headroom rule at every short-set point of both stages (headroom.json):
+        (report lines, ok); a missing file or stage fails."""
+        from ..benches import headroom
+        hr = {k: v for k, v in load(p["headroom"]).items() if not k.startswith("_")}
+        lack = [st for st in ("pre", "post") if not hr.get(st)]
+        lines = [ln for st, res in hr.items() for ln in headroom.report_lines(res, st, table.headroom_min_V)]
+        want = {pt.name for pt in table.short_set()}
+        lack += [f"{st} {n}" for st, res in hr.items() for n in sorted(want - set(res))]
+        lines += [f"MISSING: headroom {x} ({p['headroom']}): the headroom gate cannot pass" for x in lack]
+        ok = not lack and all(r["ok"] for res in hr.values() for r in res.values())
+        return lines, ok
+
     def sections(self, p, table):
-        from ..benches import headroom, leakage, window
+        """The channel's report sections and their gates; each gate whose record is
+        missing fails, naming the file (headroom, ENC fit, planted faults, window)."""
+        from ..benches import leakage, window
         raw = load(p["raw"])
         md, ok = [], True
-        if raw.get("pre"):
+        if not raw.get("pre"):
+            md += [f"MISSING: the pre-layout benches' record ({p['raw']})", ""]
+            ok = False
+        else:
             md += ["### Detector leakage (typical point, and 1 nA at every short-set point)", "",
                    "```", leakage.table_text(raw["pre"], table, raw.get("post")), "```", ""]
-        hr = {k: v for k, v in load(p["headroom"]).items() if not k.startswith("_")}
-        if hr:
-            lines = [ln for st, res in hr.items() for ln in headroom.report_lines(res, st, table.headroom_min_V)]
-            ok &= all(r["ok"] for res in hr.values() for r in res.values())
-            md += ["### Headroom (doc/adr/0010)", "", "```", "\n".join(lines), "```", ""]
+        lines, hok = self.headroom_gate(p, table)
+        ok &= hok
+        md += ["### Headroom (doc/adr/0010)", "", "```", "\n".join(lines), "```", ""]
         if raw.get("pre"):
             md += ["### Power with the bias share (system bench: the channel's own supply + a quarter of the "
                    "bias block's)", "", "```", "\n".join(power_lines(raw, table)), "```", ""]
         fit = load(p["dir"] / "enc_fit.json")
         if fit:
             from ..benches import enc_fit
-            ok &= fit["ok"]
+            ok &= fit.get("ok") is True
             md += ["### ENC over peaking time (R_c and R_f2 scaled together; Acceptance, item 1)", "",
                    "```", "\n".join(enc_fit.report_lines(fit)), "```", ""]
+        else:
+            md += [f"MISSING: the ENC fit ({p['dir'] / 'enc_fit.json'})", ""]
+            ok = False
         sec, fok = self.faults_section(p)
         md += sec
         ok &= fok
         w = load(p["dir"] / "window.json")
         if w:
-            ok &= w["ok"]
+            ok &= w.get("ok") is True
             md += ["### Tap-current window (spec/bias.toml [rows.tap_current]; doc/adr/0012)", "",
                    "```", "\n".join(window.report_lines(w)), "```", ""]
+        else:
+            md += [f"MISSING: the window bench ({p['dir'] / 'window.json'})", ""]
+            ok = False
         return md, ok
 
     def pvt(self, p, table):

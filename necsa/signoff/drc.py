@@ -4,14 +4,16 @@
     res = run_drc("build/x/mirror_amp.gds", "build/x/drc")
     res.count, res.by_rule, res.clean
 
-The verdict is the number of <item> entries in the result databases (.lyrdb),
-never the script's exit code; a run that leaves no .lyrdb is an error.
+The verdict is the number of items in the result databases (.lyrdb, read with
+klayout.rdb), held against the script's exit code: the kit's runner exits 0 when
+clean and 1 on violations, so any other code, 1 with no item or 0 with items, a
+run that leaves no .lyrdb, a database that does not load or lists no rule (or,
+with --antenna, no antenna rule) is an error, never a pass.
 Density is off (`--no_density`): a lone block has no fill, density belongs to
 the finished tile. The antenna rules are on (`--antenna`) by default.
 """
 import subprocess
 import time
-import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -45,24 +47,55 @@ class DrcResult:
         return f"DRC {self.count} items ({rules})"
 
 
+def _load(path):
+    """A .lyrdb through klayout.rdb, and {category id: name} over its category tree."""
+    import klayout.rdb as rdb
+    p = Path(path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise DrcError(f"DRC result database {p} is missing or empty")
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(p))
+    except Exception as e:          # klayout.rdb raises RuntimeError on a truncated or garbled file
+        raise DrcError(f"DRC result database {p} does not load: {e}") from None
+    names = {}
+
+    def walk(c):
+        names[c.rdb_id()] = c.name().strip().strip("'\"")
+        for s in c.each_sub_category():
+            walk(s)
+    for c in db.each_category():
+        walk(c)
+    return db, names
+
+
 def count_lyrdb(path) -> dict:
-    """rule name -> number of items in one .lyrdb (XML)."""
-    root = ET.parse(str(path)).getroot()
+    """rule name -> number of items in one .lyrdb; an item of no known rule is an error."""
+    db, names = _load(path)
     out = {}
-    items = root.find("items")
-    if items is None:
-        return out
-    for it in items.findall("item"):
-        cat = (it.findtext("category") or "?").strip().strip("'\"")
+    for it in db.each_item():
+        cat = names.get(it.category_id())
+        if cat is None:
+            raise DrcError(f"{path}: an item of an unknown category {it.category_id()}")
         out[cat] = out.get(cat, 0) + 1
     return out
 
 
 def categories(path) -> list:
-    """Every rule (category) name a .lyrdb lists, with or without items."""
-    root = ET.parse(str(path)).getroot()
-    cats = root.find("categories")
-    return [] if cats is None else [(c.findtext("name") or "").strip().strip("'\"") for c in cats.iter("category")]
+    """Every rule (category) name a .lyrdb lists, with or without items; none is an error."""
+    _, names = _load(path)
+    if not names:
+        raise DrcError(f"{path} lists no rule: the deck checked nothing")
+    return sorted(set(names.values()))
+
+
+def verdict_with_exit(count: int, returncode: int, where: str = "") -> None:
+    """The kit runner exits 0 clean and 1 on violations: anything else, or a code that
+    disagrees with the items counted, is an error (a crash is never a pass)."""
+    if returncode not in (0, 1):
+        raise DrcError(f"DRC runner exited {returncode} {where}: a crash, not a verdict")
+    if (returncode == 1) != (count > 0):
+        raise DrcError(f"DRC runner exited {returncode} but the databases hold {count} items {where}")
 
 
 # KLayout's flat mode for the kit deck: a block is one level of PCell instances, so
@@ -103,6 +136,7 @@ def run_drc(gds, run_dir, topcell=None, extra_args=(), antenna=True) -> DrcResul
         for k, v in count_lyrdb(db).items():
             by_rule[k] = by_rule.get(k, 0) + v
     rules = sorted({c for db in dbs for c in categories(db)})
+    verdict_with_exit(sum(by_rule.values()), p.returncode, f"in {run_dir}")
     if antenna and not any(c.startswith("Ant.") for c in rules):
         # the kit runner merges the antenna deck into the full database: no Ant.*
         # category there means the antenna rules never ran

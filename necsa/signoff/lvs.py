@@ -818,10 +818,15 @@ def body_check(pairs, bodies, dbu, params, probes):
 
 # -------------------------------------------------------------- run
 def _differs(d):
+    """The compared parameters that differ between the layout and schematic device of a
+    pair; a parameter present on one side only differs too (it cannot be compared)."""
+    if not (d.get("lay") and d.get("sch")):
+        return []          # a device on one side only: its status says so
     bad = []
     for k in d.get("keys", []):
         a, b = d["lay"].get(k), d["sch"].get(k)
         if a is None or b is None:
+            bad.append(k)
             continue
         if abs(a - b) > 1e-6 * max(1.0, abs(a), abs(b)):
             bad.append(k)

@@ -65,6 +65,10 @@ from pathlib import Path
 from necsa import ROOT, timing
 from necsa.kit import KIT_NAME, NoKit, have_tool, kit_dir, tool_env
 
+class PexError(RuntimeError):
+    """The extraction cannot stand as a post-layout netlist: its pieces do not add up."""
+
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 RES_MODELS = {"rppd", "rhigh", "rsil"}
 CAP_MODELS = {"cap_cmim"}
@@ -171,10 +175,10 @@ def parse_subckt(text: str, cell: str):
         if c in "rc" and len(tok) == 4 and "=" not in tok[3]:
             try:
                 spice_num(tok[3])
-                elements.append((tok[0], tok[1], tok[2], tok[3]))
-                continue
             except ValueError:
-                pass
+                raise ValueError(f"unparsable value in .SUBCKT {cell}: {line}") from None
+            elements.append((tok[0], tok[1], tok[2], tok[3]))
+            continue
         if c in "mrcxd":
             name, nodes, model, params = _split_device(tok)
             devices.append({"name": name, "nodes": nodes, "model": model.lower(), "params": params})
@@ -609,14 +613,20 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         cands = [e for e in by_sig.get(sig, []) if e["name"] not in used]
         fingers = sorted(fingers, key=lambda d: d["name"])
         fw = [metres(f["params"]["w"]) * spice_num(f["params"].get("m", "1")) for f in fingers]
-        i = 0
+        free = list(range(len(fingers)))
         for e in cands:
             target = e["w"] * e["m"]
+            # the device's own fingers first (its finger width w / ng): two devices on the
+            # same nets and L (the dummies of two groups on one rail) keep their own
+            own = e["w"] / max(1, int(e.get("ng") or 1))
+            order = sorted(free, key=lambda k: (abs(fw[k] - own) > 1e-9 * own, k))
             take, acc = [], 0.0
-            while i < len(fingers) and acc < target * (1 - 1e-6):
-                take.append((fingers[i], fw[i]))
-                acc += fw[i]
-                i += 1
+            for k in order:
+                if acc >= target * (1 - 1e-6):
+                    break
+                take.append((fingers[k], fw[k]))
+                acc += fw[k]
+                free.remove(k)
             if not take:
                 break
             used.add(e["name"])
@@ -642,7 +652,7 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
                                  "w_total_um": acc * 1e6, "l_um": metres(take[0][0]["params"]["l"]) * 1e6,
                                  "ng": e["ng"], "m_schematic": e["m"], "fingers": len(take),
                                  "layout": [f["name"] for f, _ in take]}
-        unmatched.extend(fingers[i:])
+        unmatched.extend(fingers[k] for k in free)
 
     # unmatched layout devices: as extracted
     for d in unmatched:
@@ -661,14 +671,13 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
         v = spice_num(val)
         na, nb = nodes.name(a), nodes.name(b)
         tag = re.sub(r"^[RrCc](ext)?_?", "", name)
+        if not v > 0:
+            # a parasitic R or C of zero or less is no extraction result: an error
+            raise PexError(f"{kpex_netlist}: parasitic {name} {a} {b} {val} is not positive")
         if name[0] in "Rr":
-            if v <= 0:
-                v, val, r_clamped = 1e-3, "1m", r_clamped + 1
             par.append(f"Rpar_{tag} {na} {nb} {val}")
             n_r += 1
         else:
-            if v <= 0:
-                continue
             A, B = nodes.net_of(a), nodes.net_of(b)
             if A != B:
                 cap_pairs[tuple(sorted((A, B)))] += v
@@ -793,8 +802,60 @@ def extract(gds: Path, cell: str, schematic_cdl: Path, run_dir: Path, tie: dict 
                       ground=ground, header=f"kpex: {cmd_txt}",
                       bent_l=bent_rppd_probe(Path(schematic_cdl), run_dir), decouple_below=decouple_below)
     summary["kpex"] = {"cmd": cmd_txt, "seconds": r["seconds"], "netlist": str(r["netlist"]),
-                       "log": str(r["log"]), "lvs_match": r["lvs_match"], "version": _kpex_version()}
+                       "log": str(r["log"]), "lvs_match": r["lvs_match"], "version": _kpex_version(),
+                       "lvs_note": "kpex's own LVS runs without combining fingers and reports a mismatch on "
+                                   "every clean block: recorded, not a gate (the kit LVS of the sign-off is)"}
+    summary["library_read"] = library_check(r["netlist"], cell)
     summary_path(out).write_text(json.dumps(summary, indent=1, sort_keys=True))
+    bad = extraction_failures(summary)
+    if bad:
+        raise PexError(f"extraction of {cell} ({out}) fails: " + "; ".join(bad))
+    return out
+
+
+def extraction_failures(summary: dict) -> list:
+    """What fails an extraction: a schematic device missing from it, a layout device
+    paired with none, a geometry that differs from the schematic's, a clamped R, a
+    netlist that klayout.db reads otherwise than this module (library_check)."""
+    out = []
+    for k, what in (("missing_schematic", "schematic devices not extracted"),
+                    ("unmatched_layout", "layout devices paired with no schematic device"),
+                    ("geometry_mismatch", "geometry differs from the schematic")):
+        if summary.get(k):
+            out.append(f"{what}: {', '.join(summary[k][:5])}")
+    if summary.get("r_clamped"):
+        out.append(f"{summary['r_clamped']} parasitic R clamped")
+    lib = summary.get("library_read")
+    if not lib or not lib.get("ok"):
+        out.append(f"klayout.db reads the extracted netlist otherwise: {lib}")
+    return out
+
+
+def library_check(netlist: Path, cell: str) -> dict:
+    """The extracted netlist read by klayout.db's NetlistSpiceReader too: it must load,
+    hold `.SUBCKT cell`, and give the same number of R and C elements and of kit device
+    instances as parse_subckt (a line one reader drops or rejects is an error)."""
+    import klayout.db as kdb
+    text = Path(netlist).read_text()
+    try:
+        pins, devs, elems = parse_subckt(text, cell)
+    except ValueError as e:
+        return {"ok": False, "why": f"necsa's reader: {e}"}
+    nl = kdb.Netlist()
+    try:
+        nl.read(str(netlist), kdb.NetlistSpiceReader())
+    except Exception as e:
+        return {"ok": False, "why": f"klayout.db's reader: {e}"}
+    c = nl.circuit_by_name(cell.upper()) or nl.circuit_by_name(cell)
+    if c is None:
+        return {"ok": False, "why": f"klayout.db finds no .SUBCKT {cell}"}
+    n_rc = sum(1 for d in c.each_device() if d.device_class().name in ("RES", "CAP"))
+    n_x = sum(1 for _ in c.each_subcircuit())
+    n_dev = sum(1 for d in devs if d["name"][:1] in "Xx")
+    out = {"ok": n_rc == len(elems) and n_x == n_dev and c.pin_count() == len(pins),
+           "elements": [len(elems), n_rc], "instances": [n_dev, n_x], "pins": [len(pins), c.pin_count()]}
+    if not out["ok"]:
+        out["why"] = "the two readers disagree on the counts (necsa, klayout.db)"
     return out
 
 

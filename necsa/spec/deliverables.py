@@ -130,7 +130,11 @@ class _Run:
         """None when p exists and is of this run, else why not."""
         if not p.exists():
             return f"{self._rel(p)} missing"
-        if self.started is not None and p.stat().st_mtime < self.started - SLACK_S:
+        if p.is_file() and p.stat().st_size == 0:
+            return f"{self._rel(p)} empty"
+        if self.started is None:
+            return f"{self._rel(p)}: no run.json, so no run start to hold it against (a stale file never counts)"
+        if p.stat().st_mtime < self.started - SLACK_S:
             return f"{self._rel(p)} older than this run"
         return None
 

@@ -135,6 +135,10 @@ def parse(text: str) -> Request:
     for item in _list_after(text, r"Stretch rows\b.*:$"):
         b.rows.append(parse_row(item, "stretch"))
     for r in b.rows:
+        if r.kind == "binding" and r.sense == "measure":
+            raise ValueError(f"binding row without a figure the parser reads: {r.text!r} (a binding row "
+                             f"must be judged, never only measured)")
+    for r in b.rows:
         if r.sense == "":
             word = r.name.split()[0]
             ref = [x for x in b.binding() if x.name.split()[0] == word
