@@ -337,3 +337,37 @@ def test_bias_short_set_check_with_a_grid_point_unmeasured_fails():
     sc = short_set_check([x for x in good if not (x["corner"] == gone and x["row"] == rows[0].key)], t)
     assert not sc["ok"] and sc["unmeasured"] == [f"{rows[0].key}@{gone}"]
     assert "NOT MEASURED" in short_set_text(sc)
+
+
+@pytest.mark.parametrize("name", ["faults.json", "enc_fit.json", "window.json", "headroom.json", "raw.json",
+                                  "matching.json", "signoff.json"])
+def test_a_garbled_record_of_this_run_fails_naming_it(flow_run, bias_run, tmp_path, name):
+    """A record cut short (as a killed step leaves it): the report's gates refuse it,
+    naming the file, instead of reading it as absent or empty."""
+    from necsa.blocks.base import RecordError, paths
+    from necsa.blocks.channel import BLOCK
+    from necsa.flow import signoff_failures
+    root = _copy_build(flow_run, bias_run, tmp_path)
+    p = paths(root, "channel")
+    _truncate(p["dir"] / name, 0.5)
+    with pytest.raises(RecordError, match=name.replace(".", r"\.")):
+        BLOCK.sections(p, CHANNEL)
+        signoff_failures(p)
+
+
+def test_extracted_netlist_values_held_element_by_element(monkeypatch, tmp_path):
+    """library_check reads every R, C and kit device with klayout.db too and compares
+    the values in file order: a reader that took one value wrong (planted here in
+    necsa's number parser, on a copy of the module's function) is caught and named."""
+    from necsa.signoff import pex
+    net = tmp_path / "t.spice"
+    net.write_text(".SUBCKT t a b vss\nX$1 a b vss vss sg13_lv_nmos w=1.6e-05 l=1e-06\n"
+                   "X$2 a b vss rppd w=5e-07 l=1e-05 ps=0 b=3 m=1\nRred_1 a b 216.5\nCred_1 a vss 0.0068f\n.ENDS t\n")
+    assert pex.library_check(net, "t")["ok"]
+    real = pex.spice_num
+    monkeypatch.setattr(pex, "spice_num", lambda s: 2 * real(s) if str(s) == "0.0068f" else real(s))
+    r = pex.library_check(net, "t")
+    assert not r["ok"] and "element 1" in r["why"], r
+    monkeypatch.setattr(pex, "spice_num", lambda s: real(s) + (1e-9 if str(s) == "1e-06" else 0))
+    r = pex.library_check(net, "t")
+    assert not r["ok"] and "element 2" in r["why"], r

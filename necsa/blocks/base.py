@@ -56,8 +56,20 @@ def save(path: Path, key: str, value) -> None:
     path.write_text(json.dumps(data, indent=1, default=float))
 
 
+class RecordError(RuntimeError):
+    """A record of the run that is there but cannot be read: the step reading it fails."""
+
+
 def load(path: Path) -> dict:
-    return json.loads(Path(path).read_text()) if Path(path).exists() else {}
+    """A JSON record of the run ({} when absent, which each gate reads as missing); a
+    record that is empty, truncated or garbled is an error naming the file."""
+    p = Path(path)
+    if not p.exists():
+        return {}
+    try:
+        return json.loads(p.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise RecordError(f"{p} is not a readable record ({e}): rerun the step that writes it") from None
 
 
 def faults_ok(res: dict) -> bool:

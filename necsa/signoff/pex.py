@@ -43,6 +43,11 @@ own LVS runs without combining and then often pairs no internal net), falling ba
 kpex's LVS cross-reference. The substrate (`sub!`, when no tap ties it) is never paired
 implicitly: pass tie={'sub!': 'VSS'}. Flat cells only (kit devices, no X instances).
 
+Every extracted netlist is read twice: by this module's tokenizer (names, nodes,
+parameters) and by klayout.db's NetlistSpiceReader, whose every R, C and kit-device
+value must agree in file order (library_check); extract() fails on any disagreement,
+on a geometry mismatch, a device missing on one side or a parasitic of zero or less.
+
 Resistors and MIM caps are matched one to one (model, nets, w); the extracted geometry is
 written, and a length/area that differs from the schematic is listed under
 `geometry_mismatch` in the summary (as are MOS whose finger W does not add up). rppd's
@@ -832,30 +837,57 @@ def extraction_failures(summary: dict) -> list:
 
 
 def library_check(netlist: Path, cell: str) -> dict:
-    """The extracted netlist read by klayout.db's NetlistSpiceReader too: it must load,
-    hold `.SUBCKT cell`, and give the same number of R and C elements and of kit device
-    instances as parse_subckt (a line one reader drops or rejects is an error)."""
+    """The extracted netlist read by klayout.db's NetlistSpiceReader too, element by
+    element: it must load and hold `.SUBCKT cell` with as many pins, and every R and C
+    value and every kit device's w, l (and rppd's b) that parse_subckt reads must be the
+    value klayout.db reads on the same line, in file order. A line one reader rejects,
+    drops or reads otherwise is an error. (The names are taken from parse_subckt:
+    klayout.db upper-cases them and drops the escapes kpex writes.)"""
     import klayout.db as kdb
     text = Path(netlist).read_text()
     try:
         pins, devs, elems = parse_subckt(text, cell)
     except ValueError as e:
         return {"ok": False, "why": f"necsa's reader: {e}"}
+    kit = {m.upper() for m in MOS_MODELS | RES_MODELS | CAP_MODELS}
+    seen = []
+
+    class Delegate(kdb.NetlistSpiceReaderDelegate):
+        def wants_subcircuit(self, name):
+            return name.upper() in kit
+
+        def element(self, circuit, el, name, model, value, nets, params):
+            if circuit.name.upper() == cell.upper():
+                seen.append((el.upper(), model.upper(), value, {k.lower(): v for k, v in dict(params).items()}))
+            return True
+
     nl = kdb.Netlist()
     try:
-        nl.read(str(netlist), kdb.NetlistSpiceReader())
+        nl.read(str(netlist), kdb.NetlistSpiceReader(Delegate()))
     except Exception as e:
         return {"ok": False, "why": f"klayout.db's reader: {e}"}
     c = nl.circuit_by_name(cell.upper()) or nl.circuit_by_name(cell)
     if c is None:
         return {"ok": False, "why": f"klayout.db finds no .SUBCKT {cell}"}
-    n_rc = sum(1 for d in c.each_device() if d.device_class().name in ("RES", "CAP"))
-    n_x = sum(1 for _ in c.each_subcircuit())
-    n_dev = sum(1 for d in devs if d["name"][:1] in "Xx")
-    out = {"ok": n_rc == len(elems) and n_x == n_dev and c.pin_count() == len(pins),
-           "elements": [len(elems), n_rc], "instances": [n_dev, n_x], "pins": [len(pins), c.pin_count()]}
-    if not out["ok"]:
-        out["why"] = "the two readers disagree on the counts (necsa, klayout.db)"
+    mine = [("R" if n[0] in "Rr" else "C", "", spice_num(v), {}) for n, _, _, v in elems]
+    mine += [("X", d["model"].upper(), 0.0, {k: spice_num(d["params"][k]) for k in ("w", "l", "b")
+                                             if k in d["params"]}) for d in devs if d["name"][:1] in "Xx"]
+    theirs = [s for s in seen if s[0] in "RC"] + [s for s in seen if s[0] == "X"]
+    out = {"pins": [len(pins), c.pin_count()], "elements": [len(elems), sum(s[0] in "RC" for s in seen)],
+           "instances": [sum(d["name"][:1] in "Xx" for d in devs), sum(s[0] == "X" for s in seen)]}
+    why = None
+    if len(pins) != c.pin_count() or len(mine) != len(theirs):
+        why = "the two readers disagree on the counts (necsa, klayout.db)"
+    else:
+        close = lambda a, b: abs(a - b) <= 1e-9 * max(abs(a), abs(b), 1e-30)
+        for k, (a, b) in enumerate(zip(mine, theirs)):
+            if a[0] != b[0] or a[1] != b[1] or not close(a[2], b[2] if a[0] != "X" else 0.0) or \
+                    any(not close(v, b[3].get(p, float("nan"))) for p, v in a[3].items()):
+                why = f"element {k}: necsa reads {a}, klayout.db {b}"
+                break
+    out["ok"] = why is None
+    if why:
+        out["why"] = why
     return out
 
 

@@ -166,7 +166,13 @@ report is `build/report.md`. The steps, per block:
      reason, whenever their gate misses them. A fault's other gates must pass the copy (LVS alone for the size
      and port faults, the layout check alone for the swapped units and rings).
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
-   TICER-reduced below 1 ns), then one netlist per wire-RC corner.
+   TICER-reduced below 1 ns), then one netlist per wire-RC corner. The extraction
+   fails on a schematic device not extracted, a layout device paired with none, a
+   geometry that differs from the schematic's, a parasitic of zero or less, or a
+   netlist that klayout.db's own reader reads otherwise, element by element
+   (`necsa/signoff/pex.py`, `library_check`). kpex's own LVS verdict is recorded
+   but gates nothing: its deck compares without combining fingers and reports a
+   mismatch on every clean block; the sign-off's kit LVS is the gate.
 7. **post**: the short set of PVT points on the extracted netlist, each point
    with its wire-RC corner (the channel: its headroom bench too; the bias block:
    its start-up runs and drift temperatures too).
@@ -273,6 +279,16 @@ which of them the run built, and then ONE unmet list:
   an entry, a missed figure or an item not built.
 
 Stretch rows are printed and gate nothing.
+
+**A gate that cannot run fails.** A missing, empty or truncated record (the
+sign-off, the layout check, headroom per stage and point, the ENC fit, the window
+bench, the planted faults, the benches' raw record), a result database that does not
+load, a tool that exits otherwise than its verdict, a point, stage, Monte Carlo run or
+start-up run a check expects and does not find: each fails its gate with the name of
+what is missing, and every gate reaches the main job's exit status. The tests plant
+these on copies of the run's outputs (`tests/test_gates_closed.py`), hold every
+worst, least or greatest value on unequal inputs in both orders (`tests/test_orders.py`)
+and every gate edge with a case just past it on each side (`tests/test_edges.py`).
 
 ## Make targets
 - `make flow`: the main job (`BUILD=dir` picks the build folder, default `build`).
