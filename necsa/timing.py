@@ -66,8 +66,12 @@ def summary(build: Path) -> dict:
     build = Path(build)
     log = build / "timing.jsonl"
     steps = {}
-    for line in log.read_text().splitlines() if log.exists() else []:
-        r = json.loads(line)
+    for k, line in enumerate(log.read_text().splitlines() if log.exists() else []):
+        try:
+            r = json.loads(line)
+            r["step"], r["bench"], r["s"], r["runs"]
+        except (json.JSONDecodeError, KeyError, TypeError) as e:
+            raise ValueError(f"{log} line {k + 1} is not a timing record ({e}): {line[:120]!r}") from None
         st = steps.setdefault(r["step"], {"wall_s": 0.0, "runs": 0, "sim_s": 0.0, "benches": {}})
         if r["bench"] == "(step wall)":
             st["wall_s"] += r["s"]

@@ -371,3 +371,36 @@ def test_extracted_netlist_values_held_element_by_element(monkeypatch, tmp_path)
     monkeypatch.setattr(pex, "spice_num", lambda s: real(s) + (1e-9 if str(s) == "1e-06" else 0))
     r = pex.library_check(net, "t")
     assert not r["ok"] and "element 2" in r["why"], r
+
+
+def test_lvs_that_crashes_fails(monkeypatch, tmp_path, flow_run):
+    """The kit's LVS runner exits 0 on a match and a mismatch: another code is a crash,
+    even with a database left over from before (here: a copy of this run's)."""
+    from necsa import kit
+    from necsa.signoff import lvs
+    src = sorted((flow_run["dir"] / "lvs").glob("*.lvsdb"))[0]
+    real = lvs.subprocess.run
+
+    def fake(cmd, **kw):
+        if any("run_lvs" in str(x) for x in cmd):
+            shutil.copy(src, Path(kw["cwd"]) / src.name)
+            return subprocess.CompletedProcess(cmd, 3, "", "Traceback: boom")
+        return real(cmd, **kw)
+    monkeypatch.setattr(lvs.subprocess, "run", fake)
+    monkeypatch.setattr(kit, "tool_env", kit.tool_env)
+    cache = flow_run["runs"] / "faults" / "rppd_cache.json"        # the run's rppd probes: no probe run here
+    with pytest.raises(lvs.LvsError, match="exited 3"):
+        lvs.run_lvs(flow_run["gds"], flow_run["cdl"], tmp_path / "lvs", rppd_cache=shutil.copy(cache, tmp_path))
+
+
+def test_timing_log_with_a_garbled_line_fails(tmp_path):
+    from necsa import timing
+    log = tmp_path / "timing.jsonl"
+    log.write_text('{"step": "a/b", "bench": "tran", "s": 1.0, "runs": 1}\n')
+    assert timing.summary(tmp_path)["total_runs"] == 1
+    log.write_text('{"step": "a/b", "bench": "tran", "s": 1.0, "runs": 1}\n{"step": "a/b", "bench": "tr\n')
+    with pytest.raises(ValueError, match="line 2 is not a timing record"):
+        timing.summary(tmp_path)
+    log.write_text('{"step": "a/b", "bench": "tran", "s": 1.0}\n')
+    with pytest.raises(ValueError, match="line 1"):
+        timing.summary(tmp_path)

@@ -9,7 +9,8 @@
 
 The verdict comes from the .lvsdb cross-reference (KLayout's own circuit
 status, read with klayout.db in the kit's Python), never from the script's exit
-code (it exits 0 on a mismatch) nor from its printed summary.
+code (it exits 0 on a mismatch) nor from its printed summary; an exit code other
+than 0 is a crash and an error, as is a run that leaves no .lvsdb.
 --ignore_top_ports_mismatch is never used.
 
 Tolerance of the compare.  The kit deck sets none for MOS, rppd or cmim (only for
@@ -864,6 +865,10 @@ def run_lvs(gds, cdl, run_dir, topcell=None, rppd_cache=None, pins=None) -> LvsR
     dt = time.time() - t0
     timing.record("kit LVS", dt)
     (run_dir / "lvs_stdout.txt").write_text(p.stdout + "\n" + p.stderr)
+    if p.returncode != 0:
+        # the kit's runner exits 0 on a match and on a mismatch alike: anything else is a crash
+        raise LvsError(f"kit LVS exited {p.returncode} in {run_dir}: a crash, not a verdict:\n"
+                       f"{(p.stdout + p.stderr)[-3000:]}")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise LvsError(f"LVS left no .lvsdb in {run_dir} (rc {p.returncode}):\n{(p.stdout + p.stderr)[-3000:]}")
