@@ -31,6 +31,8 @@ from necsa.signoff import matching
 sys.path.insert(0, str(Path(__file__).parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from matched_toy import GROUPS, toy  # noqa: E402
+from test_lvs_rppd import _body_layout  # noqa: E402  (the straight rppd body drawn by hand)
+from test_matching import labelled_units  # noqa: E402  (the toy's units from their labels)
 
 # relative step past / inside an edge: far above float rounding and the judges' EPS
 # (1e-9), far below any other scale of the inputs
@@ -75,21 +77,6 @@ def test_row_tolerance_default_is_half_a_micron():
     assert inspect.signature(matching.rows_and_ends).parameters["row_tol_um"].default == 0.5
 
 
-def labelled_units(ly, cell) -> dict:
-    """{device: [(label, Activ box um)]}: the toy's units from their labels (each label
-    on the Activ box it sits on)."""
-    import klayout.db as kdb
-    activ = kdb.Region(cell.begin_shapes_rec(ly.layer(1, 0))).merged()
-    out = {}
-    for t, p in matching.read_labels(ly, cell):
-        hit = [q for q in activ.each() if q.inside(p)]
-        if hit:
-            b = hit[0].bbox()
-            out.setdefault(t.split("#")[0], []).append((t, [b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu,
-                                                             b.top * ly.dbu]))
-    return out
-
-
 def _toy_verdict(gds, extra_contacts=0):
     """verdict() of the toy, with extra_contacts Cont boxes added on the gn ring's
     bottom diffusion (the toy's ring: x0 = y0 = -1.5 um, diffusion from y0 - 1 to y0)."""
@@ -121,20 +108,6 @@ def test_guard_ring_contact_count_edge(tmp_path, faults, extra, contacts, ok):
 
 
 # ================================================================== 2. rppd body pieces
-def _body_layout(extra=()):
-    """A hand-drawn straight rppd body (w=1 um, l=10 um) with its two GatPoly ports,
-    plus extra (layer, Box) shapes."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.dbu = 0.001
-    c = ly.create_cell("t")
-    for (ln, dt), b in [((128, 0), kdb.Box(0, 0, 1000, 10000)), ((111, 0), kdb.Box(-200, -600, 1200, 10600)),
-                        ((14, 0), kdb.Box(-200, -600, 1200, 10600)), ((28, 0), kdb.Box(-200, 0, 1200, 10000)),
-                        ((5, 0), kdb.Box(0, -400, 1000, 0)), ((5, 0), kdb.Box(0, 10000, 1000, 10400))] + list(extra):
-        c.shapes(ly.layer(ln, dt)).insert(b)
-    return ly, c
-
-
 def _pair(name, lay_id):
     below = [[0, -0.005], [0, 0], [1, 0], [1, -0.005]]
     above = [[0, 10], [0, 10.005], [1, 10.005], [1, 10]]

@@ -15,7 +15,7 @@ from necsa import ROOT
 from necsa.spec import table as tablemod
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from test_single_item import _BiasChecks, _ChannelChecks, _lyrdb  # noqa: E402
+from test_single_item import _BiasChecks, _ChannelChecks, _lyrdb, fake_drc  # noqa: E402
 
 CHANNEL = tablemod.load(block="channel")
 
@@ -28,19 +28,7 @@ def _truncate(path: Path, keep=0.5):
 
 # ------------------------------------------------------------------ DRC
 def _fake_drc(monkeypatch, tmp_path, write, rc):
-    from necsa import kit
-    from necsa.signoff import drc
-
-    def fake_run(cmd, **kw):
-        write(Path(kw["cwd"]))
-        return subprocess.CompletedProcess(cmd, rc, "", "")
-    monkeypatch.setattr(kit, "kit_python", lambda: "python3")
-    monkeypatch.setattr(kit, "drc_script", lambda: tmp_path / "run_drc.py")
-    monkeypatch.setattr(kit, "tool_env", lambda: {})
-    monkeypatch.setattr(drc.subprocess, "run", fake_run)
-    gds = tmp_path / "necsa_channel.gds"
-    gds.write_bytes(b"")
-    return drc, gds
+    return fake_drc(monkeypatch, tmp_path, write, lambda: rc)
 
 
 @pytest.mark.parametrize("case,rc,why", [
@@ -404,3 +392,9 @@ def test_timing_log_with_a_garbled_line_fails(tmp_path):
     log.write_text('{"step": "a/b", "bench": "tran", "s": 1.0}\n')
     with pytest.raises(ValueError, match="line 1"):
         timing.summary(tmp_path)
+
+
+def test_spec_check_without_its_figures_fails(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "necsa.spec.check", str(tmp_path / "figures.json"),
+                        "--build", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 2 and "figures.json" in p.stderr, p.stderr[-500:]

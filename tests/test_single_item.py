@@ -640,26 +640,34 @@ def _lyrdb(path, items):
     return path
 
 
-@pytest.mark.parametrize("rule", ["NW.b", "M1.b", "M3.b", "Ant.b"])
-def test_drc_one_item_of_one_rule_among_clean_rules(monkeypatch, tmp_path, rule):
-    """run_drc's verdict from the result database: one item of one rule, every other
-    rule clean, fails (count 1) and names that rule; the same database without the
-    item is clean."""
+def fake_drc(monkeypatch, tmp_path, write, rc):
+    """run_drc with the kit's runner replaced: write(run folder) leaves its databases,
+    rc() its exit code; returns (the drc module, an empty GDS to run on)."""
     import subprocess
     from necsa import kit
     from necsa.signoff import drc
 
     def fake_run(cmd, **kw):
-        _lyrdb(Path(kw["cwd"]) / "necsa_channel_necsa_channel_full.lyrdb", planted)
-        return subprocess.CompletedProcess(cmd, 1 if planted else 0, "", "")     # the kit's runner: 1 on violations
-
+        write(Path(kw["cwd"]))
+        return subprocess.CompletedProcess(cmd, rc(), "", "")
     monkeypatch.setattr(kit, "kit_python", lambda: "python3")
     monkeypatch.setattr(kit, "drc_script", lambda: tmp_path / "run_drc.py")
     monkeypatch.setattr(kit, "tool_env", lambda: {})
     monkeypatch.setattr(drc.subprocess, "run", fake_run)
     gds = tmp_path / "necsa_channel.gds"
     gds.write_bytes(b"")
+    return drc, gds
+
+
+@pytest.mark.parametrize("rule", ["NW.b", "M1.b", "M3.b", "Ant.b"])
+def test_drc_one_item_of_one_rule_among_clean_rules(monkeypatch, tmp_path, rule):
+    """run_drc's verdict from the result database: one item of one rule, every other
+    rule clean, fails (count 1) and names that rule; the same database without the
+    item is clean."""
     planted = {rule: 1}
+    # the kit's runner exits 1 on violations
+    drc, gds = fake_drc(monkeypatch, tmp_path, lambda d: _lyrdb(d / "necsa_channel_necsa_channel_full.lyrdb", planted),
+                        lambda: 1 if planted else 0)
     assert drc.count_lyrdb(_lyrdb(tmp_path / "one.lyrdb", planted)) == {rule: 1}
     res = drc.run_drc(gds, tmp_path / "drc")
     assert not res.clean and res.count == 1 and res.by_rule == {rule: 1}
