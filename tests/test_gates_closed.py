@@ -398,3 +398,35 @@ def test_spec_check_without_its_figures_fails(tmp_path):
     p = subprocess.run([sys.executable, "-m", "necsa.spec.check", str(tmp_path / "figures.json"),
                         "--build", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert p.returncode == 2 and "figures.json" in p.stderr, p.stderr[-500:]
+
+
+def test_pvt_analysis_of_a_sweep_without_a_point_names_it(tmp_path):
+    """A sweep lacking one grid point: the analysis lists it and the report is refused
+    (the worst points cannot be known); a value not there is a miss on both sides."""
+    from necsa.benches import pvt
+    pts = {p.name: {r.key: (sum(r.limit) / 2 if isinstance(r.limit, list) else r.limit)
+                    for r in CHANNEL.binding() if r.gated} for p in CHANNEL.pvt_grid()}
+    assert pvt.analyse({"points": pts}, CHANNEL)["missing_points"] == []
+    gone = CHANNEL.pvt_grid()[11].name
+    short = {k: v for k, v in pts.items() if k != gone}
+    assert pvt.analyse({"points": short}, CHANNEL)["missing_points"] == [gone]
+    res = {"points": short, "headroom": {}, "seconds": 1, "cores": 1, "jobs": 1, "inl_fC": [1.0]}
+    with pytest.raises(ValueError, match=f"lacks 1 grid points of the spec \\(first {gone}\\)"):
+        pvt.write(res, CHANNEL, tmp_path / "out")
+    assert not list((tmp_path / "out").glob("*"))           # no report written
+
+
+def test_independent_checks_without_or_with_a_garbled_record(monkeypatch, tmp_path):
+    """The bias block's checks: no raw record lists both stages missing and fails; a
+    record cut short is an error naming the file."""
+    from necsa.benches import bias_checks as bc
+    from necsa.blocks.base import RecordError
+    c = _BiasChecks(tmp_path, monkeypatch)
+    c.install()
+    c.write()
+    _truncate(c.p["raw"], 0.5)
+    with pytest.raises(RecordError, match="raw.json"):
+        bc.report(c.p, tablemod.load(block="bias"))
+    c.p["raw"].unlink()
+    text, ok = bc.report(c.p, tablemod.load(block="bias"))
+    assert not ok and "MISSING the pre stage's record" in text and "MISSING the post stage's record" in text

@@ -414,11 +414,16 @@ def test_inl_from_meas_largest_residual_both_orders():
 
 # ------------------------------------------------------------ 9. pvt.analyse, independently
 class _FakePvtTable:
-    def __init__(self, rows):
+    def __init__(self, rows, grid=()):
         self.rows = {r.key: r for r in rows}
+        self.grid = list(grid) or [n for n, _ in PVT_POINTS]
 
     def binding(self):
         return [r for r in self.rows.values() if r.binding]
+
+    def pvt_grid(self):
+        """The made-up sweep's points: the spec's grid of this fake table."""
+        return [SimpleNamespace(name=n) for n in self.grid]
 
 
 PVT_ROWS = [_row("gain", "window", 20.0, 0.15), _row("enc", "max", 300.0), _row("dr", "min", 400.0),

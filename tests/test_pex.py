@@ -226,7 +226,11 @@ def test_a_dummy_is_paired_and_left_out_of_the_simulation(tmp_path):
     xs = [l.split()[0] for l in text.splitlines() if l.startswith("X")]
     assert sorted(xs) == ["XMM1", "XRR1"]
     # the wires stay: the dummy's sub-nodes keep their R and C
-    assert "Rpar_red_5 vss vss.P1.GatPoly 9.7" in text and "Cpar_red_3 vss.P1.GatPoly vss.P1.nSD 0.4f" in text
+    # (names and numbers as klayout.db's reader gives them: the element names upper case)
+    par = {tuple(ln.split()[:3]): pex.spice_num(ln.split()[3]) for ln in text.splitlines()
+           if ln.startswith(("Rpar_", "Cpar_"))}
+    assert par[("Rpar_RED_5", "vss", "vss.P1.GatPoly")] == pytest.approx(9.7)
+    assert par[("Cpar_RED_3", "vss.P1.GatPoly", "vss.P1.nSD")] == pytest.approx(0.4e-15)
 
 
 def test_a_device_with_one_terminal_off_the_rail_is_simulated(tmp_path):

@@ -208,11 +208,11 @@ def hand_power(r: dict) -> float:
 def run_checks(p: dict, table) -> list:
     """Every independent check of the bias block's figures; rows of (stage, point,
     figure, bench value, independent value, ok, ratio)."""
-    import json
     from pathlib import Path
     from ..netlist.bias import BiasParams, bias
     from .analytic import passive_values
-    raw = json.loads(Path(p["raw"]).read_text())
+    from ..blocks.base import load
+    raw = load(p["raw"])        # absent: every check lists its record missing; garbled: an error naming it
     d = Path(p["runs"]) / "checks"
     typ = table.typical()
     params = BiasParams()

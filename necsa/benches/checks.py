@@ -167,7 +167,8 @@ def run_checks(p: dict, table) -> tuple:
     (stage, point, figure, bench value, independent value, ok, ratio)."""
     from .. import pool
     from .suite import jobs
-    raw = json.loads(Path(p["raw"]).read_text())
+    from ..blocks.base import load
+    raw = load(p["raw"])        # absent: every check lists its record missing; garbled: an error naming it
     design = json.loads((Path(p["sizing"]) / "design.json").read_text())
     plan = [("pre", pt) for pt in table.short_set() + table.leakage_points()]
     plan += [("post", pt) for pt in table.post_points()]

@@ -55,8 +55,10 @@ def worst_point(pts: dict, key: str, side: str) -> str:
 
 def analyse(res: dict, table) -> dict:
     """Per binding row: the worst point on each side of its limit, the misses and
-    the count of points meeting every binding row."""
+    the count of points meeting every binding row; a grid point of the spec that the
+    sweep lacks is listed (missing_points) and fails: its worst cannot be known."""
     pts = res["points"]
+    missing = sorted({p.name for p in table.pvt_grid()} - set(pts))
     worst, misses = {}, []
     ok_all = {n: True for n in pts}
     for row in table.binding():
@@ -73,7 +75,7 @@ def analyse(res: dict, table) -> dict:
                 ok_all[n] = False
                 misses.append({"point": n, "row": row.key, "value": v.get(row.key), "note": note})
     counts = {row.key: sum(1 for m in misses if m["row"] == row.key) for row in table.binding() if row.gated}
-    return {"worst": worst, "misses": misses, "miss_counts": counts,
+    return {"worst": worst, "misses": misses, "miss_counts": counts, "missing_points": missing,
             "n_points": len(pts), "n_meet_all": sum(ok_all.values())}
 
 
@@ -99,6 +101,9 @@ def write(res: dict, table, out_dir: Path) -> str:
     pts = {n: {k: (round(float(v), 6) if check._finite(v) else None) for k, v in vals.items()}
            for n, vals in res["points"].items()}
     a = analyse({"points": pts}, table)
+    if a["missing_points"]:
+        raise ValueError(f"the PVT sweep lacks {len(a['missing_points'])} grid points of the spec "
+                         f"(first {a['missing_points'][0]}): no report from an incomplete sweep")
     hr = {n: {"tightest": [[d, round(float(v), 4)] for d, v in r["tightest"]], "ok": r["ok"]}
           for n, r in res["headroom"].items()}
     hs = headroom_summary(hr, table.headroom_min_V)

@@ -43,10 +43,12 @@ own LVS runs without combining and then often pairs no internal net), falling ba
 kpex's LVS cross-reference. The substrate (`sub!`, when no tap ties it) is never paired
 implicitly: pass tie={'sub!': 'VSS'}. Flat cells only (kit devices, no X instances).
 
-Every extracted netlist is read twice: by this module's tokenizer (names, nodes,
-parameters) and by klayout.db's NetlistSpiceReader, whose every R, C and kit-device
-value must agree in file order (library_check); extract() fails on any disagreement,
-on a geometry mismatch, a device missing on one side or a parasitic of zero or less.
+The extracted netlist is read by klayout.db's NetlistSpiceReader (read_extracted: its
+names take back the case they have in the file), and a second time by this module's
+own reader (parse_subckt, which reads the schematic CDL): every R, C and kit-device
+value must agree in file order (library_check). extract() fails on a line either
+reader rejects, on any disagreement, a geometry mismatch, a device missing on one side
+or a parasitic of zero or less.
 
 Resistors and MIM caps are matched one to one (model, nets, w); the extracted geometry is
 written, and a length/area that differs from the schematic is listed under
@@ -191,6 +193,59 @@ def parse_subckt(text: str, cell: str):
             raise ValueError(f"unsupported line in .SUBCKT {cell}: {line}")
     if pins is None:
         raise ValueError(f"no .SUBCKT {cell} found")
+    return pins, devices, elements
+
+
+def read_extracted(netlist: Path, cell: str):
+    """(pins, devices, elements) of `.SUBCKT cell` in an extracted netlist, read by
+    klayout.db's NetlistSpiceReader (line continuations, comments, sub-circuit scope,
+    numbers with their SPICE suffixes, parameters): devices are the kit-device calls
+    (X lines of a kit model), dicts {name, nodes, model, params}; elements the parasitic
+    R and C (name, node, node, value). KLayout upper-cases names; each name takes back
+    its case from the line it stands on (ngspice reads names either way; the case
+    only keeps the schematic's net names as written). A line the reader rejects, an
+    element of another kind, a call of a sub-circuit that is no kit device, or a
+    missing `.SUBCKT cell` is an error."""
+    import klayout.db as kdb
+    kit = {m.upper() for m in MOS_MODELS | RES_MODELS | CAP_MODELS}
+    case, devices, elements, bad = {}, [], [], []
+
+    class Delegate(kdb.NetlistSpiceReaderDelegate):
+        def wants_subcircuit(self, name):
+            return name.upper() in kit
+
+        def parse_element(self, s, element):
+            d = super().parse_element(s, element)
+            for tok in s.split():      # as KLayout names it: upper case, escapes resolved
+                plain = _unescape(tok)
+                case.setdefault(plain.upper(), plain)
+            return d
+
+        def element(self, circuit, el, name, model, value, nets, params):
+            if circuit.name.upper() != cell.upper():
+                return True
+            nodes = [case.get(n.name, n.name) for n in nets]
+            if el.upper() == "X" and model.upper() in kit:
+                devices.append({"name": "X" + name, "nodes": nodes, "model": case.get(model, model).lower(),
+                                "params": {k.lower(): format(v, ".12g") for k, v in dict(params).items()}})
+            elif el.upper() in ("R", "C") and not model and len(nodes) == 2:
+                elements.append((el.upper() + name, nodes[0], nodes[1], format(value, ".12g")))
+            else:
+                bad.append(f"{el}{name} {' '.join(nodes)} {model}")
+            return True
+
+    nl = kdb.Netlist()
+    try:
+        nl.read(str(netlist), kdb.NetlistSpiceReader(Delegate()))
+    except Exception as e:
+        raise PexError(f"klayout.db cannot read {netlist}: {e}") from None
+    c = nl.circuit_by_name(cell.upper()) or nl.circuit_by_name(cell)
+    if c is None:
+        raise PexError(f"no .SUBCKT {cell} in {netlist}")
+    bad += [f"call of {sc.circuit_ref().name}" for sc in c.each_subcircuit()]
+    if bad:
+        raise PexError(f"{netlist}: elements that are no kit device nor parasitic R or C: {'; '.join(bad[:3])}")
+    pins = [case.get(p.name(), p.name()) for p in c.each_pin()]
     return pins, devices, elements
 
 
@@ -518,7 +573,7 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
     nets neither of which is ground, smaller than this, goes to ground at both of its
     nodes (the summary's decoupled_c counts them)."""
     s_pins, s_devs_raw, _ = parse_subckt(Path(schematic_cdl).read_text(), cell)
-    k_pins, k_devs, k_elems = parse_subckt(Path(kpex_netlist).read_text(), cell)
+    k_pins, k_devs, k_elems = read_extracted(Path(kpex_netlist), cell)
     net_map = dict(net_map or {})
     tie = dict(tie or {})
     k_pins_u = [_unescape(p) for p in k_pins]
@@ -837,12 +892,11 @@ def extraction_failures(summary: dict) -> list:
 
 
 def library_check(netlist: Path, cell: str) -> dict:
-    """The extracted netlist read by klayout.db's NetlistSpiceReader too, element by
-    element: it must load and hold `.SUBCKT cell` with as many pins, and every R and C
-    value and every kit device's w, l (and rppd's b) that parse_subckt reads must be the
-    value klayout.db reads on the same line, in file order. A line one reader rejects,
-    drops or reads otherwise is an error. (The names are taken from parse_subckt:
-    klayout.db upper-cases them and drops the escapes kpex writes.)"""
+    """The extracted netlist read by both readers, element by element: klayout.db's
+    NetlistSpiceReader (the reader of record, read_extracted) and this module's
+    parse_subckt. It must hold `.SUBCKT cell` with as many pins, and every R and C value
+    and every kit device's w, l (and rppd's b) must be the same in both, in file order.
+    A line one reader rejects, drops or reads otherwise is an error."""
     import klayout.db as kdb
     text = Path(netlist).read_text()
     try:

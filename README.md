@@ -168,9 +168,10 @@ report is `build/report.md`. The steps, per block:
 6. **pex**: RC extraction with klayout-pex (2.5D, RC, cmim kept as a device,
    TICER-reduced below 1 ns), then one netlist per wire-RC corner. The extraction
    fails on a schematic device not extracted, a layout device paired with none, a
-   geometry that differs from the schematic's, a parasitic of zero or less, or a
-   netlist that klayout.db's own reader reads otherwise, element by element
-   (`necsa/signoff/pex.py`, `library_check`). kpex's own LVS verdict is recorded
+   geometry that differs from the schematic's, a parasitic of zero or less, a line
+   that klayout.db's NetlistSpiceReader (the reader of the extracted netlists)
+   rejects, or a value that a second reading by necsa's own reader gives otherwise,
+   element by element (`necsa/signoff/pex.py`, `read_extracted`, `library_check`). kpex's own LVS verdict is recorded
    but gates nothing: its deck compares without combining fingers and reports a
    mismatch on every clean block; the sign-off's kit LVS is the gate.
 7. **post**: the short set of PVT points on the extracted netlist, each point
