@@ -100,3 +100,16 @@ def test_a_point_without_a_value_is_the_worst_on_both_sides(table):
     a = pvt.analyse(res, table)
     assert {s: w["point"] for s, w in a["worst"]["peaking"].items()} == {"below": victim, "above": victim}
     assert a["miss_counts"]["peaking"] == 1
+
+
+def test_report_names_the_run_that_made_it(report):
+    """The committed report names its commit and command in its first lines, and the
+    commit is one of this repository's, made from a clean tree."""
+    import subprocess
+    md = REPORT.with_suffix(".md").read_text().splitlines()
+    assert md[2] == f"Made at commit {report['run']['commit']} by `{report['run']['command']}`."
+    assert report["run"]["command"] == "make pvt" and "uncommitted" not in report["run"]["commit"]
+    from necsa import ROOT
+    p = subprocess.run(["git", "cat-file", "-e", report["run"]["commit"] + "^{commit}"], cwd=ROOT,
+                       capture_output=True, stdin=subprocess.DEVNULL)
+    assert p.returncode == 0, report["run"]["commit"]

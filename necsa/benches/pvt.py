@@ -109,7 +109,8 @@ def write(res: dict, table, out_dir: Path) -> str:
     hs = headroom_summary(hr, table.headroom_min_V)
     rep = {"grid": {"cornerMOSlv": table.pvt["cornerMOSlv"], "rc_pairings": table.pvt["rc_pairings"],
                     "temperatures_C": table.pvt["temperatures_C"], "supplies_V": table.pvt["supplies_V"]},
-           "run": {k: res[k] for k in ("seconds", "cores", "jobs", "inl_fC")},
+           "run": {k: res[k] for k in ("seconds", "cores", "jobs", "inl_fC")}
+           | {k: res.get(k, "unknown") for k in ("commit", "command")},
            "leak_threshold": res.get("leak_threshold"),
            "worst": a["worst"], "short_set": short_set_from(a, table, hs["worst_point"]),
            "miss_counts": a["miss_counts"], "headroom_summary": hs, "headroom": hr,
@@ -137,7 +138,9 @@ def _v(v):
 
 def markdown(rep: dict, table) -> str:
     g = rep["grid"]
+    run = rep["run"]
     lines = ["# PVT sweep of the channel (pre-layout, on the system bench)", "",
+             f"Made at commit {run.get('commit', 'unknown')} by `{run.get('command', 'make pvt')}`.", "",
              "Written by `make pvt` (necsa/benches/pvt.py); the data is in the .json beside this file. "
              "The channel is fed through tap t0 by the bias block (its schematic), the other taps loaded as "
              "a channel loads them; the power row carries a quarter of the bias block's current.",

@@ -67,6 +67,20 @@ def power_lines(raw: dict, table) -> list:
     return lines
 
 
+def run_commit() -> str:
+    """The commit the working tree is at, with "+ uncommitted changes" when it differs
+    from it: the run a committed report names."""
+    import subprocess
+    from .. import ROOT
+    git = lambda *a: subprocess.run(["git", *a], cwd=ROOT, capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL)
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        return "unknown (no git checkout)"
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return head.stdout.strip() + (" + uncommitted changes" if dirty else "")
+
+
 class Channel(Block):
     name = "channel"
     shield = SHIELD
@@ -189,6 +203,7 @@ class Channel(Block):
         d = dut(p, "pre")
         res = pvt.sweep(d, p["cell"], table, p["runs"])
         res["leak_threshold"] = leakage.gain_threshold(d, p["cell"], table, p["runs"] / "pvt")
+        res["commit"], res["command"] = run_commit(), "make pvt"
         (p["dir"] / "pvt_sweep.json").write_text(json.dumps(res, indent=1))
         print(pvt.write(res, table, out_dir))
 
