@@ -71,8 +71,9 @@ Each item below is forced by 1.2 V.
 - **(d) Mirror units.** The NMOS mirror unit became 8/2 um, and the PMOS rail unit
   32/2 um (4 fingers). Both changes lower V_dsat and flicker noise.
 
-## Measured (pre-layout, `make pvt`, doc/reports/pvt.md: all 225 points)
-The least margin of each device that appears among the three tightest at some point:
+## Measured (pre-layout, `make pvt`, all 225 points)
+The least margin of each device that appears among the three tightest at some point,
+from the report made at e613d1a (the design of that commit):
 
 | device | worst margin | point |
 |---|---|---|
@@ -87,6 +88,12 @@ The least margin of each device that appears among the three tightest at some po
 
 No point is below 50 mV. The main job repeats the bench at CI's short set pre- and
 post-layout (build/report.md, section Headroom).
+
+The report made again at 07a7c5c (`make pvt`, doc/reports/pvt.md; the matched
+layout's mirror units of ADR 0015 in the schematic) gives M0 66 mV
+(ff.wcs-wcs.85C.1.08V), MI 68 mV (ss.bcs-bcs.85C.1.08V), M1 81 mV, M5T 96 mV, M5B 97 mV,
+M4 168 mV, M3 224 mV; M7 is no longer among the three tightest at any point. No
+point is below 50 mV.
 
 - **Output swing.** At the worst point, the 20 fC swing leaves the output at least
   0.19 V above ground.

@@ -76,8 +76,11 @@ res_bcs + cap_bcs at -40 C. Taking 85 - 27 = 58 K and 27 - (-40) = 67 K:
   are fixed on a die. The temperature term that is left is x1.0215 (2.1 %).
 - **Limit.** The limit is the request's figure, +/-20 %: limits never change.
 - **Nominal.** The typical t_p stays at the best centring: 1.489 us measured
-  (doc/reports/pvt.md), against 1.486 us computed. Extraction adds about 2 %
-  (about 1.52 us post-layout).
+  (the PVT report made at e613d1a), against 1.486 us computed. Extraction adds about
+  2 % (about 1.52 us post-layout). The report made again at 07a7c5c (`make pvt`,
+  doc/reports/pvt.md) gives 1.505 us at the typical point and 28 misses of 225, all
+  at the stacked pairings: res_wcs/cap_wcs at 85 C (15) and 27 C (10), res_bcs/cap_bcs
+  at -40 C (3), 1.199 to 1.859 us.
 
 ## Measured (pre-layout, design-time simulation, 225-point sweep)
 - **Misses.** Peaking misses only at the stacked pairings, 30 of 225 points:
