@@ -8,7 +8,7 @@ bias block first, since the channel's benches run on its netlists). Per block
 (necsa.blocks.<name>, spec/<name>.toml), into <build>/<block>/:
 
 1. netlist  the block's generator -> necsa_<block>.{spice,cdl} (+ _mm.spice with mismatch)
-2. sizing   the block's hand analysis -> sizing/design.json
+2. sizing   the block's hand analysis -> sizing/ (the channel: as_drawn.json and the optimisation's design.json)
 3. pre      the block's benches on the schematic at CI's points, its Monte Carlo
 4. layout   klayout.db generator with the kit's PCells and our router -> necsa_<block>.gds
 5. signoff  kit DRC (block level: antenna on, density off) and kit LVS (deep mode)

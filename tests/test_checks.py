@@ -24,7 +24,7 @@ def typical(flow_run, table):
     hand = analytic.hand_gain(analytic.op_params(dut(flow_run, "pre"), s.name, d / "op", sec, cond=cond),
                               analytic.passive_values(s, d / "pas", sec),
                               table.conditions["c_det_pF"] * 1e-12,
-                              json.loads((flow_run["sizing"] / "design.json").read_text())["c_in"])
+                              json.loads((flow_run["sizing"] / "as_drawn.json").read_text())["c_in"])
     ac = analytic.ac_impulse(dut(flow_run, "pre"), s.name, d / "ac", sec, cond)
     t, v = b.waveform(flow_run["runs"] / "pre" / typ.name / "tran" / "tran.raw", "v(out)")
     return tr, hand, t, v, ac
@@ -144,7 +144,7 @@ def test_shot_noise_check_catches_planted_errors(flow_run, table):
     hand = analytic.hand_gain(analytic.op_params(dut(flow_run, "pre"), s.name, d / "op", p.sections, cond=cond),
                               analytic.passive_values(s, d / "pas", p.sections, p.temp_C),
                               table.conditions["c_det_pF"] * 1e-12,
-                              json.loads((flow_run["sizing"] / "design.json").read_text())["c_in"])
+                              json.loads((flow_run["sizing"] / "as_drawn.json").read_text())["c_in"])
     nz, ns, tr = raw[f"{p.name}/noise"], raw[f"{p.name}/noise_noshot"], raw[f"{p.name}/tran"]
     assert checks.check_shot(nz, ns, tr, hand, p.leak_A)[2]
     assert not checks.check_shot(nz, ns, tr, hand, 4 * p.leak_A)[2]     # ENC x2

@@ -227,6 +227,7 @@ def test_evidence_that_fails(tmp_path, ev, brk, named):
 
 # ------------------------------------------------------------------ the CI run
 SMALL = ("figures.json", "signoff.json", "faults.json", "checks.json", "enc_fit.json", "design.json",
+         "as_drawn.json", "noise_budget.json",
          "ran.json", "window.json", "headroom.json")
 
 

@@ -38,7 +38,7 @@ def test_fit_terms_match_sizing(sweep, flow_run):
     _, tp, enc = sweep
     A = np.vstack([1 / tp, np.ones_like(tp), tp]).T
     (a, b_, c), *_ = np.linalg.lstsq(A, enc ** 2, rcond=None)
-    d = json.loads((flow_run["sizing"] / "design.json").read_text())
+    d = json.loads((flow_run["sizing"] / "as_drawn.json").read_text())
     parts = d["enc_parts"]
     series = sum(parts[k] ** 2 for k in ("M1 thermal", "R2 leg", "R_c", "booster", "output leg")) * d["t_p"]
     parallel = sum(parts[k] ** 2 for k in ("MF shot", "M0 shot", "MI shot", "gate leakage")) / d["t_p"]

@@ -13,8 +13,6 @@ from necsa.benches import analytic, bias as bb, checks, headroom, leakage, pvt
 from necsa.benches import channel as bch
 from necsa.blocks.bias import short_set_check, tap_table
 from necsa.signoff.matching import centroid
-from necsa.sizing import hand
-from necsa.sizing.characterize import DevicePoint
 from necsa.spec import check
 from necsa.spec.table import Row
 
@@ -311,44 +309,10 @@ def test_first_gain_miss_smallest_missing_leakage_both_orders():
         assert leakage.first_gain_miss([r for r in order if r["gain_ok"]], "typ") is None
 
 
-# ------------------------------------------------------------ 7. sizing/hand.py size()
-# made-up input devices: (w, i_d) -> K_f/Cox^2, so ENC ranks as the test needs;
-# both at 80 uA are infeasible (gm/gds 10 < 20)
-KF = {(50.0, 80e-6): 1e-24, (100.0, 80e-6): 1e-24, (50.0, 100e-6): 3e-22, (100.0, 100e-6): 2e-22,
-      (50.0, 150e-6): 5e-24, (100.0, 150e-6): 5e-23}
-
-
-def _fake_characterize(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=27.0):
-    gm = 25 * i_d
-    if str(run_dir).rsplit("/", 1)[-1].startswith("nmos_w"):     # a candidate input device
-        gds = gm / (10 if i_d == 80e-6 else 50)
-        return DevicePoint(kind, w, l, ng, i_d, 0.40, v_ds, gm, gds, 1e-14 * w * l, KF[(w, i_d)],
-                           1e-17, 1.0, 1e-12)
-    return DevicePoint(kind, w, l, ng, i_d, 0.45, v_ds, gm, gm / 100, 1e-13, 1e-24, 1e-17, 1.0, 1e-13)
-
-
-def test_size_least_current_then_least_enc_both_orders(monkeypatch, tmp_path, table):
-    """size(): of the feasible candidates under 3/4 of the ENC limit, the least
-    current, then the least ENC at that current. The kit reads and ngspice's
-    characterization are replaced by made-up devices (ENC from the module's own
-    predict), so this covers the choice in size() itself; the grid in both orders."""
-    monkeypatch.setattr(hand, "characterize", _fake_characterize)
-    monkeypatch.setattr(hand, "cmim_density", lambda: (1.5e-15, 4e-17))
-    monkeypatch.setattr(hand, "corner_rc_spread", lambda: {"r_typ": 260.0, "c_typ": 1.0, "slow": 1.2, "fast": 0.8})
-    monkeypatch.setattr(hand, "oxide_capacitance", lambda kind, run_dir, corner="typical": 7e-3)
-    ws, is_ = (50.0, 100.0), (80e-6, 100e-6, 150e-6)
-    limit = hand.ENC_MARGIN * table.rows["enc"].limit
-    for k, grid in enumerate(((ws, (1.0,), is_), (ws[::-1], (1.0,), is_[::-1]))):
-        d = hand.size(tmp_path / f"o{k}", table, grid)
-        enc = {(c["w"], c["i_d"]): c["enc_total"] for c in d.candidates}
-        ok = {(c["w"], c["i_d"]) for c in d.candidates if c["feasible"] and c["enc_total"] <= limit}
-        # the premise: the lowest current's two geometries differ in ENC, a larger
-        # current has a still lower one, and the least current (with less ENC) is infeasible
-        assert ok == {(50.0, 100e-6), (100.0, 100e-6), (50.0, 150e-6), (100.0, 150e-6)}, enc
-        assert max(enc[(50.0, 80e-6)], enc[(100.0, 80e-6)]) < enc[(100.0, 100e-6)], enc
-        assert enc[(50.0, 150e-6)] < enc[(100.0, 150e-6)] < enc[(100.0, 100e-6)] \
-            < enc[(50.0, 100e-6)], enc
-        assert (d.w1, d.i1) == (100.0, 100e-6)
+# ------------------------------------------------------------ 7. the sizing code's choice
+# The choice of the input device and the other sources is necsa.sizing.optimise.choose
+# (the least ENC among the feasible candidates), held in both orders in
+# tests/test_noise_budget.py (test_the_chosen_candidate_is_the_least_feasible_enc).
 
 
 # ------------------------------------------------------------ 8. peaks of the responses

@@ -704,7 +704,7 @@ M1_PARTS = {"M1 thermal": 72.0, "M1 1/f": 100.0}
 
 class _ChannelChecks:
     """necsa.benches.checks.run_checks on a made-up channel: raw.json, headroom.json,
-    the sizing's design.json and the bias block's raw.json written here, and every
+    the sizing's as_drawn.json, the noise budget and the bias block's raw.json written here, and every
     independent simulation replaced by one that returns the bench's own figure over
     a planted ratio (default 1: all agree). plant[(what, stage, point[, device])] =
     ratio of the bench's figure to the independent one."""
@@ -738,11 +738,25 @@ class _ChannelChecks:
                 r[f"{n}/noise_noshot"] = {"onoise_total": math.sqrt(total ** 2 - (sim * G_CH * Q_E) ** 2)}
             else:
                 r[f"{n}/inl"] = {"inl_pct": 0.05, "_ref": 0.05 / self.ratio("inl", st, n)}
+        # the C_det sweep at typical: ENC on a line of 20 e-/pF, the sizing's on the same
+        from necsa.benches.suite import ENC_SLOPE_CDET_PF
+        line = {f"{c:g}": 100.0 + 20.0 * c for c in ENC_SLOPE_CDET_PF}
+        for c in ENC_SLOPE_CDET_PF:
+            raw["pre"][f"{self.typ}/tran_c{c:g}"] = {"gain": G_CH, "pulse": True}
+            raw["pre"][f"{self.typ}/noise_c{c:g}"] = {
+                "onoise_total": line[f"{c:g}"] * self.ratio("slope", "pre", self.typ) * G_CH * Q_E}
         p["raw"].parent.mkdir(parents=True, exist_ok=True)
         p["raw"].write_text(json.dumps(raw))
         p["sizing"].mkdir(parents=True, exist_ok=True)
-        (p["sizing"] / "design.json").write_text(json.dumps({"c_in": 5.6e-13, "enc_pred": ENC_PRED,
-                                                             "enc_parts": M1_PARTS}))
+        (p["sizing"] / "as_drawn.json").write_text(json.dumps({"c_in": 5.6e-13, "enc_pred": ENC_PRED,
+                                                               "enc_parts": M1_PARTS, "enc_cdet": line}))
+        from necsa.benches.noise_budget import SUM_TOL
+        budget = []
+        for st in ("pre", "post"):
+            k = self.ratio("budget_sum", st, self.typ)
+            budget.append({"stage": st, "point": self.typ, "total_e": ENC_PRED, "sum_ratio": k,
+                           "sum_ok": abs(k - 1) <= SUM_TOL})
+        (p["dir"] / "noise_budget.json").write_text(json.dumps({"missing": [], "tables": budget}))
         self.tight = {q.name: [["M5T", 0.14], ["M1", 0.17], ["M0", 0.18]] for q in t.short_set()}
         p["headroom"].write_text(json.dumps({"pre": {n: {"tightest": v} for n, v in self.tight.items()}}))
         from necsa.blocks.base import paths
@@ -841,6 +855,8 @@ CH_CHECKS = [
     ("power", "power mW", "POWER_TOL", [("pre", _S[5]), ("post", _S[8])]),
     ("bias_share", "bias block supply uA (system vs own)", "BIAS_SHARE_TOL", [("pre", _S[2])]),
     ("enc", "ENC e- (sizing)", "ENC_TOL", [("pre", _TYP), ("post", _TYP)]),
+    ("slope", "ENC slope e-/pF (sizing)", "ENC_TOL", [("pre", _TYP)]),
+    ("budget_sum", "ENC e- per-device sum (budget)", "BUDGET_SUM_TOL", [("pre", _TYP), ("post", _TYP)]),
     ("inl", "INL %", "INL_TOL", [("pre", _S[1]), ("post", _S[7])]),
     ("undershoot", "undershoot % (limit)", None, [("pre", _leak_point(_TYP, 1)), ("pre", _leak_point(_TYP, 5))]),
 ]
@@ -1026,3 +1042,32 @@ def test_tap_window_one_case_not_measured_is_named(where):
         want = [("tap_current", c, s, f"not measured: run {MC_RUN}: case t1")]
     rep = check.evaluate(recs, t)
     assert [(u.row, u.corner, u.stage, u.reason) for u in rep.unmet] == want
+
+
+def test_channel_checks_fail_without_the_budget_or_the_sweep(tmp_path, monkeypatch):
+    """The noise budget's record absent, garbled or without tables, and the C_det
+    sweep's records absent: each is a failing row (or an error naming the file),
+    never a shorter list of checks that agree."""
+    from necsa.benches import checks
+    from necsa.blocks.base import RecordError
+    w = _ChannelChecks(tmp_path, monkeypatch)
+    w.install()
+    w.write()
+    f = w.p["dir"] / "noise_budget.json"
+    f.unlink()
+    rows = checks.budget_rows(w.p)
+    assert [r[2] for r in rows] == ["MISSING noise budget record"] and not rows[0][5]
+    f.write_text('{"missing": [], "tables": []}')
+    rows = checks.budget_rows(w.p)
+    assert [r[2] for r in rows] == ["MISSING noise budget tables"] and not rows[0][5]
+    f.write_text('{"missing": ["post tt": ')
+    with pytest.raises(RecordError):
+        checks.budget_rows(w.p)
+    # the sweep's records gone from raw.json: a failing MISSING row at typical
+    w.write()
+    raw = json.loads(w.p["raw"].read_text())
+    del raw["pre"][f"{w.typ}/noise_c1"]
+    w.write = lambda: None
+    w.p["raw"].write_text(json.dumps(raw))
+    text, ok = checks.report(w.p, CHANNEL)
+    assert not ok and "MISSING C_det sweep record (pre, typical)" in text

@@ -45,13 +45,11 @@ def test_cmim_side_inverts_the_closed_form_area_and_edge():
         assert hand.cmim_side(c, (area, edge)) == pytest.approx(side, rel=1e-9)
 
 
-def _design_stub(i_gate=20e-12, gamma=2.0, n_pz=50, t_p=1.5e-6):
-    """A design.json-like dict whose reset parts are the zero-leakage ones, so that
-    enc_at_leakage changes only the leakage-dependent terms."""
-    d = {"i_0": hand.I_0, "i_gate1": i_gate, "gamma_pmos": gamma, "n_pz": n_pz, "t_p": t_p,
-         "enc_parts": {"M1 thermal": 70.0, "M1 1/f": 100.0}}
-    d["enc_parts"].update(hand.reset_parts(hand.I_0 + i_gate, i_gate, t_p, gamma, n_pz))
-    return d
+def _design_stub(i_gate=20e-12, n_pz=50, t_p=1.5e-6):
+    """An as_drawn.json-like dict: zero-leakage parts, MF's and MI's for I_f = I_0 + I_G."""
+    return {"i_0": hand.I_0, "i_gate1": i_gate, "n_pz": n_pz, "t_p": t_p,
+            "enc_parts": {"M1 thermal": 70.0, "M1 1/f": 100.0, "MF shot": 50.0, "MI shot": 50.0 / math.sqrt(n_pz),
+                          "M0 shot": 40.0, "gate leakage": 18.0}}
 
 
 def test_enc_at_leakage_adds_the_closed_form_shot_terms():
@@ -61,16 +59,16 @@ def test_enc_at_leakage_adds_the_closed_form_shot_terms():
     assert hand.enc_at_leakage(d, 0.0) == pytest.approx(base, rel=1e-9)
     i_leak = 1e-9
     parts = hand.enc_leakage_parts(d, i_leak)
-    # the leakage's own shot noise, and MF carrying I_leak + I_0 + I_G (x gamma), MI 1/n_pz of that
-    i_f = i_leak + hand.I_0 + d["i_gate1"]
+    # the leakage's own shot noise; MF and MI carrying I_leak + I_0 + I_G: their shot
+    # noise (power) grows with the current, their ENC with its square root
+    i_f0 = hand.I_0 + d["i_gate1"]
+    k = math.sqrt((i_leak + i_f0) / i_f0)
     assert parts["leakage shot"] == pytest.approx(enc.enc_closed_white_parallel(2 * q * i_leak, tau), rel=1e-3)
-    assert parts["MF shot"] == pytest.approx(enc.enc_closed_white_parallel(2 * q * 2.0 * i_f, tau), rel=1e-3)
+    assert parts["MF shot"] == pytest.approx(50.0 * k, rel=1e-9)
     assert parts["MI shot"] == pytest.approx(parts["MF shot"] / math.sqrt(d["n_pz"]), rel=1e-9)
     # the leakage-independent parts stay
-    assert parts["M1 1/f"] == d["enc_parts"]["M1 1/f"]
-    assert parts["M0 shot"] == pytest.approx(d["enc_parts"]["M0 shot"], rel=1e-12)
-    # at 1 nA the two 2qI terms dominate: ~130 e- and ~185 e- for gamma 2 at 1.5 us
-    assert 250 < hand.enc_at_leakage(d, i_leak) < 300
+    for key in ("M1 1/f", "M0 shot", "gate leakage"):
+        assert parts[key] == d["enc_parts"][key]
     assert hand.enc_at_leakage(d, 5e-9) > hand.enc_at_leakage(d, i_leak) > hand.enc_at_leakage(d, 0.0)
     with pytest.raises(ValueError):
         hand.enc_at_leakage(d, -1e-9)      # pushed in beyond I_0 + I_G: MF off
@@ -79,7 +77,7 @@ def test_enc_at_leakage_adds_the_closed_form_shot_terms():
 @pytest.fixture(scope="module")
 def design(flow_run):
     import json
-    return json.loads((flow_run["sizing"] / "design.json").read_text())
+    return json.loads((flow_run["sizing"] / "as_drawn.json").read_text())
 
 
 def test_sizing_meets_its_targets(design, table):
@@ -96,6 +94,7 @@ def test_sizing_meets_its_targets(design, table):
 
 def test_netlist_follows_the_sizing(design):
     p = ChannelParams()
+    # the hand analysis is of the netlist as drawn (the optimisation's target is design.json)
     assert (p.w1, p.l1) == (design["w1"], design["l1"])
     assert p.i1 == pytest.approx(design["i1"], rel=1e-9)
     assert p.cf_side == pytest.approx(design["cf_side"], abs=0.05)

@@ -8,10 +8,12 @@
   (necsa.benches.analytic.hand_gain): within GAIN_TOL; peaking time vs the analytic
   CR-RC peak time: within PEAK_TOL. Applied where the hand model's premise holds
   (every signal device saturated); elsewhere the report says which is not;
-- ENC from .noise vs the sizing code's estimate (necsa.sizing.hand) at the typical
-  point (the hand analysis is written for it): within ENC_TOL, and the input
-  device's own share of the .noise total vs the sizing's M1 terms; at every point
-  the .noise total vs the same spectrum integrated here (numpy);
+- ENC from .noise vs the sizing code's estimate (necsa.sizing.hand, as_drawn.json)
+  at the typical point (the hand analysis is written for it): within ENC_TOL, and
+  the input device's own share of the .noise total vs the sizing's M1 terms; at
+  every point the .noise total vs the same spectrum integrated here (numpy); the
+  noise budget's per-device ENCs in quadrature vs the .noise total ENC
+  (necsa.benches.noise_budget.SUM_TOL);
 - at the typical point's leakage points, ENC from .noise vs the sizing code's
   (necsa.sizing.hand.enc_at_leakage: the reset's and the leakage's shot noise
   added), within ENC_TOL;
@@ -41,6 +43,9 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
+from .noise_budget import SUM_TOL
+from .suite import ENC_SLOPE_CDET_PF
+
 GAIN_TOL = 0.10
 PEAK_TOL = 0.15
 ENC_TOL = 0.30
@@ -55,6 +60,7 @@ SHOT_TOL = 0.25
 VDS_TOL = 0.01         # the same .op read two ways
 RESET_TOL = 0.30       # MF alone vs n U_T / I_f: n is a hand figure (1.3); a factor of 2 fails
 BIAS_SHARE_TOL = 0.03  # the taps into the channel loads (~0.5 V) vs held at 0.55 V: their output conductance
+BUDGET_SUM_TOL = SUM_TOL   # the noise budget's per-device sum vs the .noise total (necsa.benches.noise_budget)
 
 
 def agree(value, ref, tol) -> tuple:
@@ -96,6 +102,18 @@ def check_m1(noise: dict, tran: dict, design: dict) -> tuple:
     parts = design["enc_parts"]
     ref = math.hypot(parts["M1 thermal"], parts["M1 1/f"])
     return agree(m1, ref, M1_TOL)
+
+
+def slope_pair(raw_stage: dict, point: str, design: dict) -> tuple:
+    """(bench slope, sizing slope) in e-/pF: the least-squares slope over the fit's
+    C_det range of the C_det sweep's ENC (the benches), and of the sizing model's
+    ENC at the same C_det (as_drawn.json's enc_cdet)."""
+    from .suite import cdet_sweep, slope_fit
+    sw = cdet_sweep(raw_stage, point)
+    c = [x["c_det_pF"] for x in sw]
+    sim = slope_fit(c, [x["enc_e"] for x in sw])[0]
+    ref = slope_fit(c, [design["enc_cdet"][f"{x:g}"] for x in c])[0]
+    return sim, ref
 
 
 def check_undershoot(u: dict, table) -> tuple:
@@ -169,7 +187,7 @@ def run_checks(p: dict, table) -> tuple:
     from .suite import jobs
     from ..blocks.base import load
     raw = load(p["raw"])        # absent: every check lists its record missing; garbled: an error naming it
-    design = json.loads((Path(p["sizing"]) / "design.json").read_text())
+    design = json.loads((Path(p["sizing"]) / "as_drawn.json").read_text())
     plan = [("pre", pt) for pt in table.short_set() + table.leakage_points()]
     plan += [("post", pt) for pt in table.post_points()]
     nan = float("nan")
@@ -178,7 +196,25 @@ def run_checks(p: dict, table) -> tuple:
     plan = [(st, pt) for st, pt in plan if f"{pt.name}/tran" in raw.get(st, {})]
     with pool.processes(jobs()) as ex:
         done = list(ex.map(_point_checks, [(p, table, st, pt, raw[st], design) for st, pt in plan]))
-    return missing + [r for rows, _ in done for r in rows], [n for _, notes in done for n in notes]
+    return missing + [r for rows, _ in done for r in rows] + budget_rows(p), [n for _, notes in done for n in notes]
+
+
+def budget_rows(p: dict) -> list:
+    """The noise budget's sum check (noise_budget.json): per stage and point, the
+    per-device ENCs in quadrature against the .noise bench's total ENC; a missing
+    record, or a stage the budget could not read, is a failing row."""
+    from ..blocks.base import load
+    nb = load(Path(p["dir"]) / "noise_budget.json")
+    nan = float("nan")
+    if not nb:
+        return [("post", "-", "MISSING noise budget record", nan, nan, False, nan)]
+    rows = [("-", m, "MISSING noise budget point", nan, nan, False, nan) for m in nb.get("missing", [])]
+    for t in nb.get("tables", []):
+        rows.append((t["stage"], t["point"], "ENC e- per-device sum (budget)", t["sum_ratio"] * t["total_e"],
+                     t["total_e"], bool(t["sum_ok"]), t["sum_ratio"]))
+    if not nb.get("tables"):
+        rows.append(("-", "-", "MISSING noise budget tables", nan, nan, False, nan))
+    return rows
 
 
 def _point_checks(args) -> tuple:
@@ -279,6 +315,12 @@ def _point_checks(args) -> tuple:
     il = r[f"{pt.name}/inl"]["inl_pct"]
     im = inl_from_meas(r, pt.name)
     row("INL %", il, im, *check_inl(il, im))
+    if stage == "pre" and typ and all(f"{pt.name}/{b}_c{c:g}" in r for b in ("tran", "noise") for c in ENC_SLOPE_CDET_PF):
+        # the ENC slope of the C_det sweep against the sizing model's at the same C_det
+        sim, ref = slope_pair(r, pt.name, design)
+        row("ENC slope e-/pF (sizing)", sim, ref, *agree(sim, ref, ENC_TOL))
+    elif stage == "pre" and typ:
+        lack("C_det sweep record (pre, typical)")
     if stage == "pre" and typ:
         ok, ratio = check_m1(nz, tr, design)
         m1 = nz["contrib"]["xm1"] / (tr["gain"] * b.Q_E)
@@ -305,7 +347,8 @@ def report(p: dict, table) -> tuple:
     lines += notes
     lines.append(f"independent checks: {sum(r[5] for r in rows)} of {len(rows)} agree"
                  f" (gain vs AC impulse {GAIN_AC_TOL:.0%}, peaking vs AC impulse {PEAK_AC_TOL:.0%},"
-                 f" gain vs hand {GAIN_TOL:.0%}, peaking vs hand {PEAK_TOL:.0%}, ENC vs sizing {ENC_TOL:.0%} at typical,"
+                 f" gain vs hand {GAIN_TOL:.0%}, peaking vs hand {PEAK_TOL:.0%}, ENC and its C_det slope vs sizing"
+                 f" {ENC_TOL:.0%} at typical,"
                  f" M1 {M1_TOL:.0%}, noise integral {NOISE_TOL:.0%}, shot noise {SHOT_TOL:.0%},"
                  f" V_DS {VDS_TOL:.0%}, reset R {RESET_TOL:.0%}, undershoot under {table.pole_zero['undershoot_max_pct']:g} %,"
                  f" power {POWER_TOL:.0%}, bias share {BIAS_SHARE_TOL:.0%}, INL {INL_TOL:.0%})")

@@ -4,8 +4,9 @@ platform group", Acceptance, item 1), run by the main job into
 
 1. Scale the shaper's R_c and R_f2 together (SCALES: tau_p from about 0.8 to
    2.7 us), so the gain and the pole-zero stay and only the shaping time moves.
-2. At each scale: the step-charge transient gives tau_p and the gain, .noise the
-   output noise; ENC = output noise / (gain x q).
+2. At each scale, on the system bench (the channel fed by the bias block): the
+   step-charge transient gives tau_p and the gain, .noise the output noise;
+   ENC = output noise / (gain x q).
 3. Fit ENC^2 = a/tau_p + b by least squares; the curve is consistent when a > 0,
    b > 0 and it holds every point within FIT_TOL.
 4. Fit the full form with the reset's parallel white term, a/tau_p + b + c tau_p,
@@ -48,7 +49,7 @@ def consistent(tp, enc) -> tuple:
 
 
 def _point(args) -> tuple:
-    k, run_dir = args
+    k, run_dir, bias_spice = args
     from ..netlist.channel import ChannelParams, channel
     from . import channel as bench
     p0 = ChannelParams()
@@ -56,15 +57,19 @@ def _point(args) -> tuple:
     d = Path(run_dir) / f"k{k:g}"
     d.mkdir(parents=True, exist_ok=True)
     (d / "dut.spice").write_text(s.spice())
-    tr = bench.run_tran(d / "dut.spice", s.name, d / "tran")
-    nz = bench.run_noise(d / "dut.spice", s.name, d / "noise")
+    # the system bench: the scaled channel fed by the bias block (necsa.benches.channel.System)
+    dut = bench.System(d / "dut.spice", Path(bias_spice))
+    tr = bench.run_tran(dut, s.name, d / "tran")
+    nz = bench.run_noise(dut, s.name, d / "noise")
     return tr["t_peak"], nz["onoise_total"] / (tr["gain"] * bench.Q_E)
 
 
 def run(p: dict, jobs: int = 1) -> dict:
+    from ..blocks.base import paths
     run_dir = Path(p["runs"]) / "enc_fit"
+    bias_spice = paths(p["root"], "bias")["spice"]
     with pool.processes(jobs) as ex:
-        pts = list(ex.map(_point, [(k, run_dir) for k in SCALES]))
+        pts = list(ex.map(_point, [(k, run_dir, bias_spice) for k in SCALES]))
     tp = [t for t, _ in pts]
     enc = [e for _, e in pts]
     ok, err, a, b = consistent(tp, enc)

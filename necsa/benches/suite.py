@@ -33,7 +33,33 @@ INL_CHARGES_FC = (0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 15.0, 20.0)
 # (post-layout, ss wcs/wcs 85 C, 1 nA); 3.5 us leaves 1.5 us past it. The run up to
 # the stop is the step-charge transient's own, so the amplitude is the same.
 INL_AFTER_PULSE_S = 3.5e-6
-ENC_SLOPE_CDET_PF = (0.0, 10.0)
+# the detector-capacitance sweep at the typical point (ENC and gain; a stretch table):
+# the ENC slope row is the least-squares slope over ENC_SLOPE_FIT_PF
+ENC_SLOPE_CDET_PF = (0.0, 1.0, 2.0, 5.0, 10.0, 20.0)
+ENC_SLOPE_FIT_PF = (1.0, 10.0)
+
+
+def slope_fit(cdet_pf, enc_e, lo=ENC_SLOPE_FIT_PF[0], hi=ENC_SLOPE_FIT_PF[1]) -> tuple:
+    """(slope e-/pF, intercept e-) of the least-squares line through the points with
+    lo <= C_det <= hi; fewer than two such points is an error."""
+    pts = [(c, e) for c, e in zip(cdet_pf, enc_e) if lo <= c <= hi]
+    if len(pts) < 2:
+        raise ValueError(f"the ENC slope needs two points from {lo:g} to {hi:g} pF, not {len(pts)}")
+    c = np.array([x for x, _ in pts], float)
+    e = np.array([y for _, y in pts], float)
+    k, b0 = np.polyfit(c, e, 1)
+    return float(k), float(b0)
+
+
+def cdet_sweep(raw: dict, name: str) -> list:
+    """[{"c_det_pF", "enc_e", "gain_mV_fC"}] of a point's C_det sweep (raw keyed by
+    (point, bench) or "point/bench")."""
+    get = lambda b: raw[(name, b)] if (name, b) in raw else raw[f"{name}/{b}"]
+    out = []
+    for c in ENC_SLOPE_CDET_PF:
+        tr, nz = get(f"tran_c{c:g}"), get(f"noise_c{c:g}")
+        out.append({"c_det_pF": c, "enc_e": enc(nz, tr), "gain_mV_fC": tr["gain"] * 1e-12})
+    return out
 
 
 def jobs() -> int:
@@ -140,8 +166,8 @@ def point_records(raw, point, stage, rows=None) -> list:
     if (n, "inl") in raw:
         vals["inl"] = raw[(n, "inl")]["inl_pct"]
     if (n, "psrr") in raw:
-        encs = [enc(raw[(n, f"noise_c{c:g}")], raw[(n, f"tran_c{c:g}")]) for c in ENC_SLOPE_CDET_PF]
-        vals["enc_slope"] = (encs[1] - encs[0]) / (ENC_SLOPE_CDET_PF[1] - ENC_SLOPE_CDET_PF[0])
+        sw = cdet_sweep(raw, n)
+        vals["enc_slope"] = slope_fit([x["c_det_pF"] for x in sw], [x["enc_e"] for x in sw])[0]
         vals["psrr_10k"] = raw[(n, "psrr")]["psrr_db"]
     return [{"row": k, "corner": n, "stage": stage, "value": None if v is None else float(v)}
             for k, v in vals.items() if rows is None or k in rows]

@@ -7,7 +7,7 @@ supply tracks); the flow runs the shared steps on it (netlist files, layout,
 DRC with antenna, LVS with the pin gate, RC extraction with the corner-RC pairs,
 the spec check and the report) and calls the block for the rest:
 
-    sizing(p)              hand analysis -> p["sizing"]/design.json
+    sizing(p)              hand analysis -> p["sizing"]/ (design.json; the channel adds as_drawn.json)
     pre(p, table, mc)      the benches on the schematic, the Monte Carlo
     faults(p, table)       the planted faults of spec/faults.toml on copies of this run's
                            design, through their gates -> faults.json (tests/faults)

@@ -91,6 +91,39 @@ class Channel(Block):
     def netlist(self):
         return channel(name="necsa_channel")
 
+    def sizing(self, p):
+        """The hand analysis of the channel as drawn (sizing/as_drawn.json) and the
+        optimisation over the input device and the other noise sources, whose chosen
+        point is the next design's target (sizing/design.json); both reports into
+        sizing/report.txt."""
+        from ..sizing import hand, optimise
+        d = hand.size(p["sizing"])
+        res = optimise.optimise(p["sizing"])
+        res["enc_pred"], res["n_candidates"] = res["chosen"]["enc"], res["n_candidates"]
+        (Path(p["sizing"]) / "design.json").write_text(json.dumps(res, indent=1, default=float))
+        text = hand.report(d) + "\n\n" + optimise.report(res)
+        (Path(p["sizing"]) / "report.txt").write_text(text + "\n")
+        print(text)
+
+    def predict_worst(self, p, table):
+        """The optimisation's chosen point and the as-drawn channel, by the same model,
+        at the ENC row's worst PVT point (doc/reports/pvt.json) -> design.json's
+        "worst" and "worst_as_drawn" (needs the schematic system: after the netlists)."""
+        from ..sizing import optimise
+        f = Path(p["sizing"]) / "design.json"
+        res = load(f)
+        if not res:
+            print(f"MISSING: {f}: no chosen point to predict at the worst PVT point")
+            return
+        name = json.loads(optimise.PVT_REPORT.read_text())["worst"]["enc"]["above"]["point"]
+        pt = table.point(name)
+        run = Path(p["runs"]) / "predict"
+        res["worst"] = optimise.at_point(res, p, table, pt, run / "chosen")
+        res["worst_as_drawn"] = optimise.at_point(dict(res, chosen=res["as_drawn"]), p, table, pt, run / "as_drawn")
+        f.write_text(json.dumps(res, indent=1, default=float))
+        print(f"chosen point at {name}: {res['worst']['enc']:.1f} e- predicted (as drawn: "
+              f"{res['worst_as_drawn']['enc']:.1f} e-)")
+
     def pre(self, p, table, mc_runs=None):
         from ..benches import suite
         t = time.time()
@@ -106,6 +139,7 @@ class Channel(Block):
         self.window(p, table)
         from ..benches import enc_fit
         print("\n".join(enc_fit.report_lines(enc_fit.run(p, suite.jobs()))))
+        self.predict_worst(p, table)
         print(f"pre-layout benches: {len(recs)} figures, {len(mrecs)} Monte Carlo figures, {time.time() - t:.0f} s")
 
     def post(self, p, table):
@@ -117,7 +151,18 @@ class Channel(Block):
         save(p["raw"], "post", raw)
         _ran(p, "post", table.post_points(), dut_for, table)
         self.headroom(p, table, "post", dut_for)
+        self.noise_budget(p, table)
         print(f"post-layout benches: {len(recs)} figures, {time.time() - t:.0f} s")
+
+    def noise_budget(self, p, table):
+        """The per-device noise budget, pre and post, at typical and at each stage's
+        worst-ENC point of the short set (noise_budget.json, and figures.json's
+        "noise_budget")."""
+        from ..benches import noise_budget
+        res = noise_budget.run(p, table)
+        save(p["figures"], "noise_budget", {k: v for k, v in res.items()})
+        print("\n".join(noise_budget.report_lines(res)))
+        return res
 
     def headroom(self, p, table, stage, dut_for):
         """|V_DS| - |V_DSsat| of every MOS at every PVT point of the short set (no
@@ -173,6 +218,7 @@ class Channel(Block):
         if raw.get("pre"):
             md += ["### Power with the bias share (system bench: the channel's own supply + a quarter of the "
                    "bias block's)", "", "```", "\n".join(power_lines(raw, table)), "```", ""]
+        md += self.noise_sections(p, table, raw)
         fit = load(p["dir"] / "enc_fit.json")
         if fit:
             from ..benches import enc_fit
@@ -194,6 +240,44 @@ class Channel(Block):
             md += [f"MISSING: the window bench ({p['dir'] / 'window.json'})", ""]
             ok = False
         return md, ok
+
+    def noise_sections(self, p, table, raw) -> list:
+        """The noise budget per device (noise_budget.json), the stretch sweeps at
+        typical (ENC and gain against C_det with the slope fit, ENC against
+        leakage) and the sizing code's chosen point (sizing/design.json). They gate
+        nothing here: the budget's sum check is an independent check, its factor
+        verdicts an item of the unmet list; a missing record is printed MISSING."""
+        from ..benches import noise_budget, suite
+        from ..sizing import optimise
+        md = ["### Noise budget per device (ngspice .noise beside the sizing code, necsa.benches.noise_budget)", ""]
+        nb = load(p["dir"] / "noise_budget.json")
+        md += (["```"] + noise_budget.report_lines(nb) + ["```", ""]) if nb else \
+            [f"MISSING: the noise budget ({p['dir'] / 'noise_budget.json'})", ""]
+        typ = table.typical().name
+        pre = raw.get("pre", {})
+        md += ["### Stretch sweeps at typical (system bench, pre-layout; they gate nothing)", "", "```"]
+        try:
+            sw = suite.cdet_sweep(pre, typ)
+            k, b0 = suite.slope_fit([x["c_det_pF"] for x in sw], [x["enc_e"] for x in sw])
+            md += [f"{'C_det pF':>9s} {'ENC e-':>8s} {'gain mV/fC':>11s}"]
+            md += [f"{x['c_det_pF']:9g} {x['enc_e']:8.1f} {x['gain_mV_fC']:11.3f}" for x in sw]
+            g0 = [x["gain_mV_fC"] for x in sw if x["c_det_pF"] == table.conditions["c_det_pF"]][0]
+            md += [f"ENC slope over {suite.ENC_SLOPE_FIT_PF[0]:g}-{suite.ENC_SLOPE_FIT_PF[1]:g} pF (least squares): "
+                   f"{k:.2f} e-/pF, intercept {b0:.1f} e-; gain against its value at "
+                   f"{table.conditions['c_det_pF']:g} pF: " +
+                   ", ".join(f"{x['c_det_pF']:g} pF {100 * (x['gain_mV_fC'] / g0 - 1):+.1f} %" for x in sw), ""]
+        except KeyError as e:
+            md += [f"MISSING: the C_det sweep's bench {e} at {typ}", ""]
+        lk = [(pt.leak_nA, pre.get(f"{pt.name}/tran"), pre.get(f"{pt.name}/noise"))
+              for pt in table.leakage_points() if pt.name.startswith(typ + ".leak")]
+        md += [f"{'I_leak nA':>9s} {'ENC e-':>8s}"] + [
+            f"{i:9g} {suite.enc(nz, tr):8.1f}" if tr and nz and tr.get("pulse") else f"{i:9g} {'MISSING':>8s}"
+            for i, tr, nz in lk] + ["ENC against detector leakage (the leakage's shot noise included)", "```", ""]
+        des = load(Path(p["sizing"]) / "design.json")
+        md += ["### The sizing code's chosen point (necsa.sizing.optimise: the target of channel v3)", ""]
+        md += (["```", optimise.report(des), "```", ""] if des else
+               [f"MISSING: the optimisation's record ({Path(p['sizing']) / 'design.json'})", ""])
+        return md
 
     def pvt(self, p, table):
         """The full PVT grid on the system bench, pre-layout, into doc/reports/pvt.{md,json}."""

@@ -37,6 +37,8 @@ class DevicePoint:
     white: float      # V^2/Hz, input-referred white level
     gamma_eff: float  # white / (8kT/(3 gm)): 1 for the textbook channel noise
     i_gate: float     # A, DC gate current (tunnelling) at the bias
+    i_white: float = 0.0    # A^2/Hz, drain-current noise: white level of the fit A/f + B
+    i_flicker: float = 0.0  # A^2, its flicker coefficient A (density x f)
 
     def as_dict(self):
         return asdict(self)
@@ -47,10 +49,11 @@ def _dev_line(kind, w, l, ng):
     return f"XM d g 0 0 {model} w={w}u l={l}u ng={ng}"
 
 
-def _sweep(kind, w, l, ng, v_ds, corner, run_dir):
+def _sweep(kind, w, l, ng, v_ds, corner, run_dir, temp=27.0):
     s = 1 if kind == "nmos" else -1
     deck = f"""* {kind} id(vgs)
 {spice.lib_lines(corner)}
+.temp {temp}
 Vg g 0 0
 Vd d 0 {s * v_ds}
 {_dev_line(kind, w, l, ng)}
@@ -68,7 +71,7 @@ wrdata sweep.txt {'-' if s > 0 else ''}i(Vd)
 
 def characterize(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=27.0) -> DevicePoint:
     run_dir = Path(run_dir)
-    vg, idd = _sweep(kind, w, l, ng, v_ds, corner, run_dir)
+    vg, idd = _sweep(kind, w, l, ng, v_ds, corner, run_dir, temp)
     if not (idd.min() < i_d < idd.max()):
         raise ValueError(f"{kind} {w}/{l}: {i_d} A outside the sweep")
     v_gs = float(np.interp(np.log(i_d), np.log(np.maximum(idd, 1e-18)), vg))
@@ -93,18 +96,28 @@ ac lin 1 {f_c} {f_c}
 noise v(out) Vg dec 10 1 1e7 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
+wrdata onoise.txt onoise_spectrum
 .endc
 .end
 """
     r = spice.run(deck, run_dir, "point")
     nz = np.loadtxt(run_dir / "noise.txt")
-    f, sv = nz[:, 0], nz[:, 1] ** 2
-    # least squares of S = A/f + B, weighted so each decade counts alike
-    M = np.vstack([1 / f, np.ones_like(f)]).T / sv[:, None]
-    (a, b), *_ = np.linalg.lstsq(M, np.ones_like(f), rcond=None)
+    a, b = fit_flicker_white(nz[:, 0], nz[:, 1] ** 2)
+    # the drain current's own spectrum (H1 reads it as 1 V/A): in weak inversion at pA
+    # the gate's AC drive couples through C_gd above a few kHz, so the input-referred
+    # level under-reads the channel's noise there; the output spectrum does not
+    nzo = np.loadtxt(run_dir / "onoise.txt")
+    ai, bi = fit_flicker_white(nzo[:, 0], nzo[:, 1] ** 2)
     kt = K_B * (273.15 + temp)
     return DevicePoint(kind, w, l, ng, r["id"], v_gs, v_ds, r["gm"], r["gds"], r["cgg"],
-                       a * (w * 1e-6) * (l * 1e-6), b, b / (8 * kt / (3 * r["gm"])), r["ig"])
+                       a * (w * 1e-6) * (l * 1e-6), b, b / (8 * kt / (3 * r["gm"])), r["ig"], bi, ai)
+
+
+def fit_flicker_white(f, s) -> tuple:
+    """(A, B) of S(f) = A/f + B by least squares, weighted so that each decade counts alike."""
+    M = np.vstack([1 / f, np.ones_like(f)]).T / s[:, None]
+    (a, b), *_ = np.linalg.lstsq(M, np.ones_like(f), rcond=None)
+    return float(a), float(b)
 
 
 def oxide_capacitance(kind, run_dir, corner="typical") -> float:

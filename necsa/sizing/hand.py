@@ -1,37 +1,31 @@
-"""Hand analysis of the channel (v2 netlist): the first milestone's sizing, as code.
+"""Hand analysis of the channel as drawn (v2 netlist), as code.
 
-    python -m necsa.sizing.hand [--out build/sizing]
+    python -m necsa.sizing.hand [--out build/sizing]   -> <out>/as_drawn.json
+
+The optimisation over the input device and the other noise sources is
+necsa.sizing.optimise (it writes <out>/design.json, the next design's target);
+this module derives the v2 channel's passives and gain and predicts its ENC:
 
 1. Read the conditions and limits from spec/channel.toml (C_det, t_p, VDD,
-   gain, full scale, power).
+   gain, full scale).
 2. C_f from the CSA swing budget: the CSA output rises by Q/C_f from its rest
    level (VDD - V(csa) ~ 0.3 V, less V_dsat of the output leg M4); the full-scale
    charge must fit V_SWING_CSA with margin. The pole-zero network: C_z = n_pz
    C(cf_side) (MI = n_pz fingers of the reset MF), its square side solved from the
    kit's cmim area and edge densities.
-3. Characterize candidate input devices (sg13_lv_nmos, W x L x I grid) and the
-   PMOS alternative with necsa.sizing.characterize: gm, C_gg, K_f/Cox^2, gate
-   leakage, g_m/g_ds, all from the kit's models; the regulated cascode (M3 and
-   its booster MBST), the output leg and the shaper core once, at the netlist's
-   geometries.
-4. ENC of each candidate from v_e^2 = 8kT/(3gm) (x the measured excess factor)
-   + K_f/(Cox^2 W L f), integrated through the CR-RC shaper (necsa.sizing.enc)
-   with C_t = C_det + C_gg + C_f, plus the adaptive reset's parallel noise: MF
-   (weak inversion) carries I_f = I_0 + I_G(M1) with shot noise 2 q I_f (x the
-   PMOS white-noise excess factor), the floor source M0 adds 2 q I_0 and M1's
-   gate current 2 q I_G. Keep the candidates that meet the headroom,
-   open-loop-gain and leakage constraints; take the lowest current whose
-   predicted total ENC is under 3/4 of the limit, then the lowest-ENC geometry.
-5. The shaper from the gain row: the charge into it is eta1 n_pz Q (eta1 the
+3. The input device as drawn and the devices around it characterized with
+   necsa.sizing.characterize (gm, C_gg, K_f/Cox^2, gate leakage, g_m/g_ds, all
+   from the kit's models); the PMOS alternative at the same geometry (the K_f
+   argument of the source, redone for this kit).
+4. The shaper from the gain row: the charge into it is eta1 n_pz Q (eta1 the
    CSA's finite-gain factor, the CSA loaded by R_c), so gain = eta1 n_pz / C_f2
    h(tau1, tau2) eta2 (h the CR-RC peak, 1/e for equal taus; eta2 the shaper
    core's finite-gain factor); R_c = t_p / C_z, R_f2 = t_p / C_f2.
-6. ENC parts of the chosen design (the above, the R2 leg, the cascode booster,
-   the output leg and its mirror chain, R_c, R_f2 and MI) and the ENC against
-   detector leakage (enc_at_leakage: the leakage's own shot noise, and MF and MI
-   carrying it). Not modelled: the shaper amplifier's own noise and the I_os sink
-   at x (together ~80 e- in .noise at typical), which the check's 30 % absorbs.
-7. The peaking-time spread over the corner libraries' R and C extremes (read
+5. The ENC parts at the design's currents from the noise model of
+   necsa.sizing.budget (the one the per-device table holds against ngspice), and
+   the ENC against detector leakage (enc_at_leakage: MF and MI carrying the
+   leakage, and its own shot noise).
+6. The peaking-time spread over the corner libraries' R and C extremes (read
    from cornerRES.lib / cornerCAP.lib), against the peaking-time row's +/-20 %
    (a limit never changes; doc/adr/0006, 0011).
 """
@@ -46,7 +40,7 @@ from .. import BUILD, kit
 from ..benches.analytic import crrc_peak
 from ..spec import table as spectable
 from . import enc as encmod
-from .characterize import characterize, oxide_capacitance, K_B
+from .characterize import characterize, oxide_capacitance
 
 Q_E = encmod.Q_E
 
@@ -55,10 +49,7 @@ V_SWING_CSA = 0.20     # V: CSA output room: VDD - V(csa) at rest ~0.3 V (the MR
 SWING_MARGIN = 1.5     # C_f >= 1.5 x Q_fs / V_SWING_CSA: full scale uses 2/3 of the room
 N_PZ = 50              # C_z = n_pz C_f ~ 7.6 pF: R_c = t_p / C_z ~ 200 kohm (rppd area), its noise ~40 e-,
                        # and the CSA, loaded by R_c, keeps eta1 ~ 0.9
-I_OTHER = 130e-6       # A: reference and rail diodes, booster (~40 uA), vrs (~40 uA), shaper tail and output, nA rails
-ENC_MARGIN = 0.75      # predicted ENC must sit under this fraction of the limit
 ETA_MIN = 0.65         # C_t/(A C_f) may cost at most 35 %: A moves +/-10 % over corners, the gain then < +/-4 %
-MIN_INTRINSIC_GAIN = 20.0   # g_m/g_ds of M1: with the regulated cascode A is set by R_c, not r_o1
 MAX_GATE_LEAK = 0.1e-9      # A: above this M1's gate current, not I_0, sets the reset's floor (and its noise)
 V_A1 = 0.28            # V: drain of M1 (cascode source), held by the booster MBST at M1's V_GS
 V_CSA = 0.90           # V: CSA output at rest (VDD - 0.3 V)
@@ -71,9 +62,6 @@ I_0 = 90e-12           # A: the netlist's floor current at typical (M0 = 0.15/10
 UT_N = 1.3 * 0.02585   # n U_T of the reset device in weak inversion
 LEAK_REPORT = (0.0, 1e-9, 5e-9)   # A: leakage points of the ENC-vs-leakage estimate
 
-GRID_W = (50.0, 100.0, 200.0)     # um, 5 um fingers
-GRID_L = (0.5, 1.0, 2.0)
-GRID_I = (100e-6, 150e-6, 200e-6, 250e-6)
 
 
 @dataclass
@@ -130,7 +118,9 @@ class Design:
     tau_f: float              # s, the CSA's reset pole C_f r_f (cancelled by the PZ network)
     enc_parts: dict
     enc_pred: float
+    enc_sources: dict         # the parts grouped as necsa.sizing.budget.SOURCES
     enc_leakage: dict         # {"<I> nA": predicted ENC (e-)} from enc_at_leakage
+    enc_cdet: dict            # {"<C_det pF>": predicted ENC (e-)}, the same model at the C_det sweep's points
     gain_pred: float          # V/C
     kf_nmos: float            # K_f/Cox^2, V^2 m^2
     kf_pmos: float
@@ -207,75 +197,28 @@ def _white(x):
     return lambda f: x + 0 * f
 
 
-def reset_parts(i_f, i_gate, tau, gamma_pmos, n_pz=None, i_leak=0.0) -> dict:
-    """Parallel-noise ENC parts (electrons) of the adaptive reset: MF carries
-    i_f = I_leak + I_0 + I_G in weak inversion, shot noise 2 q i_f times the PMOS
-    white-noise excess factor; M0 (2 q I_0) and M1's gate current (2 q I_G) at the
-    input; MI (n_pz fingers of MF, n_pz i_f) injects at x, where the signal is n_pz
-    Q, so it counts 1/n_pz of MF's power; the leakage's own shot noise 2 q I_leak."""
-    parts = {
-        "MF shot": encmod.enc_parallel(_white(2 * Q_E * gamma_pmos * i_f), tau),
-        "M0 shot": encmod.enc_parallel(_white(2 * Q_E * I_0), tau),
-        "gate leakage": encmod.enc_parallel(_white(2 * Q_E * i_gate), tau),
-    }
-    if n_pz:
-        parts["MI shot"] = encmod.enc_parallel(_white(2 * Q_E * gamma_pmos * i_f / n_pz), tau)
-    if i_leak:
-        parts["leakage shot"] = encmod.enc_parallel(_white(2 * Q_E * abs(i_leak)), tau)
-    return parts
-
-
-def predict(c: Candidate, c_det, c_f, tau, temp_k, r2, gamma_pmos, n_pz=None, i_leg2=None, r_c=None,
-            r_f2=None, split=1.0, e_bst2=None, g_a1=None) -> dict:
-    """ENC parts (electrons) for one input device. i_leg2(f): current-noise density
-    (A^2/Hz) of the CSA output leg and its mirror chain, which lands on the
-    output node and is referred to the input by gm1; r_c: the shaper's input
-    resistor, whose voltage noise adds at the CSA output (charge = v C_f);
-    r_f2: the shaper's feedback resistor, whose current noise at sin counts 1/n_pz
-    (the signal there is n_pz Q) and with R_c C_z's zero; split: the share of M1's
-    signal current that the cascode passes to the output (the rest flows into R2
-    and r_o1), which refers output-node noise by gm1 x split; e_bst2(f): the
-    booster's input voltage noise, which moves a1 and so the current
-    g_a1 = 1/R2 + g_ds1 that the cascode passes on."""
-    kt = K_B * temp_k
-    c_t = c_det + c.c_gg + c_f
-    white = c.gamma_eff * 8 * kt / (3 * c.gm)
-    af = c.kf_cox2 / ((c.w * 1e-6) * (c.l * 1e-6))
-    parts = {
-        "M1 thermal": encmod.enc_series(_white(white), c_t, tau),
-        "M1 1/f": encmod.enc_series(lambda f: af / f, c_t, tau),
-        # R2 feeds a1: its current noise is cancelled by nothing, referred by gm1
-        "R2 leg": encmod.enc_series(_white(4 * kt / r2 / c.gm ** 2), c_t, tau),
-    }
-    parts.update(reset_parts(I_0 + c.i_gate, c.i_gate, tau, gamma_pmos, n_pz))
-    if e_bst2:
-        parts["booster"] = encmod.enc_series(lambda f: e_bst2(f) * (g_a1 / c.gm) ** 2, c_t, tau)
-    if i_leg2:
-        parts["output leg"] = encmod.enc_series(lambda f: i_leg2(f) / (c.gm * split) ** 2, c_t, tau)
-    if r_c:
-        parts["R_c"] = encmod.enc_series(_white(4 * kt * r_c), c_f, tau)
-    if r_f2:
-        w2 = lambda f: (2 * math.pi * f * tau) ** 2
-        parts["R_f2"] = encmod.enc_parallel(lambda f: 4 * kt / r_f2 / n_pz ** 2 * (1 + w2(f)), tau)
-    return parts
-
-
 def _quad(parts):
     return math.sqrt(sum(v * v for v in parts.values()))
 
 
 def enc_leakage_parts(design, i_leak: float) -> dict:
     """The design's ENC parts (electrons) with a detector leakage i_leak (A, drawn
-    from `in`, the signal's polarity; negative: pushed in) : the leakage's shot
-    noise, and MF carrying I_leak + I_0 + I_G (MI n_pz times that), through the
-    CR-RC parallel-noise integral; the other parts as at zero leakage.
-    design: a Design or design.json's dict."""
+    from `in`, the signal's polarity; negative: pushed in): MF and MI carry
+    I_leak + I_0 + I_G instead of I_0 + I_G, their shot noise in weak inversion
+    growing as the square root of the current (their parts scaled so); the
+    leakage's own shot noise 2 q I_leak; the other parts as at zero leakage.
+    design: a Design or as_drawn.json's dict."""
     d = design.as_dict() if hasattr(design, "as_dict") else design
-    i_f = i_leak + d["i_0"] + d["i_gate1"]
+    i_f0 = d["i_0"] + d["i_gate1"]
+    i_f = i_leak + i_f0
     if i_f <= 0:
         raise ValueError(f"leakage {i_leak:g} A pushed into `in` exceeds I_0 + I_G: MF is off")
     parts = dict(d["enc_parts"])
-    parts.update(reset_parts(i_f, d["i_gate1"], d["t_p"], d["gamma_pmos"], d["n_pz"], i_leak))
+    k = math.sqrt(i_f / i_f0)
+    for key in ("MF shot", "MI shot"):
+        parts[key] = parts[key] * k
+    if i_leak:
+        parts["leakage shot"] = encmod.enc_parallel(_white(2 * Q_E * abs(i_leak)), d["t_p"])
     return parts
 
 
@@ -285,7 +228,7 @@ def enc_at_leakage(design, i_leak: float) -> float:
     return _quad(enc_leakage_parts(design, i_leak))
 
 
-def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Design:
+def size(out_dir: Path = None, table=None) -> Design:
     from ..netlist.channel import ChannelParams
     geo = ChannelParams()      # geometries of the devices this module does not size
     out_dir = Path(out_dir or BUILD / "sizing")
@@ -296,8 +239,6 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     vdd = cond["vdd_V"]
     temp_k = 273.15 + cond["temperature_C"]
     gain_row = table.rows["gain"]
-    enc_limit = table.rows["enc"].limit
-    p_limit = table.rows["power"].limit * 1e-3
     q_fs = table.rows["dynamic_range"].full_scale_fC * 1e-15
     g_target = gain_row.limit * 1e-3 / 1e-15          # V/C
 
@@ -324,13 +265,6 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
     # the NMOS mirror as drawn: m_mirror parallel units of wn_u / (m_mirror ln_u)
     mu = geo.m_mirror
     ol_n = characterize("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
-    # the PMOS alternative at the grid's middle geometry and lowest current: its
-    # white-noise excess factor stands for MF's while the candidates are ranked
-    # (redone at the chosen geometry below)
-    w_ref, l_ref = grid[0][len(grid[0]) // 2], grid[1][len(grid[1]) // 2]
-    p_ref = characterize("pmos", w_ref, l_ref, max(1, int(round(w_ref / 5))), grid[2][0],
-                         out_dir / "kf_pmos_ref", v_ds=V_A1)
-
     def r_cascode(c, r2):
         # regulated cascode: (gm3/gds3) (1 + A_bst) (r_o1 || R2)
         r_o1 = c.gm_gds / c.gm
@@ -342,41 +276,13 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
         a = c.gm / (1 / r_cascode(c, r2) + ol_p.gds + 1 / r_c)
         return a, 1 / (1 + (c_det + c.c_gg + c_f) / (a * c_f))
 
-    ws, ls, is_ = grid
-    cands = []
-    for l in ls:
-        for w in ws:
-            for i in is_:
-                p = characterize("nmos", w, l, max(1, int(round(w / 5))), i,
-                                 out_dir / f"nmos_w{w:g}_l{l:g}_i{i * 1e6:g}", v_ds=V_A1)
-                c = Candidate(w, l, i, p.v_gs, p.gm, p.gm / p.gds, p.c_gg, p.kf_cox2,
-                              p.gamma_eff, p.i_gate)
-                r2 = (vdd - V_A1) / max(i - I_OUT, 1e-6)
-                parts = predict(c, c_det, c_f, t_p, temp_k, r2, p_ref.gamma_eff)
-                c.enc_m1 = math.hypot(parts["M1 thermal"], parts["M1 1/f"])
-                c.enc_total = _quad(parts)
-                why = []
-                if c.gm_gds < MIN_INTRINSIC_GAIN:
-                    why.append(f"gm/gds {c.gm_gds:.1f} < {MIN_INTRINSIC_GAIN:g}")
-                if c.i_gate > MAX_GATE_LEAK:
-                    why.append(f"gate leakage {c.i_gate * 1e12:.0f} pA")
-                if c.v_gs < V_A1:
-                    why.append(f"V_GS {c.v_gs:.3f} below V(a1)")
-                eta_c = open_loop(c, r2)[1]
-                if eta_c < ETA_MIN:
-                    why.append(f"charge-gain factor {eta_c:.3f} < {ETA_MIN}")
-                if (i + I_OTHER) * vdd > p_limit:
-                    why.append("power")
-                c.feasible, c.why = not why, "; ".join(why)
-                cands.append(c)
-
-    ok = [c for c in cands if c.feasible and c.enc_total <= ENC_MARGIN * enc_limit]
-    if not ok:
-        raise RuntimeError("no input device meets the constraints: " +
-                           "; ".join(f"{c.w}/{c.l}@{c.i_d * 1e6:.0f}u: {c.why or c.enc_total}" for c in cands))
-    i_best = min(c.i_d for c in ok)
-    best = min((c for c in ok if c.i_d == i_best), key=lambda c: c.enc_total)
-    ng1 = int(round(best.w / 5))
+    # the input device as drawn (the optimisation over W, L and I_D and the other
+    # sources' sizes is necsa.sizing.optimise, which writes the next design's target)
+    i = geo.i1
+    p1 = characterize("nmos", geo.w1, geo.l1, geo.ng1, i, out_dir / "m1", v_ds=V_A1)
+    best = Candidate(geo.w1, geo.l1, i, p1.v_gs, p1.gm, p1.gm / p1.gds, p1.c_gg, p1.kf_cox2, p1.gamma_eff, p1.i_gate)
+    cands = [best]
+    ng1 = geo.ng1
 
     r2 = (vdd - V_A1) / (best.i_d - I_OUT)
     a_ol, eta = open_loop(best, r2)
@@ -403,20 +309,20 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
         eta2 = 1 / (1 + 1 / (a2 * beta))
     r_f2 = t_p / c_f2
 
-    # output leg: M4 (10 uA) on the rail of the PMOS diode MB2, whose current comes
-    # through the NMOS pair MB0/MB1: four devices' drain noise (white and flicker,
-    # as characterized) reaches the CSA output one to one
-    def i_leg2(f):
-        # drain-current noise gm^2 (white + K_f/(Cox^2 W L f)) of M4, MB2 and MB0, MB1
-        return sum(2 * d.gm ** 2 * (d.white + d.kf_cox2 / (d.w * d.l * 1e-12 * f)) for d in (ol_p, ol_n))
-
-    def e_bst2(f):
-        return bst.white + bst.kf_cox2 / (bst.w * bst.l * 1e-12 * f)
     g_a1 = 1 / r2 + best.gm / best.gm_gds
     g_casc = m3.gm * (1 + a_bst)
     split = g_casc / (g_casc + g_a1)
-    parts = predict(best, c_det, c_f, t_p, temp_k, r2, pp.gamma_eff, N_PZ, i_leg2, r_c, r_f2, split,
-                    e_bst2, g_a1)
+    # the ENC parts: the budget model (necsa.sizing.budget) at the design's currents
+    from . import budget as B
+    from .optimise import as_drawn_inputs
+    geo_b, op_b, pas_b, tap = as_drawn_inputs(out_dir, table)
+    dev_b = B.characterize_devices(B.device_specs(geo_b, op_b), op_b, B.Characterizer(out_dir / "budget"))
+    bud = B.budget(geo_b.n_pz, op_b, pas_b, dev_b, tap, c_det, t_p, temp_k - 273.15)
+    # the same model against detector capacitance (the C_det sweep's points)
+    from ..benches.suite import ENC_SLOPE_CDET_PF
+    enc_cdet = {f"{c:g}": B.budget(geo_b.n_pz, op_b, pas_b, dev_b, tap, c * 1e-12, t_p, temp_k - 273.15).enc
+                for c in ENC_SLOPE_CDET_PF}
+    parts = bud.parts
 
     spread = corner_rc_spread()
     need = max(spread["slow"] - 1, 1 - spread["fast"])
@@ -426,17 +332,17 @@ def size(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I)) -> Des
                c_f, side, V_SWING_CSA, q_fs, a_ol, eta, a_bst, split,
                N_PZ, c_z, round(cz_side, 3), c_f2, round(cmim_side(c_f2, dens), 3), r_c, r_f2,
                h, a2, eta2, r2, I_0, best.i_gate, i_f, UT_N / i_f, c_f * UT_N / i_f,
-               parts, _quad(parts), {}, eta / c_f * (c_z / c_f2) * h * eta2,
+               parts, _quad(parts), bud.by_source, {}, enc_cdet, eta / c_f * (c_z / c_f2) * h * eta2,
                pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, temp_k, spread, need,
                [asdict(c) for c in cands])
     d.enc_leakage = {f"{i * 1e9:g} nA": enc_at_leakage(d, i) for i in LEAK_REPORT}
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "design.json").write_text(json.dumps(d.as_dict(), indent=1))
+    (out_dir / "as_drawn.json").write_text(json.dumps(d.as_dict(), indent=1))
     return d
 
 
 def report(d: Design) -> str:
-    e = "\n".join(f"    {k:13s} {v:7.1f} e-" for k, v in d.enc_parts.items())
+    e = "\n".join(f"    {k:18s} {v:7.1f} e-" for k, v in d.enc_parts.items())
     leak = ", ".join(f"{k}: {v:.0f} e-" for k, v in d.enc_leakage.items())
     return f"""hand analysis (sizing code, v2 channel)
   input device   sg13_lv_nmos W/L = {d.w1:g}/{d.l1:g} um (ng={d.ng1}), I_D = {d.i1 * 1e6:.0f} uA, gm = {d.gm1 * 1e3:.2f} mS, C_gg = {d.c_in * 1e12:.2f} pF
@@ -456,7 +362,7 @@ def report(d: Design) -> str:
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", default=str(BUILD / "sizing"))
+    ap.add_argument("--out", default=str(BUILD / "channel" / "sizing"))
     a = ap.parse_args(argv)
     d = size(Path(a.out))
     print(report(d))

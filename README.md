@@ -76,10 +76,20 @@ its outputs. Every block's files are in `build/<block>/` (`necsa_<block>.spice`,
 `.cdl`, `.gds`, `figures.json`, `signoff.json`, `ran.json`, `pex/`, `runs/`); the
 report is `build/report.md`. The steps, per block:
 
-1. **sizing**: hand analysis as code. The channel's (`necsa/sizing/hand.py`)
-   characterizes sg13_lv_nmos and sg13_lv_pmos with ngspice (gm, C_gg, K_f/Cox^2,
-   gate leakage), integrates v_e^2 = 8kT/(3gm) + K_f/(Cox^2 W L f) through the
-   CR-RC shaper, and picks the input W/L and current, C_f and the shaper's ratio.
+1. **sizing**: hand analysis as code. The channel's: `necsa/sizing/hand.py`
+   derives the channel as drawn (C_f, the pole-zero ratio, the shaper's C_f2 from
+   the gain row) and predicts its ENC -> `sizing/as_drawn.json`; the noise model
+   is `necsa/sizing/budget.py` (each device characterized by ngspice from the
+   kit's PSP models: gm, C_gg, K_f/Cox^2, white level, gate leakage, in weak,
+   moderate and strong inversion; each source referred to the input by its own
+   transfer, v_e^2 = 8kT/(3gm) + K_f/(Cox^2 W L f) for the input device).
+   `necsa/sizing/optimise.py` is the request's optimisation (Requirements, item
+   1): the input W, L and current and the other sources' sizes (output-leg
+   current, reset floor, n_pz with R_c, booster, R2, the shaper's input pair) that
+   minimise ENC at 5 pF and 1.5 us with the power row held with 10 % margin at the
+   worst PVT point; it prints the budget per source and ENC against W and I_D,
+   and writes the chosen point to `sizing/design.json`, the target of the next
+   channel (the netlist does not follow it yet; `doc/adr/0016`).
    The bias block's (`necsa/sizing/bias.py`) reads the pair's V_GS from the same
    characterization and gives R_B, the taps' V_dsat budget at 1.08 V, the Pelgrom
    sigma of a tap and the start-up residual.
@@ -96,17 +106,21 @@ report is `build/report.md`. The steps, per block:
    - `.noise` integrated to ENC (with the detector leakage's shot noise at the
      leakage points);
    - an INL sweep from 0.2 to 20 fC;
-   - stretch figures at typical: ENC slope and PSRR;
+   - stretch figures at typical: ENC and gain against C_det (0, 1, 2, 5, 10 and
+     20 pF; the ENC slope row is the least-squares slope over 1-10 pF), ENC
+     against detector leakage (the leakage points, 0 to 5 nA), and PSRR;
    - headroom (`necsa/benches/headroom.py`): |V_DS| - |V_DSsat| of every MOS at
      every short-set point, the three tightest printed per point, gated at
      `[headroom].min_margin_mV` (diode-connected devices listed, not gated);
    - the window bench (`necsa/benches/window.py`): the channel alone on an ideal
      reference at each edge of the bias block's tap window, every binding row and
      the headroom rule at every short-set point (a gate of the report);
-   - ENC over peaking time (`necsa/benches/enc_fit.py`): R_c and R_f2 scaled
-     together (tau_p 0.8 to 2.8 us), fitted to sqrt(a/tau_p + b) within 5 %
-     ("Request from the analog platform group", Acceptance, item 1) ->
-     `enc_fit.json`.
+   - ENC over peaking time (`necsa/benches/enc_fit.py`, on the system bench): R_c
+     and R_f2 scaled together (tau_p 0.8 to 2.8 us), fitted to sqrt(a/tau_p + b)
+     within 5 % ("Request from the analog platform group", Acceptance, item 1) ->
+     `enc_fit.json`;
+   - the sizing's chosen point and the channel as drawn, by the same model, at the
+     ENC row's worst PVT point of `doc/reports/pvt.json` (into `design.json`).
 4. **layout**: a klayout.db generator (`necsa/layout/`) using the kit's SG13_dev
    PCells and our own channel router, the same for every block. Hand-drawn
    substrate and well ties, pin labels on Metal3, and (the channel's recipe) the
@@ -176,12 +190,20 @@ report is `build/report.md`. The steps, per block:
    mismatch on every clean block; the sign-off's kit LVS is the gate.
 7. **post**: the short set of PVT points on the extracted netlist, each point
    with its wire-RC corner (the channel: its headroom bench too; the bias block:
-   its start-up runs and drift temperatures too).
+   its start-up runs and drift temperatures too). Then the channel's noise budget
+   per device (`necsa/benches/noise_budget.py` -> `noise_budget.json` and
+   `figures.json`): at typical and at each stage's worst-ENC point of the short
+   set, pre and post, every device's `.noise` contribution as ENC beside the
+   sizing code's figure for its source (within a factor of 1.5, or both under a
+   tenth of the total), the per-device sum against the bench's total ENC (1 %,
+   an independent check), and what no source of the model holds.
 8. **report**: `build/report.md`. It holds every block's figures (every point pre
    and post), the items of the request with what this run built, and ONE unmet
    list over the blocks and the items, then a section per block. The
-   channel's: the ENC fit, the planted faults, the leakage table (gain, peaking, baseline V(out), V(csa), ENC), the
-   power with the bias share, the headroom tables, the window bench. The bias
+   channel's: the leakage table (gain, peaking, baseline V(out), V(csa), ENC), the
+   headroom tables, the power with the bias share, the noise budget per device,
+   the sweeps against C_det and leakage, the sizing code's chosen point, the ENC
+   fit, the planted faults, the window bench. The bias
    block's: the tap currents at the short set, every start-up run, the drift, and
    whether its short set holds this run's worst grid points. Each block's
    independent checks (the channel's: the pole-zero undershoot at 0, 1 and 5 nA
