@@ -173,6 +173,9 @@ def test_one_source_past_the_factor_fails_the_table():
     hand = {"by_source": dict(src), "parts": nb.m1_parts(log, g, "pre"), "enc": total}
     t = nb.table(log, g, "pre", total, hand)
     assert all(r["ok"] for r in t["rows"]) and t["sum_ok"]
+    # each source's row lists its devices with their ENC
+    bias = [r for r in t["rows"] if r["source"] == "bias reference"][0]
+    assert bias["devices"] == {"xb.mpb": pytest.approx(5e-5 / (g * Q_E))}
     hand["by_source"]["M1"] = src["M1"] * F * 1.001
     t = nb.table(log, g, "pre", total, hand)
     assert [r["source"] for r in t["rows"] if not r["ok"]] == ["M1"]
@@ -296,7 +299,7 @@ def test_budget_worst_point_is_the_greatest_enc_of_the_short_set(budget, flow_ru
 
 def test_report_prints_budget_sweeps_and_chosen_point(flow_run):
     text = flow_run["report"].read_text()
-    for s in ("### Noise budget per device", "ENC slope over 1-10 pF", "ENC against detector leakage",
+    for s in ("### Noise budget per device", "devices: m4 ", "ENC slope over 1-10 pF", "ENC against detector leakage",
               "### The sizing code's chosen point", "ENC (e-) against W (um) and I_D (uA)"):
         assert s in text, s
     fig = json.loads(flow_run["figures"].read_text())

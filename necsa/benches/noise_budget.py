@@ -200,11 +200,15 @@ def table(log: str, gain: float, stage: str, total_enc: float, hand: dict) -> di
     necsa.sizing.budget.Budget."""
     dev = enc_by_device(log, gain, stage)
     src, rest = by_source(dev)
+    from ..sizing.budget import SOURCES
+    pats = {name: patterns for name, patterns, _ in SOURCES}
     rows = []
     for name, sim in src.items():
         h = hand["by_source"].get(name)
         ok, ratio, how = pair_ok(sim, h, total_enc)
-        rows.append({"source": name, "ngspice_e": sim, "sizing_e": h, "ratio": ratio, "ok": ok, "how": how})
+        members = {d: v for d, v in sorted(dev.items(), key=lambda kv: -kv[1]) if _member(d, pats[name])}
+        rows.append({"source": name, "ngspice_e": sim, "sizing_e": h, "ratio": ratio, "ok": ok, "how": how,
+                     "devices": members})
     m1 = m1_parts(log, gain, stage)
     for k, v in m1.items():
         h = hand["parts"].get(k)
@@ -307,6 +311,11 @@ def report_lines(res: dict) -> list:
             h = row["sizing_e"]
             lines.append(f"  {name:18s} {row['ngspice_e']:10.1f} {h if h is None else format(h, '10.1f'):>10s} "
                          f"{row['ratio']:14.2f}  {row['how'] if row['ok'] else 'FAILS: ' + row['how']}")
+            devs = [(k, v) for k, v in row.get("devices", {}).items() if v >= 0.05]
+            if len(devs) > 1:
+                more = len(devs) - 8
+                lines.append(f"  {'':18s}   devices: " + ", ".join(f"{k} {v:.1f}" for k, v in devs[:8])
+                             + (f", ... ({more} more)" if more > 0 else ""))
         top = ", ".join(f"{k} {v:.1f}" for k, v in list(t["unmodelled"].items())[:6])
         lines.append(f"  {'not modelled':18s} {t['unmodelled_e']:10.1f}  ({top}{', ...' if len(t['unmodelled']) > 6 else ''})")
         lines.append("")

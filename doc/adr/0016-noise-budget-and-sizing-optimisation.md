@@ -105,3 +105,13 @@ quadrature, 207.5 against 196.5 e-). Under the power row, 100 e- needs:
   integrator, or a lower f_u) cuts most of its 39 e-;
 - the rest (R_c through n_pz, the booster, the output leg, the bias tap) each
   under 30 e-.
+
+The reset's floor is the hard part. With the reset's time constant left free
+(`optimise.TAU_F_MAX = 1.0`, I_0 down to 15 pA, n_pz up to 200; run with
+`python -c` on `necsa.sizing.optimise.optimise` at commit 6d8cccb, into
+`build/ci4/channel/sizing_x`) the same model reaches 96.6 e- at typical
+pre-layout: I_0 = 15 pA (time constant 209 us), n_pz = 200, MF 28.5 and M0 16.3
+e-, the rest as the chosen point. Holding R_f C_f, as the next issue asks, needs
+C_f and I_0 lowered together, and C_f is held at 152 fF by the full-scale swing
+(20 fC in 200 mV of room): so 100 e- post-layout needs more room at the CSA
+output, or a longer R_f C_f, or a floor current without its own shot noise.
