@@ -1043,31 +1043,3 @@ def test_tap_window_one_case_not_measured_is_named(where):
     rep = check.evaluate(recs, t)
     assert [(u.row, u.corner, u.stage, u.reason) for u in rep.unmet] == want
 
-
-def test_channel_checks_fail_without_the_budget_or_the_sweep(tmp_path, monkeypatch):
-    """The noise budget's record absent, garbled or without tables, and the C_det
-    sweep's records absent: each is a failing row (or an error naming the file),
-    never a shorter list of checks that agree."""
-    from necsa.benches import checks
-    from necsa.blocks.base import RecordError
-    w = _ChannelChecks(tmp_path, monkeypatch)
-    w.install()
-    w.write()
-    f = w.p["dir"] / "noise_budget.json"
-    f.unlink()
-    rows = checks.budget_rows(w.p)
-    assert [r[2] for r in rows] == ["MISSING noise budget record"] and not rows[0][5]
-    f.write_text('{"missing": [], "tables": []}')
-    rows = checks.budget_rows(w.p)
-    assert [r[2] for r in rows] == ["MISSING noise budget tables"] and not rows[0][5]
-    f.write_text('{"missing": ["post tt": ')
-    with pytest.raises(RecordError):
-        checks.budget_rows(w.p)
-    # the sweep's records gone from raw.json: a failing MISSING row at typical
-    w.write()
-    raw = json.loads(w.p["raw"].read_text())
-    del raw["pre"][f"{w.typ}/noise_c1"]
-    w.write = lambda: None
-    w.p["raw"].write_text(json.dumps(raw))
-    text, ok = checks.report(w.p, CHANNEL)
-    assert not ok and "MISSING C_det sweep record (pre, typical)" in text

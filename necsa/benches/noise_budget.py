@@ -234,28 +234,46 @@ def node_levels(dut_file, cell, run_dir, corner, cond) -> dict:
     return spice.run(_frame(dut_file, cell, corner, cond, "") + ctrl, Path(run_dir), "levels")
 
 
-def hand_at_point(p: dict, table_, point, run_dir) -> dict:
-    """The sizing code's budget (necsa.sizing.budget) of the channel as drawn at one
-    point: the op of the schematic system at the point (each device's current),
-    the lone passives and every device at the point's corner and temperature, and
-    the bias block's tap noise there."""
+def point_op(p: dict, table_, point, run_dir):
+    """The model's Op (necsa.sizing.budget.Op) of the channel as drawn at one point:
+    the op of the schematic system there (each device's current, the node levels)."""
     from . import analytic, suite
-    from ..blocks.channel import dut, bias_paths
-    from ..netlist.channel import ChannelParams, channel
+    from ..blocks.channel import dut
     from ..sizing import budget as B
     d = Path(run_dir)
     cond = suite.conditions(table_, point)
     op = analytic.op_params(dut(p, "pre"), p["cell"], d / "op", point.sections, names=B.OP_DEVICES, cond=cond)
     op.update(node_levels(dut(p, "pre"), p["cell"], d / "levels", point.sections, cond))
-    geo = ChannelParams()
-    o = B.op_from_sim(op, vdd=point.vdd_V)
-    pas = B.passives_from(analytic.passive_values(channel(), d / "passives", point.sections, point.temp_C))
-    dev = B.characterize_devices(B.device_specs(geo, o), o, B.Characterizer(d / "devices", point.sections,
-                                                                              point.temp_C),
-                                 B.Characterizer(d / "devices_wi", "typical", 27.0))
-    tap = B.tap_noise(bias_paths(p)["spice"], d / "tap", point.sections, point.temp_C, point.vdd_V)
+    return B.op_from_sim(op, vdd=point.vdd_V)
+
+
+def point_inputs(p: dict, table_, point, run_dir) -> dict:
+    """What the model needs at one point besides the devices' sizes: the as-drawn
+    channel's Op there (point_op), its lone passives, the bias block's tap noise,
+    and the characterizers at the point's corner and temperature (and the weak-
+    inversion one at typical, 27 C: necsa.sizing.budget.characterize_devices)."""
+    from . import analytic
+    from ..blocks.channel import bias_paths
+    from ..netlist.channel import channel
+    from ..sizing import budget as B
+    d = Path(run_dir)
+    return {"op": point_op(p, table_, point, d),
+            "pas": B.passives_from(analytic.passive_values(channel(), d / "passives", point.sections, point.temp_C)),
+            "tap": B.tap_noise(bias_paths(p)["spice"], d / "tap", point.sections, point.temp_C, point.vdd_V),
+            "chz": B.Characterizer(d / "devices", point.sections, point.temp_C),
+            "chz_weak": B.Characterizer(d / "devices_wi", "typical", 27.0)}
+
+
+def hand_at_point(p: dict, table_, point, run_dir) -> dict:
+    """The sizing code's budget (necsa.sizing.budget) of the channel as drawn at one
+    point (point_inputs: its op, passives, devices and the bias tap there)."""
+    from ..netlist.channel import ChannelParams
+    from ..sizing import budget as B
+    x = point_inputs(p, table_, point, run_dir)
+    geo, o = ChannelParams(), x["op"]
+    dev = B.characterize_devices(B.device_specs(geo, o), o, x["chz"], x["chz_weak"])
     c = table_.conditions
-    b = B.budget(geo.n_pz, o, pas, dev, tap, c["c_det_pF"] * 1e-12, c["peaking_us"] * 1e-6, point.temp_C)
+    b = B.budget(geo.n_pz, o, x["pas"], dev, x["tap"], c["c_det_pF"] * 1e-12, c["peaking_us"] * 1e-6, point.temp_C)
     return {"by_source": b.by_source, "parts": b.parts, "enc": b.enc, "split": b.split, "f_u": b.f_u}
 
 

@@ -97,9 +97,11 @@ class Channel(Block):
         point is the next design's target (sizing/design.json); both reports into
         sizing/report.txt."""
         from ..sizing import hand, optimise
-        d = hand.size(p["sizing"])
-        res = optimise.optimise(p["sizing"])
-        res["enc_pred"], res["n_candidates"] = res["chosen"]["enc"], res["n_candidates"]
+        from ..spec import table as spectable
+        table = spectable.load(block="channel")
+        inputs = optimise.as_drawn_inputs(p["sizing"], table)      # one set of runs for both
+        d = hand.size(p["sizing"], table, inputs)
+        res = optimise.optimise(p["sizing"], table, inputs=inputs)
         (Path(p["sizing"]) / "design.json").write_text(json.dumps(res, indent=1, default=float))
         text = hand.report(d) + "\n\n" + optimise.report(res)
         (Path(p["sizing"]) / "report.txt").write_text(text + "\n")
@@ -160,7 +162,7 @@ class Channel(Block):
         "noise_budget")."""
         from ..benches import noise_budget
         res = noise_budget.run(p, table)
-        save(p["figures"], "noise_budget", {k: v for k, v in res.items()})
+        save(p["figures"], "noise_budget", res)
         print("\n".join(noise_budget.report_lines(res)))
         return res
 

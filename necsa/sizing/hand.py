@@ -33,7 +33,7 @@ import argparse
 import json
 import math
 import re
-from dataclasses import dataclass, asdict, field
+from dataclasses import dataclass, asdict
 from pathlib import Path
 
 from .. import BUILD, kit
@@ -76,10 +76,6 @@ class Candidate:
     kf_cox2: float
     gamma_eff: float
     i_gate: float
-    enc_m1: float = 0.0
-    enc_total: float = 0.0
-    feasible: bool = True
-    why: str = ""
 
 
 @dataclass
@@ -130,7 +126,6 @@ class Design:
     temp_k: float
     rc_spread: dict
     peaking_tol_needed: float
-    candidates: list = field(default_factory=list)
 
     def as_dict(self):
         return asdict(self)
@@ -228,7 +223,10 @@ def enc_at_leakage(design, i_leak: float) -> float:
     return _quad(enc_leakage_parts(design, i_leak))
 
 
-def size(out_dir: Path = None, table=None) -> Design:
+def size(out_dir: Path = None, table=None, inputs=None) -> Design:
+    """The channel as drawn (this module's steps). inputs: the as-drawn model inputs
+    (necsa.sizing.optimise.AsDrawn), shared with the optimisation; made here when
+    not given."""
     from ..netlist.channel import ChannelParams
     geo = ChannelParams()      # geometries of the devices this module does not size
     out_dir = Path(out_dir or BUILD / "sizing")
@@ -281,14 +279,13 @@ def size(out_dir: Path = None, table=None) -> Design:
     i = geo.i1
     p1 = characterize("nmos", geo.w1, geo.l1, geo.ng1, i, out_dir / "m1", v_ds=V_A1)
     best = Candidate(geo.w1, geo.l1, i, p1.v_gs, p1.gm, p1.gm / p1.gds, p1.c_gg, p1.kf_cox2, p1.gamma_eff, p1.i_gate)
-    cands = [best]
     ng1 = geo.ng1
 
     r2 = (vdd - V_A1) / (best.i_d - I_OUT)
     a_ol, eta = open_loop(best, r2)
 
     # the K_f argument of the source, redone for this kit's devices
-    pn = characterize("nmos", best.w, best.l, ng1, best.i_d, out_dir / "kf_nmos", v_ds=V_A1)
+    pn = p1
     pp = characterize("pmos", best.w, best.l, ng1, best.i_d, out_dir / "kf_pmos", v_ds=V_A1)
     cox = oxide_capacitance("nmos", out_dir / "cox")
 
@@ -315,8 +312,8 @@ def size(out_dir: Path = None, table=None) -> Design:
     # the ENC parts: the budget model (necsa.sizing.budget) at the design's currents
     from . import budget as B
     from .optimise import as_drawn_inputs
-    geo_b, op_b, pas_b, tap = as_drawn_inputs(out_dir, table)
-    dev_b = B.characterize_devices(B.device_specs(geo_b, op_b), op_b, B.Characterizer(out_dir / "budget"))
+    a = inputs or as_drawn_inputs(out_dir, table)
+    geo_b, op_b, pas_b, tap, dev_b = a.geo, a.op, a.pas, a.tap, a.dev
     bud = B.budget(geo_b.n_pz, op_b, pas_b, dev_b, tap, c_det, t_p, temp_k - 273.15)
     # the same model against detector capacitance (the C_det sweep's points)
     from ..benches.suite import ENC_SLOPE_CDET_PF
@@ -333,8 +330,7 @@ def size(out_dir: Path = None, table=None) -> Design:
                N_PZ, c_z, round(cz_side, 3), c_f2, round(cmim_side(c_f2, dens), 3), r_c, r_f2,
                h, a2, eta2, r2, I_0, best.i_gate, i_f, UT_N / i_f, c_f * UT_N / i_f,
                parts, _quad(parts), bud.by_source, {}, enc_cdet, eta / c_f * (c_z / c_f2) * h * eta2,
-               pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, temp_k, spread, need,
-               [asdict(c) for c in cands])
+               pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, temp_k, spread, need)
     d.enc_leakage = {f"{i * 1e9:g} nA": enc_at_leakage(d, i) for i in LEAK_REPORT}
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "as_drawn.json").write_text(json.dumps(d.as_dict(), indent=1))

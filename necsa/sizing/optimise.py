@@ -38,7 +38,7 @@ import argparse
 import itertools
 import json
 import math
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import BUILD, ROOT
@@ -85,6 +85,15 @@ def candidate_geo(geo0, w1, l1, i1, ch: dict):
 
 def candidate_op(geo, ch: dict, op0: B.Op) -> B.Op:
     return replace(op0, i1=geo.i1, i_out=ch["i_out"], i_bst=ch["i_bst"], i_pair=ch["i_pair"], i_0=ch["i_0"])
+
+
+def candidate_specs(geo, op: B.Op) -> dict:
+    """The devices to characterize (necsa.sizing.budget.device_specs), M4 at the
+    leg's current with its width scaled to the rail's density."""
+    specs = B.device_specs(geo, op)
+    k_out = op.i_out / op.i_ref
+    specs["M4"] = ("pmos", geo.wpb * k_out, geo.lpb, max(1, int(round(geo.ngpb * k_out))), op.i_out, specs["M4"][5])
+    return specs
 
 
 def candidate_passives(geo0, pas0: B.Passives, op: B.Op, ch: dict, t_p: float) -> B.Passives:
@@ -136,10 +145,7 @@ def evaluate(geo0, op0, pas0, tap, chz, w1, l1, i1, ch, c_det, t_p, power, p_lim
     geo = candidate_geo(geo0, w1, l1, i1, ch)
     op = candidate_op(geo, ch, op0)
     pas = candidate_passives(geo0, pas0, op, ch, t_p)
-    specs = B.device_specs(geo, op)
-    k_out = ch["i_out"] / op0.i_ref
-    specs["M4"] = ("pmos", geo.wpb * k_out, geo.lpb, max(1, int(round(geo.ngpb * k_out))), ch["i_out"],
-                   specs["M4"][5])
+    specs = candidate_specs(geo, op)
     dev = {n: chz(*s) for n, s in specs.items() if n not in B.WEAK}
     i_g = dev["M1"].i_gate
     dev["M0"] = scaled_weak(ref_dev["M0"], ch["i_0"])
@@ -164,7 +170,20 @@ def evaluate(geo0, op0, pas0, tap, chz, w1, l1, i1, ch, c_det, t_p, power, p_lim
             "c_z_side_um": cmim_side(ch["n_pz"] * pas.c_f), "r_c": pas.r_c, "r2": pas.r2, "c_f2": pas.c_f2}
 
 
-def as_drawn_inputs(out_dir: Path, table):
+@dataclass
+class AsDrawn:
+    """The model's inputs for the channel as drawn at typical: its netlist
+    parameters, Op, passives, the bias tap's noise, its characterized devices and
+    the characterizer (its runs kept, so a candidate's unchanged devices run once)."""
+    geo: object
+    op: B.Op
+    pas: B.Passives
+    tap: tuple
+    dev: dict
+    chz: B.Characterizer
+
+
+def as_drawn_inputs(out_dir: Path, table) -> AsDrawn:
     """The as-drawn channel at typical, from design values (no bench has run yet):
     its Op, passives (the kit's cmim density; R from R = t_p / C and the legs'
     currents), the bias tap's noise (the bias block's netlist) and the devices."""
@@ -181,10 +200,13 @@ def as_drawn_inputs(out_dir: Path, table):
                      c_f2=c_f2, c_m=cmim_cap(geo.ccm_side))
     bias_spice = paths(Path(out_dir).parents[1], "bias")["spice"]
     tap = B.tap_noise(bias_spice, Path(out_dir) / "tap")
-    return geo, op, pas, tap
+    chz = B.Characterizer(Path(out_dir) / "devices")
+    dev = B.characterize_devices(B.device_specs(geo, op), op, chz)
+    return AsDrawn(geo, op, pas, tap, dev, chz)
 
 
-def optimise(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I), choices=None, power=None) -> dict:
+def optimise(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I), choices=None, power=None,
+             inputs: AsDrawn = None) -> dict:
     from ..spec import table as spectable
     out_dir = Path(out_dir or BUILD / "channel" / "sizing")
     table = table or spectable.load()
@@ -193,9 +215,8 @@ def optimise(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I), ch
     c_det, t_p = c["c_det_pF"] * 1e-12, c["peaking_us"] * 1e-6
     p_limit = table.rows["power"].limit
     power = power or pvt_power()
-    geo0, op0, pas0, tap = as_drawn_inputs(out_dir, table)
-    chz = B.Characterizer(out_dir / "opt")
-    ref = B.characterize_devices(B.device_specs(geo0, op0), op0, chz)
+    a = inputs or as_drawn_inputs(out_dir, table)
+    geo0, op0, pas0, tap, ref, chz = a.geo, a.op, a.pas, a.tap, a.dev, a.chz
     tau_f_max = TAU_F_MAX
     as_drawn = evaluate(geo0, op0, pas0, tap, chz, geo0.w1, geo0.l1, geo0.i1,
                         {"i_out": op0.i_out, "i_0": op0.i_0, "n_pz": geo0.n_pz, "i_bst": op0.i_bst,
@@ -219,7 +240,7 @@ def optimise(out_dir: Path = None, table=None, grid=(GRID_W, GRID_L, GRID_I), ch
         k = (x["w1"], x["i1"])
         if k not in table_wi or x["enc"] < table_wi[k]["enc"]:
             table_wi[k] = x
-    res = {"chosen": best, "as_drawn": as_drawn, "power": power, "power_margin": POWER_MARGIN,
+    res = {"chosen": best, "enc_pred": best["enc"], "as_drawn": as_drawn, "power": power, "power_margin": POWER_MARGIN,
            "power_limit_mW": p_limit, "tau_f_max": tau_f_max, "grid": {"w": ws, "l": ls, "i": is_},
            "choices": {k: list(v) for k, v in choices.items()}, "n_candidates": len(cands),
            "n_feasible": len(ok),
@@ -232,37 +253,24 @@ def at_point(res: dict, p: dict, table, point, out_dir: Path) -> dict:
     """The chosen point's predicted ENC at one PVT point: the as-drawn channel's op
     there (currents and levels, the schematic system) gives each current's ratio to
     its typical; the target's currents are its typical ones times those ratios; its
-    devices, passives and the tap at the point's corner and temperature."""
-    from ..benches import analytic, suite
-    from ..benches.noise_budget import node_levels
-    from ..blocks.channel import dut, bias_paths
-    from ..netlist.channel import ChannelParams, channel
+    devices, passives and the tap at the point's corner and temperature
+    (necsa.benches.noise_budget.point_inputs)."""
+    from ..benches.noise_budget import point_inputs, point_op
+    from ..netlist.channel import ChannelParams
     out_dir = Path(out_dir)
     geo0 = ChannelParams()
     best = res["chosen"]
     c = table.conditions
     c_det, t_p = c["c_det_pF"] * 1e-12, c["peaking_us"] * 1e-6
-
-    def op_at(pt, tag):
-        cond = suite.conditions(table, pt)
-        op = analytic.op_params(dut(p, "pre"), p["cell"], out_dir / tag / "op", pt.sections, names=B.OP_DEVICES,
-                                cond=cond)
-        op.update(node_levels(dut(p, "pre"), p["cell"], out_dir / tag / "levels", pt.sections, cond))
-        return B.op_from_sim(op, vdd=pt.vdd_V)
-    o_typ, o_pt = op_at(table.typical(), "typical"), op_at(point, "point")
+    x = point_inputs(p, table, point, out_dir / "point")
+    o_typ, o_pt = point_op(p, table, table.typical(), out_dir / "typical"), x["op"]
     r = lambda a: getattr(o_pt, a) / getattr(o_typ, a)
     geo = candidate_geo(geo0, best["w1"], best["l1"], best["i1"], best)
     op = replace(o_pt, i1=best["i1"] * r("i1"), i_out=best["i_out"] * r("i_out"), i_bst=best["i_bst"] * r("i_bst"),
                  i_pair=best["i_pair"] * r("i_pair"), i_0=best["i_0"] * r("i_0"))
-    pas_pt = B.passives_from(analytic.passive_values(channel(), out_dir / "passives", point.sections, point.temp_C))
-    pas = candidate_passives(geo0, pas_pt, op, best, t_p)
-    specs = B.device_specs(geo, op)
-    k_out = op.i_out / op.i_ref
-    specs["M4"] = ("pmos", geo.wpb * k_out, geo.lpb, max(1, int(round(geo.ngpb * k_out))), op.i_out, specs["M4"][5])
-    dev = B.characterize_devices(specs, op, B.Characterizer(out_dir / "devices", point.sections, point.temp_C),
-                                 B.Characterizer(out_dir / "devices_wi", "typical", 27.0))
-    tap = B.tap_noise(bias_paths(p)["spice"], out_dir / "tap", point.sections, point.temp_C, point.vdd_V)
-    b = B.budget(best["n_pz"], op, pas, dev, tap, c_det, t_p, point.temp_C)
+    pas = candidate_passives(geo0, x["pas"], op, best, t_p)
+    dev = B.characterize_devices(candidate_specs(geo, op), op, x["chz"], x["chz_weak"])
+    b = B.budget(best["n_pz"], op, pas, dev, x["tap"], c_det, t_p, point.temp_C)
     return {"point": point.name, "enc": b.enc, "by_source": b.by_source}
 
 
