@@ -62,7 +62,7 @@ def step_netlist(p, block):
 def step_layout(p, block):
     from .layout.generate import layout
     t = time.time()
-    rep = layout(block.netlist(), p["gds"], shield=block.shield or None)
+    rep = layout(block.netlist(), p["gds"], wide=block.wide or None, shield=block.shield or None)
     print(f"layout: {p['gds']} {rep.get('size_um')} um, {time.time() - t:.0f} s")
     return rep
 

@@ -188,8 +188,9 @@ def test_clean_bias_layout_passes_the_pin_gate(bias_run):
 
 def test_window_bench_fails_past_what_the_channel_tolerates(table):
     """The window gate at the point where the upper edge binds (ss wcs/wcs 85 C 1.08 V:
-    the shaper's output stage M7): 13 uA passes, 16 uA leaves M7 under the
-    headroom limit and fails; the edge of the window is the channel's own."""
+    the shaper's tail M5T in v3, whose lower V(sin) gives MI its room, doc/adr/0017):
+    13 uA passes, 18 uA leaves M5T under the headroom limit and fails; the edge of
+    the window is the channel's own."""
     from necsa.benches import window
     from necsa.netlist.channel import channel
     s = channel()
@@ -197,11 +198,11 @@ def test_window_bench_fails_past_what_the_channel_tolerates(table):
     dut.parent.mkdir(parents=True, exist_ok=True)
     dut.write_text(s.spice())
     pt = table.point("ss.wcs-wcs.85C.1.08V")
-    res = window.run(dut, s.name, table, [13e-6, 16e-6], RUN / "window", s, points=[pt])
-    ok13, ok16 = res["points"]["13uA"][pt.name], res["points"]["16uA"][pt.name]
+    res = window.run(dut, s.name, table, [13e-6, 18e-6], RUN / "window", s, points=[pt])
+    ok13, ok18 = res["points"]["13uA"][pt.name], res["points"]["18uA"][pt.name]
     assert ok13["ok"] and ok13["headroom_ok"], ok13
-    assert not ok16["ok"] and not ok16["headroom_ok"], ok16
-    assert ok16["tightest"][0][0] == "M7" and ok16["tightest"][0][1] < table.headroom_min_V
+    assert not ok18["ok"] and not ok18["headroom_ok"], ok18
+    assert ok18["tightest"][0][0] == "M5T" and ok18["tightest"][0][1] < table.headroom_min_V
     assert not res["ok"]
 
 

@@ -158,3 +158,17 @@ def test_rail_edges():
     assert not checks.railed({"v_csa": vdd - checks.RAIL * 1.02}, vdd)
     assert checks.railed({"v_csa": checks.RAIL * 0.98}, vdd)
     assert not checks.railed({"v_csa": checks.RAIL * 1.02}, vdd)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_inl_check_agrees_within_its_absolute_floor_and_still_catches_a_factor_of_two(swap):
+    """At a few 0.001 % the two INL methods differ by their amplitude resolution
+    (v3 measured 0.0027 against 0.0022 % at ss, bcs/wcs, 85 C): within INL_ABS they
+    agree; a factor of 2 there, or a difference just past INL_ABS, does not."""
+    pair = lambda a, b: (b, a) if swap else (a, b)
+    assert checks.check_inl(*pair(0.0027, 0.0022))[0]
+    assert not checks.check_inl(*pair(0.0054, 0.0027))[0]
+    assert not checks.check_inl(*pair(0.0020 + checks.INL_ABS * 1.01, 0.0020))[0]
+    assert checks.check_inl(*pair(0.0020 + checks.INL_ABS * 0.99, 0.0020))[0]
+    assert not checks.check_inl(*pair(float("nan"), 0.002))[0]
+    assert not checks.check_inl(*pair(-0.0001, 0.0002))[0]

@@ -30,18 +30,21 @@ def test_enc_follows_sqrt_a_over_tau_plus_b(sweep):
 
 
 def test_fit_terms_match_sizing(sweep, flow_run):
-    """v2's adaptive reset adds a parallel white term (MF's and M0's 2 q I): the
+    """The parallel noise (the reset's MF and its copy MI, M1's gate current, and at the
+    shaper's input the I_os sink and R_f2, over n_pz) adds a term c tau_p: the
     full form ENC^2 = a/tau_p + b + c tau_p, fitted over the same sweep, must give
     the sizing's series white a (M1 thermal, R2 leg, R_c, the booster and the output
     leg, whose rail devices are large enough for their flicker share to be small)
-    and its parallel white c tau_p (MF, M0, MI, gate leakage) within 30 % each."""
+    and its parallel c tau_p (MF, MI, gate leakage, I_os sink, R_f2) within 30 % each
+    (v3's reset floor is M1's gate current alone, so the shaper's parallel sources
+    weigh as much as the reset's)."""
     _, tp, enc = sweep
     A = np.vstack([1 / tp, np.ones_like(tp), tp]).T
     (a, b_, c), *_ = np.linalg.lstsq(A, enc ** 2, rcond=None)
     d = json.loads((flow_run["sizing"] / "as_drawn.json").read_text())
     parts = d["enc_parts"]
     series = sum(parts[k] ** 2 for k in ("M1 thermal", "R2 leg", "R_c", "booster", "output leg")) * d["t_p"]
-    parallel = sum(parts[k] ** 2 for k in ("MF shot", "M0 shot", "MI shot", "gate leakage")) / d["t_p"]
+    parallel = sum(parts[k] ** 2 for k in ("MF shot", "MI shot", "gate leakage", "I_os sink", "R_f2")) / d["t_p"]
     assert a == pytest.approx(series, rel=0.30)
     assert c == pytest.approx(parallel, rel=0.30)
     # the two terms are not interchangeable: swapping them misses by far

@@ -209,7 +209,9 @@ def test_size_faults_fail_lvs_alone_on_their_device(planted):
         assert f["ok"] and f["others_pass"] == {"drc": True, "layout": True}, (b, f["why_not"])
         assert any(d == dev and what in k for d, k in f["verdicts"]["lvs"]["differs"]), f["verdicts"]["lvs"]
     f = c["unit_w_step"]
-    assert f["fault_info"]["new_um"] - f["fault_info"]["old_um"] == pytest.approx(5 * 0.005)   # 5 fingers
+    from necsa.netlist.channel import channel
+    m1 = channel().device("M1")
+    assert f["fault_info"]["new_um"] - f["fault_info"]["old_um"] == pytest.approx(m1.ng * 0.005)   # 5 nm a finger
 
 
 def test_pin_faults_fail_the_pin_gate_naming_the_pin(planted):

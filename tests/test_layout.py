@@ -112,3 +112,51 @@ def test_each_thread_and_process_starts_klayout_from_its_own_temp_folder():
     child = subprocess.run([sys.executable, "-c", "from necsa import kit; print(kit.tool_env()['TMPDIR'])"],
                            capture_output=True, text=True, check=True).stdout.strip()
     assert len({mine, other[0], child}) == 3, (mine, other, child)
+
+
+# ------------------------------------------------------------------ the router's order and labels
+def _order(nets, wide, shield):
+    from necsa.layout import router
+    return router._quiet_order(list(nets), lambda n: n in wide, set(shield))
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_no_two_shielded_nets_side_by_side_and_the_input_between_supplies(rev):
+    nets = ["a1", "csa", "in", "sin", "vdd", "vss"]
+    order = _order(nets[::-1] if rev else nets, {"vdd", "vss", "in"}, {"in", "sin"})
+    assert sorted(order) == sorted(nets)
+    # the wide input at the top between the two supplies (only the top supply's stubs
+    # cross under it); the summing node first
+    assert order[-3:] in (["vdd", "in", "vss"], ["vss", "in", "vdd"])
+    assert order[0] == "sin"
+    assert abs(order.index("in") - order.index("sin")) > 1
+    # the order v2 used (the shielded nets together between the first two supplies) fails this
+    bad = ["vdd", "in", "sin", "vss", "a1", "csa"]
+    assert abs(bad.index("in") - bad.index("sin")) == 1
+
+
+def test_a_pin_is_labelled_above_the_unit_it_names(tmp_path):
+    """Subckt.pin_at: the label sits over that unit's terminal of the net on the
+    chosen track (the extraction's port), else at the track's centre; a unit with no
+    terminal of the net on that track is an error."""
+    from necsa.layout import router
+    from necsa.layout.devices import Pin
+
+    class U:
+        def __init__(self, name, x, pins):
+            self.name, self.pins, self.width, self.top, self.oy, self.ox = name, pins, 2000, 1000, 0, 0
+        def place(self, x, y):
+            self.ox, self.oy = x, y
+        def abs_pins(self):
+            return [p.moved(self.ox, self.oy) for p in self.pins]
+
+    row = [U("a", 0, [Pin("g", "in", 500, 1000, 300)]), U("b", 0, [Pin("g", "in", 1500, 1000, 300)])]
+    rt = router.route([row], lambda n: False, ["in"], pin_at={"in": "b"})
+    t = [t for t in rt.tracks if t.net == "in"][0]
+    xb = [p.x for p, un in zip(t.pins, t.units) if un == "b"][0]
+    xa = [p.x for p, un in zip(t.pins, t.units) if un == "a"][0]
+    xs = [x for (_, s, x, _) in rt.shapes.texts if s == "in"]
+    assert xs == [xb] and xb != xa and xb != (t.x0 + t.x1) // 2
+    row2 = [U("a", 0, [Pin("g", "in", 500, 1000, 300)]), U("b", 0, [Pin("g", "in", 1500, 1000, 300)])]
+    with pytest.raises(ValueError):
+        router.route([row2], lambda n: False, ["in"], pin_at={"in": "nobody"})

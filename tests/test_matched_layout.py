@@ -18,8 +18,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from matched_gen_toy import toy  # noqa: E402
 
 BLOCK_NETLISTS = {"bias": bias.bias, "channel": channel.channel}
-# the layouts before the matched placement (ADR 0015), which the blocks must beat
-AREA_BEFORE_UM2 = {"bias": 104.0 * 115.0, "channel": 217.0 * 281.0}
+# the area a block must stay under: the bias block's layout before the matched
+# placement (ADR 0015), which it beats; the channel v3's (ADR 0017: M1 8 x v2's W,
+# C_m and C_z larger, wide input routing), 367 x 298 um at its first clean layout,
+# with 5 % for the routing to move
+AREA_BEFORE_UM2 = {"bias": 104.0 * 115.0, "channel": 367.4 * 298.3 * 1.05}
 
 
 def _slot_centroids(g):

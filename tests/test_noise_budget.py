@@ -212,13 +212,14 @@ def test_slope_fit_needs_two_points():
 
 
 # ------------------------------------------------------------------ the optimisation
-GOOD = {"power_worst_mW": 0.40, "eta1": 0.85, "gm_gds1": 15.0, "i_gate1": 20e-12, "tau_f": 50e-6}
+GOOD = {"power_worst_mW": 0.40, "eta1": 0.95, "gm_gds1": 15.0, "i_gate1": 20e-12, "i_gate_hot": 10e-12}
 
 
 @pytest.mark.parametrize("key, past", [
     ("power_worst_mW", optimise.POWER_MARGIN * 0.6 * 1.001), ("eta1", optimise.ETA_MIN * 0.999),
     ("gm_gds1", optimise.MIN_INTRINSIC_GAIN * 0.999), ("i_gate1", optimise.MAX_GATE_LEAK * 1.001),
-    ("tau_f", optimise.TAU_F_MAX * 1.001), ("eta1", float("nan")), ("power_worst_mW", None)])
+    ("i_gate_hot", optimise.MIN_FLOOR * 0.999), ("i_gate_hot", -5e-12), ("eta1", float("nan")),
+    ("power_worst_mW", None), ("i_gate_hot", None)])
 def test_each_constraint_just_past_its_edge(key, past):
     assert optimise.violations(GOOD, 0.6) == []
     assert len(optimise.violations(dict(GOOD, **{key: past}), 0.6)) == 1
@@ -227,7 +228,7 @@ def test_each_constraint_just_past_its_edge(key, past):
 @pytest.mark.parametrize("key, inside", [
     ("power_worst_mW", optimise.POWER_MARGIN * 0.6 * 0.999), ("eta1", optimise.ETA_MIN * 1.001),
     ("gm_gds1", optimise.MIN_INTRINSIC_GAIN * 1.001), ("i_gate1", optimise.MAX_GATE_LEAK * 0.999),
-    ("tau_f", optimise.TAU_F_MAX * 0.999)])
+    ("i_gate_hot", optimise.MIN_FLOOR * 1.001)])
 def test_each_constraint_just_inside_its_edge(key, inside):
     assert optimise.violations(dict(GOOD, **{key: inside}), 0.6) == []
 
@@ -306,10 +307,11 @@ def test_report_prints_budget_sweeps_and_chosen_point(flow_run):
     assert fig["noise_budget"]["tables"]
 
 
-def test_design_json_is_the_target(flow_run):
+def test_design_json_holds_the_chosen_point_beside_the_drawn_channel(flow_run):
     d = json.loads((flow_run["sizing"] / "design.json").read_text())
     b = d["chosen"]
-    assert d["target_of"] == "channel v3" and d["n_candidates"] >= 2 and d["enc_pred"] == b["enc"]
+    assert d["drawn"] == "channel v3" and d["n_candidates"] >= 2 and d["enc_pred"] == b["enc"]
     assert b["feasible"] and b["power_worst_mW"] <= optimise.POWER_MARGIN * 0.6
+    assert b["eta1"] >= optimise.ETA_MIN and b["i_gate_hot"] >= optimise.MIN_FLOOR
     assert b["enc"] <= min(x["enc"] for x in d["enc_vs_w_i"]) + 1e-9
     assert d["worst"]["enc"] > b["enc"]          # the worst PVT point costs ENC

@@ -238,3 +238,32 @@ def test_a_device_with_one_terminal_off_the_rail_is_simulated(tmp_path):
     assert s["inert_left_out"] == []
     assert s["devices"]["MMD"]["instances"] == ["XMMD"]
     assert any(l.startswith("XMMD out.P1.nSD vss.P1.GatPoly vss.P2.nSD vss sg13_lv_nmos") for l in text.splitlines())
+
+
+def _plates_toy(tmp_path, drop_plate=False, schematic_m=2):
+    """tests/cases/pex_cap_plates_toy.*: a cmim of m=2 in the schematic, two plates in
+    the layout; drop_plate: one plate left out of the layout."""
+    kp = (CASES / "pex_cap_plates_toy.spice").read_text()
+    cdl = (CASES / "pex_cap_plates_toy.cdl").read_text().replace("m=2", f"m={schematic_m}")
+    if drop_plate:
+        kp = "\n".join(l for l in kp.splitlines() if not l.startswith("X$3"))
+    (tmp_path / "t.spice").write_text(kp)
+    (tmp_path / "t.cdl").write_text(cdl)
+    out = tmp_path / "plates_toy_pex.spice"
+    return pex.rewrite(tmp_path / "t.spice", "plates_toy", tmp_path / "t.cdl", out), out.read_text()
+
+
+def test_a_cap_of_two_plates_pairs_with_its_schematic_m2(tmp_path):
+    s, text = _plates_toy(tmp_path)
+    assert s["geometry_mismatch"] == [] and s["unmatched_layout"] == []
+    assert s["devices"]["CC1"]["instances"] == ["XCC1", "XCC1__p1"]
+    assert sorted(s["devices"]["CC1"]["layout"]) == ["X$2", "X$3"] and s["devices"]["CC1"]["m"] == 2
+    caps = [l for l in text.splitlines() if l.startswith("XCC1")]
+    assert len(caps) == 2 and all("cap_cmim w=10u l=10u m=1" in l for l in caps)
+
+
+@pytest.mark.parametrize("drop_plate, schematic_m", [(True, 2), (False, 1), (False, 3)])
+def test_a_plate_too_few_or_too_many_is_a_geometry_mismatch(tmp_path, drop_plate, schematic_m):
+    s, _ = _plates_toy(tmp_path, drop_plate, schematic_m)
+    assert s["geometry_mismatch"] or s["unmatched_layout"]
+    assert pex.extraction_failures(s)

@@ -2,7 +2,7 @@
 the peak stays under [pole_zero]'s limit at its leakages, and the reset's
 small-signal resistance agrees with n U_T / I at every leakage point -- both read
 from the main job's independent checks. The undershoot gate is held just past its
-limit, and a pole-zero copy mis-sized in the schematic (40 fingers for 50) fails it."""
+limit, and a pole-zero copy mis-sized in the schematic (20 % short of n_pz fingers) fails it."""
 import math
 import os
 import time
@@ -66,12 +66,13 @@ def test_reset_resistance_check_catches_factor_two():
 
 
 def test_missized_copy_in_schematic_fails_undershoot(table):
-    """MI drawn with 40 fingers for C_z = 50 C_f: the copy passes 20 % too little of
+    """MI drawn with 20 % fewer fingers than C_z = n_pz C_f needs: the copy passes 20 % too little of
     the reset's current; the tail crosses the baseline."""
-    p = ChannelParams(n_pz=40)
+    n_short = round(ChannelParams().n_pz * 0.8)
+    p = ChannelParams(n_pz=n_short)
     s = channel(p)
-    assert s.device("MI").ng * s.device("MI").m == 40 and s.device("CZ").w == ChannelParams().cz_side
-    dut = RUN / "mi40.spice"
+    assert s.device("MI").ng * s.device("MI").m == n_short and s.device("CZ").w == ChannelParams().cz_side
+    dut = RUN / f"mi{n_short}.spice"
     dut.parent.mkdir(parents=True, exist_ok=True)
     dut.write_text(s.spice())
     verdicts = []

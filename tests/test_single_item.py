@@ -757,7 +757,7 @@ class _ChannelChecks:
             budget.append({"stage": st, "point": self.typ, "total_e": ENC_PRED, "sum_ratio": k,
                            "sum_ok": abs(k - 1) <= SUM_TOL})
         (p["dir"] / "noise_budget.json").write_text(json.dumps({"missing": [], "tables": budget}))
-        self.tight = {q.name: [["M5T", 0.14], ["M1", 0.17], ["M0", 0.18]] for q in t.short_set()}
+        self.tight = {q.name: [["M5T", 0.14], ["M1", 0.17], ["M4", 0.18]] for q in t.short_set()}
         p["headroom"].write_text(json.dumps({"pre": {n: {"tightest": v} for n, v in self.tight.items()}}))
         from necsa.blocks.base import paths
         bp = paths(p["root"], "bias")

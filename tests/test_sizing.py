@@ -46,10 +46,11 @@ def test_cmim_side_inverts_the_closed_form_area_and_edge():
 
 
 def _design_stub(i_gate=20e-12, n_pz=50, t_p=1.5e-6):
-    """An as_drawn.json-like dict: zero-leakage parts, MF's and MI's for I_f = I_0 + I_G."""
-    return {"i_0": hand.I_0, "i_gate1": i_gate, "n_pz": n_pz, "t_p": t_p,
+    """An as_drawn.json-like dict: zero-leakage parts, MF's and MI's for I_f = I_G (v3: the
+    input device's gate current is the reset's floor)."""
+    return {"i_gate1": i_gate, "n_pz": n_pz, "t_p": t_p,
             "enc_parts": {"M1 thermal": 70.0, "M1 1/f": 100.0, "MF shot": 50.0, "MI shot": 50.0 / math.sqrt(n_pz),
-                          "M0 shot": 40.0, "gate leakage": 18.0}}
+                          "R_c": 40.0, "gate leakage": 18.0}}
 
 
 def test_enc_at_leakage_adds_the_closed_form_shot_terms():
@@ -59,19 +60,19 @@ def test_enc_at_leakage_adds_the_closed_form_shot_terms():
     assert hand.enc_at_leakage(d, 0.0) == pytest.approx(base, rel=1e-9)
     i_leak = 1e-9
     parts = hand.enc_leakage_parts(d, i_leak)
-    # the leakage's own shot noise; MF and MI carrying I_leak + I_0 + I_G: their shot
+    # the leakage's own shot noise; MF and MI carrying I_leak + I_G: their shot
     # noise (power) grows with the current, their ENC with its square root
-    i_f0 = hand.I_0 + d["i_gate1"]
+    i_f0 = d["i_gate1"]
     k = math.sqrt((i_leak + i_f0) / i_f0)
     assert parts["leakage shot"] == pytest.approx(enc.enc_closed_white_parallel(2 * q * i_leak, tau), rel=1e-3)
     assert parts["MF shot"] == pytest.approx(50.0 * k, rel=1e-9)
     assert parts["MI shot"] == pytest.approx(parts["MF shot"] / math.sqrt(d["n_pz"]), rel=1e-9)
     # the leakage-independent parts stay
-    for key in ("M1 1/f", "M0 shot", "gate leakage"):
+    for key in ("M1 1/f", "R_c", "gate leakage"):
         assert parts[key] == d["enc_parts"][key]
     assert hand.enc_at_leakage(d, 5e-9) > hand.enc_at_leakage(d, i_leak) > hand.enc_at_leakage(d, 0.0)
     with pytest.raises(ValueError):
-        hand.enc_at_leakage(d, -1e-9)      # pushed in beyond I_0 + I_G: MF off
+        hand.enc_at_leakage(d, -1e-9)      # pushed in beyond I_G: MF off
 
 
 @pytest.fixture(scope="module")
@@ -119,3 +120,18 @@ def test_input_device_runs_at_the_sized_current(design, flow_run):
     op = analytic.op_params(dut(flow_run, "pre"), "necsa_channel", flow_run["runs"] / "t_op", "typical", names=("M1",))
     # R2 sets M1's current; the replica bias assumes the sized density
     assert op["M1.ids"] == pytest.approx(design["i1"], rel=0.15)
+
+
+def test_gate_current_sign_at_the_hot_fast_corner(tmp_path):
+    """The optimisation's floor constraint reads the input device's signed gate
+    current at ff, 85 C (optimise.HOT_FLOOR): a narrow long device's flows out of
+    `in` (+), a wide short one's gate-drain tunnelling pushes current into it (-);
+    the sign comes from the kit's PSP models, run here, in both orders."""
+    from necsa.sizing import optimise
+    from necsa.sizing.characterize import gate_current
+    corner, temp = optimise.HOT_FLOOR
+    cases = [((400.0, 1.0, 80, 150e-6), 1), ((1600.0, 0.25, 320, 150e-6), -1)]
+    for order in (cases, cases[::-1]):
+        for (w, l, ng, i), sign in order:
+            ig = gate_current("nmos", w, l, ng, i, tmp_path / f"w{w:g}_l{l:g}", v_ds=0.3, corner=corner, temp=temp)
+            assert ig * sign > optimise.MIN_FLOOR, (w, l, ig)

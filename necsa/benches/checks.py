@@ -52,6 +52,7 @@ ENC_TOL = 0.30
 M1_TOL = 0.25
 POWER_TOL = 0.02
 INL_TOL = 0.10
+INL_ABS = 0.001        # %: below it the INL of the bench and of ngspice's own amplitudes agree absolutely
 NOISE_TOL = 0.05
 GAIN_AC_TOL = 0.10     # the 3.2 fC transient vs the small-signal response: the channel's
 PEAK_AC_TOL = 0.05     # own nonlinearity (up to ~5 % where it misses INL) must pass
@@ -143,7 +144,14 @@ def inl_from_meas(raw_stage: dict, point: str) -> float:
 
 
 def check_inl(inl_pct: float, inl_meas: float) -> tuple:
-    return agree(inl_pct, inl_meas, INL_TOL)
+    """INL_TOL relative, or within INL_ABS absolute: the two methods resolve the
+    amplitudes to a few uV of the 400 mV full scale, so an INL of a few 0.001 %
+    (v3's at the cold and hot corners) differs between them by that much; a factor
+    of 2 there is still more than INL_ABS apart."""
+    ok, ratio = agree(inl_pct, inl_meas, INL_TOL)
+    if not ok and all(isinstance(x, (int, float)) and math.isfinite(x) and x >= 0 for x in (inl_pct, inl_meas)):
+        ok = abs(inl_pct - inl_meas) <= INL_ABS
+    return ok, ratio
 
 
 def enc_from_spectrum(run_dir) -> float:
@@ -351,5 +359,5 @@ def report(p: dict, table) -> tuple:
                  f" {ENC_TOL:.0%} at typical,"
                  f" M1 {M1_TOL:.0%}, noise integral {NOISE_TOL:.0%}, shot noise {SHOT_TOL:.0%},"
                  f" V_DS {VDS_TOL:.0%}, reset R {RESET_TOL:.0%}, undershoot under {table.pole_zero['undershoot_max_pct']:g} %,"
-                 f" power {POWER_TOL:.0%}, bias share {BIAS_SHARE_TOL:.0%}, INL {INL_TOL:.0%})")
+                 f" power {POWER_TOL:.0%}, bias share {BIAS_SHARE_TOL:.0%}, INL {INL_TOL:.0%} or {INL_ABS:g} % absolute)")
     return "\n".join(lines), ok_all

@@ -78,7 +78,7 @@ def total(log: str) -> float:
 def device_name(path: str, stage: str) -> str:
     """The schematic's device name (lower case) of an instance path of the bench:
     x1.xm1 -> m1; the extracted x1.xmm1__f3 -> m1 (the extraction doubles the
-    device letter and numbers the fingers); the cmim's series resistor
+    device letter and numbers the fingers, and a cap's further plates, __p1); the cmim's series resistor
     r:x1.xccf.r1 -> cf; the bias block's xb.xmmn1__f0 -> xb.mn1; the extracted
     wiring r:x1.rpar_12 -> "wiring R" (another plain resistor r:x1.r7 -> r7); the
     bench's loads of the other taps (xlt1_m5t...) -> "xl:" and their name."""
@@ -95,7 +95,7 @@ def device_name(path: str, stage: str) -> str:
         # one of the netlist's (by its name)
         name = "wiring R" if inner.startswith("rpar") else inner
         return name if top == "x1" else f"{top}.{name}"
-    name = re.sub(r"__f\d+$", "", inner)
+    name = re.sub(r"__[fp]\d+$", "", inner)
     if not name.startswith("x"):
         raise BudgetError(f"device path {path!r}: {inner!r} is not a subcircuit instance")
     name = name[1:]

@@ -82,6 +82,7 @@ class Block:
     """A block of the flow; subclasses fill in what is theirs."""
     name = ""
     shield: tuple = ()            # nets routed between supply tracks (necsa.layout)
+    wide: tuple = ()              # signal nets routed wide like the supplies (necsa.layout)
     needs: tuple = ()             # blocks whose netlists this block's benches use
     sizing_module = ""            # its hand analysis: size(out_dir) and report(design)
     checks_module = ""            # its independent checks: report(p, table) -> (text, ok)

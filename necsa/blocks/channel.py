@@ -84,6 +84,12 @@ def run_commit() -> str:
 class Channel(Block):
     name = "channel"
     shield = SHIELD
+    # the CSA input's wiring is in series with the detector: its resistance's thermal
+    # noise counts like the input device's (v3's 61 ohm from the pin to M1's gates on
+    # 300 nm tracks and single vias was 26 e- of ENC, doc/adr/0017)
+    # a1 carries M1's 165 uA from R2 to the drains: on 300 nm tracks and single vias
+    # its drop put M1's drains 27 mV below the booster's sense point post-layout
+    wide = ("in", "a1")
     needs = ("bias",)
     checks_module = "necsa.benches.checks"
     sizing_module = "necsa.sizing.hand"

@@ -139,7 +139,8 @@ def build(spec, gds_path, wide=None, report_path=None, shield=None):
         units = [u for d in devs for u in devices.make_units(ly, d, width_of)]
         rows, macros = make_rows(units), []
 
-    rt = route(rows, is_wide, list(sub.pins), shield=shield or (), pin_top=tuple(sub.pin_top))
+    rt = route(rows, is_wide, list(sub.pins), shield=shield or (), pin_top=tuple(sub.pin_top),
+               pin_at=dict(sub.pin_at))
     notes += rt.notes
 
     # emit

@@ -158,8 +158,10 @@ def mos_unit(ly, dev, uname, width_of, widths=None):
     x_b = x_g - wg // 2 - 400 - wb // 2
     x_s = ax1 + 500 + ws // 2
 
-    # gate strap: M1 bar 300 tall, 220 below the S/D strips; poly bar around it
-    m1g = (x_g - wg // 2, ys0 - 220 - 300, g_x1 + 100, ys0 - 220)
+    # gate strap: M1 bar 300 tall (600 for a wide gate column: its Via1 array and
+    # the bar's resistance), 220 below the S/D strips; poly bar around it
+    hg = 600 if wg > WIRE else 300
+    m1g = (x_g - wg // 2, ys0 - 220 - hg, g_x1 + 100, ys0 - 220)
     pc = (m1g[1] + m1g[3]) // 2
     poly = (x_g - wg // 2, pc - 170, g_x1, max(pc + 170, gy_bot + 10))
     sh.rect("gatpoly", *poly)

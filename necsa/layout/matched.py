@@ -20,7 +20,8 @@ Build strategy
                  every track of its net by Via2 and ending on the macro's top edge
                  (the macro's pins). No Metal4 in the macro. A shielded net (the
                  block's sensitive input) runs between two tracks of the ring's net
-                 and leaves between two of its columns: no other signal beside it.
+                 at the top of its channel (no other stub crosses under it) and
+                 leaves between two of its columns: no other signal beside it.
   4. ring     -- a closed tap ring around the array, its channels and the export
                  field: p+ (Activ + pSD) for an nmos group, n+ Activ in NWell for a
                  pmos group; Metal1 over it with a contact row. The ring net's
@@ -34,7 +35,7 @@ import pya
 
 from . import devices
 from .geom import Shapes, GeomError, overlap
-from .tech import LAYERS, WIRE, TRACK_SPACE
+from .tech import LAYERS, WIRE, WIRE_WIDE, TRACK_SPACE
 
 GAP = 400            # unit to unit in a row (M2 0.24, Activ 0.21, pSD 0.31; wells merged or same net)
 RING_W = 600         # tap ring width (a 0.16 contact with 0.07 enclosure and room)
@@ -133,18 +134,26 @@ def build_group(ly, grp, devs, width_of, shield=()):
     # 2. channels: the nets of each row, in one order (wide first), a shielded net between
     #    two tracks of the ring's net (an AC ground)
     order = lambda nets: sorted(nets, key=lambda n: (width_of(n) <= WIRE, n))
-    tw = lambda n: max(width_of(n), WIRE)
     shield = [n for n in (shield or ()) if n != ring_net]
+    # in a group that carries a shielded net (the CSA input), a wide net's tracks and
+    # export column are 1 um: its export junction then takes a 2 x 2 Via2 array, not
+    # one cut of 9 ohm (the input and its ground return); elsewhere the column width
+    carries = any(p.net in shield for us in grid for u in us for p in u.pins)
+    tw = lambda n: (WIRE_WIDE if carries else max(width_of(n), WIRE)) if width_of(n) > WIRE else WIRE
 
     def channel_order(nets):
+        # a shielded net at the top of the channel between two ring-net tracks: no
+        # other net's stub crosses under it (70 pole-zero units' csa and x stubs under
+        # the CSA input's track coupled it to both, doc/adr/0017)
         out = []
+        for n in order(nets):
+            if n not in shield and not (n == ring_net and ring_net in out):
+                out.append(n)
         for n in order(nets):
             if n in shield:
                 if not out or out[-1] != ring_net:
                     out.append(ring_net)
                 out += [n, ring_net]
-            elif not (n == ring_net and ring_net in out):
-                out.append(n)
         return out
     row_nets = [channel_order({p.net for u in us for p in u.pins}) for us in grid]
     own = [sum(tw(n) for n in ns) + TRACK_SPACE * (len(ns) - 1) for ns in row_nets]

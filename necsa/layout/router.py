@@ -12,12 +12,14 @@ Model
     Via3 array onto it (tracks cross other spines on a different metal);
   * pin labels go on Metal3 tracks (text on 30/25 plus a 30/2 pin box inside).
 
-Wide nets (supply names, or any net the caller lists) get wider stubs, tracks
-and spines.
+Wide nets (supply names, or any net the caller lists: the channel's CSA input,
+whose wiring resistance is in series with the detector, doc/adr/0017) get wider
+stubs, tracks and spines; a wide net that is also shielded keeps its place
+between supplies.
 """
 from .geom import Shapes, overlap
 from .tech import (WIRE, WIRE_WIDE, SPINE, SPINE_WIDE, TRACK_SPACE, SPINE_SPACE, DEV_GAP,
-                   CH_MARGIN, LAYERS, PIN_DT, LABEL_DT, snap)
+                   CH_MARGIN, LAYERS, PIN_DT, LABEL_DT, POWER_NETS, snap)
 
 ROW_GAP = 400        # last channel margin -> next row's unit boxes (a stub ends on its track)
 SPINE_TO_ROWS = 1000
@@ -28,6 +30,7 @@ class Track:
         self.net, self.channel, self.y0, self.y1 = net, channel, y0, y1
         self.x0 = self.x1 = None
         self.pins = []
+        self.units = []            # the unit name of each pin
 
     @property
     def box(self):
@@ -44,23 +47,41 @@ class Routed:
 
 
 def _quiet_order(nets, is_wide, shield):
-    """Wide (supply) nets first, the shielded nets between the first and the second
-    supply, then the rest: a shielded net's neighbours are AC grounds."""
-    wide = sorted(n for n in nets if is_wide(n))
-    sens = [n for n in nets if n in shield and not is_wide(n)]
+    """The supplies (tech.POWER_NETS) shield; a wide shielded net (the CSA input)
+    at the top of the channel between two supplies, so that only the top supply's stubs cross under its wide track; each
+    narrow shielded net (the shaper's summing node) first, with a supply above it
+    if one is left; the other supplies and the rest between. No two shielded nets
+    are neighbours: v3's 1 um spines of `in` and `sin` side by side coupled 54 fF, a
+    path from the shaper's summing node back into the CSA input that cost 1.5 % of
+    the gain and 4 % of the peaking time post-layout; other nets' stubs under the
+    wide `in` track coupled it to `csa`, in parallel with C_f (doc/adr/0017)."""
+    wide = sorted(n for n in nets if is_wide(n) and n not in shield and n.lower() in POWER_NETS)
+    sens = sorted(n for n in nets if n in shield)
     rest = sorted(n for n in nets if n not in wide and n not in sens)
-    if sens:
-        return wide[:1] + sorted(sens) + wide[1:] + rest
-    return wide + rest
+    top = [n for n in sens if is_wide(n)]
+    sens = [n for n in sens if not is_wide(n)]
+    out, ws = [], list(wide)
+    pair = [ws.pop(0), ws.pop(0)] if (top and len(ws) > 1) else []
+    for n in sens:           # first: each with a supply above it if one is left
+        out.append(n)
+        if ws:
+            out.append(ws.pop(0))
+    out += ws + rest
+    if top:                  # the wide one between two supplies at the channel's top:
+        out += pair[:1] + top + pair[1:]     # only the top supply's stubs cross it
+    return out
 
 
-def route(rows, is_wide, label_nets, shield=(), pin_top=()):
+def route(rows, is_wide, label_nets, shield=(), pin_top=(), pin_at=None):
     """Place rows (lists of devices.Unit, bottom row first), route all nets.
 
     rows      : list of lists of Unit (their x order is kept)
     is_wide   : f(net) -> bool
     label_nets: nets that get a pin label (the Subckt pins)
     pin_top   : pins labelled on their top-most track (the others on their lowest)
+    pin_at    : {pin: unit name}: the pin's label sits on that track above that unit's
+                terminal of the net (the input device's gate and source: the extraction's
+                port, where the detector and the ground return meet the device)
     shield    : sensitive nets (the CSA input): in every channel they use, both
                 supply nets get a track (joined to their spines) on either side,
                 and their spine sits between the supply spines, so the net's long
@@ -69,6 +90,7 @@ def route(rows, is_wide, label_nets, shield=(), pin_top=()):
     """
     out = Routed()
     sh = out.shapes
+    shield = set(shield or ())
     trunk_w = lambda n: WIRE_WIDE if is_wide(n) else WIRE
     spine_w = lambda n: SPINE_WIDE if is_wide(n) else SPINE
 
@@ -81,8 +103,7 @@ def route(rows, is_wide, label_nets, shield=(), pin_top=()):
                 if p.net not in nets:
                     nets.append(p.net)
         ch_nets.append(nets)
-    supplies = sorted({n for nets in ch_nets for n in nets if is_wide(n)})
-    shield = set(shield or ())
+    supplies = sorted({n for nets in ch_nets for n in nets if is_wide(n) and n.lower() in POWER_NETS})
     for nets in ch_nets:
         if shield & set(nets):
             nets.extend(s for s in supplies if s not in nets)
@@ -132,6 +153,7 @@ def route(rows, is_wide, label_nets, shield=(), pin_top=()):
             for p in u.abs_pins():
                 t = tracks[p.net]
                 t.pins.append(p)
+                t.units.append(u.name)
         shielded = [tracks[n] for n in tracks if n in shield and tracks[n].pins]
         for n, t in tracks.items():
             if not t.pins:
@@ -166,11 +188,11 @@ def route(rows, is_wide, label_nets, shield=(), pin_top=()):
             sh.cuts("via3", overlap(sb, t.box), what=f"spine {n}")
 
     # labels on the first track of each pin net
-    _labels(out, label_nets, pin_top)
+    _labels(out, label_nets, pin_top, pin_at or {})
     return out
 
 
-def _labels(out, label_nets, pin_top=()):
+def _labels(out, label_nets, pin_top=(), pin_at=None):
     """Pin labels: text on Metal3 30/25 at the centre of the net's first (lowest) track,
     or its top-most for a pin of pin_top, plus a 30/2 pin box equal to that track."""
     sh = out.shapes
@@ -182,5 +204,12 @@ def _labels(out, label_nets, pin_top=()):
             out.notes.append(f"pin {n} has no device terminal: no label")
             continue
         t = max(ts, key=lambda t: t.y0) if n in pin_top else min(ts, key=lambda t: t.y0)
-        sh.label(ld, n, (t.x0 + t.x1) // 2, (t.y0 + t.y1) // 2)
+        x = (t.x0 + t.x1) // 2
+        at = (pin_at or {}).get(n)
+        if at:
+            xs = [p.x for p, un in zip(t.pins, t.units) if un == at]
+            if not xs:
+                raise ValueError(f"pin {n}: no terminal of {at} on its track")
+            x = xs[0]
+        sh.label(ld, n, x, (t.y0 + t.y1) // 2)
         sh.pin_box(pd, t.box)

@@ -1,4 +1,4 @@
-"""Channel generator (v2): CSA (NMOS input, regulated split-leg cascode) with a
+"""Channel generator (v3): CSA (NMOS input, regulated split-leg cascode) with a
 leakage-adaptive continuous reset and pole-zero cancellation, CR-RC shaper (a
 two-stage amplifier), and the mirrors that bias them from one pin current.
 
@@ -7,11 +7,13 @@ Signal path (negative detector charge, electron-collecting anode):
           into a1, low-current output leg M4 (PMOS) into csa; C_f from csa to in;
           MBST (load RBL) holds a1 at M1's V_GS and drives M3's gate (vcn).
   reset   MF, a PMOS in weak-inversion saturation, source (and well) at csa, drain
-          at in, gate at vg: it carries the detector leakage plus a floor I_0 (M0),
+          at in, gate at vg: it carries the detector leakage plus the floor, the
+          input device's gate current I_G (tens of pA; v2's sink M0 is gone: its
+          own shot noise and an off-current of 7.5 pA to 0.26 nA over PVT, doc/adr/0017),
           and its conductance g = I/(n U_T) follows the leakage (De Geronimo's
           self-adaptive reset). vg comes from a replica stack from VDD (MR1, then
           MR2 = n_rep fingers of MF) carrying I_r, so V(csa) = VDD - V_SG(MR1) when
-          MF carries I_r / n_rep; it rises by n U_T ln(I / I_0) with leakage.
+          MF carries I_r / n_rep; it rises by n U_T ln(I / I_G) with leakage.
   PZ      MI = n_pz fingers of MF (same source, gate, well) and C_z = n_pz C_f from
           csa to x: the current into the shaper is n_pz times the detector current
           at every leakage, so the CSA's pole (C_f / g) cancels (doc/adr/0009).
@@ -28,7 +30,7 @@ Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is
 its gate). MB1 mirrors it into the PMOS diode MB2 (vbp). Mirrored legs are finger
 multiples of the unit at their gate. The nA rail: MB11 (1/10 unit) feeds the PMOS
 diode MB12 (vbr); the long narrow MB9 on vbr gives I_r into the NMOS diode MB13
-(vnr), which MR3 (I_r, replica stack) and M0 (I_0 ~ I_r/30, reset floor) mirror.
+(vnr), which MR3 (I_r x wr3 / wnr, the replica stack) mirrors.
 """
 from dataclasses import dataclass, asdict
 
@@ -42,19 +44,21 @@ class ChannelParams:
     # reference
     i_ref: float = 10e-6          # A, sunk into ibias by the bias block (bench: ideal source)
     # CSA input device and legs
-    w1: float = 100.0              # um, total
-    l1: float = 1.0
-    ng1: int = 20
+    w1: float = 800.0             # um, total: C_gg ~ C_det / 3 in weak inversion (doc/adr/0017)
+    l1: float = 0.5               # 0.25 um lets its gate-drain tunnelling push current into `in` at ff, 85 C
+    ng1: int = 160
     m1: int = 4                   # drawn as m1 units (w1/m1, ng1/m1) in its own ring
-    i1: float = 100e-6            # A, design current of M1 (hand analysis); R2 sets it
+    i1: float = 170e-6            # A, design current of M1 (hand analysis); R2 sets it
     r2_w: float = 1.0             # high-current leg resistor (rppd)
-    r2_l: float = 44.0
+    r2_l: float = 21.0
     r2_b: int = 0
     n_out: int = 1                # CSA output leg = n_out x i_ref
     wpb: float = 64.0             # PMOS rail diode MB2 and output leg M4: W/L = 32, so M4 stays saturated with
     lpb: float = 2.0              # 1 nA of leakage at 85 C and 1.08 V on the bias block's PTAT current (doc/adr/0013)
     ngpb: int = 8                 # fingers per rail unit (an 8 um finger keeps the well tie within LU.a)
-    m_rail: int = 4               # MB2 and M4 each drawn as m_rail units, interleaved
+    m_rail: int = 4               # MB2 drawn as m_rail units, interleaved with M4's
+    m4: int = 2                   # M4's units: the output leg is i_ref x m4 / m_rail (5 uA: its noise and the
+                                  # bias tap's reach `in` through it, doc/adr/0017)
     # unit devices of the mirrors (one finger each)
     wn_u: float = 8.0
     ln_u: float = 2.0
@@ -66,8 +70,8 @@ class ChannelParams:
     w3: float = 40.0
     l3: float = 2.0
     ng3: int = 8
-    wbst: float = 30.0            # MBST: regulated-cascode amplifier (a1 -> vcn), a little denser than M1: a1 >= V_GS(M1)
-    lbst: float = 1.0
+    wbst: float = 60.0            # MBST: regulated-cascode amplifier (a1 -> vcn), denser than M1: a1 >= V_GS(M1);
+    lbst: float = 2.0             # L = 2 um for its flicker noise, which moves a1
     ngbst: int = 8
     rbl_w: float = 1.0            # its load resistor (rppd, ~40 uA)
     rbl_l: float = 60.0
@@ -76,8 +80,10 @@ class ChannelParams:
     cf_side: float = 10.0         # um, square cmim (C_f)
     wf: float = 0.5               # MF: one finger of wf x lf (PMOS, weak inversion)
     lf: float = 4.0
-    n_pz: int = 50                # MI = n_pz fingers of MF; C_z = n_pz C_f (MI and MR2 drawn as units of MF)
-    cz_side: float = 71.0         # um, square cmim: n_pz x C(cf_side) (area and edge)
+    n_pz: int = 50                # MI = n_pz fingers of MF; C_z = n_pz C_f (MI and MR2 drawn as units of MF): R_c's
+                                  # noise falls as 1 / n_pz, the CSA's gain error from R_c's load grows (doc/adr/0017)
+    cz_side: float = 71.0         # um, square cmim: n_pz x C(cf_side) (area and edge) over cz_m parallel plates
+    cz_m: int = 1                 # MIM.g: one MIM device at most 5625 um^2
     n_rep: int = 20               # MR2 = n_rep fingers of MF: V_SG(MR2 at I_r) = V_SG(MF at I_r/n_rep)
     wr1: float = 0.2              # MR1: sets VDD - V(csa)
     lr1: float = 12.0
@@ -87,39 +93,42 @@ class ChannelParams:
     lpr: float = 40.0
     wnr: float = 2.0              # MB13 (vnr diode) and MR3 (I_r sink)
     lnr: float = 8.0
+    wr3: float = 1.2              # MR3: the replica's current I_r x wr3 / wnr; with the floor at M1's gate current
+                                  # (tens of pA) it puts V(csa) mid-window: MI's room below, M4's above with 1 nA
+                                  # of leakage at 85 C (doc/adr/0017)
     ng13: int = 1
-    w0: float = 0.15              # M0: reset floor I_0 ~ I_r / 30 (W/L 1/167 of MB13; narrow-width gain)
-    l0: float = 100.0
     # shaper: two-stage amplifier, NMOS pair (sin inverting, vrs setting sin's
     # DC level from ground), PMOS mirror load, PMOS output stage, Miller C
-    w5: float = 128.0             # input pair M5A/M5B (weak inversion: a low V_GS keeps the tail's room)
-    l5: float = 1.0
-    ng5: int = 32
+    w5: float = 256.0             # input pair M5A/M5B (weak inversion: a low V_GS keeps the tail's room)
+    l5: float = 2.0
+    ng5: int = 64
     m5: int = 4                   # each drawn as m5 units (w5/m5, ng5/m5), ABBA in two rows
-    w6: float = 4.0               # mirror load M6A/M6B (5 uA each)
-    l6: float = 1.0
+    w6: float = 8.0               # mirror load M6A/M6B (5 uA each)
+    l6: float = 2.0
     m6: int = 2                   # each drawn as m6 units (w6/m6), ABBA
-    w7: float = 16.0              # output stage M7 (10 uA): low V_dsat at the top of the output swing
-    l7: float = 1.0
+    w7: float = 48.0              # output stage M7 (10 uA): low V_dsat at the top of the output swing; its gm
+    l7: float = 1.0               # refers its and M8's noise to the amplifier's input
+    ng7: int = 4
     n_out2: int = 1               # shaper output leg, x i_ref (fingers of the NMOS unit)
-    wrs: float = 6.6              # vrs diode: V(sin) ~ 0.5 V
+    wrs: float = 9.9              # vrs diode: V(sin) ~ 0.46 V, room for MI below V(csa) (doc/adr/0017)
     lrs: float = 2.0
-    ngrs: int = 1
+    ngrs: int = 2
     r3_w: float = 1.0             # vrs source resistor (rppd)
     r3_l: float = 70.0
     r3_b: int = 0
-    ccm_side: float = 18.0        # um, Miller cmim (a2 -> out, through R_z)
+    ccm_side: float = 40.0        # um, Miller cmim (a2 -> out, through R_z): f_u ~ 9 MHz; the noise gain of the
+                                  # CR-RC stays ~1 up to f_u, so the amplifier's wide-band noise falls as 1 / C_m
     rz_w: float = 0.5
     rz_l: float = 10.0
-    wos: float = 1.0              # I_os sink at x: W/L of the NMOS unit / 90 (large area: its 1/f lands at the shaper input)
+    wos: float = 1.0              # I_os sink at x: W/L of the NMOS unit / 88 (large area: its 1/f lands at the shaper input)
     los: float = 22.0
-    cf2_side: float = 23.58       # um, C_f2: centres the gain between the cold pre-layout and hot post-layout extremes (doc/adr/0013)
+    cf2_side: float = 23.78       # um, C_f2: centres the gain between the cold pre-layout and hot post-layout extremes (doc/adr/0013)
     rc_w: float = 0.5
-    rc_l: float = 31.0            # um per segment
-    rc_b: int = 10               # bends: total length (b+1) x l
+    rc_l: float = 42.1            # um per segment
+    rc_b: int = 7                # bends: total length (b+1) x l
     rf2_w: float = 0.5
-    rf2_l: float = 53.2
-    rf2_b: int = 60
+    rf2_l: float = 71.1
+    rf2_b: int = 42
 
     def as_dict(self):
         return asdict(self)
@@ -145,7 +154,7 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
     # replica stack: V(csa) = VDD - V_SG(MR1) when MF carries I_r / n_rep
     s.add(Device("MR1", "pmos", ("r1", "r1", "vdd", "vdd"), p.wr1, p.lr1, 1, role="csa level replica"))
     s.add(Device("MR2", "pmos", ("vg", "vg", "r1", "r1"), p.wf, p.lf, 1, m=p.n_rep, role="MF replica"))
-    s.add(Device("MR3", "nmos", ("vg", "vnr", "vss", "vss"), p.wnr, p.lnr, p.ng13, role="replica sink"))
+    s.add(Device("MR3", "nmos", ("vg", "vnr", "vss", "vss"), p.wr3, p.lnr, p.ng13, role="replica sink"))
     # vg follows VDD through the stack: hold it to VDD, not to ground
     s.add(Device("CVG", "cmim", ("vg", "vdd"), p.cvg_side, p.cvg_side, role="reset gate decoupling"))
 
@@ -161,14 +170,13 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
     # resistor load: a PMOS load would carry the vbp rail's noise into a1
     s.add(Device("RBL", "rppd", ("vdd", "vcn", "vss"), p.rbl_w, p.rbl_l, b=p.rbl_b, role="regulation amplifier load"))
     s.add(Device("M4", "pmos", ("csa", "vbp", "vdd", "vdd"), p.wpb / p.m_rail, p.lpb, p.ngpb // p.m_rail,
-                 m=p.m_rail * p.n_out, role="CSA output leg"))
+                 m=p.m4 * p.n_out, role="CSA output leg"))
     s.add(Device("CF", "cmim", ("in", "csa"), p.cf_side, p.cf_side, role="CSA feedback C"))
     # adaptive reset: PMOS in weak-inversion saturation, source and well at csa
     s.add(Device("MF", "pmos", ("in", "vg", "csa", "csa"), p.wf, p.lf, 1, role="CSA adaptive reset"))
-    s.add(Device("M0", "nmos", ("in", "vnr", "vss", "vss"), p.w0, p.l0, 1, role="reset floor I_0"))
 
     # --- pole-zero network and CR-RC shaper -----------------------------------
-    s.add(Device("CZ", "cmim", ("x", "csa"), p.cz_side, p.cz_side, role="pole-zero C (n_pz C_f)"))
+    s.add(Device("CZ", "cmim", ("x", "csa"), p.cz_side, p.cz_side, m=p.cz_m, role="pole-zero C (n_pz C_f)"))
     s.add(Device("MI", "pmos", ("x", "vg", "csa", "csa"), p.wf, p.lf, 1, m=p.n_pz, role="pole-zero copy of MF"))
     s.add(Device("MOS", "nmos", ("x", "ibias", "vss", "vss"), p.wos, p.los, 1, role="shaper rest-level sink"))
     s.add(Device("RC", "rppd", ("x", "sin", "vss"), p.rc_w, p.rc_l, b=p.rc_b, role="shaper coupling R"))
@@ -183,7 +191,7 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
                  role="shaper pair, input side"))
     s.add(Device("M6A", "pmos", ("a2", "d5", "vdd", "vdd"), p.w6 / p.m6, p.l6, 1, m=p.m6, role="shaper mirror load"))
     s.add(Device("M6B", "pmos", ("d5", "d5", "vdd", "vdd"), p.w6 / p.m6, p.l6, 1, m=p.m6, role="shaper mirror diode"))
-    s.add(Device("M7", "pmos", ("out", "a2", "vdd", "vdd"), p.w7, p.l7, 1, role="shaper output stage"))
+    s.add(Device("M7", "pmos", ("out", "a2", "vdd", "vdd"), p.w7, p.l7, p.ng7, role="shaper output stage"))
     s.add(Device("M8", "nmos", ("out", "ibias", "vss", "vss"), p.wn_u, p.ln_u * mu, 1, m=mu * p.n_out2,
                  role="shaper output leg"))
     # Miller compensation with a nulling resistor (R_z ~ 1/g_m7)
@@ -202,6 +210,7 @@ def channel(p: ChannelParams = None, name="necsa_channel") -> Subckt:
                          role=f"dummy of the {g.name} group (gate tied off)"))
     s.floorplan = [list(r) for r in FLOORPLAN]
     s.pin_top = ["out"]        # labelled on its top-most track: `out` on the top edge, `in` at the bottom
+    s.pin_at = {"in": "input", "vss": "input"}     # labelled above the input device's group
     return s
 
 
@@ -211,7 +220,7 @@ DUMMY_RAILS = {"input": ("vss",), "shaper_pair": ("vss",), "shaper_mirror": ("vd
                "reset": ("csa", "r1"), "nmos_mirrors": ("vss",), "pmos_rail": ("vdd",)}
 # rows, bottom first: the input device next to `in` at the bottom edge, the reset
 # and pole-zero array above it, the shaper, and its output stage at the top edge
-FLOORPLAN = (("@input", "CF", "M0"),
+FLOORPLAN = (("@input", "CF"),
              ("@reset", "M3", "MBST", "R2", "RC", "CVG"),
              ("CZ", "RF2", "CF2", "CCM", "RBL", "R3"),
              ("@pmos_rail", "@nmos_mirrors", "@shaper_mirror", "MR3"),
@@ -240,12 +249,13 @@ def match_groups(p: ChannelParams = None) -> list:
     """The channel's matched groups (necsa.netlist.model.MatchGroup) with their
     placement: rows of unit slots, bottom row first, a dummy at both ends of each."""
     p = p or ChannelParams()
-    if (p.m1, p.m5, p.m6, p.m_mirror, p.m_rail, p.n_out, p.n_out2) != (4, 4, 2, 2, 4, 1, 1):
+    if (p.m1, p.m5, p.m6, p.m_mirror, p.m_rail, p.m4, p.n_out, p.n_out2) != (4, 4, 2, 2, 4, 2, 1, 1):
         raise ValueError("the channel's matched placements are drawn for the unit counts of ChannelParams' defaults")
     return [
-        MatchGroup("input", "nmos", ("M1",), "alone, with dummies and a ring of its own",
-                   "the input device's noise: no substrate or well noise into its gate", dummies=("MD1",),
-                   rows=(("MD1", "M1", "M1", "M1", "M1", "MD1"),), ring="vss"),
+        MatchGroup("input", "nmos", ("M1",), "alone, with dummies and a ring of its own, two rows of two",
+                   "the input device's noise: no substrate or well noise into its gate; two rows halve its "
+                   "gate and source tracks (their resistance is series noise)", dummies=("MD1",),
+                   rows=(("MD1", "M1", "M1", "MD1"), ("MD1", "M1", "M1", "MD1")), ring="vss"),
         MatchGroup("shaper_pair", "nmos", ("M5A", "M5B"), "ABBA in one row, BAAB in the next",
                    "the shaper's input pair offset", dummies=("MD5",),
                    rows=(("MD5", "M5A", "M5B", "M5B", "M5A", "MD5"), ("MD5", "M5B", "M5A", "M5A", "M5B", "MD5")),
@@ -253,16 +263,16 @@ def match_groups(p: ChannelParams = None) -> list:
         MatchGroup("shaper_mirror", "pmos", ("M6A", "M6B"), "ABBA", "the shaper's active load", dummies=("MD6",),
                    rows=(("MD6", "M6A", "M6B", "M6B", "M6A", "MD6"),), ring="vdd"),
         MatchGroup("reset", "pmos", ("MF", "MI", "MR2"),
-                   "MF's one unit at the centre of MI's 50, MR2's 20 in the rows above and below",
-                   "the 1:50 pole-zero and 1:20 replica ratios share a centroid", dummies=("MDF", "MDR"),
+                   f"MF's one unit at the centre of MI's {p.n_pz}, MR2's {p.n_rep} in the rows above and below",
+                   f"the 1:{p.n_pz} pole-zero and 1:{p.n_rep} replica ratios share a centroid", dummies=("MDF", "MDR"),
                    rows=_reset_rows(p.n_pz, p.n_rep),
                    ring="vdd"),
         MatchGroup("nmos_mirrors", "nmos", ("MB0", "MB1", "M5T", "M8"), "2-D: a row and its point mirror",
                    "the currents mirrored 1:1 from ibias", dummies=("MDM",),
                    rows=(("MDM", "MB0", "MB1", "M5T", "M8", "MDM"), ("MDM", "M8", "M5T", "MB1", "MB0", "MDM")),
                    ring="vss"),
-        MatchGroup("pmos_rail", "pmos", ("MB2", "M4"), "ABBA in one row, BAAB in the next",
-                   "the CSA's output-leg current", dummies=("MDB",),
-                   rows=(("MDB", "MB2", "M4", "M4", "MB2", "MDB"), ("MDB", "M4", "MB2", "MB2", "M4", "MDB")),
+        MatchGroup("pmos_rail", "pmos", ("MB2", "M4"), "ABA in two rows: M4's two units on the centre column",
+                   "the CSA's output-leg current (1:2 of the rail diode)", dummies=("MDB",),
+                   rows=(("MDB", "MB2", "M4", "MB2", "MDB"), ("MDB", "MB2", "M4", "MB2", "MDB")),
                    ring="vdd"),
     ]

@@ -74,6 +74,7 @@ class Subckt:
     groups: list = field(default_factory=list)       # MatchGroup: the matched groups and their placement
     floorplan: list = field(default_factory=list)    # rows, bottom first: device names or "@<group>"
     pin_top: list = field(default_factory=list)      # pins labelled on their top-most track (others: lowest)
+    pin_at: dict = field(default_factory=dict)       # {pin: unit}: labelled above that unit's terminal
 
     def add(self, *devs):
         for d in devs:
@@ -124,7 +125,8 @@ def _group_dict(g) -> dict:
 def subckt_to_dict(s: Subckt) -> dict:
     return {"name": s.name, "pins": list(s.pins), "doc": s.doc,
             "devices": [_device_dict(d) for d in s.devices],
-            "groups": [_group_dict(g) for g in s.groups], "floorplan": [list(r) for r in s.floorplan], "pin_top": list(s.pin_top)}
+            "groups": [_group_dict(g) for g in s.groups], "floorplan": [list(r) for r in s.floorplan], "pin_top": list(s.pin_top),
+            "pin_at": dict(s.pin_at)}
 
 
 def subckt_from_dict(data: dict) -> Subckt:
@@ -138,6 +140,7 @@ def subckt_from_dict(data: dict) -> Subckt:
                            g.get("ring", "")) for g in data.get("groups", [])]
     s.floorplan = [list(r) for r in data.get("floorplan", [])]
     s.pin_top = list(data.get("pin_top", []))
+    s.pin_at = dict(data.get("pin_at", {}))
     return s
 
 

@@ -616,6 +616,7 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
     lines, unmatched, devmap, mismatch, bent_notes = [], [], {}, [], []
     mos_groups = defaultdict(list)
     used = set()
+    cap_area = {}
     inert = []
     for d in k_devs:
         model, p = d["model"], d["params"]
@@ -652,21 +653,38 @@ def rewrite(kpex_netlist: Path, cell: str, schematic_cdl: Path, out_spice: Path,
                                  "b": b, "m": m, "layout": [d["name"]]}
         elif model in CAP_MODELS and len(nn) == 2:
             w, l = metres(p["w"]), metres(p["l"])
-            e = _claim(by_sig, _sig_cap(model, w, l, nn[0], nn[1]), used)
+            sig = _sig_cap(model, w, l, nn[0], nn[1])
+            # a schematic cap of m plates is drawn as m plates in parallel: a plate
+            # joins a schematic cap of its signature that has plates still to pair
+            e = next((x for x in by_sig.get(sig, []) if x["name"] in cap_area and
+                      cap_area[x["name"]] < x["w"] * x["l"] * x["m"] * (1 - 1e-3)), None)
+            e = e or _claim(by_sig, sig, used)
             if e is None:
                 unmatched.append(d)
                 continue
             m = spice_num(p.get("m", "1"))
-            if abs(w * l * m - e["w"] * e["l"] * e["m"]) > 1e-3 * e["w"] * e["l"] * e["m"]:
-                mismatch.append(f"{e['name']}: layout {su(w)} x {su(l)} m={_fmt(m)}, "
-                                f"schematic {su(e['w'])} x {su(e['l'])} m={_fmt(e['m'])}")
             node_txt = " ".join(nodes.name(n) for n in d["nodes"])
-            inst = f"X{e['name']}"
+            k = len(devmap[e["name"]]["instances"]) if e["name"] in devmap else 0
+            inst = f"X{e['name']}" if k == 0 else f"X{e['name']}__p{k}"
             lines.append(f"{inst} {node_txt} {model} w={su(w)} l={su(l)} m={_fmt(m)}")
-            devmap[e["name"]] = {"model": model, "instances": [inst], "w_um": w * 1e6, "l_um": l * 1e6,
-                                 "m": m, "layout": [d["name"]]}
+            cap_area[e["name"]] = cap_area.get(e["name"], 0.0) + w * l * m
+            if k == 0:
+                devmap[e["name"]] = {"model": model, "instances": [inst], "w_um": w * 1e6, "l_um": l * 1e6,
+                                     "m": m, "layout": [d["name"]]}
+            else:
+                devmap[e["name"]]["instances"].append(inst)
+                devmap[e["name"]]["layout"].append(d["name"])
+                devmap[e["name"]]["m"] += m
         else:
             unmatched.append(d)
+
+    # caps: the plates of each add up to the schematic's w x l x m
+    for e in sdevs:
+        if e["name"] in cap_area and abs(cap_area[e["name"]] - e["w"] * e["l"] * e["m"]) > \
+                1e-3 * e["w"] * e["l"] * e["m"]:
+            dm = devmap[e["name"]]
+            mismatch.append(f"{e['name']}: layout {su(dm['w_um'] * 1e-6)} x {su(dm['l_um'] * 1e-6)} "
+                            f"m={_fmt(dm['m'])}, schematic {su(e['w'])} x {su(e['l'])} m={_fmt(e['m'])}")
 
     # MOS: fingers -> schematic devices
     for sig, fingers in mos_groups.items():

@@ -13,20 +13,22 @@ written here:
 
 - series noise at the CSA input, through C_t = C_det + C_gg(M1) + C_f:
   M1 (white and flicker); R2's current 4kT/R2 into a1, over gm1^2; the booster's
-  input noise, which moves a1 and so the current g_a1 = 1/R2 + g_ds1, over gm1;
+  input noise, which moves a1 and so the current g_a1 = 1/R2 + g_ds1, over gm1,
+  and the charge through M1's C_gd, over C_t (in quadrature);
   the output leg (M4 and its rail diode MB2, the NMOS pair MB0/MB1 that feeds it)
   and the bias reference's tap current (mirrored 1:1 into M4), which land on the
   CSA output node and are referred by gm1 x split (the share of M1's signal
   current that the cascode passes); the tap current also reaches `out` through
   the shaper's output leg M8, as the output stage's noise does (below);
 - R_c's voltage noise at the CSA output (charge = v C_f);
-- parallel noise at `in`: MF (carrying I_f = I_leak + I_0 + I_G), M0 (I_0), M1's
-  gate current (2 q I_G); at x, where the signal is n_pz Q: MI (n_pz fingers of
+- parallel noise at `in`: MF (carrying I_f = I_leak + I_G: v3 has no floor sink,
+  M1's gate current is the floor, doc/adr/0017), M1's gate current (2 q I_G); at x, where the signal is n_pz Q: MI (n_pz fingers of
   MF: n_pz times MF's noise power, over n_pz^2) and the I_os sink MOS, over n_pz^2;
   R_f2 at sin, over n_pz^2 and with R_c C_z's zero;
 - the shaper amplifier: its input noise e_s (the pair M5A/M5B, the mirror M6A/M6B
   over gm5, the vrs diode MB6 with R3, and the output stage M7/M8 referred through
-  the first stage's gain gm5/(w C_m)) reaches `out` with the noise gain
+  the first stage's gain gm5/(w C_m), and R_z's in series with C_m the same way)
+  reaches `out` with the noise gain
   N = 1 + (C_z/C_f2) H(s) of the inverting CR-RC (H = s tau/(1 + s tau)^2): in band
   like a voltage at the CSA output, above it flat (N -> 1) up to the amplifier's
   unity-gain frequency gm5/(2 pi C_m), the loop closed through the two-stage
@@ -35,7 +37,7 @@ written here:
 
 Not modelled (necsa.benches.noise_budget lists them with their .noise figure): the
 cascode M3, the nA rail and replica stack (MB9, MB11-13, MR1-3), the shaper's
-tail M5T and Miller resistor R_z, the dummies and the cmim series resistance.
+tail M5T, the dummies and the cmim series resistance.
 """
 import math
 from dataclasses import dataclass, asdict, field
@@ -60,7 +62,6 @@ SOURCES = (
      ("shaper amplifier",)),
     ("MF", ("mf",), ("MF shot",)),
     ("R_c", ("rc",), ("R_c",)),
-    ("M0", ("m0",), ("M0 shot",)),
     ("I_os sink", ("mos",), ("I_os sink",)),
     ("R2 leg", ("r2",), ("R2 leg",)),
     ("R_f2", ("rf2",), ("R_f2",)),
@@ -79,7 +80,6 @@ class Op:
     i_pair: float        # each side of the shaper's input pair
     i_out2: float        # the shaper's output stage M7 / leg M8
     i_vrs: float         # the vrs diode MB6 (through R3)
-    i_0: float           # the reset floor M0
     i_os: float          # the I_os sink at x
     i_leak: float = 0.0  # detector leakage drawn from `in`
     v_a1: float = 0.28
@@ -102,6 +102,7 @@ class Passives:
     c_z: float
     c_f2: float
     c_m: float
+    r_z: float = 0.0     # the Miller zero resistor (in series with C_m)
 
 
 @dataclass
@@ -145,14 +146,14 @@ def device_specs(geo, op: Op) -> dict:
         "M1": ("nmos", geo.w1, geo.l1, geo.ng1, op.i1, op.v_a1),
         "M3": ("nmos", geo.w3, geo.l3, geo.ng3, op.i_out, op.v_csa - op.v_a1),
         "MBST": ("nmos", geo.wbst, geo.lbst, geo.ngbst, op.i_bst, op.v_cn),
-        "M4": ("pmos", geo.wpb * geo.n_out, geo.lpb, geo.ngpb * geo.n_out, op.i_out, op.vdd - op.v_csa),
+        "M4": ("pmos", geo.wpb * geo.m4 / geo.m_rail * geo.n_out, geo.lpb, geo.ngpb * geo.m4 // geo.m_rail * geo.n_out,
+               op.i_out, op.vdd - op.v_csa),
         "MB2": ("pmos", geo.wpb, geo.lpb, geo.ngpb, op.i_ref, 0.45),
         "MB0": ("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, op.i_ref, 0.5),
-        "M0": ("nmos", geo.w0, geo.l0, 1, op.i_0, op.v_in),
         "MOS": ("nmos", geo.wos, geo.los, 1, op.i_os, op.v_sin),
         "M5": ("nmos", geo.w5, geo.l5, geo.ng5, op.i_pair, 0.5),
         "M6": ("pmos", geo.w6, geo.l6, 1, op.i_pair, 0.5),
-        "M7": ("pmos", geo.w7, geo.l7, 1, op.i_out2, 0.5),
+        "M7": ("pmos", geo.w7, geo.l7, geo.ng7, op.i_out2, 0.5),
         "M8": ("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, op.i_out2, 0.7),
         "MB6": ("nmos", geo.wrs, geo.lrs, geo.ngrs, op.i_vrs, 0.5),
         "MF": ("pmos", geo.wf, geo.lf, 1, None, op.v_csa - op.v_in),     # I_f: characterize_devices
@@ -175,22 +176,22 @@ class Characterizer:
         return self.done[key]
 
 
-WEAK = ("MF", "M0")      # the reset's devices, at pA to nA
+WEAK = ("MF",)      # the reset's device, at pA to nA
 
 
 def characterize_devices(specs: dict, op: Op, chz: Characterizer, chz_weak: Characterizer = None) -> dict:
     """Every device of the model (device_specs) characterized; MF at its current
-    I_f = I_leak + I_0 + I_G(M1), M1's gate current from its own bench.
-    chz_weak: where the reset's weak-inversion devices (WEAK) are characterized, at
+    I_f = I_leak + I_G(M1), M1's gate current from its own bench.
+    chz_weak: where the reset's weak-inversion device (WEAK) is characterized, at
     their current at the point: in weak inversion the channel noise is shot noise,
     2 q I times the model's excess, set by the current. The lone bench at the hot
     fast corners reads up to 14 x 2 q I at V_GS ~ 0 for MF, which MF in the
     channel's own .noise at the same current does not show (1.4 x there), so
-    these two are characterized at typical and 27 C (the default: chz)."""
+    it is characterized at typical and 27 C (the default: chz)."""
     chz_weak = chz_weak or chz
     dev = {name: (chz_weak if name in WEAK else chz)(*spec) for name, spec in specs.items() if name != "MF"}
     kind, w, l, ng, _, v_ds = specs["MF"]
-    dev["MF"] = chz_weak(kind, w, l, ng, op.i_leak + op.i_0 + dev["M1"].i_gate, v_ds)
+    dev["MF"] = chz_weak(kind, w, l, ng, op.i_leak + dev["M1"].i_gate, v_ds)
     return dev
 
 
@@ -285,11 +286,13 @@ def budget(n_pz: int, op: Op, pas: Passives, dev: dict, tap: tuple, c_det: float
         "output leg": encmod.enc_series(lambda f: i_leg(f) / (gm1 * split) ** 2, c_t, tau),
         "bias reference": encmod.enc_series(lambda f: i_tap(f) / (gm1 * split) ** 2, c_t, tau),
         "R2 leg": encmod.enc_series(white(4 * kt / pas.r2 / gm1 ** 2), c_t, tau),
-        "booster": encmod.enc_series(lambda f: e_bst(f) * (g_a1 / gm1) ** 2, c_t, tau),
+        # the booster's noise moves a1: the current it changes (g_a1) over gm1, and the
+        # charge it pushes through M1's C_gd into `in` over C_t, in quadrature (the model
+        # does not resolve their phase)
+        "booster": encmod.enc_series(lambda f: e_bst(f) * ((g_a1 / gm1) ** 2 + (m1.c_gd / c_t) ** 2), c_t, tau),
         "R_c": encmod.enc_series(white(4 * kt * pas.r_c), pas.c_f, tau),
         "MF shot": encmod.enc_parallel(current_noise(mf), tau),
         "MI shot": encmod.enc_parallel(lambda f: current_noise(mf)(f) / n_pz, tau),
-        "M0 shot": encmod.enc_parallel(current_noise(dev["M0"]), tau),
         "I_os sink": encmod.enc_parallel(lambda f: current_noise(dev["MOS"])(f) / n_pz ** 2, tau),
         "R_f2": encmod.enc_parallel(lambda f: 4 * kt / pas.r_f2 / n_pz ** 2 * (1 + (2 * math.pi * f * tau) ** 2),
                                     tau),
@@ -309,7 +312,10 @@ def budget(n_pz: int, op: Op, pas: Passives, dev: dict, tap: tuple, c_det: float
         first = 2 * e5(f) + 2 * i6(f) / m5.gm ** 2
         vrs = (i_rs(f) + 4 * kt / pas.r3) / g_vrs ** 2
         out_stage = (i7(f) + i8(f)) / m7.gm ** 2 * (2 * math.pi * f * pas.c_m / m5.gm) ** 2
-        return first + vrs + out_stage
+        # R_z's voltage noise in series with C_m drives a current j w C_m v into the
+        # first stage's output, referred to the input over gm5 like the output stage's
+        r_z = 4 * kt * pas.r_z * (2 * math.pi * f * pas.c_m / m5.gm) ** 2
+        return first + vrs + out_stage + r_z
     parts["shaper amplifier"] = shaper_enc(e_s2, pas, tau, a0, f_u, f_2, m5.c_gg)
     # the tap's noise also reaches `out` through the shaper's output leg M8 (n_out2:1),
     # as M8's own noise does: with the leg M4's share, in quadrature
@@ -325,13 +331,13 @@ def budget(n_pz: int, op: Op, pas: Passives, dev: dict, tap: tuple, c_det: float
 def op_from_design(geo, vdd=1.2) -> Op:
     """The currents the netlist is drawn for (typical): the hand figures of
     necsa.sizing.hand and the netlist's comments."""
-    from .hand import I_0, I_OUT, I_BST, I_PAIR
-    return Op(i1=geo.i1, i_out=I_OUT * geo.n_out, i_ref=geo.i_ref, i_bst=I_BST, i_pair=I_PAIR,
-              i_out2=geo.i_ref * geo.n_out2, i_vrs=40e-6, i_0=I_0, i_os=geo.i_ref * (geo.wos / geo.los) /
+    from .hand import I_OUT, I_BST, I_PAIR
+    return Op(i1=geo.i1, i_out=I_OUT * geo.m4 / geo.m_rail * geo.n_out, i_ref=geo.i_ref, i_bst=I_BST, i_pair=I_PAIR,
+              i_out2=geo.i_ref * geo.n_out2, i_vrs=40e-6, i_os=geo.i_ref * (geo.wos / geo.los) /
               (geo.wn_u / (geo.ln_u * geo.m_mirror)))
 
 
-OP_DEVICES = ("M1", "M4", "MBST", "M5A", "M7", "MB6", "M0", "MOS", "MB0")
+OP_DEVICES = ("M1", "M4", "MBST", "M5A", "M7", "MB6", "MOS", "MB0")
 
 
 def op_from_sim(op: dict, i_leak=0.0, vdd=1.2) -> Op:
@@ -339,7 +345,7 @@ def op_from_sim(op: dict, i_leak=0.0, vdd=1.2) -> Op:
     (necsa.benches.analytic.op_params over OP_DEVICES) and the node levels
     (v_a1, v_cn, v_csa, v_in, v_sin; necsa.benches.noise_budget.node_levels)."""
     return Op(i1=op["M1.ids"], i_out=op["M4.ids"], i_ref=op["MB0.ids"], i_bst=op["MBST.ids"],
-              i_pair=op["M5A.ids"], i_out2=op["M7.ids"], i_vrs=op["MB6.ids"], i_0=op["M0.ids"],
+              i_pair=op["M5A.ids"], i_out2=op["M7.ids"], i_vrs=op["MB6.ids"],
               i_os=op["MOS.ids"], i_leak=i_leak, v_a1=op["v_a1"], v_cn=op["v_cn"], v_csa=op["v_csa"],
               v_in=op["v_in"], v_sin=op["v_sin"], vdd=vdd)
 
@@ -348,4 +354,4 @@ def passives_from(values: dict) -> Passives:
     """The netlist's passives from their lone-passive values (necsa.benches.analytic.
     passive_values: {device name: R (ohm) or C (F)})."""
     v = values
-    return Passives(v["R2"], v["RBL"], v["R3"], v["RC"], v["RF2"], v["CF"], v["CZ"], v["CF2"], v["CCM"])
+    return Passives(v["R2"], v["RBL"], v["R3"], v["RC"], v["RF2"], v["CF"], v["CZ"], v["CF2"], v["CCM"], v["RZ"])

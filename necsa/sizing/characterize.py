@@ -39,6 +39,7 @@ class DevicePoint:
     i_gate: float     # A, DC gate current (tunnelling) at the bias
     i_white: float = 0.0    # A^2/Hz, drain-current noise: white level of the fit A/f + B
     i_flicker: float = 0.0  # A^2, its flicker coefficient A (density x f)
+    c_gd: float = 0.0       # F, gate-drain (the AC drain current's imaginary part, drain held)
 
     def as_dict(self):
         return asdict(self)
@@ -93,6 +94,7 @@ op
 {spice.echo('gds', f'@{inst}[gds]')}
 ac lin 1 {f_c} {f_c}
 {spice.echo('cgg', f'abs(imag(i(Vg)))/(2*pi*{f_c})')}
+{spice.echo('cgd', f'abs(imag(i(Vd)))/(2*pi*{f_c})')}
 noise v(out) Vg dec 10 1 1e7 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
@@ -110,7 +112,7 @@ wrdata onoise.txt onoise_spectrum
     ai, bi = fit_flicker_white(nzo[:, 0], nzo[:, 1] ** 2)
     kt = K_B * (273.15 + temp)
     return DevicePoint(kind, w, l, ng, r["id"], v_gs, v_ds, r["gm"], r["gds"], r["cgg"],
-                       a * (w * 1e-6) * (l * 1e-6), b, b / (8 * kt / (3 * r["gm"])), r["ig"], bi, ai)
+                       a * (w * 1e-6) * (l * 1e-6), b, b / (8 * kt / (3 * r["gm"])), r["ig"], bi, ai, r["cgd"])
 
 
 def fit_flicker_white(f, s) -> tuple:
@@ -136,3 +138,29 @@ ac lin 1 {f_c} {f_c}
 """
     r = spice.run(deck, Path(run_dir), "cox")
     return r["cgg"] / (10e-6 * 10e-6)
+
+
+def gate_current(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=27.0) -> float:
+    """The device's gate current (A) at drain current i_d and v_ds, signed: positive
+    into the gate (for the input device: drawn out of `in`, the direction of the
+    reset's floor), negative out of it (gate-drain tunnelling at a low V_GS and a
+    high V_DG pushes current into `in`)."""
+    run_dir = Path(run_dir)
+    vg, idd = _sweep(kind, w, l, ng, v_ds, corner, run_dir, temp)
+    if not (idd.min() < i_d < idd.max()):
+        raise ValueError(f"{kind} {w}/{l}: {i_d} A outside the sweep")
+    v_gs = float(np.interp(np.log(i_d), np.log(np.maximum(idd, 1e-18)), vg))
+    s = 1 if kind == "nmos" else -1
+    deck = f"""* {kind} gate current
+{spice.lib_lines(corner)}
+.temp {temp}
+Vg g 0 DC {s * v_gs}
+Vd d 0 {s * v_ds}
+{_dev_line(kind, w, l, ng)}
+.control
+op
+{spice.echo('ig', f'{-s}*i(Vg)')}
+.endc
+.end
+"""
+    return spice.run(deck, run_dir, "gate")["ig"]

@@ -47,18 +47,19 @@ Q_E = encmod.Q_E
 # design choices that are not in the request (each has its reason)
 V_SWING_CSA = 0.20     # V: CSA output room: VDD - V(csa) at rest ~0.3 V (the MR1 replica) less V_dsat(M4) ~0.1 V
 SWING_MARGIN = 1.5     # C_f >= 1.5 x Q_fs / V_SWING_CSA: full scale uses 2/3 of the room
-N_PZ = 50              # C_z = n_pz C_f ~ 7.6 pF: R_c = t_p / C_z ~ 200 kohm (rppd area), its noise ~40 e-,
-                       # and the CSA, loaded by R_c, keeps eta1 ~ 0.9
-ETA_MIN = 0.65         # C_t/(A C_f) may cost at most 35 %: A moves +/-10 % over corners, the gain then < +/-4 %
-MAX_GATE_LEAK = 0.1e-9      # A: above this M1's gate current, not I_0, sets the reset's floor (and its noise)
+ETA_MIN = 0.935        # C_t/(A C_f) may cost at most 6.5 %: A moves with gm1 over temperature (weak inversion:
+                       # gm ~ I / T), so 1 - eta1 moves the gain with it; the cmim corner takes +/-9 %, the
+                       # extraction -3 % and the tap window +/-1 % of the window's 23/17 (doc/adr/0017: the channel
+                       # measured at n_pz 100 and 70, eta1 0.907 and 0.92 by this model, left it; at 50, 0.941, fits)
+MAX_GATE_LEAK = 0.1e-9      # A: M1's gate current is the reset's floor (v3, doc/adr/0017): above this its shot noise
+                            # (and MF's, which carries it) costs more than the floor needs
 V_A1 = 0.28            # V: drain of M1 (cascode source), held by the booster MBST at M1's V_GS
 V_CSA = 0.90           # V: CSA output at rest (VDD - 0.3 V)
 V_SHAPER = 0.50        # V: |V_DS| of the shaper core's devices, roughly (sin ~ 0.5 V, out ~ 0.7 V)
-I_OUT = 10e-6          # A: the CSA output leg (M4 on the 10 uA rail), and the shaper's output leg
+I_OUT = 10e-6          # A: the 10 uA rail (MB2) and the shaper's output leg; the CSA's output leg M4 takes
+                       # m4 / m_rail of it
 I_BST = 40e-6          # A: the booster MBST (its load RBL)
 I_PAIR = 5e-6          # A: each side of the shaper's input pair (10 uA tail)
-I_0 = 90e-12           # A: the netlist's floor current at typical (M0 = 0.15/100 um mirrored from the 2.8 nA replica
-                       # rail): 89.8 pA in the channel's .op at typical, as doc/adr/0009 states (13-370 pA over corners)
 UT_N = 1.3 * 0.02585   # n U_T of the reset device in weak inversion
 LEAK_REPORT = (0.0, 1e-9, 5e-9)   # A: leakage points of the ENC-vs-leakage estimate
 
@@ -107,9 +108,8 @@ class Design:
     shaper_a2: float          # shaper core open-loop gain
     eta2: float               # shaper finite-gain factor 1/(1 + 1/(A2 beta))
     r2: float
-    i_0: float                # A, reset floor (M0)
     i_gate1: float            # A, M1's gate current
-    i_f: float                # A, MF's current at zero leakage: I_0 + I_G
+    i_f: float                # A, MF's current at zero leakage: I_G (the floor, doc/adr/0017)
     r_f: float                # ohm, MF's small-signal resistance n U_T / I_f
     tau_f: float              # s, the CSA's reset pole C_f r_f (cancelled by the PZ network)
     enc_parts: dict
@@ -199,15 +199,15 @@ def _quad(parts):
 def enc_leakage_parts(design, i_leak: float) -> dict:
     """The design's ENC parts (electrons) with a detector leakage i_leak (A, drawn
     from `in`, the signal's polarity; negative: pushed in): MF and MI carry
-    I_leak + I_0 + I_G instead of I_0 + I_G, their shot noise in weak inversion
+    I_leak + I_G instead of I_G, their shot noise in weak inversion
     growing as the square root of the current (their parts scaled so); the
     leakage's own shot noise 2 q I_leak; the other parts as at zero leakage.
     design: a Design or as_drawn.json's dict."""
     d = design.as_dict() if hasattr(design, "as_dict") else design
-    i_f0 = d["i_0"] + d["i_gate1"]
+    i_f0 = d["i_gate1"]
     i_f = i_leak + i_f0
     if i_f <= 0:
-        raise ValueError(f"leakage {i_leak:g} A pushed into `in` exceeds I_0 + I_G: MF is off")
+        raise ValueError(f"leakage {i_leak:g} A pushed into `in` exceeds I_G: MF is off")
     parts = dict(d["enc_parts"])
     k = math.sqrt(i_f / i_f0)
     for key in ("MF shot", "MI shot"):
@@ -246,20 +246,22 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
     side = round(math.sqrt(c_f_raw / dens[0]) * 10) / 10
     c_f = cmim_cap(side, dens)
     # the pole-zero copy: C_z = n_pz C(cf_side), area and edge; R_c = t_p / C_z
-    c_z = N_PZ * c_f
-    cz_side = cmim_side(c_z, dens)
+    c_z = geo.n_pz * c_f
+    cz_side = cmim_side(c_z / geo.cz_m, dens)       # cz_m plates in parallel (MIM.g)
     r_c = t_p / c_z
 
     # the devices around M1, characterized once at the netlist's geometries: the
     # cascode M3 (10 uA) and its booster MBST (its V_GS holds a1, load RBL from
     # VDD to vcn = a1 + V_GS(M3)), the output leg M4 and its PMOS rail diode MB2,
     # the NMOS reference pair MB0/MB1
-    m3 = characterize("nmos", geo.w3, geo.l3, geo.ng3, I_OUT, out_dir / "cascode", v_ds=V_CSA - V_A1)
+    i_out = I_OUT * geo.m4 / geo.m_rail * geo.n_out
+    m3 = characterize("nmos", geo.w3, geo.l3, geo.ng3, i_out, out_dir / "cascode", v_ds=V_CSA - V_A1)
     v_cn = V_A1 + m3.v_gs
     bst = characterize("nmos", geo.wbst, geo.lbst, geo.ngbst, I_BST, out_dir / "booster", v_ds=v_cn)
     r_bl = (vdd - v_cn) / I_BST
     a_bst = bst.gm / (bst.gds + 1 / r_bl)
-    ol_p = characterize("pmos", geo.wpb * geo.n_out, geo.lpb, geo.n_out, I_OUT, out_dir / "out_pmos", v_ds=vdd - V_CSA)
+    ol_p = characterize("pmos", geo.wpb * geo.m4 / geo.m_rail * geo.n_out, geo.lpb, geo.ngpb * geo.m4 // geo.m_rail,
+                        i_out, out_dir / "out_pmos", v_ds=vdd - V_CSA)
     # the NMOS mirror as drawn: m_mirror parallel units of wn_u / (m_mirror ln_u)
     mu = geo.m_mirror
     ol_n = characterize("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, I_OUT, out_dir / "unit_nmos", v_ds=0.5)
@@ -281,7 +283,7 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
     best = Candidate(geo.w1, geo.l1, i, p1.v_gs, p1.gm, p1.gm / p1.gds, p1.c_gg, p1.kf_cox2, p1.gamma_eff, p1.i_gate)
     ng1 = geo.ng1
 
-    r2 = (vdd - V_A1) / (best.i_d - I_OUT)
+    r2 = (vdd - V_A1) / (best.i_d - i_out)
     a_ol, eta = open_loop(best, r2)
 
     # the K_f argument of the source, redone for this kit's devices
@@ -294,7 +296,7 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
     # factor beta = C_f2/(C_z + C_f2 + C_in2) gives eta2 = 1/(1 + 1/(A2 beta))
     m5 = characterize("nmos", geo.w5, geo.l5, geo.ng5, I_PAIR, out_dir / "shaper_pair", v_ds=V_SHAPER)
     m6 = characterize("pmos", geo.w6, geo.l6, 1, I_PAIR, out_dir / "shaper_load", v_ds=V_SHAPER)
-    m7 = characterize("pmos", geo.w7, geo.l7, 1, I_OUT, out_dir / "shaper_out", v_ds=V_SHAPER)
+    m7 = characterize("pmos", geo.w7, geo.l7, geo.ng7, I_OUT, out_dir / "shaper_out", v_ds=V_SHAPER)
     a2 = m5.gm / (m5.gds + m6.gds) * m7.gm / (m7.gds + ol_n.gds)
     h, _ = crrc_peak(t_p, t_p)
     # gain = eta1 / C_f x C_z / C_f2 x h x eta2 = eta1 n_pz h eta2 / C_f2; eta2
@@ -324,11 +326,11 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
     spread = corner_rc_spread()
     need = max(spread["slow"] - 1, 1 - spread["fast"])
 
-    i_f = I_0 + best.i_gate
+    i_f = best.i_gate
     d = Design(c_det, t_p, best.w, best.l, ng1, best.i_d, best.gm, best.c_gg,
                c_f, side, V_SWING_CSA, q_fs, a_ol, eta, a_bst, split,
-               N_PZ, c_z, round(cz_side, 3), c_f2, round(cmim_side(c_f2, dens), 3), r_c, r_f2,
-               h, a2, eta2, r2, I_0, best.i_gate, i_f, UT_N / i_f, c_f * UT_N / i_f,
+               geo.n_pz, c_z, round(cz_side, 3), c_f2, round(cmim_side(c_f2, dens), 3), r_c, r_f2,
+               h, a2, eta2, r2, best.i_gate, i_f, UT_N / i_f, c_f * UT_N / i_f,
                parts, _quad(parts), bud.by_source, {}, enc_cdet, eta / c_f * (c_z / c_f2) * h * eta2,
                pn.kf_cox2, pp.kf_cox2, pn.gamma_eff, pp.gamma_eff, cox, temp_k, spread, need)
     d.enc_leakage = {f"{i * 1e9:g} nA": enc_at_leakage(d, i) for i in LEAK_REPORT}
@@ -340,13 +342,13 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
 def report(d: Design) -> str:
     e = "\n".join(f"    {k:18s} {v:7.1f} e-" for k, v in d.enc_parts.items())
     leak = ", ".join(f"{k}: {v:.0f} e-" for k, v in d.enc_leakage.items())
-    return f"""hand analysis (sizing code, v2 channel)
+    return f"""hand analysis (sizing code, v3 channel)
   input device   sg13_lv_nmos W/L = {d.w1:g}/{d.l1:g} um (ng={d.ng1}), I_D = {d.i1 * 1e6:.0f} uA, gm = {d.gm1 * 1e3:.2f} mS, C_gg = {d.c_in * 1e12:.2f} pF
   K_f/Cox^2      nmos {d.kf_nmos * 1e12:.3g} V^2um^2, pmos {d.kf_pmos * 1e12:.3g} V^2um^2 (pmos/nmos = {d.kf_pmos / d.kf_nmos:.1f}); white excess nmos {d.gamma_nmos:.2f}, pmos {d.gamma_pmos:.2f}; Cox = {d.cox * 1e3:.1f} fF/um^2
   C_f            {d.c_f * 1e15:.1f} fF (cmim {d.cf_side:g} um square): {d.q_fs * 1e15:g} fC steps the CSA output by {d.q_fs / d.c_f * 1e3:.0f} mV of its {d.v_swing_csa * 1e3:.0f} mV room
   CSA            open-loop gain ~{d.open_loop_gain:.0f} (loaded by R_c; booster gain {d.booster_gain:.1f}, cascode split {d.split:.3f}), charge-gain factor eta1 = {d.eta_a:.3f}
-  reset          I_0 = {d.i_0 * 1e12:.0f} pA + I_G(M1) = {d.i_gate1 * 1e12:.1f} pA: MF carries {d.i_f * 1e12:.0f} pA, R_f = n U_T / I_f ~ {d.r_f / 1e6:.0f} Mohm, C_f R_f = {d.tau_f * 1e6:.0f} us
-  pole-zero      n_pz = {d.n_pz}: C_z = {d.c_z * 1e12:.3f} pF (cmim {d.cz_side:.2f} um square)
+  reset          no floor sink: MF carries M1's gate current I_G = {d.i_gate1 * 1e12:.1f} pA, R_f = n U_T / I_f ~ {d.r_f / 1e6:.0f} Mohm, C_f R_f = {d.tau_f * 1e6:.0f} us
+  pole-zero      n_pz = {d.n_pz}: C_z = {d.c_z * 1e12:.3f} pF (cmim plates of {d.cz_side:.2f} um square)
   shaper         C_f2 = {d.c_f2 * 1e12:.3f} pF (cmim {d.cf2_side:.2f} um square), R_c = {d.r_c / 1e3:.0f} kohm, R_f2 = {d.r_f2 / 1e6:.2f} Mohm; h = {d.h_crrc:.4f}, A2 ~{d.shaper_a2:.0f}, eta2 = {d.eta2:.4f}
   leg resistor   R2 = {d.r2 / 1e3:.2f} kohm
   predicted ENC at {d.c_det * 1e12:g} pF, t_p = {d.t_p * 1e6:g} us: {d.enc_pred:.0f} e-

@@ -30,12 +30,14 @@ about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
   0 V): every tap within 2 % of its DC value within five ramp times after the ramp
   (5 us for the starts). The residual of the start-up is MS1's tens of nA.
 
-**channel** (v2, `necsa/netlist/channel.py`, `spec/channel.toml`):
+**channel** (v3, `necsa/netlist/channel.py`, `spec/channel.toml`):
 - **reset**: a leakage-adaptive continuous reset after De Geronimo: a PMOS in
   weak-inversion saturation carries the detector leakage, so its resistance
-  n U_T / I follows it; a copy of 50 of its fingers with C_z = 50 C_f feeds the
-  shaper, so the CSA's pole cancels at every leakage (`doc/adr/0009`). The reset
-  is unipolar, and the shaper's baseline moves with the leakage (about -85 mV/nA).
+  n U_T / I follows it; a copy of 70 of its fingers with C_z = 70 C_f feeds the
+  shaper, so the CSA's pole cancels at every leakage (`doc/adr/0009`). With no
+  leakage it carries the input device's gate current, the reset's floor (v3 has
+  no floor sink, `doc/adr/0017`). The reset is unipolar, and the shaper's baseline
+  moves with the leakage.
 - **headroom**: a regulated cascode, the CSA output held near VDD - 0.37 V by a
   replica stack, and a two-stage shaper amplifier whose input and output rest
   levels come from ground: every device that must be saturated keeps 50 mV over
@@ -85,11 +87,12 @@ report is `build/report.md`. The steps, per block:
    transfer, v_e^2 = 8kT/(3gm) + K_f/(Cox^2 W L f) for the input device).
    `necsa/sizing/optimise.py` is the request's optimisation (Requirements, item
    1): the input W, L and current and the other sources' sizes (output-leg
-   current, reset floor, n_pz with R_c, booster, R2, the shaper's input pair) that
-   minimise ENC at 5 pF and 1.5 us with the power row held with 10 % margin at the
-   worst PVT point; it prints the budget per source and ENC against W and I_D,
-   and writes the chosen point to `sizing/design.json`, the target of the next
-   channel (the netlist does not follow it yet; `doc/adr/0016`).
+   current, n_pz with R_c, booster, R2, the shaper's input pair) that minimise ENC
+   at 5 pF and 1.5 us with the power row held with 10 % margin at the worst PVT
+   point, the input device's gate current a floor for the reset at ff, 85 C, and
+   the CSA's charge-gain factor at least 0.935; it prints the budget per source and
+   ENC against W and I_D, and writes the chosen point to `sizing/design.json`
+   beside the channel as drawn (`doc/adr/0016`, `doc/adr/0017`).
    The bias block's (`necsa/sizing/bias.py`) reads the pair's V_GS from the same
    characterization and gives R_B, the taps' V_dsat budget at 1.08 V, the Pelgrom
    sigma of a tap and the start-up residual.

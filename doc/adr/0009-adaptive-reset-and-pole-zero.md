@@ -1,6 +1,6 @@
 # ADR 0009: Leakage-adaptive continuous reset with pole-zero cancellation
 
-Status: accepted; supersedes 0003
+Status: accepted; supersedes 0003; revised by 0017 (the floor sink M0 is removed: the input device's gate current is the reset's floor; n_pz stays 50)
 
 ## Context
 The v1 reset (ADR 0003) was an NMOS Mf, 0.15/40 um, in triode. It sat behind the

@@ -1,6 +1,6 @@
 # ADR 0016: the noise budget per device, and the sizing code as the optimisation
 
-Status: accepted
+Status: accepted; its chosen point revised by 0017 (no floor current I_0 below the lv NMOS's off-current, the gate current a floor at ff, 85 C, the charge-gain factor at least 0.935)
 
 ## Context
 The channel's ENC (196.5 e- pre-layout, 207.5 e- post-layout at typical; 285.7 e-
