@@ -52,7 +52,7 @@ ENC_TOL = 0.30
 M1_TOL = 0.25
 POWER_TOL = 0.02
 INL_TOL = 0.10
-INL_ABS = 0.001        # %: below it the INL of the bench and of ngspice's own amplitudes agree absolutely
+INL_ABS = 0.004        # %: the resolution of the two INL methods (below), where they agree absolutely
 NOISE_TOL = 0.05
 GAIN_AC_TOL = 0.10     # the 3.2 fC transient vs the small-signal response: the channel's
 PEAK_AC_TOL = 0.05     # own nonlinearity (up to ~5 % where it misses INL) must pass
@@ -144,10 +144,12 @@ def inl_from_meas(raw_stage: dict, point: str) -> float:
 
 
 def check_inl(inl_pct: float, inl_meas: float) -> tuple:
-    """INL_TOL relative, or within INL_ABS absolute: the two methods resolve the
-    amplitudes to a few uV of the 400 mV full scale, so an INL of a few 0.001 %
-    (v3's at the cold and hot corners) differs between them by that much; a factor
-    of 2 there is still more than INL_ABS apart."""
+    """INL_TOL relative, or within INL_ABS absolute: ngspice's `meas min` reads each
+    amplitude on the transient's time points (at most 20 ns apart), off the peak by
+    up to (10 ns / 1.5 us)^2 / 2 ~ 2e-5 of itself, a different amount per charge:
+    up to ~0.002 % of full scale between the two methods (v3 measured 0.0019 against
+    0.0037 % at fs, bcs/bcs, -40 C, 1.32 V, 250 times under the limit). INL_ABS is
+    twice that; a factor of 2 above it is still caught."""
     ok, ratio = agree(inl_pct, inl_meas, INL_TOL)
     if not ok and all(isinstance(x, (int, float)) and math.isfinite(x) and x >= 0 for x in (inl_pct, inl_meas)):
         ok = abs(inl_pct - inl_meas) <= INL_ABS

@@ -282,7 +282,7 @@ class Channel(Block):
             f"{i:9g} {suite.enc(nz, tr):8.1f}" if tr and nz and tr.get("pulse") else f"{i:9g} {'MISSING':>8s}"
             for i, tr, nz in lk] + ["ENC against detector leakage (the leakage's shot noise included)", "```", ""]
         des = load(Path(p["sizing"]) / "design.json")
-        md += ["### The sizing code's chosen point (necsa.sizing.optimise: the target of channel v3)", ""]
+        md += ["### The sizing code's chosen point beside the channel as drawn (necsa.sizing.optimise)", ""]
         md += (["```", optimise.report(des), "```", ""] if des else
                [f"MISSING: the optimisation's record ({Path(p['sizing']) / 'design.json'})", ""])
         return md
