@@ -192,16 +192,17 @@ def test_a_moved_figure_is_caught(row, k):
 
 
 if __name__ == "__main__":
-    # python tests/test_timing.py build/ci/figures.clean.json COMMIT [WHEN]: write the reference
+    # python tests/test_timing.py FIGURES COMMIT "RUN" [WHEN]: write the reference from the
+    # figures.clean.json FIGURES of the run RUN (its command) at COMMIT
     import sys
     src, commit = Path(sys.argv[1]), sys.argv[2]
-    when = sys.argv[3] if len(sys.argv) > 3 else "before the run-time levers"
+    run = sys.argv[3] if len(sys.argv) > 3 else "HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run in a fresh clone"
+    when = sys.argv[4] if len(sys.argv) > 4 else ""
     recs = json.loads(src.read_text())["records"]
     REFERENCE.parent.mkdir(parents=True, exist_ok=True)
     REFERENCE.write_text(json.dumps({
-        "made": f"build/ci/figures.clean.json of HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run "
-                f"(NECSA_JOBS={os.environ.get('NECSA_JOBS', '?')}) in a fresh clone of commit {commit}, {when}; "
-                f"written by python tests/test_timing.py FIGURES {commit}",
+        "made": f"{src} of {run} (NECSA_JOBS={os.environ.get('NECSA_JOBS', '?')}) at commit {commit}"
+                f"{', ' + when if when else ''}; written by python tests/test_timing.py {src} {commit}",
         "records": recs}, separators=(",", ":")).replace('},{', '},\n{'))
     print(f"{REFERENCE}: {len(recs)} records")
 

@@ -37,7 +37,14 @@ about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
   shaper, so the CSA's pole cancels at every leakage (`doc/adr/0009`). With no
   leakage it carries the input device's gate current, the reset's floor (v3 has
   no floor sink, `doc/adr/0017`). The reset is unipolar, and the shaper's baseline
-  moves with the leakage.
+  moves with the leakage (-78 mV/nA at typical in `make flow BUILD=build/v3f2` at
+  ca02b88).
+- **v3's figures** (`doc/adr/0017`; `make flow BUILD=build/v3f2` at ca02b88 and
+  `make pvt` at 07e5647): ENC at 5 pF 106.4 e- pre-layout and 112.8 e- post-layout
+  at typical, at most 129.1 e- over the 225-point grid; power with the bias share
+  0.362 mW at typical, at most 0.5315 mW; 180 of 225 points meet every binding row,
+  the 45 misses being the wcs/wcs peaking time (`doc/adr/0011`). Not reached: the
+  100 e- post-layout target at typical and 40 dB of PSRR at 10 kHz (+2.0 dB).
 - **headroom**: a regulated cascode, the CSA output held near VDD - 0.37 V by a
   replica stack, and a two-stage shaper amplifier whose input and output rest
   levels come from ground: every device that must be saturated keeps 50 mV over
@@ -232,7 +239,7 @@ the runs of `[startup]`.
   wcs/wcs, bcs/bcs, wcs/bcs, bcs/wcs), one temperature (-40, 27, 85 C) and one
   supply (1.08, 1.2, 1.32 V): 225 points, named like `ff.bcs-bcs.85C.1.08V`.
   Every binding row is required at every point.
-- **Full sweep** (`make pvt`, about a minute on 8 cores): gain, peaking, ENC, INL
+- **Full sweep** (`make pvt`: 65 s on 8 parallel ngspice runs at 07e5647, `doc/reports/pvt.md`): gain, peaking, ENC, INL
   (on 0.2, 2, 10 and 20 fC) and power at all 225 points. Its report gives, per
   row, the worst point on each side, and lists every miss.
 - **Short set** (`[pvt.short]`): the typical point plus those worst points. CI

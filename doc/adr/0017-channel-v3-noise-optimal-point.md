@@ -14,7 +14,7 @@ post-layout at its worst point (ff, wcs/wcs, 85 C, 1.08 V).
 Before the netlist changed, the candidate sizes were simulated on the system
 bench (the channel on the bias block, tran, .noise with its per-device lines, the
 headroom bench) at typical and at the corners that bound the gain, the headroom
-and the ENC. Those runs were exploratory, on the working tree at f90f4f0 with the changes of the commit that brought this ADR;
+and the ENC. Those runs were exploratory, on the working tree between f90f4f0 and 07e5647;
 they are not kept. The figures below that decided a change come from them and
 are marked "(exploratory)"; every other figure names its run.
 
@@ -102,13 +102,19 @@ each cut of Via1-Via4 9 ohm, Metal2-5 88 mohm/sq.
   point post-layout (M1's headroom 48 mV at ff, wcs/wcs, 85 C, 1.08 V);
 - the `in` and `vss` labels (the extraction's ports) above the input group's
   terminals (`Subckt.pin_at`), not at the middle of the track.
-Together: 14 ohm to the gates and 12 ohm to the sources (the same solve).
+Together, on the layout of the figures below: 14.4 ohm to the gates and 11.8 ohm
+to the sources (the same solve); the wiring's ENC at typical is 21 e- (the
+post-layout budget).
 - the channel order of the router: the wide shielded net (`in`) last, above a
   supply, and the narrow one (`sin`) first, below one. Wide spines of `in` and
   `sin` side by side had coupled 54 fF, a path from the shaper's summing node
   back into the CSA input that cost 1.5 % of the gain and 4 % of the peaking time
-  post-layout; other nets' stubs crossing under the wide `in` track added 2 fF from
-  `in` to `csa`, in parallel with C_f (151.6 fF), 1.4 % of the gain.
+  post-layout; other nets' stubs crossing under the wide `in` track, in the router's
+  channels and in the reset group's (its units' `csa` and `x` stubs), coupled `in`
+  to `csa`, in parallel with C_f (151.6 fF): 3.9-6.8 fF in the trial layouts, 2.4 fF
+  in the final one (C_f's own plates give 1.1 fF of it). In a matched group that
+  carries `in`, it too runs at the top of its channel between two ring-net tracks.
+  The gain's post-layout shift is -2.9 % at typical.
 
 ## The sizing code's model (necsa/sizing/budget.py)
 With C_m at 54 um the amplifier's Miller resistor R_z (14 e- by ngspice) and the
@@ -119,7 +125,7 @@ as a current into the first stage's output, and the C_gd term in quadrature with
 the current term (C_gd from the AC drain current of the characterization bench).
 
 ## PSRR at 10 kHz
-Not reached: the stretch row measures {{PSRR_DB}} dB at typical (v2: -1.9 dB). The
+Not reached: the stretch row measures +2.0 dB at typical (v2: -1.9 dB). The
 supply's path into `out` was split by superposition on the schematic system at
 typical, 10 kHz (each device's VDD terminal on its own AC source, the bias block's
 supply on another; the parts add to the bench's figure; exploratory, on the v3
@@ -134,4 +140,57 @@ filter at ~1 kHz that the kit's passives cannot give in this area) or a regulato
 for the CSA's legs. Neither is in v3; the row stays printed.
 
 ## Figures
-{{FIGURES}}
+Made by `make flow BUILD=build/v3f2` (NECSA_JOBS=7) at commit ca02b88, its report
+step run again at fd03c3c (the INL check's floor; no figure moves), and by
+`make pvt` at 07e5647 (doc/reports/pvt.md). Typical is tt, typ/typ, 27 C, 1.2 V.
+
+| | v2 (ADR 0016, c9b5b03) | v3 |
+|---|---|---|
+| ENC at 5 pF, typical, pre / post | 196.5 / 207.5 e- | 106.4 / 112.8 e- |
+| ENC, worst of the 225-point grid (pre) | 272.1 e- at ff.wcs-wcs.85C.1.08V (make pvt at 07a7c5c) | 129.1 e- at ff.bcs-wcs.85C.1.08V |
+| ENC, worst of the short set, post | 285.7 e- | 136.4 e- at ff.bcs-wcs.85C.1.08V |
+| ENC slope over 1-10 pF | 21.6 e-/pF | 8.13 e-/pF |
+| gain at 1 / 10 pF against 5 pF | +6.7 / -7.3 % | +2.8 / -3.3 % |
+| power with the bias share, typical / worst | 0.253 / 0.380 mW | 0.362 / 0.5315 mW (ff.bcs-bcs.85C.1.32V) |
+| PSRR at 10 kHz, typical | -1.9 dB | +2.0 dB |
+| points meeting every binding row | 197 of 225 | 180 of 225: the 45 misses are every wcs/wcs point's peaking time (ADR 0011) |
+| least headroom over the grid | 66 mV (M0) | 74 mV (M1 at ff.wcs-wcs.85C.1.08V) |
+| gain over the short set, pre and post | - | 17.24 (post, ss.bcs-wcs.85C.1.08V) - 22.80 (pre, ff.wcs-bcs.-40C.1.32V with 1 nA) mV/fC |
+
+Noise budget at typical, ENC (e-) per source, ngspice against the sizing code:
+
+| source | pre ngspice | sizing | post ngspice |
+|---|---|---|---|
+| M1 (1/f 48.1, thermal 47.0, gate current 16.1) | 69.1 | 69.8 | 71.5 |
+| shaper amplifier | 43.4 | 37.9 | 45.6 |
+| R_c | 40.6 | 39.8 | 41.9 |
+| output leg | 23.1 | 20.2 | 25.5 |
+| MF | 21.7 | 22.4 | 21.9 |
+| booster | 21.5 | 19.0 | 23.3 |
+| bias reference | 21.0 | 17.5 | 21.7 |
+| I_os sink | 21.0 | 21.4 | 21.6 |
+| R_f2 | 20.9 | 21.4 | 21.6 |
+| R2 leg | 13.6 | 11.8 | 15.0 |
+| MI | 3.1 | 3.2 | 3.2 |
+| not modelled | 4.5 (M3) | - | 21.6 (wiring R 21.0) |
+| total | 106.4 | 102.6 | 112.8 |
+
+Every source is within the factor of 1.5 at the four tables (ratios 0.79 to 1.04).
+ENC against leakage at typical: 106.4, 127.2, 189.8, 247.9, 337.6, 530.1 e- at 0,
+0.1, 0.5, 1, 2, 5 nA; the baseline moves by -78 mV/nA (0.60 V at 0, 0.21 V at 5 nA).
+
+## What the issue asked and what v3 reaches
+- ENC at most 150 e- at every point of the grid: yes (129.1 e-).
+- ENC at most 100 e- post-layout at typical: **no**, 112.8 e-. Within the power row
+  the input device is at its floor (M1 69 e-: at C_gg ~ C_det/3 its 1/f part does not
+  fall with current, and more current costs the worst point's power, 0.53 of
+  0.6 mW); the gain window holds n_pz at 50 (R_c 41 e-) and C_m at 40 um (the shaper
+  amplifier 43 e-); the extraction adds 21 e- of wiring resistance (M1's gate and
+  source paths, 14 and 12 ohm). The corrected sizing code's own optimum is 102.3 e-
+  pre-layout at typical by its model (800/0.25 um at 200 uA, n_pz 70, booster 10 uA)
+  against 105.1 e- for the channel as drawn: its n_pz 70 is the one the measured gain
+  spread rejects (the model's charge-gain factor 0.937 passes ETA_MIN; the spread
+  also holds the extraction's shift and the tap window, which the model does not
+  see), and its 10 uA booster is 38 e- by itself.
+- PSRR 40 dB at 10 kHz: **no** (above).
+
