@@ -22,8 +22,8 @@ Signal path (negative detector charge, electron-collecting anode):
           PMOS output stage M7 with the NMOS leg M8, Miller C_m through R_z; C_f2 ||
           R_f2 (rppd) from out to sin. MOS sinks I_os at x, which lifts the output's
           rest level by I_os R_f2 above sin (doc/adr/0010).
-The CSA output rests near VDD - 0.37 V and rises; the shaper output rests near
-0.71 V (ground-referenced) and falls. n_pz I_leak flows into the shaper and moves
+The CSA output rests near VDD - 0.36 V and rises; the shaper output rests near
+0.60 V (ground-referenced) and falls. n_pz I_leak flows into the shaper and moves
 its baseline down by n_pz I_leak R_f2 (doc/adr/0009).
 
 Bias: `ibias` sinks the reference current into the NMOS diode MB0 (net ibias is

@@ -45,7 +45,7 @@ about 8.5 uA into a channel's `ibias` anywhere from 0.3 to 0.8 V.
   0.362 mW at typical, at most 0.5315 mW; 180 of 225 points meet every binding row,
   the 45 misses being the wcs/wcs peaking time (`doc/adr/0011`). Not reached: the
   100 e- post-layout target at typical and 40 dB of PSRR at 10 kHz (+2.0 dB).
-- **headroom**: a regulated cascode, the CSA output held near VDD - 0.37 V by a
+- **headroom**: a regulated cascode, the CSA output held near VDD - 0.36 V by a
   replica stack, and a two-stage shaper amplifier whose input and output rest
   levels come from ground: every device that must be saturated keeps 50 mV over
   V_dsat at all 225 PVT points (`doc/adr/0010`).
