@@ -103,9 +103,10 @@ def test_required_runs_are_the_spec_counts():
     """The formula's own numbers, for the tables as they stand (a check of the check)."""
     req = required_runs()
     ch = TABLES["channel"]
-    # 9 short-set points x (1 + 8 INL charges), the leakage points, the C_det sweep's
-    # six transients at typical, the Monte Carlo
-    assert req[("channel/pre", "tran")] == 9 * 9 + len(ch.leakage_points()) + 6 + 40
+    # 11 short-set points (typical, the PVT report's 8 worst points, one at fs and one at
+    # sf) x (1 + 8 INL charges), the leakage points, the C_det sweep's six transients at
+    # typical, the Monte Carlo
+    assert req[("channel/pre", "tran")] == 11 * 9 + len(ch.leakage_points()) + 6 + 40
     assert req[("bias/pre", "dc")] == 225 + 7 + 40 and req[("bias/post", "tran")] == 75
 
 
