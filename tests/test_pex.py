@@ -212,10 +212,16 @@ def _dummy_toy(tmp_path, drain_on_out=False):
     if drain_on_out:
         kp = kp.replace("X$2 vss.P1.nSD", "X$2 out.P1.nSD")
         cdl = cdl.replace("MMD vss vss", "MMD out vss")
+    return _rewrite_toy(tmp_path, "dummy_toy", kp, cdl)
+
+
+def _rewrite_toy(tmp_path, cell, kp, cdl):
+    """pex.rewrite of a toy's extracted netlist text kp against its schematic text cdl:
+    (summary, the rewritten netlist's text)."""
     (tmp_path / "t.spice").write_text(kp)
     (tmp_path / "t.cdl").write_text(cdl)
-    out = tmp_path / "dummy_toy_pex.spice"
-    return pex.rewrite(tmp_path / "t.spice", "dummy_toy", tmp_path / "t.cdl", out), out.read_text()
+    out = tmp_path / f"{cell}_pex.spice"
+    return pex.rewrite(tmp_path / "t.spice", cell, tmp_path / "t.cdl", out), out.read_text()
 
 
 def test_a_dummy_is_paired_and_left_out_of_the_simulation(tmp_path):
@@ -247,10 +253,7 @@ def _plates_toy(tmp_path, drop_plate=False, schematic_m=2):
     cdl = (CASES / "pex_cap_plates_toy.cdl").read_text().replace("m=2", f"m={schematic_m}")
     if drop_plate:
         kp = "\n".join(l for l in kp.splitlines() if not l.startswith("X$3"))
-    (tmp_path / "t.spice").write_text(kp)
-    (tmp_path / "t.cdl").write_text(cdl)
-    out = tmp_path / "plates_toy_pex.spice"
-    return pex.rewrite(tmp_path / "t.spice", "plates_toy", tmp_path / "t.cdl", out), out.read_text()
+    return _rewrite_toy(tmp_path, "plates_toy", kp, cdl)
 
 
 def test_a_cap_of_two_plates_pairs_with_its_schematic_m2(tmp_path):

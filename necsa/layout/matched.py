@@ -137,7 +137,8 @@ def build_group(ly, grp, devs, width_of, shield=()):
     shield = [n for n in (shield or ()) if n != ring_net]
     # in a group that carries a shielded net (the CSA input), a wide net's tracks and
     # export column are 1 um: its export junction then takes a 2 x 2 Via2 array, not
-    # one cut of 9 ohm (the input and its ground return); elsewhere the column width
+    # one cut of 9 ohm (the input and its ground return); elsewhere a track is as wide
+    # as its net's device columns
     carries = any(p.net in shield for us in grid for u in us for p in u.pins)
     tw = lambda n: (WIRE_WIDE if carries else max(width_of(n), WIRE)) if width_of(n) > WIRE else WIRE
 

@@ -47,10 +47,11 @@ class Routed:
 
 
 def _quiet_order(nets, is_wide, shield):
-    """The supplies (tech.POWER_NETS) shield; a wide shielded net (the CSA input)
-    at the top of the channel between two supplies, so that only the top supply's stubs cross under its wide track; each
-    narrow shielded net (the shaper's summing node) first, with a supply above it
-    if one is left; the other supplies and the rest between. No two shielded nets
+    """The supplies (tech.POWER_NETS) shield. A wide shielded net (the CSA input)
+    goes at the top of the channel between two supplies, so that only the top
+    supply's stubs cross under its wide track; each narrow shielded net (the
+    shaper's summing node) first, with a supply above it if one is left; the other
+    supplies and the rest between. No two shielded nets
     are neighbours: v3's 1 um spines of `in` and `sin` side by side coupled 54 fF, a
     path from the shaper's summing node back into the CSA input that cost 1.5 % of
     the gain and 4 % of the peaking time post-layout; other nets' stubs under the

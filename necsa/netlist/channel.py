@@ -130,6 +130,12 @@ class ChannelParams:
     rf2_l: float = 71.1
     rf2_b: int = 42
 
+    @property
+    def out_leg_share(self) -> float:
+        """The CSA output leg M4 against the rail diode MB2: its current over i_ref,
+        its width over wpb (M4 is m4 x n_out units of MB2's m_rail)."""
+        return self.m4 * self.n_out / self.m_rail
+
     def as_dict(self):
         return asdict(self)
 

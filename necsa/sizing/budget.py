@@ -146,8 +146,8 @@ def device_specs(geo, op: Op) -> dict:
         "M1": ("nmos", geo.w1, geo.l1, geo.ng1, op.i1, op.v_a1),
         "M3": ("nmos", geo.w3, geo.l3, geo.ng3, op.i_out, op.v_csa - op.v_a1),
         "MBST": ("nmos", geo.wbst, geo.lbst, geo.ngbst, op.i_bst, op.v_cn),
-        "M4": ("pmos", geo.wpb * geo.m4 / geo.m_rail * geo.n_out, geo.lpb, geo.ngpb * geo.m4 // geo.m_rail * geo.n_out,
-               op.i_out, op.vdd - op.v_csa),
+        "M4": ("pmos", geo.wpb * geo.out_leg_share, geo.lpb, round(geo.ngpb * geo.out_leg_share), op.i_out,
+               op.vdd - op.v_csa),
         "MB2": ("pmos", geo.wpb, geo.lpb, geo.ngpb, op.i_ref, 0.45),
         "MB0": ("nmos", geo.wn_u * mu, geo.ln_u * mu, mu, op.i_ref, 0.5),
         "MOS": ("nmos", geo.wos, geo.los, 1, op.i_os, op.v_sin),
@@ -332,7 +332,7 @@ def op_from_design(geo, vdd=1.2) -> Op:
     """The currents the netlist is drawn for (typical): the hand figures of
     necsa.sizing.hand and the netlist's comments."""
     from .hand import I_OUT, I_BST, I_PAIR
-    return Op(i1=geo.i1, i_out=I_OUT * geo.m4 / geo.m_rail * geo.n_out, i_ref=geo.i_ref, i_bst=I_BST, i_pair=I_PAIR,
+    return Op(i1=geo.i1, i_out=I_OUT * geo.out_leg_share, i_ref=geo.i_ref, i_bst=I_BST, i_pair=I_PAIR,
               i_out2=geo.i_ref * geo.n_out2, i_vrs=40e-6, i_os=geo.i_ref * (geo.wos / geo.los) /
               (geo.wn_u / (geo.ln_u * geo.m_mirror)))
 

@@ -70,12 +70,18 @@ wrdata sweep.txt {'-' if s > 0 else ''}i(Vd)
     return np.abs(d[:, 0]), np.abs(d[:, 1])
 
 
-def characterize(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=27.0) -> DevicePoint:
-    run_dir = Path(run_dir)
+def _v_gs_at(kind, w, l, ng, i_d, run_dir, v_ds, corner, temp) -> float:
+    """|V_GS| at which the device carries i_d at v_ds (the sweep, log-interpolated);
+    a current outside the sweep is an error."""
     vg, idd = _sweep(kind, w, l, ng, v_ds, corner, run_dir, temp)
     if not (idd.min() < i_d < idd.max()):
         raise ValueError(f"{kind} {w}/{l}: {i_d} A outside the sweep")
-    v_gs = float(np.interp(np.log(i_d), np.log(np.maximum(idd, 1e-18)), vg))
+    return float(np.interp(np.log(i_d), np.log(np.maximum(idd, 1e-18)), vg))
+
+
+def characterize(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=27.0) -> DevicePoint:
+    run_dir = Path(run_dir)
+    v_gs = _v_gs_at(kind, w, l, ng, i_d, run_dir, v_ds, corner, temp)
     s = 1 if kind == "nmos" else -1
     inst = f"n.xm.nsg13_lv_{kind}"
     f_c = 1e5
@@ -146,10 +152,7 @@ def gate_current(kind, w, l, ng, i_d, run_dir, v_ds=0.3, corner="typical", temp=
     reset's floor), negative out of it (gate-drain tunnelling at a low V_GS and a
     high V_DG pushes current into `in`)."""
     run_dir = Path(run_dir)
-    vg, idd = _sweep(kind, w, l, ng, v_ds, corner, run_dir, temp)
-    if not (idd.min() < i_d < idd.max()):
-        raise ValueError(f"{kind} {w}/{l}: {i_d} A outside the sweep")
-    v_gs = float(np.interp(np.log(i_d), np.log(np.maximum(idd, 1e-18)), vg))
+    v_gs = _v_gs_at(kind, w, l, ng, i_d, run_dir, v_ds, corner, temp)
     s = 1 if kind == "nmos" else -1
     deck = f"""* {kind} gate current
 {spice.lib_lines(corner)}

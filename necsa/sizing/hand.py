@@ -254,13 +254,13 @@ def size(out_dir: Path = None, table=None, inputs=None) -> Design:
     # cascode M3 (10 uA) and its booster MBST (its V_GS holds a1, load RBL from
     # VDD to vcn = a1 + V_GS(M3)), the output leg M4 and its PMOS rail diode MB2,
     # the NMOS reference pair MB0/MB1
-    i_out = I_OUT * geo.m4 / geo.m_rail * geo.n_out
+    i_out = I_OUT * geo.out_leg_share
     m3 = characterize("nmos", geo.w3, geo.l3, geo.ng3, i_out, out_dir / "cascode", v_ds=V_CSA - V_A1)
     v_cn = V_A1 + m3.v_gs
     bst = characterize("nmos", geo.wbst, geo.lbst, geo.ngbst, I_BST, out_dir / "booster", v_ds=v_cn)
     r_bl = (vdd - v_cn) / I_BST
     a_bst = bst.gm / (bst.gds + 1 / r_bl)
-    ol_p = characterize("pmos", geo.wpb * geo.m4 / geo.m_rail * geo.n_out, geo.lpb, geo.ngpb * geo.m4 // geo.m_rail,
+    ol_p = characterize("pmos", geo.wpb * geo.out_leg_share, geo.lpb, round(geo.ngpb * geo.out_leg_share),
                         i_out, out_dir / "out_pmos", v_ds=vdd - V_CSA)
     # the NMOS mirror as drawn: m_mirror parallel units of wn_u / (m_mirror ln_u)
     mu = geo.m_mirror
